@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan was reviewed before design by reading the specification and the plan and working concrete cases by hand. No simulation was run for the review. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run that covers it. Rows R1 to R8 come from the first review and rows C1 to C3 from a second reading of the plan. A run named here is a bench of ``signoff/pasnwell.toml`` or ``signoff/pasnwell_cases.toml`` at the corners that its row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At the corner with slow PMOS and fast NMOS, the PMOS access device cannot pull the 0-node of the cell above the trip of the other inverter against the NMOS pull-down, so a write fails.
+     - high
+     - Every write lifts the written row's cell ground VSSR with ``write_assist``. The lift comes from an NMOS follower on VDD, so it tracks the NMOS corner. Note that in the kit's models the corner named ``sf`` is the one with fast NMOS and slow PMOS, so the hard write corner is ``sf_hot`` and not ``fs_cold``.
+     - margins (write_margin_mean, write_margin_sigma) and slice (function_corners) at every corner
+   * - R2
+     - With one pre-discharge enable that never overlaps the wordline, the old 1-node charges the unwritten bitline during a write, both up-shifter inputs turn on and VCCD draws crowbar current.
+     - high
+     - Each bitline's pre-discharge is ``PDEN`` or a write that keeps that bitline low (``bitline_driver``).
+     - slice at every corner: Q is checked after every write (``write_errors``) and ``i_vccd_write_ua`` is printed
+   * - R3
+     - The sense swing and read current of a minimum access device miss the access time at the slow corners.
+     - high
+     - Access and pull-up devices near 2 um, the bitline recounted with junction areas, the sense swing budgeted at 0.6 V.
+     - slice (read_access) at every corner, margins (read_snm_mean) at ``sf_hot``
+   * - R4
+     - The well switch makes before it breaks when both PMOS switches are driven straight from a ratioed level shifter, so VNW feeds VDD at every row change.
+     - medium
+     - Each switch gate is driven by its own inverter on VNW from the opposite shifter output, so each switch turns off on the fast edge of the shifter and on at the slow one.
+     - well bench (``t_break_ns``, ``q_vnw_fc``) at every corner, and slice (read_energy, ``q_vnw_change_fc``) at tt
+   * - R5
+     - VDD up before VNW forward biases the row wells into the VNW rail.
+     - medium
+     - The datasheet requires VNW to rise with or before VDD and fall with or after it. No cheap circuit fix exists, because a gate driven from VDD would need its body at the higher of VDD and VNW.
+     - a DC sweep of VNW with VDD up, run once on the well bench (not in CI); the power-up bench is not built yet and stands in ``signoff/pending``
+   * - R6
+     - The read-energy budget undercounted the clock, latch and well energy.
+     - medium
+     - The budget was recounted.
+     - slice (read_energy) at tt
+   * - R7
+     - A sequential Vmin search over full-column runs would hold CI up.
+     - medium
+     - The search bisects VDD over short runs of the column pair, with a fixed count of five steps.
+     - vmin (read_vmin) at ``ss_cold`` and the CI wall time
+   * - R8
+     - The skewed inverter's trip moves strongly with corner, and the wrong bitline's leakage rise must stay below the lowest hot trip.
+     - low
+     - The trip is stated for each corner in the design notes.
+     - sense bench (``sense_trip_mv``), bitline (bitline_ratio) and slice at ``ff_hot`` and ``sf_hot``

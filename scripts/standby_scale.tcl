@@ -1,0 +1,48 @@
+#!/usr/bin/env tclsh
+# Standby leakage of the whole macro, per bit
+
+# Instances of each group in the macro, against one in the standby bench
+set counts {i_array_na 8 i_rowsel_na 1 i_rowidle_na 63 i_colper_na 8 i_control_na 1}
+set bits 1024
+
+proc fail {message} {
+    puts stderr "standby_scale: $message"
+    exit 1
+}
+
+# Read the group currents that the bench printed, each exactly once
+proc read_figures {path names} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set figures {}
+    foreach name $names {
+        set found [regexp -all -inline -line "^$name = (\\S*)\\s*$" $text]
+        if {[llength $found] != 2} { fail "expected one line '$name = number' in $path, found [expr {[llength $found] / 2}]" }
+        set value [lindex $found 1]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { fail "$name is not a number: '$value'" }
+        if {$value < 0} { fail "$name is negative ($value): a supply sinks current, so the bench is wrong" }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Scale every group to its count in the macro
+proc per_bit {figures counts bits} {
+    set total 0.0
+    dict for {name count} $counts { set total [expr {$total + $count * [dict get $figures $name]}] }
+    return [expr {$total / $bits}]
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] == 1} {
+        set path [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) run.log]
+    } else {
+        fail "give the bench's log, or run under signoff with SIGNOFF_DIR set"
+    }
+    set figures [read_figures $path [dict keys $counts]]
+    puts [format "leak_na_per_bit = %.6g" [per_bit $figures $counts $bits]]
+}
