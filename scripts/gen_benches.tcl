@@ -169,7 +169,7 @@ for {set c 2} {$c < $width} {incr c} { lappend lines [store $selected $c [expr {
 lappend lines "" ".control"
 set probes [list v(CLK) v(WLB$selected) v(WLB$unselected) v(BL0) v(BLB0) v(NW$selected) v(VSSR$selected) v(vdd_rail) v(vccd_rail) v(vnw_rail)]
 lappend lines "save [join $probes] [join [lmap q [bus Q [expr {$width - 1}]] {string cat v( $q )}]] i(vvdd) i(vvccd) i(vvnw)"
-lappend lines "tran 0.2n ${stop}n"
+lappend lines "tran 2n ${stop}n"
 lappend lines "let vdd_level = v(vdd_rail)\[0\]" "let vccd_level = v(vccd_rail)\[0\]" "let vnw_level = v(vnw_rail)\[0\]"
 lappend lines "let half_vdd = vdd_level / 2" "let half_vccd = vccd_level / 2"
 

@@ -1,0 +1,49 @@
+Design notes
+============
+
+Each note records a failure met while the first cut of the macro was designed, with its cause and the fix. Figures name the run that gave them.
+
+Corner names of the kit
+-----------------------
+
+At a gate drive of 0.9 V and 0 C, a 1/0.15 um nfet gives 16 uA in the kit's ``fs`` section and 51 uA in ``sf``, while the pfet gives 15.3 uA and 2.9 uA. In these models ``fs`` therefore behaves as slow NMOS with fast PMOS, and ``sf`` as fast NMOS with slow PMOS, the reverse of what the plan assumed. The corner names are used as the kit gives them. The hard write corners (slow PMOS access against fast NMOS pull-down) are ``sf_hot`` and ``ss_cold``, the weakest read margin is at ``fs_cold``, and the slow-NMOS case of the up-shifter is ``fs`` at 0 C. Measured on single devices in scratch decks at each kit section.
+
+Delay line of the control block
+-------------------------------
+
+The first delay line used four inverters with 2 um channels. At tt it delayed WLEN by 444 ns, and at ``ss_cold`` WLEN never rose inside the access phase, because long sky130 channels sit near threshold at 0.9 V. The line now uses eight minimum inverters, each loaded by a 1 um by 1 um gate, which gave about 1 ns of delay at ``ff_hot`` and 12 to 16 ns at ``ss_cold`` for four stages in a scratch deck.
+
+Supply nodes named like a parameter
+-----------------------------------
+
+In the first column bench every cell floated to mid-rail. The top-level supply nodes were named ``VDD`` and ``VNW``, like the parameters ``vdd`` and ``vnw``. When such a node is passed two subcircuits down (column, tile, well switch), ngspice in the kit's compatibility mode replaces it by the parameter and leaves it unconnected, so every well switch lost VNW. The benches now name their rails ``vdd_rail``, ``vnw_rail`` and ``vccd_rail``. A one-level bench is not affected, which is why the block benches passed.
+
+Lift of the write assist
+------------------------
+
+The first footer released VSSR to a follower of 0.42 um with a bleeder of 4 um length, which lifted VSSR by only 0.08 V at ``ss_cold`` and 0.19 V at ``sf_hot`` (two footers, scratch transient). The follower was widened to 1 um and the bleeder lengthened to 8 um, which lifts VSSR by 0.17 to 0.30 V over the corners at 0.9 V. The follower drives VSSR from VDD whatever the data, so a write that flips only one cell of the row gets the same lift as one that flips all sixteen. The NAND that combined the row select and WEN was moved from each footer into the row driver, which now drives WSEL and WSELB for the 8 footers of its row.
+
+Read margin at slow NMOS
+------------------------
+
+A pull-down of 0.42/0.15 um failed the read margin at ``fs_cold``: 12 mismatch samples gave a mean of 70 mV with a sigma of 21.3 mV, so the 4-sigma figure was -15 mV. A pull-down of 0.6/0.3 um halves the threshold mismatch and raised the 4-sigma figure at ``fs_cold`` to 110.6 mV over 50 samples (margins bench through ``signoff sim``).
+
+Write margin as a DC sweep
+--------------------------
+
+With the write assist lifting VSSR and both bitlines low, the cell has only one stable state near 0.5 V, so a DC sweep of the written bitline has no held state to start from. The margins bench therefore ramps the written bitline over 2 us from a held state and takes the bitline level at the first crossing of Q and QB. A write of 400 ns, about the macro's access phase, needs the bitline about 0.1 V higher than this static figure, which still leaves about 0.5 V of margin at tt (scratch transient).
+
+Up-shifter at slow NMOS and high VCCD
+-------------------------------------
+
+A plain cross-coupled up-shifter with 1 um inputs and 0.42/2 um pull-ups flipped only when its input reached 0.88 V at ``fs``, 0 C and VCCD of 1.95 V. Each cross-coupled pull-up now has a series PMOS gated by the input on its own side, so an input that rises leaves that PMOS only VCCD less VDD of gate drive. The shifter then flips with its input at 0.69 V in that case and at 0.50 to 0.67 V elsewhere (sense bench and scratch decks).
+
+Break-before-make of the well switch
+------------------------------------
+
+With the level shifter's outputs wired straight to the two well switches, 269 fC per row change was drawn from VNW at tt, about 150 fC of it flowing into VDD. Each switch gate is now driven through its own inverter on VNW from the opposite shifter output, so a switch turns off on the fast falling edge of the shifter and on at the slow rising edge. The gap between one switch turning off and the other turning on is 1.0 to 1.6 ns over the corners, and the charge from VNW fell to 196 fC at tt, almost all of it the well's own charge and the shifter's (well bench).
+
+Bitline bench at an operating point
+-----------------------------------
+
+The first bitline bench solved operating points with ``.nodeset`` on every cell. Some of the 128 latches settled in the wrong state, and the vectors of one operating point were gone after the next. The bench is now one transient from stored data, in phases of 300 ns, and it voids the run if the selected or a held cell has lost its data.
