@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts spice.tcl]
+source [file join $root scripts measures.tcl]
 
 # rows of the slice: selected, unselected and written, unselected neighbour, shared driver of the held rows
 set selected 21
@@ -14,7 +15,6 @@ set checker 0x5555
 set period 1000
 set edge 1
 
-proc bit {word index} { expr {($word >> $index) & 1} }
 
 # Turn a list of per-cycle levels into a PWL source that moves just after the rising clock
 proc pwl {name node levels} {
@@ -173,50 +173,21 @@ lappend lines "tran 2n ${stop}n"
 lappend lines "let vdd_level = v(vdd_rail)\[0\]" "let vccd_level = v(vccd_rail)\[0\]" "let vnw_level = v(vnw_rail)\[0\]"
 lappend lines "let half_vdd = vdd_level / 2" "let half_vccd = vccd_level / 2"
 
-lappend lines "* check Q at the end of every cycle: reads count, writes show the written data"
-lappend lines "let read_errors = 0" "let read_bits = 0" "let write_errors = 0"
-set cycle 0
-foreach entry $cycles {
-    lassign $entry operation row word
-    set columns [expr {$row == $selected || $operation eq "write" ? $width : 2}]
-    set at [expr {($cycle + 1) * $period - 10}]n
-    for {set c 0} {$c < $columns} {incr c} {
-        set name q${c}_$cycle
-        set wrong [expr {[bit $word $c] ? "lt" : "gt"}]
-        set count [expr {$operation eq "read" ? "read_errors" : "write_errors"}]
-        lappend lines "meas tran $name find v(Q$c) at=$at"
-        lappend lines "if $name $wrong half_vccd" "  let $count = $count + 1" "end"
-        if {$operation eq "read"} { lappend lines "let read_bits = read_bits + 1" }
-    }
-    incr cycle
-}
-
-lappend lines "* access: wordline 50% to the last Q 50% of the critical read"
-set from [expr {$critical * $period + $period / 2 - 100}]n
-set before [lindex $cycles [expr {$critical - 1}] 2]
-set word [lindex $cycles $critical 2]
-lappend lines "let t_access = 0"
-for {set c 0} {$c < $width} {incr c} {
-    if {[bit $word $c] == [bit $before $c]} { continue }
-    set direction [expr {[bit $word $c] ? "rise" : "fall"}]
-    lappend lines "meas tran ta$c trig v(WLB$selected) val=\$&half_vdd fall=1 td=$from targ v(Q$c) val=\$&half_vccd $direction=1 td=$from"
-    lappend lines "if ta$c gt t_access" "  let t_access = ta$c" "end"
-}
-lappend lines "let t_access_ns = t_access * 1e9"
+lappend lines {*}[pattern_measures $cycles $critical $width $selected $period]
 
 set figures {read_errors read_bits write_errors t_access_ns}
 if {$energy >= 0} {
 lappend lines "* energy of a read cycle that changes row, all supplies of the macro"
 set from [expr {$energy * $period}]n
 set to [expr {($energy + 1) * $period}]n
-foreach supply {vdd vccd vnw} { lappend lines "meas tran charge_$supply integ i(v$supply) from=$from to=$to" }
+foreach supply {vdd vccd vnw} { lappend lines {*}[measure charge_$supply "integ i(v$supply) from=$from to=$to"] }
 lappend lines "let e_read_pj = -(vdd_level * charge_vdd + vccd_level * charge_vccd + vnw_level * charge_vnw) * 1e12"
 
 lappend lines "* VCCD current through a write and VNW charge at a row change (design review R2 and R4)"
 set write_cycle 4
-lappend lines "meas tran ivccd_write avg i(vvccd) from=[expr {$write_cycle * $period + $period / 2}]n to=[expr {($write_cycle + 1) * $period}]n"
+lappend lines {*}[measure ivccd_write "avg i(vvccd) from=[expr {$write_cycle * $period + $period / 2}]n to=[expr {($write_cycle + 1) * $period}]n"]
 lappend lines "let i_vccd_write_ua = -ivccd_write * 1e6"
-lappend lines "meas tran qvnw_change integ i(vvnw) from=[expr {$energy * $period}]n to=[expr {$energy * $period + $period / 2}]n"
+lappend lines {*}[measure qvnw_change "integ i(vvnw) from=[expr {$energy * $period}]n to=[expr {$energy * $period + $period / 2}]n"]
 lappend lines "let q_vnw_change_fc = -qvnw_change * 1e15"
 
 lappend figures e_read_pj i_vccd_write_ua q_vnw_change_fc
@@ -291,8 +262,8 @@ set index 0
 foreach stage $stages {
     set from [expr {($index + 1) * $phase - 50}]n
     set to [expr {($index + 1) * $phase - 1}]n
-    lappend lines "meas tran ibl$index avg i(vbl) from=$from to=$to" "meas tran iblb$index avg i(vblb) from=$from to=$to"
-    lappend lines "meas tran qs$index find v($probe.q) at=$to" "meas tran qh$index find v($held.qb) at=$to"
+    lappend lines {*}[measure ibl$index "avg i(vbl) from=$from to=$to"] {*}[measure iblb$index "avg i(vblb) from=$from to=$to"]
+    lappend lines {*}[measure qs$index "find v($probe.q) at=$to"] {*}[measure qh$index "find v($held.qb) at=$to"]
     lappend lines "if qs$index lt half_vdd or qh$index lt half_vdd" "  echo \"Error: a cell lost its data in phase $index\"" "end"
     incr index
 }
@@ -349,7 +320,7 @@ lappend lines "" ".control" "save [join [lmap group {array rowsel rowidle colper
 lappend lines "tran 5n 3u"
 lappend lines "* idle currents over the last microsecond, after the latches and wells have settled"
 foreach source {vdd_array vdd_rowsel vdd_rowidle vdd_colper vdd_control vnw_array vnw_rowsel vnw_rowidle vccd_colper} {
-    lappend lines "meas tran $source avg i($source) from=2u to=3u"
+    lappend lines {*}[measure $source "avg i($source) from=2u to=3u"]
 }
 lappend lines "let i_array_na = -(vdd_array + vnw_array) * 1e9"
 lappend lines "let i_rowsel_na = -(vdd_rowsel + vnw_rowsel) * 1e9"

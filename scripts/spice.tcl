@@ -26,8 +26,16 @@ proc fold {line} {
 }
 
 proc write_file {path lines} {
+    # fold cards only, since ngspice's control language takes no continuation lines
+    set folded {}
+    set control 0
+    foreach line $lines {
+        if {[string match -nocase ".control*" $line]} { set control 1 }
+        lappend folded [expr {$control ? $line : [fold $line]}]
+        if {[string match -nocase ".endc*" $line]} { set control 0 }
+    }
     set channel [open $path w]
-    puts $channel [join [lmap line $lines {fold $line}] \n]
+    puts $channel [join $folded \n]
     close $channel
     puts "wrote [file tail $path]"
 }

@@ -34,6 +34,20 @@ proc bisect {low high steps passes} {
     return $high
 }
 
+# Judge one run: a simulation that stopped ends the search, a read that went wrong fails this supply.
+# A measure that found no edge on Q is a failed read too, since Q never switched.
+proc judge {output vdd} {
+    if {[regexp -nocase -line {^.*(timestep too small|simulation\(s\) aborted|fatal error|undefined parameter).*$} $output line]} {
+        error "ngspice stopped at $vdd V: $line"
+    }
+    if {[catch {parse_figures $output {read_errors read_bits}} figures]} { error "$figures at $vdd V" }
+    if {[dict get $figures read_bits] < 1} { error "no bit was checked at $vdd V" }
+    set errors [dict get $figures read_errors]
+    set missed [regexp -all -line {^Error: measure \S+ found nothing} $output]
+    puts "vmin: $vdd V, $errors read errors, $missed edges not found"
+    return [expr {$errors == 0 && $missed == 0}]
+}
+
 # Make the column-read deck at one supply from signoff's header and netlist
 proc deck_text {vdd} {
     global root env
@@ -63,12 +77,8 @@ proc reads_correctly {vdd} {
     set channel [open [file join $env(SIGNOFF_DIR) $name.log] w]
     puts $channel $output
     close $channel
-    if {[regexp -line {^(Error|ERROR).*$} $output line]} { fail "ngspice at $vdd V: $line" }
-    if {[catch {parse_figures $output {read_errors read_bits}} figures]} { fail "$figures at $vdd V" }
-    if {[dict get $figures read_bits] < 1} { fail "no bit was checked at $vdd V" }
-    set errors [dict get $figures read_errors]
-    puts "vmin: $vdd V, $errors read errors"
-    return [expr {$errors == 0}]
+    if {[catch {judge $output $vdd} verdict]} { fail $verdict }
+    return $verdict
 }
 
 if {[info script] eq $argv0} {

@@ -48,10 +48,67 @@ set text [read $channel]
 close $channel
 check "vmin refuses a garbled figure" {[catch {parse_figures $text {read_errors read_bits}}]}
 check "vmin refuses a missing figure" {[catch {parse_figures "read_bits = 6" {read_errors read_bits}}]}
+proc judged {name} {
+    global cases
+    set channel [open $cases/$name]
+    set text [read $channel]
+    close $channel
+    return [judge $text 0.7]
+}
+check "vmin passes a clean read" {[judged vmin_output.log] == 1}
+check "vmin fails a read error" {[judged vmin_read_error.log] == 0}
+check "vmin fails an access edge not found" {[judged vmin_missed_edge.log] == 0}
+check "vmin stops on an aborted simulation" {[catch {judged vmin_aborted.log}]}
+check "vmin stops on a garbled figure" {[catch {judged vmin_garbled.log}]}
 foreach threshold {0.6237 0.812} {
     set found [bisect 0.5 0.9 5 [list apply {{threshold vdd} { expr {$vdd >= $threshold} }} $threshold]]
     check "vmin bisection finds $threshold" {$found >= $threshold && $found - $threshold <= 0.4 / 32 + 1e-9} "found $found"
 }
+
+# Pattern measures of the slice on set waveforms: Q edges of known delay after the wordline
+puts "pattern measures"
+source $root/scripts/measures.tcl
+set pattern {{write 21 1} {write 42 2} {read 21 1}}
+proc wave {node levels edges} {
+    # one level a cycle, each change at the time given for its cycle, 1 ns edges
+    set points [list 0 [lindex $levels 0]]
+    set previous [lindex $levels 0]
+    foreach level [lrange $levels 1 end] at [lrange $edges 1 end] {
+        if {$level != $previous} { lappend points ${at}n $previous [expr {$at + 1}]n $level }
+        set previous $level
+    }
+    return "v$node $node 0 pwl([join $points { }])"
+}
+proc run_measures {name q0 q1 edges0 edges1} {
+    global root pattern
+    set folder [file join $root build tests]
+    file mkdir $folder
+    set lines [list "measures test" [wave WLB21 {0.9 0.9 0.9 0} {0 0 0 2600}] \
+        [wave Q0 [lmap q $q0 {expr {1.8 * $q}}] $edges0] [wave Q1 [lmap q $q1 {expr {1.8 * $q}}] $edges1] ".control" "tran 0.1n 3000n" \
+        "let half_vdd = 0.45" "let half_vccd = 0.9"]
+    lappend lines {*}[pattern_measures $pattern 2 2 21 1000]
+    lappend lines {echo "read_errors = $&read_errors"} {echo "read_bits = $&read_bits"} {echo "t_access_ns = $&t_access_ns"} ".endc" ".end"
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    return $output
+}
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)" $output -> value]} { return "missing" }
+    return $value
+}
+# Q0 rises 20 ns and Q1 falls 35 ns after the wordline, then the other way round
+foreach {case edge0 edge1 expected} {early 2620 2634 34 late 2634 2620 34} {
+    set output [run_measures measures_$case {1 0 1} {0 1 0} [list 0 990 $edge0] [list 0 990 $edge1]]
+    set access [figure $output t_access_ns]
+    check "access picks the later Q edge ($case)" {[string is double -strict $access] && abs($access - $expected) < 0.1} "t_access_ns = $access"
+    check "no read error on right data ($case)" {[figure $output read_errors] == 0 && [figure $output read_bits] == 2}
+}
+set output [run_measures measures_stuck {1 0 1} {0 1 1} {0 990 2620} {0 990 2634}]
+check "a Q that keeps its old value is a read error" {[figure $output read_errors] == 1}
+check "a Q that keeps its old value voids the access figure" {[regexp -line {^Error: measure ta1 found nothing} $output]}
 
 # Netlists: junction areas on every device, no m= on a subcircuit of the project
 puts "netlist rules"
@@ -79,7 +136,7 @@ puts "generated files"
 set scratch [file join $root build tests generated]
 file delete -force $scratch
 file mkdir $scratch/scripts $scratch/netlist $scratch/benches
-foreach script {spice.tcl gen_netlists.tcl gen_benches.tcl} { file copy $root/scripts/$script $scratch/scripts/ }
+foreach script {spice.tcl measures.tcl gen_netlists.tcl gen_benches.tcl} { file copy $root/scripts/$script $scratch/scripts/ }
 exec tclsh $scratch/scripts/gen_netlists.tcl
 exec tclsh $scratch/scripts/gen_benches.tcl
 foreach path [concat [glob $scratch/netlist/*.sp] [glob $scratch/benches/*.sp]] {

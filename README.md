@@ -1,0 +1,92 @@
+# pasnwell
+
+pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for the always-on sensor hub of an imaging chip. Its array runs from VDD between 0.9 and 1.1 V with a 6T cell whose access devices are PMOS, so the bitlines are pre-discharged to 0 and a read charges one of them toward VDD. Every row has its own n-well strip. The selected row's well is switched to VDD and every unselected row's well is held at VNW (1.8 V), which reverse biases the access devices that leak onto the bitlines without a deep n-well. The outputs are shifted up to the 1.8 V logic supply VCCD. The technique follows the PMOS-access cell of "Fine-Grain Body Biasing Aware SRAM Bitcell Structure for Ultra Low Voltage Operation" (section 2.2), moved from 65 nm FDSOI to bulk SKY130 with nfet_01v8 and pfet_01v8 only.
+
+## Block diagram
+
+```
+            CLK A[5:0] D[15:0] WE   (VCCD levels)
+                      |
+                +-----------+   PDEN WLEN WEN    +-------------------------------+
+                |  control  |------------------->| bitline_driver x16            |
+                |  latches, |  AL[5:0]  DL[15:0] |  pre-discharge, write driver  |
+                |  enables  |---------+--------->|                               |
+                +-----------+         |          +---------------+---------------+
+                                      v                          | BL BLB x16
+                        +------------------------+   WLB[63:0]   v
+                        | row_decoder            |-------->+---------------------+
+                        |  predecoder x2         |  WSEL   | array: 64 rows x 16 |
+                        |  row_driver x64        |-------->| bitcell, tiled as   |
+                        +-----------+------------+         | array_tile 8x2 with |
+                                    | ROW[63:0]            | well_switch and     |
+                                    v                      | write_assist a row  |
+                        +------------------------+ SEL     |                     |
+                        | level_shifter x64      |-------->|   NW[63:0]          |
+                        |  VDD to VNW            | SELB    |   VSSR[63:0]        |
+                        +------------------------+         +----------+----------+
+                                                                      | BL BLB x16
+                                                           +----------v----------+
+                                                           | sense_shifter x16   |--> Q[15:0] (VCCD)
+                                                           +---------------------+
+```
+
+## Results
+
+Each figure comes from a ngspice run of a bench under `signoff sim` on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so the rows that the specification sets on the extracted column are judged on the schematic column for now, and the timed model is not built. The run that made each figure is named in the last column.
+
+| Row | Limit | Measured | Corner | From | Run |
+|---|---|---|---|---|---|
+| function_typical (read errors) | 0 | 0 of 54 bits | tt, 0.9 V | schematic | slice, tt |
+| function_corners (read errors) | 0 | see below | every corner, 0.9 and 1.1 V | schematic | slice |
+| read_access | at most 250 ns | 14.9 ns | tt, 0.9 V | schematic | slice, tt |
+| read_energy | at most 3.5 pJ | 2.60 pJ | tt, 0.9 V | schematic | slice, tt |
+| read_snm_mean, 4-sigma goal | at least 20 mV | 132.6 mV mean, 110.6 mV at 4 sigma | fs_cold | schematic | margins, fs_cold, 50 samples |
+| write_margin_mean, 4-sigma goal | at least 50 mV | 483.6 mV mean, 140.9 mV at 4 sigma | fs_cold | schematic | margins, fs_cold, 50 samples |
+| bitline_ratio | at least 50 | 37129 | sf_hot, 70 C | schematic | bitline, sf_hot |
+| standby_leakage | at most 10 nA a bit | 1.88 nA | ff_hot, 70 C, 0.9 V | schematic | standby, ff_hot |
+| model_agreement | at most 15% | not built | | model | |
+| read_vmin (stretch) | at most 0.75 V | not run yet | ss_cold | schematic | vmin |
+| bias_gain (stretch) | at least 5 | 19.7 | sf_hot | schematic | bitline, sf_hot |
+| logic_bench, logic_reset, logic_slack, logic_routing | 0, 0, 0 ns, 0 | not built | | | |
+
+The full table of every corner is written by `make check` to `spec/table.md`.
+
+## Use
+
+You need the machine's EDA tools on the path: ngspice, tclsh, make, and `signoff`, the project's sign-off command, with the SKY130 kit under `PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | Regenerates the levels and benches, then runs the whole circuit through its pattern at tt and prints the pattern result, the access time and the read energy |
+| `make check` | Runs `signoff run` on both configurations in `signoff/`, then the project's own tests; this is what CI runs |
+
+`make bench BENCH=margins CORNER=fs_cold` runs one bench at one corner.
+
+No block of the macro is a feedback amplifier or self-biased, so no stability or start-up row applies.
+
+## Ports
+
+| Port | Direction | Levels | Function |
+|---|---|---|---|
+| CLK | in | 0 to VCCD | 1 MHz, 50% duty. High is the decode phase, low the access phase. CLK must be parked high when the macro is idle, because a low CLK leaves the addressed wordline on with both bitlines floating. Use a clock gate that stops high. |
+| A[5:0] | in | 0 to VCCD | word address, launched on the rising edge of CLK |
+| D[15:0] | in | 0 to VCCD | write data |
+| WE | in | 0 to VCCD | high for a write |
+| Q[15:0] | out | 0 to VCCD | read data, valid 250 ns after the wordline falls and held through the next decode phase; a write also shows the written data |
+| VDD | supply | 0.9 to 1.1 V | array and periphery |
+| VNW | supply | 1.8 V | unselected-row wells and the well-switch level shifters |
+| VCCD | supply | 1.8 V (1.62 to 1.95 V) | output up-shifters |
+| VSS | ground | 0 V | substrate and sources |
+
+VNW must rise with or before VDD and fall with or after it. With VDD up and VNW below about 0.45 V, every row well leaks into the VNW rail (13 uA a row at tt and 125 uA a row at ff_hot with VDD at 1.1 V, from a DC sweep on the well bench).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `netlist/` | One block a file, hand-written SPICE. `row_decoder.sp`, `array_tile.sp` and `column.sp` are generated by `scripts/gen_netlists.tcl`. |
+| `benches/` | ngspice decks. `slice.sp`, `column_read.sp`, `bitline.sp` and `standby.sp` are generated by `scripts/gen_benches.tcl`. |
+| `scripts/` | Tcl generators, the standby scaling and the Vmin search |
+| `signoff/` | Configurations, the copy of the locked limits and the list of open items |
+| `tests/` | The project's own tests, with their inputs in `tests/cases/` |
+| `doc/` | Design review and design notes |
