@@ -52,3 +52,18 @@ The plan was reviewed before design by reading the specification and the plan an
      - low
      - The trip is stated for each corner in the design notes.
      - sense bench (``sense_trip_mv``), bitline (bitline_ratio) and slice at ``ff_hot`` and ``sf_hot``
+   * - C1
+     - A write that changes one bit must lift the row's shared cell ground with the current of one flipping cell, so a clamp sized for sixteen flipping cells barely lifts it, and no bench wrote one bit.
+     - high
+     - Each footer lifts VSSR with an NMOS follower from VDD, whatever the data. The slice writes a word that differs from the stored one in one bit of the critical column and reads it back, and the margins bench carries the row's 8 footers and 15 cells that do not flip.
+     - slice (function_corners) at every corner, margins (write_margin_mean, write_margin_sigma)
+   * - C2
+     - The output up-shifter was never run with slow NMOS at 0 C and a nominal or high VCCD, where its PMOS is strongest against NMOS inputs driven from 0.9 V.
+     - medium
+     - Each cross-coupled pull-up has a series PMOS gated by its own side's input, so the shifter flips with its input at 0.69 V in the worst case. Because the kit's ``fs`` section is its slow-NMOS corner, the project rows run ``ss``, ``fs`` and ``sf`` at 0 C with VCCD at 1.8 and 1.95 V.
+     - ``signoff/pasnwell_cases.toml``: shifter_cold_read and shifter_cold_access on the column pair
+   * - C3
+     - A user who idles the macro with a clock gate that stops low leaves a wordline on with both bitlines floating, and leakage charges the wrong bitline into the sense stage.
+     - medium
+     - The case holds. At ``ff_hot`` with VDD at 1.1 V the biased leakage of 63 cells into a bitline at 0 is 52 nA (bitline bench), about 0.5 V a microsecond on 100 fF, so the wrong bitline reaches the sense trip about a microsecond after CLK stops low. The port table in the README requires CLK to be parked high with a clock gate that stops high. The datasheet and the timed model's flag of a CLK held low are not built yet and stand in ``signoff/pending``.
+     - bitline bench at ``ff_hot`` (leakage figure); no row yet

@@ -175,7 +175,7 @@ lappend lines "let half_vdd = vdd_level / 2" "let half_vccd = vccd_level / 2"
 
 lappend lines {*}[pattern_measures $cycles $critical $width $selected $period]
 
-set figures {read_errors read_bits write_errors t_access_ns}
+set figures {read_errors read_bits write_errors t_access_ns wrong_bitline_mv}
 if {$energy >= 0} {
 lappend lines "* energy of a read cycle that changes row, all supplies of the macro"
 set from [expr {$energy * $period}]n

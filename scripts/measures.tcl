@@ -43,5 +43,12 @@ proc pattern_measures {cycles critical width selected period} {
         lappend lines "if ta$c gt t_access" "  let t_access = ta$c" "end"
     }
     lappend lines "let t_access_ns = t_access * 1e9"
+
+    lappend lines "* highest level of the wrong bitline of the critical column through the critical read (design review R8)"
+    set wrong [expr {[bit $word 0] ? "BLB0" : "BL0"}]
+    set from [expr {$critical * $period + $period / 2}]n
+    set to [expr {($critical + 1) * $period}]n
+    lappend lines {*}[measure wrong_bitline "max v($wrong) from=$from to=$to"]
+    lappend lines "let wrong_bitline_mv = wrong_bitline * 1000"
     return $lines
 }

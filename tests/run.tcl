@@ -84,10 +84,11 @@ proc run_measures {name q0 q1 edges0 edges1} {
     set folder [file join $root build tests]
     file mkdir $folder
     set lines [list "measures test" [wave WLB21 {0.9 0.9 0.9 0} {0 0 0 2600}] \
-        [wave Q0 [lmap q $q0 {expr {1.8 * $q}}] $edges0] [wave Q1 [lmap q $q1 {expr {1.8 * $q}}] $edges1] ".control" "tran 0.1n 3000n" \
+        [wave Q0 [lmap q $q0 {expr {1.8 * $q}}] $edges0] [wave Q1 [lmap q $q1 {expr {1.8 * $q}}] $edges1] \
+        "vblb BLB0 0 pwl(0 0 2600n 0 2900n 0.2 2950n 0)" ".control" "tran 0.1n 3000n" \
         "let half_vdd = 0.45" "let half_vccd = 0.9"]
     lappend lines {*}[pattern_measures $pattern 2 2 21 1000]
-    lappend lines {echo "read_errors = $&read_errors"} {echo "read_bits = $&read_bits"} {echo "t_access_ns = $&t_access_ns"} ".endc" ".end"
+    lappend lines {echo "wrong_bitline_mv = $&wrong_bitline_mv"} {echo "read_errors = $&read_errors"} {echo "read_bits = $&read_bits"} {echo "t_access_ns = $&t_access_ns"} ".endc" ".end"
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -104,6 +105,7 @@ foreach {case edge0 edge1 expected} {early 2620 2634 34 late 2634 2620 34} {
     set output [run_measures measures_$case {1 0 1} {0 1 0} [list 0 990 $edge0] [list 0 990 $edge1]]
     set access [figure $output t_access_ns]
     check "access picks the later Q edge ($case)" {[string is double -strict $access] && abs($access - $expected) < 0.1} "t_access_ns = $access"
+    check "wrong bitline peak is found ($case)" {abs([figure $output wrong_bitline_mv] - 200) < 1}
     check "no read error on right data ($case)" {[figure $output read_errors] == 0 && [figure $output read_bits] == 2}
 }
 set output [run_measures measures_stuck {1 0 1} {0 1 1} {0 990 2620} {0 990 2634}]
