@@ -21,10 +21,11 @@ xhalfb blb readword outb in nw vdd_rail 0 0 bitcell_half
 rbla bla 0 1k
 rblb blb 0 1k
 
-* write margin: the cell under test holds Q = 0, then BL ramps up slowly through the write
+* write margin: the cell under test holds Q = 0, then BL ramps up through the write
 * With the lifted VSSR and both bitlines low, the cell drifts to a single state within microseconds,
-* so a DC sweep has no held state to start from. A 2 us ramp from the start of the write is used instead.
-vwrite drive 0 pwl(0 0 50n 0 2050n {vdd})
+* so a DC sweep has no held state to start from. The bitline ramps instead over 400 ns, about one
+* access phase, because over a longer ramp the flip level follows the drift and not the bitline.
+vwrite drive 0 pwl(0 0 50n 0 450n {vdd})
 rwrite drive bl 1k
 rother blbar 0 1k
 xcell bl blbar wlb nw vdd_rail vssr 0 bitcell
@@ -157,7 +158,7 @@ else
 end
 
 * ramp the written bitline
-tran 1n 2100n
+tran 1n 500n
 let level = v(bl)
 let held = v(xcell.q) - v(xcell.qb)
 let n = length(level)

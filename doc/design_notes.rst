@@ -47,3 +47,39 @@ Bitline bench at an operating point
 -----------------------------------
 
 The first bitline bench solved operating points with ``.nodeset`` on every cell. Some of the 128 latches settled in the wrong state, and the vectors of one operating point were gone after the next. The bench is now one transient from stored data, in phases of 300 ns, and it voids the run if the selected or a held cell has lost its data.
+
+Write margin spread
+-------------------
+
+The 4-sigma write-margin goal takes the worst mean over the corners (``ss_cold``) less four times the largest sigma (a fast corner). With the lifted VSSR the written row's cells drift toward a single state, and how far each cell has drifted when the bitline wins depends on its mismatch. That drift, not the bitline, sets the spread at the fast corners. Three attempts are recorded here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst mean
+     - Largest sigma
+     - Goal figure
+     - Run
+   * - Bitline ramped over 2 us, access device 2/0.15 um
+     - 239.9 mV (``ss_cold``)
+     - 85.8 mV (``fs_cold``)
+     - -103.2 mV
+     - ``signoff run`` in CI, 50 samples a corner
+   * - Bitline ramped over 2 us, access device 2/0.18 um
+     - about 162 mV (``ss_cold``)
+     - about 130 mV (``sf_hot``)
+     - about -360 mV
+     - scratch runs of 8 samples a corner
+   * - Bitline ramped over 400 ns (one access phase), access device 2/0.15 um
+     - about 150 mV (``ss_cold``)
+     - about 35 mV (``sf_hot``)
+     - about 10 mV
+     - scratch runs of 8 samples a corner
+
+The third attempt is kept, because a write lasts one access phase and a longer ramp measures the drift. The goal stays open in ``signoff/pending`` with its figure from the latest CI run. A longer access device (0.18 um) cuts its leakage a hundredfold at ``ff_hot`` and raises the read margin by 30 to 50 mV, but it lowers the write margin at ``ss_cold`` to about 89 mV over one access phase, so it waits for a lift that stays flat over the corners.
+
+Well bias at cold corners
+-------------------------
+
+The bias-gain stretch figure is 0.50 at ``ss_cold``, against 19.7 at ``sf_hot`` and 9.97 at ``ff_hot`` (bitline bench in CI). At 0 C the channel leakage of the unselected access devices is below the junction leakage of their drains, and the 1.8 V well raises the reverse bias of those junctions, so biasing the wells raises the total. The leakage into the wrong bitline there is 0.12 nA biased against 0.08 nA unbiased, over 15,000 times below the read current, so it does not matter to the read.
