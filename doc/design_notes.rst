@@ -72,14 +72,24 @@ The 4-sigma write-margin goal takes the worst mean over the corners (``ss_cold``
      - about -360 mV
      - scratch runs of 8 samples a corner
    * - Bitline ramped over 400 ns (one access phase), access device 2/0.15 um
-     - about 150 mV (``ss_cold``)
-     - about 35 mV (``sf_hot``)
-     - about 10 mV
-     - scratch runs of 8 samples a corner
+     - 149.6 mV (``ss_cold``)
+     - 49.1 mV (``sf_hot``)
+     - -46.7 mV
+     - ``signoff run`` in CI, 50 samples a corner (8 scratch samples had estimated 10 mV)
 
-The third attempt is kept, because a write lasts one access phase and a longer ramp measures the drift. The goal stays open in ``signoff/pending`` with its figure from the latest CI run. A longer access device (0.18 um) cuts its leakage a hundredfold at ``ff_hot`` and raises the read margin by 30 to 50 mV, but it lowers the write margin at ``ss_cold`` to about 89 mV over one access phase, so it waits for a lift that stays flat over the corners.
+The third attempt is kept, because a write lasts one access phase and a longer ramp measures the drift. Its spread is still set by drift at the hot corners with fast NMOS, where the follower lifts VSSR most (0.28 to 0.30 V against 0.13 V at ``ss_cold``). The goal stays open in ``signoff/pending`` with its best figure, -46.7 mV. A lift that stays flat over the corners is the next step: in scratch runs a bleeder of 0.42/2 um lowered the lift at ``sf_hot`` to 0.24 V and the spread there, but not yet enough. A longer access device (0.18 um) cuts its leakage a hundredfold at ``ff_hot`` and raises the read margin by 30 to 50 mV, but it lowers the write margin at ``ss_cold`` to about 89 mV over one access phase, so it waits for a lift that stays flat over the corners.
 
 Well bias at cold corners
 -------------------------
 
 The bias-gain stretch figure is 0.50 at ``ss_cold``, against 19.7 at ``sf_hot`` and 9.97 at ``ff_hot`` (bitline bench in CI). At 0 C the channel leakage of the unselected access devices is below the junction leakage of their drains, and the 1.8 V well raises the reverse bias of those junctions, so biasing the wells raises the total. The leakage into the wrong bitline there is 0.12 nA biased against 0.08 nA unbiased, over 15,000 times below the read current, so it does not matter to the read.
+
+Wrong-bitline rise at ff_hot
+----------------------------
+
+Through the critical read the wrong bitline of the critical column rises to 258 mV at ``ff_hot`` with VDD at 1.1 V and to 121 mV at 0.9 V, against well under 1 mV at every other corner (slice in CI, ``wrong_bitline_mv``). The plan budgeted 0.2 V. The read is still right, because the skewed inverter trips at about 0.42 V at ``ff_hot`` (sense bench), but the margin is thin. The leakage comes from the 63 held access devices at 0.15 um length, which leak 0.83 nA each at ``ff_hot`` and 1.1 V even with the well at VNW. At 0.18 um the same device leaks 7.4 pA (scratch operating point), so the longer access device is the fix once the write margin allows it.
+
+Read Vmin
+---------
+
+The column pair reads at 0.8 V at ``ss_cold`` and fails at 0.79 V and below, against the stretch goal of 0.75 V (vmin bench in CI and a run of the two-round search). At 0.75 V Q no longer moves on writes either, where the written bitline is driven to VDD, so the sense stage and up-shifter at VCCD of 1.62 V set the limit there, not the cell.

@@ -45,7 +45,7 @@ The plan was reviewed before design by reading the specification and the plan an
    * - R7
      - A sequential Vmin search over full-column runs would hold CI up.
      - medium
-     - The search bisects VDD over short runs of the column pair, with a fixed count of five steps.
+     - The search runs short write-then-read runs of the column pair in two rounds, seven coarse supplies side by side and then four finer ones, so it takes two run lengths and resolves 10 mV.
      - vmin (read_vmin) at ``ss_cold`` and the CI wall time
    * - R8
      - The skewed inverter's trip moves strongly with corner, and the wrong bitline's leakage rise must stay below the lowest hot trip.

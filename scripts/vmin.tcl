@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
-# Read Vmin of the column pair by bisection of VDD
+# Read Vmin of the column pair by a search over VDD
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set low 0.5
-set high 0.9
-set ceiling 1.1
-set steps 5
+
+# Coarse levels run together, then 4 fine levels between the lowest pass and the next coarse level,
+# so the search takes two rounds of runs and resolves 10 mV.
+set coarse {0.9 0.85 0.8 0.75 0.7 0.65 0.6}
+set above {1.1 1.0}
+set fine 4
 
 proc fail {message} {
     puts stderr "vmin: $message"
@@ -25,13 +27,34 @@ proc parse_figures {text names} {
     return $figures
 }
 
-# Bisect between a failing low and a passing high supply, with a fixed count of steps
-proc bisect {low high steps passes} {
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[{*}$passes $middle]} { set high $middle } else { set low $middle }
+# Lowest level that passes with every higher level passing; levels run from high to low. Empty if the first fails.
+proc lowest_passing {levels verdicts} {
+    set found {}
+    foreach level $levels verdict $verdicts {
+        if {!$verdict} { break }
+        set found $level
     }
-    return $high
+    return $found
+}
+
+# Search with a runner that takes a list of levels and returns their verdicts
+proc search {runner coarse above fine} {
+    set levels $coarse
+    set pass [lowest_passing $levels [{*}$runner $levels]]
+    if {$pass eq ""} {
+        set levels [concat $above [lindex $coarse 0]]
+        set pass [lowest_passing $levels [concat [{*}$runner $above] 0]]
+        if {$pass eq ""} { error "the column does not read at [lindex $above 0] V" }
+    }
+    set index [lsearch -exact -real $levels $pass]
+    if {$index == [llength $levels] - 1} { return $pass }
+    set next [lindex $levels [expr {$index + 1}]]
+    set steps {}
+    for {set k 1} {$k <= $fine} {incr k} {
+        lappend steps [format %.4f [expr {$pass - $k * ($pass - $next) / ($fine + 1.0)}]]
+    }
+    set lower [lowest_passing $steps [{*}$runner $steps]]
+    return [expr {$lower eq "" ? $pass : $lower}]
 }
 
 # Judge one run: a simulation that stopped ends the search, a read that went wrong fails this supply.
@@ -64,31 +87,40 @@ proc deck_text {vdd} {
     return "* column read at $vdd V\n$header\n.include $env(SIGNOFF_NETLIST)\n.include $kit\n$body"
 }
 
-# Run one supply; a run that ngspice can't finish stops the search
-proc reads_correctly {vdd} {
+# Run a round of supplies side by side, one thread each; a run that ngspice can't finish stops the search
+proc run_round {levels} {
     global env
-    set name [format "vdd_%.4f" $vdd]
-    set path [file join $env(SIGNOFF_DIR) $name.sp]
-    set channel [open $path w]
-    puts $channel [deck_text $vdd]
-    close $channel
-    puts "vmin: running $name"
-    if {[catch {exec ngspice -b $path 2>@1} output]} { fail "ngspice failed at $vdd V:\n[string range $output end-2000 end]" }
-    set channel [open [file join $env(SIGNOFF_DIR) $name.log] w]
-    puts $channel $output
-    close $channel
-    if {[catch {judge $output $vdd} verdict]} { fail $verdict }
-    return $verdict
+    set names {}
+    set script ""
+    foreach vdd $levels {
+        set name [file join $env(SIGNOFF_DIR) [format "vdd_%.4f" $vdd]]
+        set channel [open $name.sp w]
+        puts $channel [deck_text $vdd]
+        close $channel
+        lappend names $name
+        append script "(ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.rc') &\n"
+    }
+    puts "vmin: running [join $levels {, }] V"
+    exec sh -c "${script}wait"
+    set verdicts {}
+    foreach vdd $levels name $names {
+        set channel [open $name.rc]
+        set code [string trim [read $channel]]
+        close $channel
+        set channel [open $name.log]
+        set output [read $channel]
+        close $channel
+        if {$code ne "0"} { fail "ngspice exited with $code at $vdd V:\n[string range $output end-2000 end]" }
+        if {[catch {judge $output $vdd} verdict]} { fail $verdict }
+        lappend verdicts $verdict
+    }
+    return $verdicts
 }
 
 if {[info script] eq $argv0} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
         if {![info exists env($name)]} { fail "$name is not set; run under signoff" }
     }
-    if {![reads_correctly $high]} {
-        if {![reads_correctly $ceiling]} { fail "the column does not read at $ceiling V" }
-        set low $high
-        set high $ceiling
-    }
-    puts [format "read_vmin_v = %.4f" [bisect $low $high $steps reads_correctly]]
+    if {[catch {search run_round $coarse $above $fine} vmin]} { fail $vmin }
+    puts [format "read_vmin_v = %.4f" $vmin]
 }

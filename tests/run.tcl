@@ -60,10 +60,15 @@ check "vmin fails a read error" {[judged vmin_read_error.log] == 0}
 check "vmin fails an access edge not found" {[judged vmin_missed_edge.log] == 0}
 check "vmin stops on an aborted simulation" {[catch {judged vmin_aborted.log}]}
 check "vmin stops on a garbled figure" {[catch {judged vmin_garbled.log}]}
-foreach threshold {0.6237 0.812} {
-    set found [bisect 0.5 0.9 5 [list apply {{threshold vdd} { expr {$vdd >= $threshold} }} $threshold]]
-    check "vmin bisection finds $threshold" {$found >= $threshold && $found - $threshold <= 0.4 / 32 + 1e-9} "found $found"
+check "lowest pass stops at the first failure" {[lowest_passing {0.9 0.8 0.7 0.6} {1 1 0 1}] == 0.8}
+check "lowest pass is empty when the top fails" {[lowest_passing {0.9 0.8} {0 1}] eq ""}
+check "lowest pass takes the last level when all pass" {[lowest_passing {0.9 0.8 0.7} {1 1 1}] == 0.7}
+proc threshold_runner {threshold levels} { lmap level $levels {expr {$level >= $threshold}} }
+foreach threshold {0.7237 0.812 0.95} {
+    set found [search [list threshold_runner $threshold] $coarse $above $fine]
+    check "vmin search finds $threshold" {$found >= $threshold && $found - $threshold <= 0.0101} "found $found"
 }
+check "vmin search fails when no level reads" {[catch {search [list threshold_runner 1.2] $coarse $above $fine}]}
 
 # Pattern measures of the slice on set waveforms: Q edges of known delay after the wordline
 puts "pattern measures"

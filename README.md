@@ -32,24 +32,38 @@ pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for the always-on sensor hu
 
 ## Results
 
-Each figure comes from a ngspice run of a bench under `signoff sim` on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so the rows that the specification sets on the extracted column are judged on the schematic column for now, and the timed model is not built. The run that made each figure is named in the last column.
+Every figure below comes from the CI run of 2026-12-23 (`make check`, started 23:48 UTC, 1529 s on 8 cores), in which `signoff run` simulated each bench with ngspice on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so the rows that the specification sets on the extracted column are judged on the schematic column, and the timed model and the self-test controller are not built. A corner is the worst one of its row.
 
-| Row | Limit | Measured | Corner | From | Run |
-|---|---|---|---|---|---|
-| function_typical (read errors) | 0 | 0 of 54 bits | tt, 0.9 V | schematic | slice, tt |
-| function_corners (read errors) | 0 | see below | every corner, 0.9 and 1.1 V | schematic | slice |
-| read_access | at most 250 ns | 14.9 ns | tt, 0.9 V | schematic | slice, tt |
-| read_energy | at most 3.5 pJ | 2.60 pJ | tt, 0.9 V | schematic | slice, tt |
-| read_snm_mean, 4-sigma goal | at least 20 mV | 132.6 mV mean, 110.6 mV at 4 sigma | fs_cold | schematic | margins, fs_cold, 50 samples |
-| write_margin_mean, 4-sigma goal | at least 50 mV | 483.6 mV mean, 140.9 mV at 4 sigma | fs_cold | schematic | margins, fs_cold, 50 samples |
-| bitline_ratio | at least 50 | 37129 | sf_hot, 70 C | schematic | bitline, sf_hot |
-| standby_leakage | at most 10 nA a bit | 1.88 nA | ff_hot, 70 C, 0.9 V | schematic | standby, ff_hot |
-| model_agreement | at most 15% | not built | | model | |
-| read_vmin (stretch) | at most 0.75 V | not run yet | ss_cold | schematic | vmin |
-| bias_gain (stretch) | at least 5 | 19.7 | sf_hot | schematic | bitline, sf_hot |
-| logic_bench, logic_reset, logic_slack, logic_routing | 0, 0, 0 ns, 0 | not built | | | |
+| Row | Limit | Measured | Corner | From |
+|---|---|---|---|---|
+| function_typical (read errors) | 0 | 0 of 54 checked bits | tt, 0.9 V | schematic |
+| function_corners (read errors) | 0 | 0 at every corner | all five, 0.9 and 1.1 V | schematic |
+| read_access | at most 250 ns | 51.8 ns | ss_cold | schematic |
+| read_snm_mean | at least 20 mV | 120.2 mV | ff_hot, 50 samples | schematic |
+| read_snm_sigma (stretch) | at most 107.5 mV | 5.55 mV | ss_cold, 50 samples | schematic |
+| read_snm_4sigma_mv (goal) | at least 20 mV | 98.0 mV | worst mean and sigma | schematic |
+| write_margin_mean | at least 50 mV | 149.6 mV | ss_cold, 50 samples | schematic |
+| write_margin_sigma (stretch) | at most 212.5 mV | 49.1 mV | sf_hot, 50 samples | schematic |
+| write_margin_4sigma_mv (goal) | at least 50 mV | -46.7 mV, unmet and open | worst mean and sigma | schematic |
+| bitline_ratio | at least 50 | 957 | ff_hot, 70 C | schematic |
+| standby_leakage | at most 10 nA a bit | 1.88 nA | ff_hot, 70 C, 0.9 V | schematic |
+| read_energy | at most 3.5 pJ | 2.60 pJ | tt, 0.9 V | schematic |
+| model_agreement | at most 15% | not built | | model |
+| read_vmin (stretch) | at most 0.75 V | 0.80 V, missed | ss_cold | schematic |
+| bias_gain (stretch) | at least 5 | 0.50, missed (9.97 at ff_hot, 19.7 at sf_hot) | ss_cold | schematic |
+| logic_bench, logic_reset, logic_slack, logic_routing | 0, 0, 0 ns, 0 | not built | | |
 
-The full table of every corner is written by `make check` to `spec/table.md`.
+The project's own rows, from the same run:
+
+| Row | Limit | Measured | Corner |
+|---|---|---|---|
+| well_settling | at most 100 ns | 7.7 ns | ss_cold, 0.9 V |
+| well_break_before_make | at least 0 ns | 1.01 ns | ff_hot, 1.1 V |
+| sense_delay | at most 80 ns | 17.3 ns | ss_cold |
+| shifter_cold_read (`signoff/pasnwell_cases.toml`) | 0 | 0 | ss, fs and sf at 0 C, VCCD 1.8 and 1.95 V |
+| shifter_cold_access (`signoff/pasnwell_cases.toml`) | at most 250 ns | 64.0 ns | sf at 0 C, VCCD 1.95 V |
+
+Every open item, with its reason, is in `signoff/pending`, which CI prints. `signoff run` writes the full table of a configuration to `build/signoff/NAME/spec/table.md`.
 
 ## Use
 
