@@ -41,7 +41,7 @@ A plain cross-coupled up-shifter with 1 um inputs and 0.42/2 um pull-ups flipped
 Break-before-make of the well switch
 ------------------------------------
 
-With the level shifter's outputs wired straight to the two well switches, 269 fC per row change was drawn from VNW at tt, about 150 fC of it flowing into VDD. Each switch gate is now driven through its own inverter on VNW from the opposite shifter output, so a switch turns off on the fast falling edge of the shifter and on at the slow rising edge. The gap between one switch turning off and the other turning on is 1.0 to 1.6 ns over the corners, and the charge from VNW fell to 196 fC at tt, almost all of it the well's own charge and the shifter's (well bench).
+With the level shifter's outputs wired straight to the two well switches, 269 fC per row select and release was drawn from VNW at tt, about 150 fC of it flowing into VDD (scratch run of the well bench). Each switch gate is now driven through its own inverter on VNW from the opposite shifter output, so a switch turns off on the fast falling edge of the shifter and on at the slow rising edge. The gap between one switch turning off and the other turning on is 1.0 to 1.6 ns over the corners, and the charge from VNW is 208 fC at tt, almost all of it the well's own charge and the shifter's (well bench in CI). The gap rests on the shifter's skew, so the shifter's pull-ups must stay weak and ratioed.
 
 Bitline bench at an operating point
 -----------------------------------
@@ -93,3 +93,13 @@ Read Vmin
 ---------
 
 The column pair reads at 0.8 V at ``ss_cold`` and fails at 0.79 V and below, against the stretch goal of 0.75 V (vmin bench in CI and a run of the two-round search). At 0.75 V Q no longer moves on writes either, where the written bitline is driven to VDD, so the sense stage and up-shifter at VCCD of 1.62 V set the limit there, not the cell.
+
+Sense trip by corner
+--------------------
+
+The DC trip of the skewed inverter is 350 mV at tt, 369 mV at ``ss_cold``, 416 mV at ``fs_cold``, 288 mV at ``sf_hot`` and 421 mV at ``ff_hot`` (sense bench in CI). The lowest hot trip is at ``sf_hot``, where the wrong bitline stays below 1 mV through a read. The plan had expected the lowest trip at the corner it called ``fs_cold``, which in this kit is slow NMOS.
+
+Length of the slice run
+-----------------------
+
+The first slice run limited the time step to 0.2 ns, which forces at least 55,000 points over the 11 us pattern, and it had not finished after 10 minutes. With a limit of 2 ns the step still shrinks at every edge, and one corner takes about 9 minutes on one core.

@@ -50,8 +50,8 @@ The plan was reviewed before design by reading the specification and the plan an
    * - R8
      - The skewed inverter's trip moves strongly with corner, and the wrong bitline's leakage rise must stay below the lowest hot trip.
      - low
-     - The trip is stated for each corner in the design notes.
-     - sense bench (``sense_trip_mv``), bitline (bitline_ratio) and slice at ``ff_hot`` and ``sf_hot``
+     - The trip is stated for each corner in the design notes. The lowest hot trip is 288 mV at ``sf_hot``, where the wrong bitline stays below 1 mV. At ``ff_hot`` with VDD at 1.1 V the wrong bitline reaches 258 mV against a trip of about 420 mV, over the 0.2 V budget, and a longer access device is the recorded fix.
+     - sense bench (``sense_trip_mv``), bitline (bitline_ratio) and slice (``wrong_bitline_mv``) at every corner
    * - C1
      - A write that changes one bit must lift the row's shared cell ground with the current of one flipping cell, so a clamp sized for sixteen flipping cells barely lifts it, and no bench wrote one bit.
      - high
