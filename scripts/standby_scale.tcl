@@ -4,6 +4,7 @@
 # Instances of each group in the macro, against one in the standby bench
 set counts {i_array_na 8 i_rowsel_na 1 i_rowidle_na 63 i_colper_na 8 i_control_na 1}
 set bits 1024
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 proc fail {message} {
     puts stderr "standby_scale: $message"
@@ -16,14 +17,9 @@ proc read_figures {path names} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set figures {}
-    foreach name $names {
-        set found [regexp -all -inline -line "^$name = (\\S*)\\s*$" $text]
-        if {[llength $found] != 2} { fail "expected one line '$name = number' in $path, found [expr {[llength $found] / 2}]" }
-        set value [lindex $found 1]
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { fail "$name is not a number: '$value'" }
+    if {[catch {parse_figures $text $names} figures]} { fail "$figures in $path" }
+    dict for {name value} $figures {
         if {$value < 0} { fail "$name is negative ($value): a supply sinks current, so the bench is wrong" }
-        dict set figures $name $value
     }
     return $figures
 }

@@ -2,6 +2,7 @@
 # Read Vmin of the column pair by a search over VDD
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts figures.tcl]
 
 # Coarse levels run together, then 4 fine levels between the lowest pass and the next coarse level,
 # so the search takes two rounds of runs and resolves 10 mV.
@@ -12,19 +13,6 @@ set fine 4
 proc fail {message} {
     puts stderr "vmin: $message"
     exit 1
-}
-
-# Take 'name = number' figures from ngspice's output, each exactly once
-proc parse_figures {text names} {
-    set figures {}
-    foreach name $names {
-        set found [regexp -all -inline -line "^$name = (\\S*)\\s*$" $text]
-        if {[llength $found] != 2} { error "expected one line '$name = number', found [expr {[llength $found] / 2}]" }
-        set value [lindex $found 1]
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { error "$name is not a number: '$value'" }
-        dict set figures $name $value
-    }
-    return $figures
 }
 
 # Lowest level that passes with every higher level passing; levels run from high to low. Empty if the first fails.
