@@ -32,7 +32,7 @@ pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for the always-on sensor hu
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 (`make check`, started 23:48 UTC, 1529 s on 8 cores), in which `signoff run` simulated each bench with ngspice on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so the rows that the specification sets on the extracted column are judged on the schematic column, and the timed model and the self-test controller are not built. A corner is the worst one of its row.
+Every figure below comes from the clean-clone CI run started 2026-12-24 00:21 UTC (`make check`, 1242 s on 8 cores), in which `signoff run` simulated each bench with ngspice on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so the rows that the specification sets on the extracted column are judged on the schematic column, and the timed model and the self-test controller are not built. A corner is the worst one of its row.
 
 | Row | Limit | Measured | Corner | From |
 |---|---|---|---|---|
