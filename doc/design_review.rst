@@ -65,5 +65,5 @@ The plan was reviewed before design by reading the specification and the plan an
    * - C3
      - A user who idles the macro with a clock gate that stops low leaves a wordline on with both bitlines floating, and leakage charges the wrong bitline into the sense stage.
      - medium
-     - The case holds. At ``ff_hot`` with VDD at 1.1 V the biased leakage of 63 cells into a bitline at 0 is 52 nA (bitline bench), about 0.5 V a microsecond on 100 fF, so the wrong bitline reaches the sense trip about a microsecond after CLK stops low. The port table in the README requires CLK to be parked high with a clock gate that stops high. The datasheet and the timed model's flag of a CLK held low are not built yet and stand in ``signoff/pending``.
+     - The case holds. At ``ff_hot`` with VDD at 1.1 V the biased leakage of 63 cells into a bitline at 0 is 52 nA (bitline bench), about 0.5 V a microsecond on 100 fF, so by that rate the wrong bitline would reach the sense trip about a microsecond after CLK stops low. This is an estimate from the leakage figure, and no transient with CLK parked low was run. The port table in the README requires CLK to be parked high with a clock gate that stops high. The datasheet and the timed model's flag of a CLK held low are not built yet and stand in ``signoff/pending``.
      - bitline bench at ``ff_hot`` (leakage figure); no row yet
