@@ -103,3 +103,13 @@ Length of the slice run
 -----------------------
 
 The first slice run limited the time step to 0.2 ns, which forces at least 55,000 points over the 11 us pattern, and it had not finished after 10 minutes. With a limit of 2 ns the step still shrinks at every edge, and one corner takes about 9 minutes on one core.
+
+Measures that find nothing
+--------------------------
+
+In the first Vmin search at 0.7 V the access measures found no edge on Q, and the bench still printed an access time of 0, because its running maximum started at 0. A failed ngspice measure keeps its old value, so every measure of the generated benches now starts at a sentinel and prints an error when it is still there, which voids the run. The Vmin search counts such a missing edge as a failed read and stops on any other ngspice error.
+
+Leakage of the level shifter
+----------------------------
+
+The input inverter's PMOS of the level shifter leaks with its full VDD across it on the selected row, about 4 nA a row at ``ff_hot`` with VDD at 1.1 V (scratch run of the well bench). Its length was raised from 0.15 to 0.25 um. The selected row's figure was not measured again after the change.

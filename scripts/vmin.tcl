@@ -45,11 +45,14 @@ proc search {runner coarse above fine} {
     return [expr {$lower eq "" ? $pass : $lower}]
 }
 
-# Judge one run: a simulation that stopped ends the search, a read that went wrong fails this supply.
-# A measure that found no edge on Q is a failed read too, since Q never switched.
+# Judge one run: a simulation that stopped or any other ngspice error ends the search, a read that went
+# wrong fails this supply. A measure that found no edge on Q is a failed read too, since Q never switched.
 proc judge {output vdd} {
     if {[regexp -nocase -line {^.*(timestep too small|simulation\(s\) aborted|fatal error|undefined parameter).*$} $output line]} {
         error "ngspice stopped at $vdd V: $line"
+    }
+    foreach line [regexp -all -inline -line {^(?:Error|ERROR)\M.*$} $output] {
+        if {![string match "Error: measure *" $line]} { error "ngspice at $vdd V: $line" }
     }
     if {[catch {parse_figures $output {read_errors read_bits}} figures]} { error "$figures at $vdd V" }
     if {[dict get $figures read_bits] < 1} { error "no bit was checked at $vdd V" }

@@ -60,6 +60,7 @@ check "vmin fails a read error" {[judged vmin_read_error.log] == 0}
 check "vmin fails an access edge not found" {[judged vmin_missed_edge.log] == 0}
 check "vmin stops on an aborted simulation" {[catch {judged vmin_aborted.log}]}
 check "vmin stops on a garbled figure" {[catch {judged vmin_garbled.log}]}
+check "vmin stops on any other ngspice error" {[catch {judged vmin_other_error.log}]}
 check "lowest pass stops at the first failure" {[lowest_passing {0.9 0.8 0.7 0.6} {1 1 0 1}] == 0.8}
 check "lowest pass is empty when the top fails" {[lowest_passing {0.9 0.8} {0 1}] eq ""}
 check "lowest pass takes the last level when all pass" {[lowest_passing {0.9 0.8 0.7} {1 1 1}] == 0.7}

@@ -55,13 +55,13 @@ Every figure below comes from the clean-clone CI run started 2026-12-24 00:21 UT
 
 The project's own rows, from the same run:
 
-| Row | Limit | Measured | Corner |
-|---|---|---|---|
-| well_settling | at most 100 ns | 7.7 ns | ss_cold, 0.9 V |
-| well_break_before_make | at least 0 ns | 1.01 ns | ff_hot, 1.1 V |
-| sense_delay | at most 80 ns | 17.3 ns | ss_cold |
-| shifter_cold_read (`signoff/pasnwell_cases.toml`) | 0 | 0 | ss, fs and sf at 0 C, VCCD 1.8 and 1.95 V |
-| shifter_cold_access (`signoff/pasnwell_cases.toml`) | at most 250 ns | 64.0 ns | sf at 0 C, VCCD 1.95 V |
+| Row | Limit | Measured | Corner | From |
+|---|---|---|---|---|
+| well_settling | at most 100 ns | 7.7 ns | ss_cold, 0.9 V | schematic |
+| well_break_before_make | at least 0 ns | 1.01 ns | ff_hot, 1.1 V | schematic |
+| sense_delay | at most 80 ns | 17.3 ns | ss_cold | schematic |
+| shifter_cold_read (`signoff/pasnwell_cases.toml`) | 0 | 0 | ss, fs and sf at 0 C, VCCD 1.8 and 1.95 V | schematic |
+| shifter_cold_access (`signoff/pasnwell_cases.toml`) | at most 250 ns | 64.0 ns | sf at 0 C, VCCD 1.95 V | schematic |
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints. `signoff run` writes the full table of a configuration to `build/signoff/NAME/spec/table.md`.
 
@@ -92,7 +92,7 @@ No block of the macro is a feedback amplifier or self-biased, so no stability or
 | VCCD | supply | 1.8 V (1.62 to 1.95 V) | output up-shifters |
 | VSS | ground | 0 V | substrate and sources |
 
-VNW must rise with or before VDD and fall with or after it. With VDD up and VNW below about 0.45 V, every row well leaks into the VNW rail (13 uA a row at tt and 125 uA a row at ff_hot with VDD at 1.1 V, from a DC sweep on the well bench).
+VNW must rise with or before VDD and fall with or after it. With VDD up and VNW below about 0.45 V, every row well leaks into the VNW rail: 13 uA a row at tt and 125 uA a row at ff_hot with VDD at 1.1 V. These figures come from one DC sweep of VNW on the schematic well switch, run outside CI while the switch was designed. The power-up bench is not built yet.
 
 ## Layout of the repository
 
