@@ -3,7 +3,7 @@ sense stage bench
 
 * read 0 to set Q, then read 1, read 0, read 1 with a pre-discharge phase after each
 .param tread0=100n tread1=1100n tread2=2100n tread3=3100n
-.param access=500n ramp=30n fall=10n leak=0.2
+.param access=500n ramp=30n fall=10n
 
 * supplies, each with an ammeter on the block under test
 vdd vdd 0 {vdd}
@@ -11,21 +11,28 @@ vccd vccd 0 {vccd}
 vdd_meter vdd vdd_dut 0
 vccd_meter vccd vccd_dut 0
 
-* drive the bitlines through 100 kohm
-* The read bitline ramps to VDD at about 30 mV/ns. The other one creeps to 0.2 V over the access phase, which is
-* the largest leakage rise of 63 unselected cells, so the sense stage is shown to ignore it.
+* drive the bitlines
+* The read bitline ramps to VDD at about 30 mV/ns through 100 kohm. The other one is left to the leakage of the
+* 63 held cells, 52 nA at ff, 70 C and 1.1 V, which would raise it by 0.26 V over the access phase without the
+* keeper. Each bitline is pre-discharged through the same 100 kohm after every access.
+.param ileak=52n
 vbl drive_bl 0 pwl(0 0
-+ {tread0} 0 {tread0+access} {leak} {tread0+access+fall} 0
 + {tread1} 0 {tread1+ramp} {vdd} {tread1+access} {vdd} {tread1+access+fall} 0
-+ {tread2} 0 {tread2+access} {leak} {tread2+access+fall} 0
 + {tread3} 0 {tread3+ramp} {vdd} {tread3+access} {vdd} {tread3+access+fall} 0)
 vblb drive_blb 0 pwl(0 0
 + {tread0} 0 {tread0+ramp} {vdd} {tread0+access} {vdd} {tread0+access+fall} 0
-+ {tread1} 0 {tread1+access} {leak} {tread1+access+fall} 0
-+ {tread2} 0 {tread2+ramp} {vdd} {tread2+access} {vdd} {tread2+access+fall} 0
-+ {tread3} 0 {tread3+access} {leak} {tread3+access+fall} 0)
-rbl drive_bl bl 100k
-rblb drive_blb blb 100k
++ {tread2} 0 {tread2+ramp} {vdd} {tread2+access} {vdd} {tread2+access+fall} 0)
+vconbl con_bl 0 pwl(0 1 {tread0} 1 {tread0+1n} 0 {tread0+access} 0 {tread0+access+1n} 1
++ {tread2} 1 {tread2+1n} 0 {tread2+access} 0 {tread2+access+1n} 1)
+vconblb con_blb 0 pwl(0 1 {tread1} 1 {tread1+1n} 0 {tread1+access} 0 {tread1+access+1n} 1
++ {tread3} 1 {tread3+1n} 0 {tread3+access} 0 {tread3+access+1n} 1)
+sbl drive_bl bl con_bl 0 drive
+sblb drive_blb blb con_blb 0 drive
+.model drive sw vt=0.5 vh=0.1 ron=100k roff=1e15
+ileakbl 0 bl pwl(0 0 {tread0} 0 {tread0+1n} {ileak} {tread0+access} {ileak} {tread0+access+1n} 0
++ {tread2} 0 {tread2+1n} {ileak} {tread2+access} {ileak} {tread2+access+1n} 0)
+ileakblb 0 blb pwl(0 0 {tread1} 0 {tread1+1n} {ileak} {tread1+access} {ileak} {tread1+access+1n} 0
++ {tread3} 0 {tread3+1n} {ileak} {tread3+access} {ileak} {tread3+access+1n} 0)
 cbl bl 0 100f
 cblb blb 0 100f
 
@@ -84,7 +91,15 @@ if wrong gt 0
   echo "Error: Q took the wrong value at $&wrong of 8 checks"
 end
 
+* highest level of the bitline left to leakage, over every access
+meas tran wrong0 max v(bl) from=100n to=600n
+meas tran wrong1 max v(blb) from=1100n to=1600n
+meas tran wrong2 max v(bl) from=2100n to=2600n
+meas tran wrong3 max v(blb) from=3100n to=3600n
+let wrong_bitline_mv = max(max(wrong0, wrong1), max(wrong2, wrong3)) * 1000
+
 echo "t_sense_ns = $&t_sense_ns"
+echo "wrong_bitline_mv = $&wrong_bitline_mv"
 echo "i_hold_vccd_na = $&i_hold_vccd_na"
 echo "i_hold_vdd_na = $&i_hold_vdd_na"
 echo "e_read_fj = $&e_read_fj"

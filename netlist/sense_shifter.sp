@@ -15,6 +15,13 @@ xbp S SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 xbnb SB SNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbpb SB SNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* hold the other bitline at 0 once a read resolves
+* Leakage of the held cells would otherwise raise it by up to 0.26 V over a long access phase (ff, 70 C, 1.1 V).
+* The keeper turns on only after the read bitline has tripped its own sense inverter, so it never fights the read
+* current, and a long channel keeps the load on the buffer small.
+xkb BLB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk BL SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * pull down one side of the latch
 * 2 um so that a 0.9 V gate beats the pull-up at slow NMOS, 0 C and VCCD 1.95 V
 xn1 QB S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

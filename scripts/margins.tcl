@@ -1,0 +1,138 @@
+#!/usr/bin/env tclsh
+# Read and write margins of one cell
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts figures.tcl]
+
+set figures {read_snm_mv write_margin_mv write_time_ns self_writes}
+set recorded {P0 P1 WLEN WEN}
+
+proc fail {message} {
+    puts stderr "margins: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Turn the drive deck's table (time, then one column a node) into PWL sources on the given nodes
+proc drive_sources {text nodes {tolerance 0.002}} {
+    set rows [lmap line [split [string trim $text] \n] { string trim $line }]
+    if {[llength $rows] < 3} { error "the drive table has [llength $rows] lines" }
+    set columns [llength [lindex $rows 0]]
+    if {$columns != [llength $nodes] + 1} { error "the drive table has $columns columns for [llength $nodes] nodes" }
+    set points [lrepeat [llength $nodes] {}]
+    set last -1
+    foreach row [lrange $rows 1 end] {
+        if {[llength $row] != $columns} { error "a drive line has [llength $row] values: '$row'" }
+        foreach value $row {
+            if {![string is double -strict $value]} { error "a drive line holds '$value'" }
+        }
+        set time [lindex $row 0]
+        if {$time <= $last} { continue }
+        set last $time
+        for {set i 0} {$i < [llength $nodes]} {incr i} {
+            lset points $i [concat [lindex $points $i] [list $time [lindex $row [expr {$i + 1}]]]]
+        }
+    }
+    set lines {}
+    foreach node $nodes list $points {
+        lappend lines "v[string tolower $node] $node 0 pwl([join [simplify $list $tolerance] { }])"
+    }
+    return $lines
+}
+
+# Drop the points of a waveform {t v t v ...} that lie within tolerance of the line through their neighbours
+# that are kept, since every PWL point is a breakpoint that costs the transient time steps
+proc simplify {points tolerance} {
+    set count [expr {[llength $points] / 2}]
+    if {$count <= 2} { return $points }
+    set keep [lrepeat $count 0]
+    lset keep 0 1
+    lset keep end 1
+    set spans [list [list 0 [expr {$count - 1}]]]
+    while {[llength $spans]} {
+        set spans [lassign $spans span]
+        lassign $span first last
+        lassign [lrange $points [expr {2 * $first}] [expr {2 * $first + 1}]] t0 v0
+        lassign [lrange $points [expr {2 * $last}] [expr {2 * $last + 1}]] t1 v1
+        set worst 0
+        set index -1
+        for {set i [expr {$first + 1}]} {$i < $last} {incr i} {
+            lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 1}]] t v
+            set error [expr {abs($v - ($v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)))}]
+            if {$error > $worst} {
+                set worst $error
+                set index $i
+            }
+        }
+        if {$worst > $tolerance} {
+            lset keep $index 1
+            lappend spans [list $first $index] [list $index $last]
+        }
+    }
+    set kept {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $keep $i]} { lappend kept {*}[lrange $points [expr {2 * $i}] [expr {2 * $i + 1}]] }
+    }
+    return $kept
+}
+
+# Stop on any ngspice error, since every measure of these decks is needed
+proc check_output {output name} {
+    if {[regexp -nocase -line {^.*(timestep too small|simulation\(s\) aborted|fatal error|undefined parameter|^error\M).*$} $output line]} {
+        error "$name: $line"
+    }
+}
+
+# Make a deck from signoff's header and netlist and a generated bench, whose own includes are dropped
+proc deck_text {bench} {
+    global root env
+    set header [read_text $env(SIGNOFF_HEADER)]
+    set body [read_text [file join $root benches $bench]]
+    set title [string range $body 0 [string first \n $body]]
+    set body [string range $body [string length $title] end]
+    regsub -all -line {^\.include \.\./netlist/\S+$} $body "" body
+    set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    return "$title$header\n.include $env(SIGNOFF_NETLIST)\n.include $kit\n$body"
+}
+
+proc run_deck {name bench} {
+    global env
+    set path [file join $env(SIGNOFF_DIR) $name]
+    set channel [open $path.sp w]
+    puts $channel [deck_text $bench]
+    close $channel
+    puts "margins: running $bench"
+    if {[catch {exec sh -c "cd '$env(SIGNOFF_DIR)' && ngspice -b '$path.sp' > '$path.log' 2>&1"} message]} {
+        error "ngspice failed on $bench: $message\n[string range [read_text $path.log] end-2000 end]"
+    }
+    set output [read_text $path.log]
+    check_output $output $bench
+    return $output
+}
+
+if {[info script] eq $argv0} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
+        if {![info exists env($name)]} { fail "$name is not set; run under signoff" }
+    }
+
+    # record the row driver's inputs in one write cycle
+    if {[catch {run_deck drive margins_drive.sp} output]} { fail $output }
+    set table [file join $env(SIGNOFF_DIR) drive.txt]
+    if {![file exists $table]} { fail "the drive deck wrote no drive.txt" }
+    if {[catch {drive_sources [read_text $table] $recorded} sources]} { fail $sources }
+    set channel [open [file join $env(SIGNOFF_DIR) drive.sp] w]
+    puts $channel [join $sources \n]
+    close $channel
+
+    # write both sides and take the butterfly
+    if {[catch {run_deck write margins_write.sp} output]} { fail $output }
+    foreach line [regexp -all -inline -line {^side .*$} $output] { puts "margins: $line" }
+    if {[catch {parse_figures $output $figures} values]} { fail $values }
+    dict for {name value} $values { puts "$name = $value" }
+}
