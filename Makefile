@@ -5,7 +5,7 @@ CONFIG := signoff/pasnwell.toml
 CASES := signoff/pasnwell_cases.toml
 CORNER ?= tt
 
-.PHONY: all netlists slice check test signoff sweep clean
+.PHONY: all netlists layout slice check test signoff sweep clean
 
 all: slice
 
@@ -13,6 +13,12 @@ all: slice
 netlists:
 	tclsh scripts/gen_netlists.tcl
 	tclsh scripts/gen_benches.tcl
+
+# Draw the array tile into build/layout
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../scripts/layout_tile.tcl </dev/null
 
 # Run the whole circuit through its pattern at one corner
 slice: netlists
