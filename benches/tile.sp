@@ -5,11 +5,13 @@ pasnwell array tile read
 vvdd vdd_rail 0 {vdd}
 vvnw vnw_rail 0 {vnw}
 
-* row 0 selected from 100 ns, rows 1 to 7 held, every row select through its level shifter
-vrows ROWS 0 pwl(0 0 50n 0 51n {vdd})
-vrowh ROWH 0 0
-xlss ROWS SELS SELBS vdd_rail vnw_rail 0 level_shifter
-xlsh ROWH SELH SELBH vdd_rail vnw_rail 0 level_shifter
+* row 0 selected from 50 ns and its wordline from 100 ns, rows 1 to 7 held; selects at VNW levels through 10 kohm
+vsels SELSD 0 pwl(0 0 50n 0 51n {vnw})
+vselbs SELBSD 0 pwl(0 {vnw} 50n {vnw} 51n 0)
+rsels SELSD SELS 10k
+rselbs SELBSD SELBS 10k
+vselh SELH 0 0
+vselbh SELBH 0 {vnw}
 vwls WLBS 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 vwlh WLBH 0 {vdd}
 vwsel WSEL 0 0
