@@ -3,9 +3,10 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/pasnwell.toml
 CASES := signoff/pasnwell_cases.toml
+TILE := signoff/array_tile.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout slice check test signoff sweep clean
+.PHONY: all netlists layout picture slice check test signoff sweep clean
 
 all: slice
 
@@ -19,13 +20,18 @@ layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../scripts/layout_tile.tcl </dev/null
+	test -s build/layout/array_tile.gds || { echo "layout: no GDS was written"; exit 1; }
+
+# Redraw doc/array_tile.png from the tile's GDS
+picture: layout
+	$(PYTHON_EXE) scripts/plot_tile.py
 
 # Run the whole circuit through its pattern at one corner
-slice: netlists
+slice: netlists layout
 	$(SIGNOFF) sim $(CONFIG) slice --corner $(CORNER)
 
 # Run one bench at one corner, for example: make bench BENCH=margins CORNER=fs_cold
-bench: netlists
+bench: netlists layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the project's own tests
@@ -33,12 +39,14 @@ test:
 	tclsh tests/run.tcl
 
 # Run every sign-off configuration whole
-signoff: netlists
+signoff: netlists layout
+	$(SIGNOFF) run $(TILE)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CASES)
 
 # What CI runs: sign-off first, then the project's own tests, whose summary ends the output
-check: netlists
+check: netlists layout
+	$(SIGNOFF) run $(TILE)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CASES)
 	tclsh tests/run.tcl

@@ -113,3 +113,63 @@ Leakage of the level shifter
 ----------------------------
 
 The input inverter's PMOS of the level shifter leaks with its full VDD across it on the selected row, about 4 nA a row at ``ff_hot`` with VDD at 1.1 V (scratch run of the well bench). Its length was raised from 0.15 to 0.25 um. The selected row's figure was not measured again after the change.
+
+Array tile layout
+-----------------
+
+The array tile (8 rows by 2 columns) is drawn by ``scripts/layout_tile.tcl`` in Magic from the kit's ``nfet_01v8`` and ``pfet_01v8`` generators, with the device sizes read from ``netlist/bitcell.sp``, ``netlist/well_switch.sp`` and ``netlist/write_assist.sp``. You build it with ``make layout``, which writes ``build/layout/array_tile.gds``, and ``make picture`` redraws ``doc/array_tile.png`` from it.
+
+.. image:: array_tile.png
+
+Three subcells are drawn and then placed row by row, all rows in one orientation:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Subcell
+     - Size (um)
+     - Contents
+   * - ``array_cell``
+     - 4.4 by 5.4
+     - One bitcell. Both halves are drawn by one procedure, the right half mirrored. The access and pull-up PMOS sit in the row's n-well strip and the pull-downs below it, with their gates joined in poly. The cross-coupling wires run on two metal1 tracks between the wells and are the only part that is not mirrored.
+   * - ``array_switch``
+     - 6.6 by 5.4
+     - The row's well switch. Its gate inverters and VNW switch sit in one VNW well column shared by all rows, and its VDD switch in the row's own strip.
+   * - ``array_footer``
+     - 9.3 by 5.4
+     - The row's write-assist footer. The 8 um bleeder lies along the bottom of the row.
+
+Column 1 is the mirror image of column 0, with a tap column between them that ties the substrate to VSS and each row's strip to its well. Each row's well strip is separated from the next row's by that row's NMOS region (1.7 um against the 1.27 um n-well spacing). Bitlines, VDD and VSS run vertically in metal2, and wordlines and cell grounds horizontally in metal1. Every port is labelled on metal in the top cell.
+
+The bitcell occupies 23.8 um2 against the plan's 15 um2. The access and pull-up devices (2 and 2.5 um wide) set the row pitch, and no diffusion is shared between devices, since each is a separate generator cell. The whole tile covers 1178.4 um2, or 73.7 um2 a bit, because every row of this 2-column tile carries its own well switch and footer (``array_tile.area_um2`` from ``signoff run signoff/array_tile.toml``, which passed DRC in the kit's KLayout deck and in Magic's full rules, and LVS).
+
+Magic's C-only extraction of the tile gives 10.0 to 10.2 fF of wiring and coupling on each bitline per 8 rows (``signoff extract signoff/array_tile.toml array_tile``), against the 3 fF a tile that the schematic estimated. A 64-row bitline therefore carries about 81 fF of wiring instead of 24 fF, besides its access drains. The ``cbl_rest`` load of the 14 unpopulated columns in ``scripts/gen_benches.tcl`` still holds the estimate of 95 fF. Set from the extraction, it would be about 152 fF. The well strip of a row extracts at 9.3 fF, 5.7 fF of it to the substrate.
+
+The tile's own row, a read through the extracted tile with row 0 selected and its bitline held at 0, gave these figures in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read current
+     - Leakage of the 7 held cells into the other bitline
+   * - ``tt``
+     - 6.88 uA
+     - 2.1 pA
+   * - ``ss_cold``
+     - 1.85 uA
+     - 0.018 pA
+   * - ``ff_hot``
+     - 50.1 uA
+     - 5.8 nA
+
+The column, slice, bitline, standby and column-read benches now simulate the extracted tile, and the tile's wire-load estimates are gone from the netlists. The extracted tile is flat, so the benches reach a cell's storage nodes as ``xcol.xt2.xc5_0_q``. Such a probe does not exist in the schematic tile, so these benches can't run with ``--schematic``.
+
+The first cuts failed in these ways:
+
+- LVS found 447 nets against 111 in the schematic, with no bitline reaching its access devices. The device generator drops the contacts from diffusion to metal1 when Magic's units are set to microns, so every device is now made in the default units.
+- The mirrored column alone broke diffusion spacing and the contact-to-gate rule. ``sideways`` flips a cell about its bounding box, which the generated devices make 0.06 um wider than the cell's pitch, so the flipped cell is moved back by that overhang.
+- The joined pull-up and pull-down gates left a poly notch of 0.055 um, because the pull-down's gate is 0.3 um long and the joining line 0.15 um. The line keeps the pull-down's length up to the upper cross-coupling track.
+- A second run of the script kept the first run's instances, because ``load -force`` reads a saved cell back. ``make layout`` now starts from an empty ``build/layout``.
+
+A planted fault (``tests/faults/merged_row_wells.patch``) draws the tap column's n-well over the whole row pitch, which merges the well strips of all rows. LVS reports the shorted NW ports in the ``faults`` check of the same run.

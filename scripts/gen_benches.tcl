@@ -33,14 +33,16 @@ proc pwl {name node levels} {
     return "$name $node 0 pwl([join $points { }])"
 }
 
+# Prefix of a cell's inner nodes. The tile is simulated as its flat extracted netlist, whose
+# nets carry the schematic path with underscores (xc5_0_q), so these probes fail on --schematic.
 proc cell {r c} {
     global selected
-    if {$c > 1} { return "xrow$c" }
-    return "xcol.xt[expr {$r >> 3}].xc[expr {$r & 7}]_$c"
+    if {$c > 1} { return "xrow$c." }
+    return "xcol.xt[expr {$r >> 3}].xc[expr {$r & 7}]_${c}_"
 }
 proc store {r c value} {
     set name [cell $r $c]
-    return ".ic v($name.q)=[expr {$value ? "{vdd}" : "0"}] v($name.qb)=[expr {$value ? "0" : "{vdd}"}]"
+    return ".ic v(${name}q)=[expr {$value ? "{vdd}" : "0"}] v(${name}qb)=[expr {$value ? "0" : "{vdd}"}]"
 }
 proc level {value} { expr {$value ? "{vccd}" : "0"} }
 
@@ -255,7 +257,7 @@ for {set r 0} {$r < 64} {incr r} {
 }
 set probe [cell $selected 0]
 set held [cell 0 0]
-lappend lines "" ".control" "save i(vbl) i(vblb) v($probe.q) v($held.qb) v(vdd_rail)" "tran 1n [expr {[llength $stages] * $phase}]n"
+lappend lines "" ".control" "save i(vbl) i(vblb) v(${probe}q) v(${held}qb) v(vdd_rail)" "tran 1n [expr {[llength $stages] * $phase}]n"
 lappend lines "let vdd_level = v(vdd_rail)\[0\]" "let half_vdd = vdd_level / 2"
 lappend lines "* currents over the last 50 ns of each phase"
 set index 0
@@ -263,7 +265,7 @@ foreach stage $stages {
     set from [expr {($index + 1) * $phase - 50}]n
     set to [expr {($index + 1) * $phase - 1}]n
     lappend lines {*}[measure ibl$index "avg i(vbl) from=$from to=$to"] {*}[measure iblb$index "avg i(vblb) from=$from to=$to"]
-    lappend lines {*}[measure qs$index "find v($probe.q) at=$to"] {*}[measure qh$index "find v($held.qb) at=$to"]
+    lappend lines {*}[measure qs$index "find v(${probe}q) at=$to"] {*}[measure qh$index "find v(${held}qb) at=$to"]
     lappend lines "if qs$index lt half_vdd or qh$index lt half_vdd" "  echo \"Error: a cell lost its data in phase $index\"" "end"
     incr index
 }

@@ -41,9 +41,5 @@ for {set t 0} {$t < 8} {incr t} {
     set low [expr {8 * $t}]
     lappend lines "xt$t BL0 BLB0 BL1 BLB1 [bus WLB $top $low] [bus WSEL $top $low] [bus WSELB $top $low] [bus SEL $top $low] [bus SELB $top $low] [bus NW $top $low] [bus VSSR $top $low] VDD VNW VSS array_tile"
 }
-lappend lines "* wire estimates of the schematic tiles, kept out of the tile so that it can be compared with its layout:"
-lappend lines "* bitline 20 um a tile, wordline 12 um and VSSR 12 um at 0.15 fF/um, well strip 12 um to substrate"
-foreach net {BL0 BLB0 BL1 BLB1} { lappend lines "cw$net $net VSS 24f" }
-for {set r 63} {$r >= 0} {incr r -1} { lappend lines "cwWLB$r WLB$r VSS 1.8f" "cwNW$r NW$r VSS 5f" "cwVSSR$r VSSR$r VSS 1.8f" }
 lappend lines ".ends column"
 write_file $root/netlist/column.sp $lines
