@@ -165,6 +165,8 @@ The tile's own row, a read through the extracted tile with row 0 selected and it
 
 The column, slice, bitline, standby and column-read benches now simulate the extracted tile, and the tile's wire-load estimates are gone from the netlists. The extracted tile is flat, so the benches reach a cell's storage nodes as ``xcol.xt2.xc5_0_q``. Such a probe does not exist in the schematic tile, so these benches can't run with ``--schematic``.
 
+Two benches were run on the extracted tile at one corner each with ``signoff sim``. The bitline bench at ``tt`` gave a read-to-leakage ratio of 12130 and a bias gain of 5.72. The column read at kit ``sf``, 0 C and VCCD of 1.8 V (``signoff/pasnwell_cases.toml``) read all 4 bits with an access time of 92.0 ns. The slice and the other corners have not been run on the extracted tile yet.
+
 The first cuts failed in these ways:
 
 - LVS found 447 nets against 111 in the schematic, with no bitline reaching its access devices. The device generator drops the contacts from diffusion to metal1 when Magic's units are set to microns, so every device is now made in the default units.
