@@ -30,9 +30,6 @@ foreach r $rows {
     lappend lines "xs$r SEL$r SELB$r NW$r VDD VNW VSS well_switch"
     lappend lines "xa$r WSEL$r WSELB$r VSSR$r VDD VSS write_assist"
 }
-lappend lines "* wire estimates: bitline 20 um, wordline 12 um and VSSR 12 um at 0.15 fF/um, well strip 12 um to substrate"
-foreach c {0 1} { lappend lines "cbl$c BL$c VSS 3f" "cblb$c BLB$c VSS 3f" }
-foreach r $rows { lappend lines "cwl$r WLB$r VSS 1.8f" "cnw$r NW$r VSS 5f" "cvssr$r VSSR$r VSS 1.8f" }
 lappend lines ".ends array_tile"
 write_file $root/netlist/array_tile.sp $lines
 
