@@ -13,6 +13,7 @@ all: slice
 netlists:
 	tclsh scripts/gen_netlists.tcl
 	tclsh scripts/gen_benches.tcl
+	tclsh scripts/gen_sequences.tcl
 
 # Run the whole circuit through its pattern at one corner
 slice: netlists

@@ -36,7 +36,7 @@ The plan was reviewed before design by reading the specification and the plan an
      - VDD up before VNW forward biases the row wells into the VNW rail.
      - medium
      - The datasheet requires VNW to rise with or before VDD and fall with or after it. No cheap circuit fix exists, because a gate driven from VDD would need its body at the higher of VDD and VNW.
-     - a DC sweep of VNW with VDD up, run once on the well bench (not in CI); the power-up bench is not built yet and stands in ``signoff/pending``
+     - power-up bench in both orders at every corner (powerup_forward_bias, powerup_wells, and the printed powerup_forward_bias_reversed and powerup_vnw_current). The datasheet's order still misses its bound, see the design notes.
    * - R6
      - The read-energy budget undercounted the clock, latch and well energy.
      - medium
@@ -65,5 +65,5 @@ The plan was reviewed before design by reading the specification and the plan an
    * - C3
      - A user who idles the macro with a clock gate that stops low leaves a wordline on with both bitlines floating, and leakage charges the wrong bitline into the sense stage.
      - medium
-     - The case holds. At ``ff_hot`` with VDD at 1.1 V the biased leakage of 63 cells into a bitline at 0 is 52 nA (bitline bench), about 0.5 V a microsecond on 100 fF, so by that rate the wrong bitline would reach the sense trip about a microsecond after CLK stops low. This is an estimate from the leakage figure, and no transient with CLK parked low was run. The port table in the README requires CLK to be parked high with a clock gate that stops high. The datasheet and the timed model's flag of a CLK held low are not built yet and stand in ``signoff/pending``.
-     - bitline bench at ``ff_hot`` (leakage figure); no row yet
+     - The case holds. At ``ff_hot`` with VDD at 1.1 V the biased leakage of 63 cells into a bitline at 0 is 52 nA (bitline bench), about 0.5 V a microsecond on 100 fF, so by that rate the wrong bitline would reach the sense trip about a microsecond after CLK stops low. That estimate leaves out the selected cell's own access device, which holds the wrong bitline near one PMOS threshold. The parked-clock transient at ``ff_hot`` showed the bitline stopping at 359 mV, below the trip. The port table in the README requires CLK to be parked high with a clock gate that stops high. The datasheet and the timed model's flag of a CLK held low are not built yet and stand in ``signoff/pending``.
+     - parked-clock bench at ``ff_hot`` (parked_clock_hold). Q held for the 22 us run there, and the wrong bitline stopped at 359 mV.

@@ -92,7 +92,19 @@ No block of the macro is a feedback amplifier or self-biased, so no stability or
 | VCCD | supply | 1.8 V (1.62 to 1.95 V) | output up-shifters |
 | VSS | ground | 0 V | substrate and sources |
 
-VNW must rise with or before VDD and fall with or after it. With VDD up and VNW below about 0.45 V, every row well leaks into the VNW rail: 13 uA a row at tt and 125 uA a row at ff_hot with VDD at 1.1 V. These figures come from one DC sweep of VNW on the schematic well switch, run outside CI while the switch was designed. The power-up bench is not built yet.
+VNW must rise with or before VDD and fall with or after it. With VDD up and VNW below about 0.45 V, every row well leaks into the VNW rail: 13 uA a row at tt and 125 uA a row at ff_hot with VDD at 1.1 V. These figures come from one DC sweep of VNW on the schematic well switch, run outside CI while the switch was designed.
+
+The power-up bench ramps the supplies from 0 in 1 us each, in both orders, on the column pair with all 64 well switches. The figures below come from single `signoff sim` runs on the schematic, with the VNW current scaled to the macro. Note that the datasheet's order does not yet meet its 0.3 V bound, because the unpowered level shifters turn on both well switches of every row and the wells then lift the unpowered wordlines (see the design notes). Only the order that VDD ramps first is printed without a bound. Power-down was not simulated.
+
+| Order | Corner | Largest forward bias | Peak VNW current | Unselected wells off VNW after the ramp |
+|---|---|---|---|---|
+| VNW and VCCD before VDD | tt | 0.648 V (limit 0.3 V) | 13.9 mA | 0 |
+| VNW and VCCD before VDD | ss_cold | 0.753 V (limit 0.3 V) | 11.2 mA | 0 |
+| VNW and VCCD before VDD | ff_hot | 0.494 V (limit 0.3 V) | 17.4 mA | 0 |
+| VDD before VNW and VCCD | tt | 0.580 V | 0.44 mA | 0 |
+| VDD before VNW and VCCD | ff_hot | 0.754 V | 5.3 mA | 0 |
+
+With CLK stopped low after a read at ff_hot and VDD at 1.1 V, Q held for the whole 22 us of the parked-clock run and the wrong bitline stopped at 359 mV, below the 421 mV sense trip. Only that corner was run, so CLK must still be parked high.
 
 ## Layout of the repository
 
