@@ -206,7 +206,7 @@ for {set i 0} {$i < [llength $nodes]} {incr i 20} {
     lappend lines "save [join [lmap node [lrange $nodes $i [expr {$i + 19}]] { voltage $node }]]"
 }
 lappend lines "save v(vdd_rail) v(vnw_rail) v(vccd_rail) i(vnwcol) [join [lmap suffix [list {*}$own H] { string cat "i(vnwls$suffix)" }]]"
-# A 2 ns step limit keeps a latch that flips on the ramp from overshooting its rail by a
+# A 5 ns step limit keeps a latch that flips on the ramp from overshooting its rail by a
 # truncation error, which a 20 ns limit did.
 lappend lines "tran 1n ${stop}n 0 5n"
 
