@@ -176,4 +176,4 @@ The parked-clock bench (``benches/parked_clock.sp``) writes 0x5555 to row 21 ove
 Planted fault of the well switch
 --------------------------------
 
-The planted fault ``tests/faults/well_switch_same_sense.patch`` buffers each well-switch gate from the shifter output of its own sense, so both switches follow the shifter's skew the wrong way (design review R4). At tt the well bench gave ``t_break_ns`` of -1.74 ns at 0.9 V and -1.49 ns at 1.1 V, against 1.0 to 1.6 ns for the product, and the VNW charge of a select and release rose from 208 to 841 fC. The patch keeps the gate nets GVDD and GVNW. Wiring the switch gates straight to SEL and SELB removes those nets, so the well bench cannot measure the gap and the run fails as an error rather than a caught fault.
+The planted fault ``tests/faults/well_switch_same_sense.patch`` buffers each well-switch gate from the shifter output of its own sense, so both switches follow the shifter's skew the wrong way (design review R4). At tt the well bench gave ``t_break_ns`` of -1.74 ns at 0.9 V and -1.49 ns at 1.1 V, against 1.0 to 1.6 ns for the product, and the VNW charge of a select and release rose from 208 to 841 fC. In ``signoff run signoff/pasnwell.toml --only faults`` the patched copy failed well_break_before_make at all 10 corner and supply points, from -2.78 ns (``ss_cold``, 0.9 V) to -1.24 ns. That run then began the clean copy's rerun of every row, starting with the slice, and it was stopped there, so the clean half of the check comes from CI's own well bench figures (at least 1.01 ns). The patch keeps the gate nets GVDD and GVNW. Wiring the switch gates straight to SEL and SELB removes those nets, so the well bench cannot measure the gap and the run fails as an error rather than a caught fault.
