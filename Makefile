@@ -14,6 +14,7 @@ all: slice
 netlists:
 	tclsh scripts/gen_netlists.tcl
 	tclsh scripts/gen_benches.tcl
+	tclsh scripts/gen_sequences.tcl
 
 # Draw the array tile into build/layout
 layout:
