@@ -56,7 +56,8 @@ proc read_subckts {files} {
 # Walk the hierarchy and record every junction as {anode cathode}.
 # Every NMOS body of the macro is on VSS, which the bench ties to node 0, so each n+ node and
 # each n-well is judged against node 0 as the substrate. Kit cells sit on the bench's own rail.
-proc walk {subckts cards prefix map} {
+# Below the array tile the names are those of its flat extracted netlist, with the path joined by underscores.
+proc walk {subckts cards prefix map {flat 0}} {
     global pairs
     foreach words $cards {
         set words [lsearch -all -inline -not -glob $words *=*]
@@ -91,7 +92,8 @@ proc walk {subckts cards prefix map} {
                 lassign [dict get $subckts $model] ports inner
                 set below [dict create]
                 foreach port $ports node $nodes { dict set below $port $node }
-                walk $subckts $inner $prefix[lindex $words 0]. $below
+                set joint [expr {$flat ? "_" : "."}]
+                walk $subckts $inner $prefix[lindex $words 0]$joint $below [expr {$flat || $model eq "array_tile"}]
             }
         }
     }
@@ -272,11 +274,12 @@ lappend lines "vwe WES 0 pwl(0 {vccd} [expr {$period + 2}]n {vccd} [expr {$perio
 lappend lines {*}[column_pair]
 
 lappend lines "" "* stored data: every row holds the inverse of the word, so the write flips the selected row"
+lappend lines "* The tile is simulated as its flat extracted netlist, whose nets carry the path with underscores."
 for {set r 0} {$r < 64} {incr r} {
     foreach c {0 1} {
         set value [expr {![bit $checker $c]}]
-        set name "xcol.xt[expr {$r >> 3}].xc[expr {$r & 7}]_$c"
-        lappend lines ".ic v($name.q)=[expr {$value ? "{vdd}" : "0"}] v($name.qb)=[expr {$value ? "0" : "{vdd}"}]"
+        set name "xcol.xt[expr {$r >> 3}].xc[expr {$r & 7}]_${c}_"
+        lappend lines ".ic v(${name}q)=[expr {$value ? "{vdd}" : "0"}] v(${name}qb)=[expr {$value ? "0" : "{vdd}"}]"
     }
 }
 

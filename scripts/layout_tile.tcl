@@ -16,7 +16,7 @@ proc read_sizes {path} {
 }
 set sizes [dict merge [read_sizes $root/netlist/bitcell.sp] [read_sizes $root/netlist/well_switch.sp] \
     [read_sizes $root/netlist/write_assist.sp]]
-foreach name {xpa xpu xpd xpg1 xpg2 xpn xpv xng1 xng2 xnf xnl xnb} {
+foreach name {xpa xpu xpd xpg1 xpg2 xpn xpv xng1 xng2 xnf xnb} {
     if {![dict exists $sizes $name]} { error "no size for $name in the netlists" }
 }
 
@@ -242,25 +242,23 @@ set supply [expr {5.7 + [column xpv]}]
 rect metal2 [expr {$supply - 0.13}] 0 [expr {$supply + 0.13}] $pitch
 via1 $supply 3.6
 
-# Write-assist footer: bleeder along the bottom, follower and footer above it
+# Write-assist footer: degeneration device along the bottom, footer above it
 new_cell array_footer
 set bleeder_x [expr {0.31 + [half_length xnb] + 0.29}]
 set left [expr {$bleeder_x - [column xnb]}]
 set right [expr {$bleeder_x + [column xnb]}]
-set short_x [expr {$left + [column xnl]}]
+set short_x [expr {$left + [column xnf]}]
 device nfet xnb $bleeder_x 1.0
-device nfet xnl $short_x 2.7
 device nfet xnf $short_x 4.4
 
-# Join VSSR: the bleeder and footer drains, the follower source
+# Join VSSR: the degeneration and footer drains
 rect metal1 [expr {$left - 0.115}] 0.3 [expr {$left + 0.115}] 1.0
 rect metal2 [expr {$left - 0.13}] 0.14 [expr {$left + 0.13}] 4.56
-foreach y {0.3 2.7 4.4} { via1 $left $y }
+foreach y {0.3 4.4} { via1 $left $y }
 
-# Follower drain to VDD
-set inner [expr {$short_x + [column xnl]}]
+# VDD line through the cell
+set inner [expr {$short_x + [column xnf]}]
 rect metal2 [expr {$inner - 0.13}] 0 [expr {$inner + 0.13}] $pitch
-via1 $inner 2.7
 
 # Footer and bleeder sources to VSS, with a substrate tap
 rect metal1 [expr {$inner - 0.115}] 4.3 [expr {$right + 0.13}] 4.5
@@ -268,8 +266,8 @@ rect metal2 [expr {$right - 0.13}] 0 [expr {$right + 0.13}] $pitch
 tap p $right 2.7
 foreach y {1.0 2.7 4.4} { via1 $right $y }
 
-# WSEL to the follower and bleeder gates, both contacted below
-set wsel [gate_contact xnl $short_x 2.7 -1]
+# WSEL to the degeneration gate, contacted below it
+set wsel [expr {2.7 - [half_width xnf] - 0.32}]
 set bleeder_gate [gate_contact xnb $bleeder_x 1.0 -1]
 rect metal1 $short_x [expr {$wsel - 0.1}] [expr {$bleeder_x + 0.1}] [expr {$wsel + 0.1}]
 rect metal1 [expr {$bleeder_x - 0.1}] $bleeder_gate [expr {$bleeder_x + 0.1}] $wsel

@@ -118,6 +118,63 @@ set output [run_measures measures_stuck {1 0 1} {0 1 1} {0 990 2620} {0 990 2634
 check "a Q that keeps its old value is a read error" {[figure $output read_errors] == 1}
 check "a Q that keeps its old value voids the access figure" {[regexp -line {^Error: measure ta1 found nothing} $output]}
 
+# Write-margin search on stand-in cells that write when their written bitline passes a set threshold
+puts "write margin search"
+proc run_search {name threshold_a threshold_b {drift_b 0}} {
+    global root
+    set folder [file join $root build tests]
+    file mkdir $folder
+    set lines [list "write margin search test" ".param levela=0 levelb=0 tstepa=60n trela=560n tstepb=60n trelb=560n"]
+    lappend lines "* stand-in cell: Q moves at 10 V/us toward the side whose bitline is above the threshold, with the"
+    lappend lines "* wordline low, and drift pushes it toward Q = 0 whatever the bitlines"
+    lappend lines ".subckt standin bl blb wlb q qb threshold=0.3 drift=0 start=0"
+    lappend lines "bmove 0 q i = 10u * (v(wlb) < 0.45) * (0.5 * (1 + tanh((v(bl) - threshold) / 0.0002)) - 0.5 * (1 + tanh((v(blb) - threshold) / 0.0002)) - drift) * (v(q) < 0.9 || v(bl) < v(blb)) * (v(q) > 0 || v(bl) > v(blb) && drift <= 0)"
+    lappend lines "cq q 0 1p" "bqb qb 0 v = 0.9 - v(q)" ".ic v(q)={start}" ".ends standin"
+    lappend lines "vwla wlba 0 pwl(0 0.9 59n 0.9 61n 0 549n 0 551n 0.9)" "vwlb wlbb 0 pwl(0 0.9 59n 0.9 61n 0 549n 0.9 551n 0.9)"
+    foreach {side written other} {a bla blb b blbb blab} {
+        lappend lines "vwrite$side $written 0 pwl(0 0 {tstep$side} 0 {tstep$side+1n} {level$side} {trel$side} {level$side} {trel$side+1n} 0)"
+        lappend lines "vhold$side $other 0 0"
+    }
+    lappend lines "xcella bla blb wlba qa qba standin threshold=$threshold_a start=0"
+    lappend lines "xcellb blab blbb wlbb qb qbb standin threshold=$threshold_b drift=$drift_b start=0.9"
+    lappend lines ".control" "setplot const" "let vdd_level = 0.9" "let half_vdd = 0.45"
+    lappend lines {*}[string map {xcella.qb qba xcellb.qb qbb xcella.q qa xcellb.q qb} [write_margin_search 8 700n 720n 5e-7]]
+    lappend lines {echo "write_margin_mv = $&write_margin_mv"} {echo "self_writes = $&self_writes"} ".endc" ".end"
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    return $output
+}
+proc side_margin {output side} {
+    if {![regexp -line "^side $side: margin (\\S+) mV" $output -> value]} { return "missing" }
+    return $value
+}
+# Side a writes above 0.3 V and side b above 0.5 V, so their margins are 600 and 400 mV; then the other way round
+foreach {case threshold_a threshold_b worse} {b_worse 0.3 0.5 b a_worse 0.5 0.3 a} {
+    set output [run_search search_$case $threshold_a $threshold_b]
+    set margin [figure $output write_margin_mv]
+    check "write margin is the worse side within one step ($case)" {[string is double -strict $margin] && $margin <= 400.5 && $margin > 396} "write_margin_mv = $margin"
+    check "the worse side is side $worse ($case)" {abs([side_margin $output $worse] - $margin) < 1e-6 && [side_margin $output [expr {$worse eq "a" ? "b" : "a"}]] > 596}
+    check "no stand-in writes itself ($case)" {[figure $output self_writes] == 0}
+}
+set output [run_search search_drift 0.3 0.5 0.2]
+check "a cell that writes itself is counted" {[figure $output self_writes] == 1} "self_writes = [figure $output self_writes]"
+
+# Margins runner: the drive table of the row driver's inputs, and inputs that must fail
+source $root/scripts/margins.tcl
+set table "time v(pl5) v(ph2)\n0 0.9 0\n1e-9 0.9 0\n2e-9 0.9 0.45\n3e-9 0.9 0.9\n4e-9 0.9 0.9"
+set sources [drive_sources $table {P0 P1}]
+check "drive table gives one source a node" {[llength $sources] == 2 && [string match "vp0 P0 0 pwl(*" [lindex $sources 0]]}
+check "flat stretches are dropped, edges kept" {[lindex $sources 0] eq "vp0 P0 0 pwl(0 0.9 4e-9 0.9)" && [lindex $sources 1] eq "vp1 P1 0 pwl(0 0 1e-9 0 3e-9 0.9 4e-9 0.9)"} $sources
+check "a short drive table fails" {[catch {drive_sources "time v(pl5)\n0 0.9" {P0}}]}
+check "a garbled drive value fails" {[catch {drive_sources "time v(pl5)\n0 0.9\n1e-9 nan\n2e-9 0.9" {P0}}]}
+check "a drive table with a missing column fails" {[catch {drive_sources $table {P0 P1 WLEN}}]}
+check "an ngspice error fails the margins run" {[catch {check_output "Error: measure wl_fall found nothing" write}]}
+check "an aborted transient fails the margins run" {[catch {check_output "doAnalyses: TRAN:  Timestep too small" write}]}
+check "a clean ngspice output passes" {![catch {check_output "side a: margin 400 mV" write}]}
+
 # Netlists: junction areas on every device, no m= on a subcircuit of the project
 puts "netlist rules"
 foreach path [glob $root/netlist/*.sp] {
@@ -144,9 +201,11 @@ puts "generated files"
 set scratch [file join $root build tests generated]
 file delete -force $scratch
 file mkdir $scratch/scripts $scratch/netlist $scratch/benches
-foreach script {spice.tcl measures.tcl gen_netlists.tcl gen_benches.tcl} { file copy $root/scripts/$script $scratch/scripts/ }
+foreach script {spice.tcl measures.tcl gen_netlists.tcl gen_benches.tcl gen_sequences.tcl} { file copy $root/scripts/$script $scratch/scripts/ }
+foreach path [glob $root/netlist/*.sp] { file copy $path $scratch/netlist/ }
 exec tclsh $scratch/scripts/gen_netlists.tcl
 exec tclsh $scratch/scripts/gen_benches.tcl
+exec tclsh $scratch/scripts/gen_sequences.tcl
 foreach path [concat [glob $scratch/netlist/*.sp] [glob $scratch/benches/*.sp]] {
     set relative [file join [file tail [file dirname $path]] [file tail $path]]
     set channel [open $path]
