@@ -122,7 +122,7 @@ if {[info script] eq $argv0} {
     }
 
     # record the row driver's inputs in one write cycle
-    if {[catch {run_deck drive margins_drive.sp} output]} { fail $output }
+    if {[catch {run_deck drive_deck margins_drive.sp} output]} { fail $output }
     set table [file join $env(SIGNOFF_DIR) drive.txt]
     if {![file exists $table]} { fail "the drive deck wrote no drive.txt" }
     if {[catch {drive_sources [read_text $table] $recorded} sources]} { fail $sources }
@@ -131,7 +131,7 @@ if {[info script] eq $argv0} {
     close $channel
 
     # write both sides and take the butterfly
-    if {[catch {run_deck write margins_write.sp} output]} { fail $output }
+    if {[catch {run_deck write_deck margins_write.sp} output]} { fail $output }
     foreach line [regexp -all -inline -line {^side .*$} $output] { puts "margins: $line" }
     if {[catch {parse_figures $output $figures} values]} { fail $values }
     dict for {name value} $values { puts "$name = $value" }
