@@ -29,7 +29,10 @@ picture: layout
 
 # Run the whole circuit through its pattern at one corner
 slice: netlists layout
-	$(SIGNOFF) sim $(CONFIG) slice --corner $(CORNER)
+	@echo "slice: simulating the whole circuit through its 11-cycle pattern at $(CORNER), VDD 0.9 and 1.1 V"
+	@echo "slice: the two runs take about 6 minutes side by side, and signoff prints nothing until they end"
+	$(SIGNOFF) sim $(CONFIG) slice --corner $(CORNER) --out build/slice
+	@tclsh scripts/summary.tcl build/slice/spec/slice
 
 # Run one bench at one corner, for example: make bench BENCH=margins CORNER=fs_cold
 bench: netlists layout

@@ -21,7 +21,11 @@ In the first column bench every cell floated to mid-rail. The top-level supply n
 Lift of the write assist
 ------------------------
 
-The first footer released VSSR to a follower of 0.42 um with a bleeder of 4 um length, which lifted VSSR by only 0.08 V at ``ss_cold`` and 0.19 V at ``sf_hot`` (two footers, scratch transient). The follower was widened to 1 um and the bleeder lengthened to 8 um, which lifts VSSR by 0.17 to 0.30 V over the corners at 0.9 V. The follower drives VSSR from VDD whatever the data, so a write that flips only one cell of the row gets the same lift as one that flips all sixteen. The NAND that combined the row select and WEN was moved from each footer into the row driver, which now drives WSEL and WSELB for the 8 footers of its row.
+The first footer released VSSR to a follower of 0.42 um with a bleeder of 4 um length, which lifted VSSR by only 0.08 V at ``ss_cold`` and 0.19 V at ``sf_hot`` (two footers, scratch transient). The follower was widened to 1 um and the bleeder lengthened to 8 um, which lifted VSSR by 0.17 to 0.30 V over the corners at 0.9 V. The NAND that combined the row select and WEN was moved from each footer into the row driver, which now drives WSEL and WSELB for the 8 footers of its row.
+
+A follower from VDD lifts most where the cell needs it least. Its level is VDD less one NMOS threshold, so it grows with temperature, fast NMOS and VDD: 0.235 V at tt, 0.30 V at ``sf_hot`` and 0.42 V at ``ff_hot`` with VDD at 1.1 V (write deck of the margins bench, one sample each). Under 0.42 V the row's cells have a single state near 0.6 V, and with both bitlines at 0 the cell under test crossed to the other side within 2 ns of the wordline. Even at tt one of two samples wrote itself with its bitline at 0 in the second half of the access phase. Since no fixed lift serves both the hardest write (kit ``sf`` at 0 C needs at least 0.15 V) and the hot fast corners (0.125 V at most at ``ff`` 70 C), the follower was removed.
+
+The footer now holds VSSR at VSS except while its row is written, and then releases it to the 8 long NMOS of the row (0.42/8 um each, gated by WSEL). VSSR rises only with the current of a cell that fights its bitline, so the assist helps exactly the cell that is being flipped, and a row whose bitlines are both low keeps its full swing. In 8-sample runs of the margins bench no sample wrote itself at any corner, and the write margin had a mean of 143.7 mV with a sigma of 8.7 mV at kit ``sf`` 0 C, 195 mV with 11.1 mV at ``ss_cold`` and 479 mV with 23.6 mV at ``ff_hot`` (``signoff sim`` of ``margins`` with ``--samples 8``). The 50-sample figures of CI are in the README.
 
 Read margin at slow NMOS
 ------------------------
@@ -79,6 +83,18 @@ The 4-sigma write-margin goal takes the worst mean over the corners (``ss_cold``
 
 The third attempt is kept, because a write lasts one access phase and a longer ramp measures the drift. Its spread is still set by drift at the hot corners with fast NMOS, where the follower lifts VSSR most (0.28 to 0.30 V against 0.13 V at ``ss_cold``). The goal stays open in ``signoff/pending`` with its best figure, -46.7 mV. A lift that stays flat over the corners is the next step: in scratch runs a bleeder of 0.42/2 um lowered the lift at ``sf_hot`` to 0.24 V and the spread there, but not yet enough. A longer access device (0.18 um) cuts its leakage a hundredfold at ``ff_hot`` and raises the read margin by 30 to 50 mV, but it lowers the write margin at ``ss_cold`` to about 89 mV over one access phase, so it waits for a lift that stays flat over the corners.
 
+Write measure of the margins bench
+----------------------------------
+
+The write margin was first measured by ramping the written bitline over the access phase with the wordline and the assist on from the start, and the selects came from kit buffers on the 0.9 V rail. The figure followed the drift of the cell under the lift and the slow select, not the bitline. The bench now follows the plan's definition. The written bitline steps to VDD less V at the wordline edge with the other bitline at 0, holds for the 500 ns access phase, is released 2 ns after the wordline, and the stored state is judged 160 ns after the clock rises. V is bisected in 8 steps between 0 and VDD, so the figure resolves 3.5 mV. Both sides of the cell are written and the worse is printed, with the flip time of a full write (``write_time_ns``) and the count of cells that wrote themselves with both bitlines at 0 (``self_writes``).
+
+The first version of this bench ran the control block, the predecoders, the row and the cell in one deck and bisected each side in turn. It took about 90 s a sample, because every ``reset`` expands the whole circuit again (about 4 s) and each of the 20 transients simulates the control block. The PWL breakpoints of a first replay deck raised its time steps to 3,400 a transient. The bench is now ``scripts/margins.tcl``, which runs two decks a sample through signoff's header:
+
+- ``benches/margins_drive.sp`` runs one write cycle through kit buffers on VCCD, the control block, the predecoders and the selected row driver with estimated loads, and records the row driver's four inputs.
+- ``benches/margins_write.sp`` replays those inputs, reduced to the points that leave a 2 mV error, into two rows. Each row has its own row driver, level shifter, 8 well switches and 8 footers (each group as one instance with ``m=8``), and the other 15 cells of the row as access, pull-up and pull-down loads with ``m=15``. Cell a is written from Q = 0 and cell b from Q = 1 in the same transient, so both sides are bisected at once.
+
+A sample now takes about 10 s on one core (4 s for the drive deck, 6 s for the write deck, tt). The bisection is tested on stand-in cells with known thresholds in ``tests/run.tcl``.
+
 Well bias at cold corners
 -------------------------
 
@@ -87,7 +103,9 @@ The bias-gain stretch figure is 0.50 at ``ss_cold``, against 19.7 at ``sf_hot`` 
 Wrong-bitline rise at ff_hot
 ----------------------------
 
-Through the critical read the wrong bitline of the critical column rises to 258 mV at ``ff_hot`` with VDD at 1.1 V and to 121 mV at 0.9 V, against well under 1 mV at every other corner (slice in CI, ``wrong_bitline_mv``). The plan budgeted 0.2 V. The read is still right, because the skewed inverter trips at about 0.42 V at ``ff_hot`` (sense bench), but the margin is thin. The leakage comes from the 63 held access devices at 0.15 um length, which leak 0.83 nA each at ``ff_hot`` and 1.1 V even with the well at VNW. At 0.18 um the same device leaks 7.4 pA (scratch operating point), so the longer access device is the fix once the write margin allows it.
+Through the critical read the wrong bitline of the critical column rose to 258 mV at ``ff_hot`` with VDD at 1.1 V, 121 mV at 0.9 V and 66.6 mV at kit ``fs`` 70 C (slice), against the plan's budget of 0.2 V. The 63 held access devices at 0.15 um length leak 0.83 nA each at ``ff_hot`` and 1.1 V even with the well at VNW, 52 nA into about 100 fF. A 0.18 um access device would cut that leakage a hundredfold but costs 65 to 72 mV of the cold write margin, so the rise is cut in the sense stage instead.
+
+Each sense stage now holds the other bitline at 0 once a read resolves: an NMOS of 0.42/1 um on BLB gated by the buffered sense output of BL, and its twin. The keeper turns on only after the read bitline has tripped its own inverter, so it never fights the read current, and in a write it only reinforces the bitline driver. With 52 nA fed into the other bitline for the whole 500 ns access phase, the sense bench now holds that bitline at 19 to 25 mV at every corner and crossing run, where the same current would have raised it by 0.26 V. Most of what remains is coupling from the rising read bitline. The slice's figure and each corner's sense trip are compared in the crossing table below, and the project rows ``wrong_bitline`` (slice) and ``sense_wrong_bitline`` (sense bench) bound it at 200 mV.
 
 Read Vmin
 ---------

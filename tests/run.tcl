@@ -175,6 +175,18 @@ check "an ngspice error fails the margins run" {[catch {check_output "Error: mea
 check "an aborted transient fails the margins run" {[catch {check_output "doAnalyses: TRAN:  Timestep too small" write}]}
 check "a clean ngspice output passes" {![catch {check_output "side a: margin 400 mV" write}]}
 
+# Summary table of the main job: a known table, then inputs that must fail
+puts "slice summary"
+lassign [run $root/scripts/summary.tcl $cases/summary/good] code output
+set expected "| tt | 0.9 | 0 | 54 | 0 | 20.9 | 3.40 | 21.7 |\n| tt | 1.1 | 2 | 54 | 1 | 6.2 | 4.82 | 27.4 |"
+check "summary gives each run a row, lowest VDD first" {$code == 0 && [string match "*$expected" $output]} $output
+foreach bad {garbled missing} {
+    lassign [run $root/scripts/summary.tcl $cases/summary/$bad] code output
+    check "summary of a $bad figure fails" {$code != 0} $output
+}
+lassign [run $root/scripts/summary.tcl $cases/summary/none] code output
+check "summary with no runs fails" {$code != 0} $output
+
 # Netlists: junction areas on every device, no m= on a subcircuit of the project
 puts "netlist rules"
 foreach path [glob $root/netlist/*.sp] {
