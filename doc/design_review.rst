@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading the specification and the plan and working concrete cases by hand. No simulation was run for the review. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run that covers it. Rows R1 to R8 come from the first review and rows C1 to C3 from a second reading of the plan. A run named here is a bench of ``signoff/pasnwell.toml`` or ``signoff/pasnwell_cases.toml`` at the corners that its row names.
+The plan was reviewed before design by reading the specification and the plan and working concrete cases by hand. No simulation was run for the review. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run that covers it. Rows R1 to R8 come from the first review, rows C1 to C3 from a second reading of the plan, and rows R9 to R17 from the review of the first whole circuit. A run named here is a bench of ``signoff/pasnwell.toml`` or ``signoff/pasnwell_cases.toml`` at the corners that its row names.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,48 @@ The plan was reviewed before design by reading the specification and the plan an
      - medium
      - The case holds. At ``ff_hot`` with VDD at 1.1 V the biased leakage of 63 cells into a bitline at 0 is 52 nA (bitline bench), about 0.5 V a microsecond on 100 fF, so by that rate the wrong bitline would reach the sense trip about a microsecond after CLK stops low. That estimate leaves out the selected cell's own access device, which holds the wrong bitline near one PMOS threshold. The parked-clock transient at ``ff_hot`` showed the bitline stopping at 359 mV, below the trip. The port table in the README requires CLK to be parked high with a clock gate that stops high. The datasheet and the timed model's flag of a CLK held low are not built yet and stand in ``signoff/pending``.
      - parked-clock bench at ``ff_hot`` (parked_clock_hold). Q held for the 22 us run there, and the wrong bitline stopped at 359 mV.
+   * - R9
+     - The write-margin figure followed the drift of the cell under the lifted VSSR while the written bitline ramped, not a write, and only one side of the cell was written.
+     - high
+     - The margins bench steps the written bitline to VDD less V at the wordline edge with the other bitline at 0, holds one access phase, releases the row as the macro does, judges the stored state and bisects V in each sample, on both sides of the cell at once (``scripts/margins.tcl``). The bisection is tested on stand-in cells of known threshold.
+     - margins (write_margin_mean, write_margin_sigma, the 4-sigma goal, ``write_time_ns``) at every corner, and ``tests/run.tcl``
+   * - R10
+     - No locked corner has fast NMOS with slow PMOS at 0 C, the hardest write.
+     - high
+     - Kit ``sf`` at 0 C is a corner of ``signoff/pasnwell_cases.toml`` with the write-margin rows, a project 4-sigma goal and the slice's pattern.
+     - ``signoff/pasnwell_cases.toml`` at ``sf_cold_vccd18``: write_margin_sf_cold_mean and _sigma, the goal write_margin_sf_cold_4sigma_mv, self_writes_sf_cold and function_sf_cold
+   * - R11
+     - The leakage of the 63 held cells raised the wrong bitline by 258 mV at ``ff_hot`` with VDD at 1.1 V, and no row bounded it.
+     - medium
+     - Each sense stage holds the other bitline at 0 once its read resolves (two NMOS keepers of 0.42/1 um gated by the buffered sense outputs). The sense bench feeds the worst leakage, 52 nA, into the other bitline as a current.
+     - slice (wrong_bitline) at every corner and both VDD levels, sense (sense_wrong_bitline) at every corner, parked_clock at ``ff_hot``, and the crossing table of the design notes
+   * - R12
+     - The read margin at slow NMOS and 70 C, the lowest of all, was not run.
+     - medium
+     - Kit ``fs`` at 70 C is a corner of ``signoff/pasnwell_cases.toml`` with the read-margin rows and a project 4-sigma goal.
+     - ``signoff/pasnwell_cases.toml`` at ``fs_hot``: read_snm_fs_hot_mean and _sigma, the goal read_snm_fs_hot_4sigma_mv
+   * - R13
+     - The up-shifter's supply margin was searched at VCCD of 1.62 V only.
+     - medium
+     - The sense bench runs 20 mismatch samples at slow NMOS and 0 C with VCCD of 1.8 and 1.95 V, and the Vmin search was run once at slow NMOS, 0 C and VCCD of 1.95 V. The up-shifter needed no new size.
+     - ``signoff/pasnwell_cases.toml`` (sense_mismatch_delay), vmin at ``ss_cold``, and the crossing runs of the design notes
+   * - R14
+     - The bias gain at 0 C was set by ngspice's gmin across every junction, not by the circuit.
+     - medium
+     - The leakage benches set gmin far below what they measure and show that the figure holds at a tenth of it, and the design notes split the held cells' leakage into channel, junction and gate-induced parts.
+     - bitline (bitline_ratio, bias_gain) and standby at every corner, with their gmin rows
+   * - R15
+     - The margins bench drove the write assist and the wordline from kit buffers on the 0.9 V rail, whose slow select set the figure.
+     - high
+     - The project's row driver drives WLB, WSEL and WSELB, with its inputs recorded from the control block and predecoders of the same sample. No node of the 0.9 V domain in any bench is driven by a kit cell on the 0.9 V rail.
+     - margins at every corner and at ``sf_cold_vccd18``
+   * - R16
+     - The follower of the write assist lifted VSSR most at hot, fast NMOS and high VDD, where the assisted cell was no longer bistable.
+     - high
+     - The follower was removed. A written row's VSSR is released to 8 long NMOS, so it rises only with the current of a cell that fights its bitline, and a cell whose bitlines are both low keeps its full swing.
+     - margins (self_writes) at every corner and ``self_writes_sf_cold``, with the write-margin rows and goals
+   * - R17
+     - CI ran 27 minutes and 171 CPU minutes with half the specification built.
+     - medium
+     - The slice, column and sequence benches use KLU, which halves their run time with the same figures, and the margins bench takes about 10 s a sample. The CI wall time and CPU minutes of a clean clone are recorded in the README.
+     - the CI run named in the README

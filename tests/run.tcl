@@ -204,6 +204,8 @@ foreach path [glob $root/netlist/*.sp] {
             lappend multiplied [lindex $line 0]
         }
     }
+    set others [lsort -unique [regexp -all -inline -nocase {sky130_fd_pr__(?!nfet_01v8\M|pfet_01v8\M)\w+} $text]]
+    check "[file tail $path] uses nfet_01v8 and pfet_01v8 only, with no kit resistor or capacitor" {[llength $others] == 0} $others
     check "[file tail $path] gives sizes and junctions" {[llength $bare] == 0} [lsort -unique $bare]
     check "[file tail $path] has no m=" {[llength $multiplied] == 0} $multiplied
 }
