@@ -24,10 +24,10 @@ proc read_figures {path names} {
     return $figures
 }
 
-# Scale every group to its count in the macro
-proc per_bit {figures counts bits} {
+# Scale every group to its count in the macro; suffix picks the run a decade lower in gmin
+proc per_bit {figures counts bits {suffix ""}} {
     set total 0.0
-    dict for {name count} $counts { set total [expr {$total + $count * [dict get $figures $name]}] }
+    dict for {name count} $counts { set total [expr {$total + $count * [dict get $figures $name$suffix]}] }
     return [expr {$total / $bits}]
 }
 
@@ -39,6 +39,11 @@ if {[info script] eq $argv0} {
     } else {
         fail "give the bench's log, or run under signoff with SIGNOFF_DIR set"
     }
-    set figures [read_figures $path [dict keys $counts]]
-    puts [format "leak_na_per_bit = %.6g" [per_bit $figures $counts $bits]]
+    set names [dict keys $counts]
+    set figures [read_figures $path [concat $names [lmap name $names {string cat $name _low_gmin}]]]
+    set leak [per_bit $figures $counts $bits]
+    set leak_low [per_bit $figures $counts $bits _low_gmin]
+    if {$leak <= 0} { fail "no standby current" }
+    puts [format "leak_na_per_bit = %.6g" $leak]
+    puts [format "gmin_change_pct = %.6g" [expr {100.0 * abs($leak_low / $leak - 1)}]]
 }

@@ -27,8 +27,13 @@ proc run {args} {
 # Standby scaling: a known answer, then inputs that must fail
 puts "standby scaling"
 lassign [run $root/scripts/standby_scale.tcl $cases/standby_known.log] code output
-check "standby known answer" {$code == 0 && [regexp {^leak_na_per_bit = (\S+)$} $output -> value] && abs($value - 6.046875) < 1e-4} $output
-foreach bad {missing garbled twice negative} {
+check "standby known answer" {$code == 0 && [regexp -line {^leak_na_per_bit = (\S+)$} $output -> value] && abs($value - 6.046875) < 1e-4} $output
+# the array current falls, then rises, by 1.5% of the total a decade lower in gmin
+foreach case {known known_rising} {
+    lassign [run $root/scripts/standby_scale.tcl $cases/standby_$case.log] code output
+    check "standby gmin change ($case)" {$code == 0 && [regexp -line {^gmin_change_pct = (\S+)$} $output -> value] && abs($value - 1.5) < 0.005} $output
+}
+foreach bad {missing garbled twice negative missing_low garbled_low} {
     lassign [run $root/scripts/standby_scale.tcl $cases/standby_$bad.log] code output
     check "standby $bad input fails" {$code != 0} $output
 }
