@@ -79,10 +79,185 @@ The 4-sigma write-margin goal takes the worst mean over the corners (``ss_cold``
 
 The third attempt is kept, because a write lasts one access phase and a longer ramp measures the drift. Its spread is still set by drift at the hot corners with fast NMOS, where the follower lifts VSSR most (0.28 to 0.30 V against 0.13 V at ``ss_cold``). The goal stays open in ``signoff/pending`` with its best figure, -46.7 mV. A lift that stays flat over the corners is the next step: in scratch runs a bleeder of 0.42/2 um lowered the lift at ``sf_hot`` to 0.24 V and the spread there, but not yet enough. A longer access device (0.18 um) cuts its leakage a hundredfold at ``ff_hot`` and raises the read margin by 30 to 50 mV, but it lowers the write margin at ``ss_cold`` to about 89 mV over one access phase, so it waits for a lift that stays flat over the corners.
 
-Well bias at cold corners
+Leakage of the held cells
 -------------------------
 
-The bias-gain stretch figure is 0.50 at ``ss_cold``, against 19.7 at ``sf_hot`` and 9.97 at ``ff_hot`` (bitline bench in CI). At 0 C the channel leakage of the unselected access devices is below the junction leakage of their drains, and the 1.8 V well raises the reverse bias of those junctions, so biasing the wells raises the total. The leakage into the wrong bitline there is 0.12 nA biased against 0.08 nA unbiased, over 15,000 times below the read current, so it does not matter to the read.
+The bias gain was 0.50 at ``ss_cold`` in the first CI runs, and this note once explained it by junction leakage at 0 C. That explanation was wrong. ngspice puts gmin (1e-12 S by default) across every junction, so the 64 drain junctions on a bitline passed about 1 pA for each volt of well bias, against a few fA of real leakage at the cold corners. The figure 0.50 was the ratio of the two well biases, 0.9 V over 1.8 V.
+
+An access device of a held cell leaks into its bitline through three paths in these models: the channel (subthreshold) current from the held 1-node, the drain-to-well junction, and gate-induced drain leakage (GIDL). Gate tunnelling is switched off in the kit's pfet_01v8 model (``igcmod`` and ``igbmod`` are 0), so it has no share. The table gives the three parts for the 63 held cells of a bitline, with the bitline at 0, the wordline off and the held node at VDD, the well at VNW (biased) or at VDD (unbiased). The remainder column is the bitline current less the three parts.
+
+.. list-table:: Leakage of 63 held cells into a bitline at 0, 2/0.15 um access device, in pA
+   :header-rows: 1
+
+   * - Corner
+     - Well
+     - Channel
+     - Junction
+     - GIDL
+     - Remainder
+     - Total
+   * - ``tt``, 25 C, 0.9 V
+     - biased
+     - 18.5
+     - 0.0703
+     - 0.00846
+     - 0.0000016
+     - 18.6
+   * -
+     - unbiased
+     - 1990
+     - 0.0703
+     - 0.00108
+     - 0.00018
+     - 1990
+   * - ``ss_cold``, 0 C, 0.9 V
+     - biased
+     - 0.0339
+     - 0.00223
+     - 0.0071
+     - 0
+     - 0.0432
+   * -
+     - unbiased
+     - 10.8
+     - 0.00223
+     - 0.000902
+     - 0.0000005
+     - 10.8
+   * - ``ff_hot``, 70 C, 1.1 V
+     - biased
+     - 52200
+     - 10.7
+     - 0.292
+     - 0.0508
+     - 52200
+   * -
+     - unbiased
+     - 522000
+     - 10.7
+     - 0.0676
+     - 0.519
+     - 522000
+   * - ``sf_hot``, 70 C, 0.9 V
+     - biased
+     - 95.1
+     - 10.7
+     - 0.00846
+     - 0.0000077
+     - 106
+   * -
+     - unbiased
+     - 7930
+     - 10.7
+     - 0.00108
+     - 0.00067
+     - 7940
+   * - ``fs_cold``, 0 C, 0.9 V
+     - biased
+     - 22.4
+     - 0.00223
+     - 0.00846
+     - 0.000002
+     - 22.4
+   * -
+     - unbiased
+     - 2100
+     - 0.00223
+     - 0.00108
+     - 0.0002
+     - 2100
+
+The channel carries most of the leakage at every corner, biased or not, and the bias cuts it by a factor of 10 (``ff_hot``) to 320 (``ss_cold``). The junction part does not change with the well bias in these models, and it reaches a tenth of the biased total only at ``sf_hot``, where the slow PMOS leaves the channel at 95 pA. GIDL grows with the drain-to-well voltage, so it is larger with the well biased, but it takes a sixth of the total only at ``ss_cold``, where the 63 cells leak 43 fA together. The biased leakage therefore follows the access device's channel at every corner.
+
+The split was made by ``tclsh scripts/leakage_split.tcl``, which is not run by CI. For each corner of the locked limits it writes a deck with one access device as drawn in ``netlist/bitcell.sp`` (with its junction areas), every terminal on a source, the kit's model files loaded as the sign-off header loads them, and gmin at 1e-21 S. It reads the device's own operating-point outputs (``id`` for the channel, ``ibd`` for the junction, ``igidl`` for GIDL) and takes the total from the bitline source. The bitline bench agrees with it: at ``ss_cold`` it gave 43.5 fA biased and 10.87 pA unbiased, at ``sf_hot`` 106.0 pA biased and at ``ff_hot`` 52.2 nA, where the bench also holds the selected row's cell on the bitline.
+
+gmin and integration of the leakage benches
+-------------------------------------------
+
+The bitline and standby benches set gmin to 1e-18 S. At that value the 64 drain junctions of a bitline pass 0.12 fA together at 1.8 V of well bias, against 43 fA of held leakage at ``ss_cold``. Each bench runs its transient again with gmin at 1e-19 S and prints the change of its figures as ``gmin_change_pct``. The bitline bench takes the larger change of ``read_leak_ratio`` and ``bias_gain``, and the standby script the change of ``leak_na_per_bit``. Three project rows hold the change to 2% (``bitline_gmin`` at the corner's temperature, ``bitline_gmin_hot`` at 70 C, ``standby_gmin`` at 70 C and 0.9 V). Every run converged at both values of gmin: the bitline bench at each locked corner at its own temperature and at 70 C, and the standby bench at each locked corner at 70 C and 0.9 V.
+
+Both benches also integrate with gear. With the trapezoidal rule the current of a source that holds a bitline rang from one time point to the next by about 90 nA at ``ss_cold``, and its average over the 50 ns window kept a residue of -0.56 pA, more than ten times the held leakage. With gear the current is steady at 43.5 fA, and the split above gives 43.2 fA. Note that a maximum time step of 20 ns, which would halve the run time, moved the unbiased leakage at ``ss_cold`` from 10.9 to 13.5 pA, so the benches keep the 1 ns step.
+
+In the standby bench nothing sets the up-shifters, because both bitlines sit at 0. The first operating point at ``sf_hot`` left one of them balanced at 1.65 V for the whole run, while the run at the lower gmin found it latched, and the gmin check moved by 28%. Each up-shifter is now guided to the selected row's data by a nodeset. Its low side idles at 0.23 V at ``sf_hot``, where the output stage then draws 2.0 nA from VCCD for the column pair, against 0.13 nA with the balanced latch.
+
+The figures before and after are given below. Before is the bench as it was (gmin 1e-12 S, trapezoidal rule, ideal wordline and well selects), and after is the bench described here. Both come from ``signoff sim`` runs of the bitline and standby benches at every locked corner, outside CI. The bitline ratio and the standby leakage are at 70 C, as their rows are, and the bias gain is at the corner's own temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bitline ratio, before and after
+     - Bias gain, before and after
+     - Bitline gmin change, at the corner and at 70 C
+     - Standby per bit, before and after
+     - Standby gmin change
+     - Run time, bitline at the corner and at 70 C, standby
+   * - ``tt``
+     - 12131, 13546
+     - 5.88, 106.6
+     - 0.00086%, 0.00027%
+     - 0.252 nA, 0.241 nA
+     - 0.00006%
+     - 208 s, 172 s, 89 s
+   * - ``ss_cold``
+     - 45391, 120724
+     - 0.496, 250.0
+     - 0.235%, 0.0001%
+     - 0.0468 nA, 0.0354 nA
+     - 0.0002%
+     - 241 s, 194 s, 53 s
+   * - ``ff_hot``
+     - 956.8, 959.2
+     - 9.97, 9.99
+     - 0.00002%, 0.00002%
+     - 1.884 nA, 1.873 nA
+     - below print resolution
+     - 150 s, 169 s, 56 s
+   * - ``sf_hot``
+     - 33447, 69807
+     - 19.66, 74.36
+     - 0.0001%, 0.0001%
+     - 0.0641 nA, 0.0675 nA
+     - below print resolution
+     - 147 s, 173 s, 51 s
+   * - ``fs_cold``
+     - 2517, 2554
+     - 5.94, 93.99
+     - 0.0004%, 0.00003%
+     - 1.319 nA, 1.308 nA
+     - below print resolution
+     - 153 s, 155 s, 52 s
+
+The bias gain now meets its stretch goal of 5 at every corner, lowest at ``ff_hot`` (9.99), and the bitline ratio is lowest at ``ff_hot`` too (959). The bitline bench took 23 to 37 s a run before and takes 147 to 241 s now, because it runs twice and carries the control block and decoder, so its ten runs add about 24 CPU minutes to CI. The standby bench went from 15 to 23 s to 51 to 89 s, about 4 CPU minutes more. The runs were made two at a time on a machine shared with other work.
+
+Inputs of the bitline bench
+---------------------------
+
+The bitline bench drives the column as the macro does. CLK, the address and the data reach the control block through kit buffers on VCCD, and the predecoders, the row driver of the selected row 21 and one row driver shared by the 63 held rows make WLB, WSEL and WSELB, with a level shifter for each driver's well select. The selected row's wordline and well carry the estimated load of its 14 other cells and the well switches and footers of its 7 other tiles, as in the slice. The control outputs and predecoder lines carry estimated loads of the drivers that the bench leaves out.
+
+Each phase lasts 300 ns, first with both bitlines held at 0 and then at VDD/2. The currents are averaged over the last 50 ns of each phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - CLK
+     - Address
+     - Current taken
+   * - Read
+     - falls 100 ns into the phase
+     - 21
+     - read current of row 21 into BL0
+   * - Biased
+     - high
+     - 42, which neither driver decodes
+     - leakage of the held rows into BLB0, every well at VNW
+   * - Unbiased
+     - high
+     - 0, the held rows' driver
+     - the same with the held wells at VDD, while WLEN keeps their wordlines off as in a decode phase
+
+The bitlines are still held by sources, because the figures are defined at bitline levels of 0 and VDD/2, and those sources measure the currents. The new inputs moved the read current by at most 0.05% (1.8458 to 1.8457 uA at ``ss_cold``, 50.056 to 50.072 uA at ``ff_hot``), so the changes of the table above come from gmin and the integration method.
 
 Wrong-bitline rise at ff_hot
 ----------------------------

@@ -123,6 +123,28 @@ set output [run_measures measures_stuck {1 0 1} {0 1 1} {0 990 2620} {0 990 2634
 check "a Q that keeps its old value is a read error" {[figure $output read_errors] == 1}
 check "a Q that keeps its old value voids the access figure" {[regexp -line {^Error: measure ta1 found nothing} $output]}
 
+# Leakage split: corners, device card and parts, then inputs that must fail
+puts "leakage split"
+source $root/scripts/leakage_split.tcl
+set corners [read_corners $root/signoff/pasnwell.limits.toml]
+set cold [lsearch -inline -index 1 $corners ss_cold]
+check "split reads the five locked corners" {[llength $corners] == 5 && [lsort [lmap corner $corners {dict get $corner name}]] eq {ff_hot fs_cold sf_hot ss_cold tt}}
+check "split takes ss_cold at 0 C and 0.9 V" {[dict get $cold temp] == 0 && [dict get $cold vdd] == 0.9 && [dict get $cold process] eq "ss"}
+set card [access_device $root/netlist/bitcell.sp]
+check "split takes the access device of the bitcell" {[regexp {w=2 l=0.15 ad=0.58} $card]} $card
+set deck [split_deck $cold $card]
+check "split deck biases the well at VNW, then at VDD" {[regexp -line {^vnw nw 0 1.8$} $deck] && [regexp -line {^alter vnw dc=0.9$} $deck] && [regexp -line {^\.temp 0$} $deck]}
+set channel [open $cases/split_known.log]
+set rows [split_rows [read $channel]]
+close $channel
+check "split reads both rows" {[dict get $rows biased_total] == 0.0432 && [dict get $rows unbiased_channel] == 10.81}
+foreach bad {missing garbled} {
+    set channel [open $cases/split_$bad.log]
+    set text [read $channel]
+    close $channel
+    check "split refuses a $bad part" {[catch {split_rows $text}]}
+}
+
 # Netlists: junction areas on every device, no m= on a subcircuit of the project
 puts "netlist rules"
 foreach path [glob $root/netlist/*.sp] {
