@@ -517,7 +517,7 @@ lappend lines "" ".control" "save v(wlba) v(wlbb) v(xcella.q) v(xcella.qb) v(xce
 lappend lines "setplot const" "let vdd_level = 0" "let half_vdd = 0"
 lappend lines "op" "let vdd_level = v(vdd_rail)" "let half_vdd = vdd_level / 2"
 set butterfly [butterfly_lines [format %.4g [expr {($ramp_start + 10) * 1e-9}]] [format %.4g [expr {($ramp_end - 10) * 1e-9}]]]
-lappend lines {*}[write_margin_search 8 [expr {$clock_rise + 160}]n ${margins_stop}n [format %.4g [expr {($clock_rise - $clock_fall) * 1e-9}]] $butterfly]
+lappend lines {*}[write_margin_search 7 [expr {$clock_rise + 160}]n ${margins_stop}n [format %.4g [expr {($clock_rise - $clock_fall) * 1e-9}]] $butterfly]
 foreach figure {write_margin_mv write_time_ns self_writes} { lappend lines "echo \"$figure = \$&$figure\"" }
 lappend lines ".endc" ".end"
 write_file $root/benches/margins_write.sp $lines
