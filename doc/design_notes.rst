@@ -424,9 +424,40 @@ Each figure below comes from one ``signoff sim`` run of the bench on the schemat
 
 The datasheet's order misses its 0.3 V bound at every corner run, and the cause is in the circuit, not the ramp. With VNW up and VDD still at 0, the level shifters have no input drive, and both outputs of each cross-coupled pair settle near 1 V. The well-switch inverters on VNW read that level as high, so both switch gates sit near 0 and both switches of every row conduct from VNW into the unpowered VDD rail (27 uA a switch at tt, about 14 mA for the macro). When the switches turn on, the row wells step from near 0 to about 1.35 V, and their gate coupling lifts the floating wordlines of the unpowered row drivers until the p+ drain of each driver's PMOS conducts into the VDD rail at 0.5 to 0.75 V (scratch transient at tt with those nodes saved). The reversed order gives the forward bias of design review R5, where the row well at VDD conducts into the VNW switch's own well at 0.
 
-No fix has been simulated. A level shifter that settles to its unselected state without VDD (for example a weak NMOS from OUT to VSS gated by OUTB) would remove the crowbar current, but the wordlines of the unpowered drivers would still be lifted by the wells as VNW ramps, so the bound needs either VDD-domain nodes clamped while VDD is absent or a slower VNW ramp. The row ``powerup_forward_bias`` stays in ``signoff/pending`` until then.
+Three attempts were made at the datasheet's order, each run with the power-up bench at tt:
 
-The parked-clock bench (``benches/parked_clock.sp``) writes 0x5555 to row 21 over an inverse background, reads it, and stops CLK low in a second read with the wordline on. At ``ff_hot`` with VDD at 1.1 V, Q held through the 22 us run (``t_hold_us`` = 22, the run's end) and the wrong bitline peaked at 359 mV against the 421 mV trip of the sense bench, in one run of 67 s. The wrong bitline settles because the selected cell's own access device holds it near one PMOS threshold above its 0 node, so the margin is that threshold against the sense trip, about 60 mV here. Only ``ff_hot`` was run. The rule that CLK must be parked high stays in the datasheet until the keeper of the sense stage is in and the bench has been run at the other corners.
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Forward bias
+     - Worst junction
+     - Peak VNW current
+     - Run
+   * - First cut
+     - 0.648 V
+     - shared wordline WLBH to VDD
+     - 13.9 mA
+     - ``signoff sim`` of ``powerup``
+   * - A weak NMOS (0.42/2 um) holds the level shifter's OUT low from OUTB, so the shifter settles unselected while VNW ramps alone
+     - 0.694 V
+     - shared wordline WLBH to VDD
+     - 0.70 mA
+     - ``signoff sim`` of ``powerup``, kept in the design
+   * - As before, with an NMOS from each wordline to VDD gated by the shifter's OUTB
+     - 0.689 V
+     - shared wordline WLBH to VDD
+     - 0.89 mA
+     - scratch copy of the bench; OUTB sits near 0.6 V until VNW passes about 1.3 V, too late to hold the wordline, so the clamp was not kept
+   * - As the third, with an NMOS from each wordline to VDD gated by its own row well
+     - 0.580 V
+     - bitline BLB0 to VDD
+     - 0.89 mA
+     - scratch copy of the bench; the wordlines stay down, and the bitlines are lifted through the junctions of the access drains instead
+
+The second attempt removes the crowbar current from VNW into the unpowered VDD rail, so it stays. The bound is still missed, because every floating node of the VDD domain that the rising wells reach through a capacitance is lifted until a junction to the unpowered VDD rail conducts. A fix needs a signal in the VNW domain that tells VDD is absent and clamps every wordline and bitline while it is, or a datasheet that ramps VNW with VDD rather than before it. The row ``powerup_forward_bias`` stays in ``signoff/pending`` with its best figure, 0.694 V at tt in the design as it stands (the CI figures are in the README).
+
+The parked-clock bench (``benches/parked_clock.sp``) writes 0x5555 to row 21 over an inverse background, reads it, and stops CLK low in a second read with the wordline on. At ``ff_hot`` with VDD at 1.1 V, Q held through the 22 us run (``t_hold_us`` = 22, the run's end). Before the sense keeper, the wrong bitline peaked at 359 mV against the 421 mV trip of the sense bench, held there only by the selected cell's own access device, one PMOS threshold above its 0 node. With the keeper it stays at 30 mV (one ``signoff sim`` run of 36 s). Only ``ff_hot``, where the held cells leak most, is run.
 
 Planted fault of the well switch
 --------------------------------
