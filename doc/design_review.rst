@@ -15,7 +15,7 @@ The plan was reviewed before design by reading the specification and the plan an
    * - R1
      - At the corner with slow PMOS and fast NMOS, the PMOS access device cannot pull the 0-node of the cell above the trip of the other inverter against the NMOS pull-down, so a write fails.
      - high
-     - Every write lifts the written row's cell ground VSSR with ``write_assist``. The lift comes from an NMOS follower on VDD, so it tracks the NMOS corner. Note that in the kit's models the corner named ``sf`` is the one with fast NMOS and slow PMOS, so the hard write corner is ``sf_hot`` and not ``fs_cold``.
+     - Every write releases the written row's cell ground VSSR from its footer to the row's long degeneration devices in ``write_assist``, so the flipping cell's own current lifts it (R16 replaced the first cut's NMOS follower). Note that in the kit's models the corner named ``sf`` is the one with fast NMOS and slow PMOS, so the hard write corners are ``sf_hot``, ``ss_cold`` and kit ``sf`` at 0 C (R10).
      - margins (write_margin_mean, write_margin_sigma) and slice (function_corners) at every corner
    * - R2
      - With one pre-discharge enable that never overlaps the wordline, the old 1-node charges the unwritten bitline during a write, both up-shifter inputs turn on and VCCD draws crowbar current.
@@ -35,8 +35,8 @@ The plan was reviewed before design by reading the specification and the plan an
    * - R5
      - VDD up before VNW forward biases the row wells into the VNW rail.
      - medium
-     - The datasheet requires VNW to rise with or before VDD and fall with or after it. No cheap circuit fix exists, because a gate driven from VDD would need its body at the higher of VDD and VNW.
-     - power-up bench in both orders at every corner (powerup_forward_bias, powerup_wells, and the printed powerup_forward_bias_reversed and powerup_vnw_current). The datasheet's order still misses its bound, see the design notes.
+     - The datasheet requires VNW to rise with or before VDD and fall with or after it. No cheap circuit fix exists, because a gate driven from VDD would need its body at the higher of VDD and VNW. The power-up bench showed that the required order also forward biases junctions, because the rising wells lift the floating wordlines and bitlines of the unpowered VDD domain. The level shifter now settles unselected without VDD, which removed the crowbar current from VNW, and three attempts at the forward bias are recorded in the design notes.
+     - power-up bench in both orders at tt, ``ss_cold`` and ``ff_hot`` (powerup_forward_bias, still missed and pending, powerup_wells, and the printed powerup_forward_bias_reversed and powerup_vnw_current)
    * - R6
      - The read-energy budget undercounted the clock, latch and well energy.
      - medium
@@ -50,12 +50,12 @@ The plan was reviewed before design by reading the specification and the plan an
    * - R8
      - The skewed inverter's trip moves strongly with corner, and the wrong bitline's leakage rise must stay below the lowest hot trip.
      - low
-     - The trip is stated for each corner in the design notes. The lowest hot trip is 288 mV at ``sf_hot``, where the wrong bitline stays below 1 mV. At ``ff_hot`` with VDD at 1.1 V the wrong bitline reaches 258 mV against a trip of about 420 mV, over the 0.2 V budget, and a longer access device is the recorded fix.
+     - The trip is stated for each corner and crossing in the design notes. The sense keeper of R11 holds the wrong bitline at 0 once a read resolves, so it stays far below the lowest trip (274 mV at kit ``sf`` 0 C).
      - sense bench (``sense_trip_mv``), bitline (bitline_ratio) and slice (``wrong_bitline_mv``) at every corner
    * - C1
      - A write that changes one bit must lift the row's shared cell ground with the current of one flipping cell, so a clamp sized for sixteen flipping cells barely lifts it, and no bench wrote one bit.
      - high
-     - Each footer lifts VSSR with an NMOS follower from VDD, whatever the data. The slice writes a word that differs from the stored one in one bit of the critical column and reads it back, and the margins bench carries the row's 8 footers and 15 cells that do not flip.
+     - The first cut lifted VSSR with an NMOS follower from VDD, whatever the data. Since R16 the lone flipping cell's own current lifts VSSR through the row's 8 degeneration devices, which no other cell loads. The slice writes a word that differs from the stored one in one bit of the critical column and reads it back, and the margins bench carries the row's 8 footers and the 15 cells that do not flip.
      - slice (function_corners) at every corner, margins (write_margin_mean, write_margin_sigma)
    * - C2
      - The output up-shifter was never run with slow NMOS at 0 C and a nominal or high VCCD, where its PMOS is strongest against NMOS inputs driven from 0.9 V.
@@ -65,8 +65,8 @@ The plan was reviewed before design by reading the specification and the plan an
    * - C3
      - A user who idles the macro with a clock gate that stops low leaves a wordline on with both bitlines floating, and leakage charges the wrong bitline into the sense stage.
      - medium
-     - The case holds. At ``ff_hot`` with VDD at 1.1 V the biased leakage of 63 cells into a bitline at 0 is 52 nA (bitline bench), about 0.5 V a microsecond on 100 fF, so by that rate the wrong bitline would reach the sense trip about a microsecond after CLK stops low. That estimate leaves out the selected cell's own access device, which holds the wrong bitline near one PMOS threshold. The parked-clock transient at ``ff_hot`` showed the bitline stopping at 359 mV, below the trip. The port table in the README requires CLK to be parked high with a clock gate that stops high. The datasheet and the timed model's flag of a CLK held low are not built yet and stand in ``signoff/pending``.
-     - parked-clock bench at ``ff_hot`` (parked_clock_hold). Q held for the 22 us run there, and the wrong bitline stopped at 359 mV.
+     - The case holds for the first cut. At ``ff_hot`` with VDD at 1.1 V the biased leakage of 63 cells into a bitline at 0 is 52 nA, about 0.5 V a microsecond on 100 fF. The selected cell's own access device stopped the wrong bitline at 359 mV, below the 421 mV trip, so Q held. The sense keeper of R11 now holds the wrong bitline at 0 once the read resolves, and the parked-clock run gives 30 mV. The timed model's flag of a CLK held low is not built yet and stands in ``signoff/pending``.
+     - parked_clock (parked_clock_hold) at ``ff_hot``, 1.1 V
    * - R9
      - The write-margin figure followed the drift of the cell under the lifted VSSR while the written bitline ramped, not a write, and only one side of the cell was written.
      - high
