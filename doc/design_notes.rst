@@ -295,7 +295,7 @@ The DC trip of the skewed inverter is 350 mV at tt, 369 mV at ``ss_cold``, 416 m
 Length of the slice run
 -----------------------
 
-The first slice run limited the time step to 0.2 ns, which forces at least 55,000 points over the 11 us pattern, and it had not finished after 10 minutes. With a limit of 2 ns the step still shrinks at every edge, and one corner takes about 9 minutes on one core.
+The first slice run limited the time step to 0.2 ns, which forces at least 55,000 points over the 11 us pattern, and it had not finished after 10 minutes. With a limit of 2 ns the step still shrinks at every edge, and one corner took about 9.5 minutes on one core, so the slice's ten runs filled two waves of CI. The slice, column, bitline, standby and sequence benches now set ``.option klu``. At tt the slice then took 350 s against about 640 s, with the same figures to the last printed digit (two copies of one run side by side, scratch). A maximum step of 10 ns instead would have saved as much, but it moved the read energy by 8%, so the 2 ns step stays.
 
 Measures that find nothing
 --------------------------
@@ -306,6 +306,83 @@ Leakage of the level shifter
 ----------------------------
 
 The input inverter's PMOS of the level shifter leaks with its full VDD across it on the selected row, about 4 nA a row at ``ff_hot`` with VDD at 1.1 V (scratch run of the well bench). Its length was raised from 0.15 to 0.25 um. The selected row's figure was not measured again after the change.
+
+Crossings of the corner ranges
+------------------------------
+
+The locked corners leave out several crossings of process, temperature and supply. Each block's shortest bench was run once at each of them, outside CI, with ``signoff sim`` of ``signoff/crossings.toml`` and no mismatch: the sense bench for the sense stage and up-shifter, the well bench for the level shifter and well switches, the margins bench for the cell, footers and row driver (8 bisection steps, before the bench went to 7), and the column read for the column with its control, decoder and bitline drivers on the extracted tile. ``ss_cold`` is repeated for reference. The column read's wrong bitline and the sense trip of the same crossing are compared in the last column, which must stay at least 100 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Column read: errors, access (ns)
+     - Sense: delay (ns), trip (mV)
+     - Wrong bitline, column read (mV)
+     - Trip less wrong bitline (mV)
+     - Read SNM, write margin (mV)
+     - Self-writes
+     - Well: settling, break-before-make (ns)
+   * - ``ss_cold`` (ss, 0 C, 0.9 V, VCCD 1.62 V)
+     - 0, 70.0
+     - 18.7, 369
+     - 20.7
+     - 348
+     - 134, 197
+     - 0
+     - 8.2, 1.93
+   * - kit ``sf`` at 0 C, 0.9 V
+     - 0, 96.0
+     - 27.0, 274
+     - 16.8
+     - 258
+     - 181, 148
+     - 0
+     - 11.9, 1.63
+   * - kit ``sf`` at 0 C, 1.1 V
+     - 0, 10.4
+     - 5.0, 355
+     - 21.0
+     - 334
+     - 267, 249
+     - 0
+     - 3.6, 1.58
+   * - kit ``fs`` at 70 C, 0.9 V
+     - 0, 6.8
+     - 10.1, 429
+     - 27.7
+     - 401
+     - 103, 506
+     - 0
+     - 3.8, 1.66
+   * - ss at 70 C, 0.9 V, VCCD 1.62 V
+     - 0, 16.1
+     - 11.0, 378
+     - 23.5
+     - 355
+     - 155, 334
+     - 0
+     - 5.0, 1.98
+   * - ff at 70 C, 0.9 V, VCCD 1.95 V
+     - 0, 7.0
+     - 6.2, 339
+     - 24.0
+     - 315
+     - 124, 485
+     - 0
+     - 3.4, 1.36
+   * - kit ``fs`` at 0 C, 0.9 V, VCCD 1.95 V
+     - 0, 16.0
+     - 13.5, 416
+     - 24.7
+     - 391
+     - 108, 316
+     - 0
+     - 4.6, 1.72
+
+No block stopped working or missed a row at any crossing, so none needed mending. The lowest sense trip is at kit ``sf`` 0 C, and the lowest read margin at kit ``fs`` 70 C, which is kept with mismatch as the project corner ``fs_hot`` of ``signoff/pasnwell_cases.toml``. Kit ``sf`` at 0 C, the hardest write, is kept there as ``sf_cold_vccd18`` with the write-margin rows and the slice, whose pattern read without error there in one ``signoff sim`` run (access 105 ns, wrong bitline 16.9 mV). The read Vmin search at kit ``fs``, 0 C and VCCD of 1.95 V gave 0.79 V (``signoff sim`` of ``vmin`` in ``signoff/crossings.toml``), against 0.80 V at ``ss_cold``, so the up-shifter's PMOS at the high logic supply does not set a worse limit and keeps its size. The sense stage and up-shifter with 20 mismatch samples at that case read every sample right within 17.3 ns (``sense_mismatch_delay``).
+
+The design has no kit resistor or capacitor: every netlist in ``netlist/`` instantiates only ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``, which ``tests/run.tcl`` checks, and the only capacitors simulated are the extracted wiring of the tile and the benches' own load estimates. So no passive was run against the transistors' corners.
 
 Array tile layout
 -----------------
