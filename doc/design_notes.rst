@@ -285,7 +285,7 @@ Each sense stage now holds the other bitline at 0 once a read resolves: an NMOS 
 Read Vmin
 ---------
 
-The column pair reads at 0.8 V at ``ss_cold`` and fails at 0.79 V and below, against the stretch goal of 0.75 V (vmin bench in CI and a run of the two-round search). At 0.75 V Q no longer moves on writes either, where the written bitline is driven to VDD, so the sense stage and up-shifter at VCCD of 1.62 V set the limit there, not the cell.
+The column pair reads at 0.8 V at ``ss_cold`` and fails at 0.79 V and below, against the stretch goal of 0.75 V (vmin bench in CI and a run of the two-round search). At 0.75 V Q no longer moves on writes either, where the written bitline is driven to VDD, so the sense stage and up-shifter at VCCD of 1.62 V set the limit there, not the cell. At kit ``fs``, 0 C and VCCD of 1.95 V, where the up-shifter's PMOS is strongest against its inputs, the search gave 0.79 V (crossing run, see below).
 
 Sense trip by corner
 --------------------
@@ -379,6 +379,10 @@ The locked corners leave out several crossings of process, temperature and suppl
      - 108, 316
      - 0
      - 4.6, 1.72
+
+The bitline bench was run at the same crossings. Its read-to-leakage ratio and bias gain (at the crossing's own temperature) were 4.2e7 and 339 at ``ss_cold``, 2.3e7 and 27,119 at kit ``sf`` 0 C, 2.3e7 and 54 at kit ``sf`` 0 C with VDD at 1.1 V, 2,554 and 25 at kit ``fs`` 70 C, 120,724 and 83 at ss 70 C, 1,215 and 19 at ff 70 C with VDD at 0.9 V, and 414,184 and 94 at kit ``fs`` 0 C with VCCD at 1.95 V. Every gmin check moved by less than 0.9%.
+
+At kit ``sf`` 0 C the bench first failed: with the bitlines at VDD/2 and the held wells at VNW, the held bitline's current came out at -5.6 fA, because the reverse current of the wells' junctions into the bitline outweighed the channel leakage out of it, and the bench stopped on a leakage that was not positive. The ratio and the gain now take the held bitline's current by its size. No locked corner is affected, since their held currents are positive.
 
 No block stopped working or missed a row at any crossing, so none needed mending. The lowest sense trip is at kit ``sf`` 0 C, and the lowest read margin at kit ``fs`` 70 C, which is kept with mismatch as the project corner ``fs_hot`` of ``signoff/pasnwell_cases.toml``. Kit ``sf`` at 0 C, the hardest write, is kept there as ``sf_cold_vccd18`` with the write-margin rows and the slice, whose pattern read without error there in one ``signoff sim`` run (access 105 ns, wrong bitline 16.9 mV). The read Vmin search at kit ``fs``, 0 C and VCCD of 1.95 V gave 0.79 V (``signoff sim`` of ``vmin`` in ``signoff/crossings.toml``), against 0.80 V at ``ss_cold``, so the up-shifter's PMOS at the high logic supply does not set a worse limit and keeps its size. The sense stage and up-shifter with 20 mismatch samples at that case read every sample right within 17.3 ns (``sense_mismatch_delay``).
 

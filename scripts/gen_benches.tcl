@@ -272,10 +272,12 @@ proc bitline_measures {stages probe held} {
     }
     lappend lines "let ratio = 1e30" "let gain = 1e30"
     foreach {read leak unbiased tag} {0 1 2 zero 3 4 5 half} {
-        lappend lines "if iblb$leak le 0 or ibl$read le 0" "  echo \"Error: no read current or no leakage with the bitlines at $tag\"" "end"
+        lappend lines "if abs(iblb$leak) le 0 or ibl$read le 0" "  echo \"Error: no read current or no leakage with the bitlines at $tag\"" "end"
         lappend lines "let read_ua_$tag = ibl$read * 1e6" "let leak_na_$tag = iblb$leak * 1e9" "let unbiased_na_$tag = iblb$unbiased * 1e9"
-        lappend lines "if ibl$read / iblb$leak lt ratio" "  let ratio = ibl$read / iblb$leak" "end"
-        lappend lines "if iblb$unbiased / iblb$leak lt gain" "  let gain = iblb$unbiased / iblb$leak" "end"
+        lappend lines "* The well junctions' reverse current flows into a bitline at VDD/2 and can outweigh the channel at 0 C,"
+        lappend lines "* so the held bitline's current is taken by its size."
+        lappend lines "if ibl$read / abs(iblb$leak) lt ratio" "  let ratio = ibl$read / abs(iblb$leak)" "end"
+        lappend lines "if abs(iblb$unbiased) / abs(iblb$leak) lt gain" "  let gain = abs(iblb$unbiased) / abs(iblb$leak)" "end"
     }
     return $lines
 }
