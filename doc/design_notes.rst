@@ -25,7 +25,7 @@ The first footer released VSSR to a follower of 0.42 um with a bleeder of 4 um l
 
 A follower from VDD lifts most where the cell needs it least. Its level is VDD less one NMOS threshold, so it grows with temperature, fast NMOS and VDD: 0.235 V at tt, 0.30 V at ``sf_hot`` and 0.42 V at ``ff_hot`` with VDD at 1.1 V (write deck of the margins bench, one sample each). Under 0.42 V the row's cells have a single state near 0.6 V, and with both bitlines at 0 the cell under test crossed to the other side within 2 ns of the wordline. Even at tt one of two samples wrote itself with its bitline at 0 in the second half of the access phase. Since no fixed lift serves both the hardest write (kit ``sf`` at 0 C needs at least 0.15 V) and the hot fast corners (0.125 V at most at ``ff`` 70 C), the follower was removed.
 
-The footer now holds VSSR at VSS except while its row is written, and then releases it to the 8 long NMOS of the row (0.42/8 um each, gated by WSEL). VSSR rises only with the current of a cell that fights its bitline, so the assist helps exactly the cell that is being flipped, and a row whose bitlines are both low keeps its full swing. In 8-sample runs of the margins bench no sample wrote itself at any corner, and the write margin had a mean of 143.7 mV with a sigma of 8.7 mV at kit ``sf`` 0 C, 195 mV with 11.1 mV at ``ss_cold`` and 479 mV with 23.6 mV at ``ff_hot`` (``signoff sim`` of ``margins`` with ``--samples 8``). The 50-sample figures of CI are in the README.
+The footer now holds VSSR at VSS except while its row is written, and then releases it to the 8 long NMOS of the row (0.42/8 um each, gated by WSEL). VSSR rises only with the current of a cell that fights its bitline, so the assist helps exactly the cell that is being flipped, and a row whose bitlines are both low keeps its full swing. In 8-sample runs of the margins bench no sample wrote itself at any corner, and the write margin had a mean of 143.7 mV with a sigma of 8.7 mV at kit ``sf`` 0 C, 195 mV with 11.1 mV at ``ss_cold`` and 479 mV with 23.6 mV at ``ff_hot`` (``signoff sim`` of ``margins`` with ``--samples 8``). The 50-sample figures of CI are under "Write margin spread" and in the README.
 
 Read margin at slow NMOS
 ------------------------
@@ -82,6 +82,8 @@ The 4-sigma write-margin goal takes the worst mean over the corners (``ss_cold``
      - ``signoff run`` in CI, 50 samples a corner (8 scratch samples had estimated 10 mV)
 
 The third attempt is kept, because a write lasts one access phase and a longer ramp measures the drift. Its spread is still set by drift at the hot corners with fast NMOS, where the follower lifts VSSR most (0.28 to 0.30 V against 0.13 V at ``ss_cold``). The goal stays open in ``signoff/pending`` with its best figure, -46.7 mV. A lift that stays flat over the corners is the next step: in scratch runs a bleeder of 0.42/2 um lowered the lift at ``sf_hot`` to 0.24 V and the spread there, but not yet enough. A longer access device (0.18 um) cuts its leakage a hundredfold at ``ff_hot`` and raises the read margin by 30 to 50 mV, but it lowers the write margin at ``ss_cold`` to about 89 mV over one access phase, so it waits for a lift that stays flat over the corners.
+
+These three attempts used a measure that did not follow the write (design review R9), so the goal was measured anew with the bench described under "Write measure of the margins bench" and with the follower removed (see "Lift of the write assist"). In the CI run of commit e1bf270 (50 samples a corner) the worst mean was 190.5 mV at ``ss_cold`` and the largest sigma 18.5 mV at ``ff_hot``, so ``write_margin_4sigma_mv`` is 116.6 mV and the goal is met. No sample wrote itself at any corner. At kit ``sf`` 0 C, the project's own corner, the same run gave a mean of 141.1 mV with a sigma of 10.2 mV, 100.3 mV less 4 sigma.
 
 Write measure of the margins bench
 ----------------------------------
@@ -280,7 +282,31 @@ Wrong-bitline rise at ff_hot
 
 Through the critical read the wrong bitline of the critical column rose to 258 mV at ``ff_hot`` with VDD at 1.1 V, 121 mV at 0.9 V and 66.6 mV at kit ``fs`` 70 C (slice), against the plan's budget of 0.2 V. The 63 held access devices at 0.15 um length leak 0.83 nA each at ``ff_hot`` and 1.1 V even with the well at VNW, 52 nA into about 100 fF. A 0.18 um access device would cut that leakage a hundredfold but costs 65 to 72 mV of the cold write margin, so the rise is cut in the sense stage instead.
 
-Each sense stage now holds the other bitline at 0 once a read resolves: an NMOS of 0.42/1 um on BLB gated by the buffered sense output of BL, and its twin. The keeper turns on only after the read bitline has tripped its own inverter, so it never fights the read current, and in a write it only reinforces the bitline driver. With 52 nA fed into the other bitline for the whole 500 ns access phase, the sense bench now holds that bitline at 19 to 25 mV at every corner and crossing run, where the same current would have raised it by 0.26 V. Most of what remains is coupling from the rising read bitline. The slice's figure and each corner's sense trip are compared in the crossing table below, and the project rows ``wrong_bitline`` (slice) and ``sense_wrong_bitline`` (sense bench) bound it at 200 mV.
+Each sense stage now holds the other bitline at 0 once a read resolves: an NMOS of 0.42/1 um on BLB gated by the buffered sense output of BL, and its twin. The keeper turns on only after the read bitline has tripped its own inverter, so it never fights the read current, and in a write it only reinforces the bitline driver. With 52 nA fed into the other bitline for the whole 500 ns access phase, the sense bench now holds that bitline at 19 to 25 mV at every corner and crossing run, where the same current would have raised it by 0.26 V. Most of what remains is coupling from the rising read bitline. In the CI run of commit e1bf270 the slice's wrong bitline stayed between 19.8 mV (``sf_hot``, 0.9 V) and 31.5 mV (``ff_hot``, 1.1 V). Against the sense trip of each corner from the same run, the gap is at least 262 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sense trip
+     - Wrong bitline, 0.9 V and 1.1 V
+   * - tt
+     - 350 mV
+     - 21.7, 25.4 mV
+   * - ``ss_cold``
+     - 369 mV
+     - 20.6, 24.7 mV
+   * - ``ff_hot``
+     - 421 mV
+     - 25.8, 31.5 mV
+   * - ``sf_hot``
+     - 288 mV
+     - 19.8, 24.7 mV
+   * - ``fs_cold``
+     - 416 mV
+     - 24.0, 28.2 mV
+
+The crossings are compared the same way in the crossing table below. The project rows ``wrong_bitline`` (slice) and ``sense_wrong_bitline`` (sense bench) bound the rise at 200 mV.
 
 Read Vmin
 ---------
@@ -411,13 +437,13 @@ Three subcells are drawn and then placed row by row, all rows in one orientation
      - The row's well switch. Its gate inverters and VNW switch sit in one VNW well column shared by all rows, and its VDD switch in the row's own strip.
    * - ``array_footer``
      - 9.3 by 5.4
-     - The row's write-assist footer. The 8 um bleeder lies along the bottom of the row.
+     - The row's write-assist footer and its degeneration device, whose 8 um length lies along the bottom of the row.
 
 Column 1 is the mirror image of column 0, with a tap column between them that ties the substrate to VSS and each row's strip to its well. Each row's well strip is separated from the next row's by that row's NMOS region (1.7 um against the 1.27 um n-well spacing). Bitlines, VDD and VSS run vertically in metal2, and wordlines and cell grounds horizontally in metal1. Every port is labelled on metal in the top cell.
 
 The bitcell occupies 23.8 um2 against the plan's 15 um2. The access and pull-up devices (2 and 2.5 um wide) set the row pitch, and no diffusion is shared between devices, since each is a separate generator cell. The whole tile covers 1178.4 um2, or 73.7 um2 a bit, because every row of this 2-column tile carries its own well switch and footer (``array_tile.area_um2`` from ``signoff run signoff/array_tile.toml``, which passed DRC in the kit's KLayout deck and in Magic's full rules, and LVS).
 
-Magic's C-only extraction of the tile gives 10.0 to 10.2 fF of wiring and coupling on each bitline per 8 rows (``signoff extract signoff/array_tile.toml array_tile``), against the 3 fF a tile that the schematic estimated. A 64-row bitline therefore carries about 81 fF of wiring instead of 24 fF, besides its access drains. The ``cbl_rest`` load of the 14 unpopulated columns in ``scripts/gen_benches.tcl`` still holds the estimate of 95 fF. Set from the extraction, it would be about 152 fF. The well strip of a row extracts at 9.3 fF, 5.7 fF of it to the substrate.
+Magic's C-only extraction of the tile gives 10.0 to 10.2 fF of wiring and coupling on each bitline per 8 rows (``signoff extract signoff/array_tile.toml array_tile``), against the 3 fF a tile that the schematic estimated. A 64-row bitline therefore carries about 81 fF of wiring instead of 24 fF, besides its access drains. The ``cbl_rest`` load of the 14 columns that the slice does not populate was raised from the estimate of 95 fF to 152 fF from this extraction. The well strip of a row extracts at 9.3 fF, 5.7 fF of it to the substrate.
 
 The tile's own row, a read through the extracted tile with row 0 selected and its bitline held at 0, gave these figures in the same run:
 
@@ -439,7 +465,7 @@ The tile's own row, a read through the extracted tile with row 0 selected and it
 
 The column, slice, bitline, standby and column-read benches now simulate the extracted tile, and the tile's wire-load estimates are gone from the netlists. The extracted tile is flat, so the benches reach a cell's storage nodes as ``xcol.xt2.xc5_0_q``. Such a probe does not exist in the schematic tile, so these benches can't run with ``--schematic``.
 
-Two benches were run on the extracted tile at one corner each with ``signoff sim``. The bitline bench at ``tt`` gave a read-to-leakage ratio of 12130 and a bias gain of 5.72. The column read at kit ``sf``, 0 C and VCCD of 1.8 V (``signoff/pasnwell_cases.toml``) read all 4 bits with an access time of 92.0 ns. The slice and the other corners have not been run on the extracted tile yet.
+Two benches were run on the extracted tile at one corner each with ``signoff sim``. The bitline bench at ``tt`` gave a read-to-leakage ratio of 12130 and a bias gain of 5.72. The column read at kit ``sf``, 0 C and VCCD of 1.8 V (``signoff/pasnwell_cases.toml``) read all 4 bits with an access time of 92.0 ns. The slice and every other corner run on the extracted tile in CI (see the README).
 
 The first cuts failed in these ways:
 
