@@ -316,7 +316,7 @@ The column pair reads at 0.8 V at ``ss_cold`` and fails at 0.79 V and below, aga
 Sense trip by corner
 --------------------
 
-The DC trip of the skewed inverter is 350 mV at tt, 369 mV at ``ss_cold``, 416 mV at ``fs_cold``, 288 mV at ``sf_hot`` and 421 mV at ``ff_hot`` (sense bench in CI). The lowest hot trip is at ``sf_hot``, where the wrong bitline stays below 1 mV through a read. The plan had expected the lowest trip at the corner it called ``fs_cold``, which in this kit is slow NMOS.
+The DC trip of the skewed inverter is 350 mV at tt, 369 mV at ``ss_cold``, 416 mV at ``fs_cold``, 288 mV at ``sf_hot`` and 421 mV at ``ff_hot`` (sense bench in CI). The lowest hot trip is at ``sf_hot``, and the lowest of all at kit ``sf`` 0 C (274 mV, crossing run). The plan had expected the lowest trip at the corner it called ``fs_cold``, which in this kit is slow NMOS.
 
 Length of the slice run
 -----------------------
