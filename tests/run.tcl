@@ -179,6 +179,13 @@ check "a drive table with a missing column fails" {[catch {drive_sources $table 
 check "an ngspice error fails the margins run" {[catch {check_output "Error: measure wl_fall found nothing" write}]}
 check "an aborted transient fails the margins run" {[catch {check_output "doAnalyses: TRAN:  Timestep too small" write}]}
 check "a clean ngspice output passes" {![catch {check_output "side a: margin 400 mV" write}]}
+set header "* tt vdd=0.9 sample 3\n.param MC_MM_SWITCH=1\n.option seed=3\n.temp 25\n.param vdd=0.9"
+set plain [nominal $header]
+check "the drive header loses mismatch and seed" {[regexp -line {^\.param MC_MM_SWITCH=0$} $plain] && ![regexp {seed} $plain] && [regexp -line {^\.param vdd=0.9$} $plain]} $plain
+check "a header without the mismatch switch fails" {[catch {nominal ".temp 25"}]}
+set other [nominal [string map {"sample 3" "sample 4" "seed=3" "seed=4"} $header]]
+check "samples of one corner share a drive table" {[drive_key $plain bench netlist] eq [drive_key $other bench netlist]}
+check "another supply, bench or netlist gets its own table" {[llength [lsort -unique [list [drive_key $plain bench netlist] [drive_key [string map {vdd=0.9 vdd=1.1} $plain] bench netlist] [drive_key $plain bench2 netlist] [drive_key $plain bench netlist2]]]] == 4}
 
 # Summary table of the main job: a known table, then inputs that must fail
 puts "slice summary"
@@ -235,6 +242,26 @@ foreach path [glob $root/netlist/*.sp] {
     check "[file tail $path] uses nfet_01v8 and pfet_01v8 only, with no kit resistor or capacitor" {[llength $others] == 0} $others
     check "[file tail $path] gives sizes and junctions" {[llength $bare] == 0} [lsort -unique $bare]
     check "[file tail $path] has no m=" {[llength $multiplied] == 0} $multiplied
+}
+
+# Benches: no instance of a project subcircuit multiplied by m=, which would give all its copies one mismatch draw
+set project {}
+foreach path [glob $root/netlist/*.sp] {
+    set channel [open $path]
+    foreach name [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} [read $channel]] { lappend project [string tolower $name] }
+    close $channel
+}
+foreach path [glob $root/benches/*.sp] {
+    set channel [open $path]
+    set text [string map {"\n+" " "} [read $channel]]
+    close $channel
+    set multiplied {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x} $line] || ![regexp -nocase {\sm\s*=} $line]} { continue }
+        set model [string tolower [lindex [lsearch -all -inline -not [split [string trim $line]] *=*] end]]
+        if {$model in $project} { lappend multiplied [lindex $line 0] }
+    }
+    check "[file tail $path] multiplies no project subcircuit" {[llength $multiplied] == 0} $multiplied
 }
 
 # Generated files equal what their scripts make now
