@@ -12,3 +12,13 @@ proc parse_figures {text names} {
     }
     return $figures
 }
+
+# Deck of a command bench: a title, signoff's header, its netlist and the kit's cells, then a generated bench
+# less its title line, whose includes of the project's levels are taken from the project
+proc command_deck {title header bench} {
+    global root env
+    set body [string range $bench [expr {[string first \n $bench] + 1}] end]
+    regsub -all -line {^\.include \.\./netlist/} $body ".include $root/netlist/" body
+    set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    return "$title\n$header\n.include $env(SIGNOFF_NETLIST)\n.include $kit\n$body"
+}

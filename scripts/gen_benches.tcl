@@ -5,14 +5,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts measures.tcl]
 
-# rows of the slice: selected, unselected and written, unselected neighbour, shared driver of the held rows
-set selected 21
-set unselected 42
-set neighbour 22
-set shared 0
-set own [list $selected $unselected $neighbour]
-set checker 0x5555
-set period 1000
 set edge 1
 
 
@@ -110,11 +102,7 @@ lappend lines "xbwe WES 0 0 VTB VTB WE sky130_fd_sc_hd__buf_2"
 lappend lines "" "* control and decoder; the held rows share the driver of row $shared"
 lappend lines "xctl CLK [bus A 5] [bus D 15] WE [bus AL 5] [bus DL 15] PDEN WLEN WEN vdd_rail 0 control"
 lappend lines "xlow AL2 AL1 AL0 [bus PL 7] vdd_rail 0 predecoder" "xhigh AL5 AL4 AL3 [bus PH 7] vdd_rail 0 predecoder"
-foreach r [list {*}$own $shared] {
-    set suffix [expr {$r == $shared ? "H" : $r}]
-    lappend lines "xrd$r PL[expr {$r & 7}] PH[expr {$r >> 3}] WLEN WEN ROW$suffix WLB$suffix WSEL$suffix WSELB$suffix vdd_rail 0 row_driver"
-    lappend lines "xls$r ROW$suffix SEL$suffix SELB$suffix vdd_rail vnw_rail 0 level_shifter"
-}
+lappend lines {*}[row_drivers [list {*}$own $shared]]
 lappend lines "* estimated loads of the 60 row drivers not simulated, and wire"
 lappend lines "cpden PDEN 0 15f" "cwlen WLEN 0 100f" "cwen WEN 0 125f"
 for {set j 7} {$j >= 0} {incr j -1} { lappend lines "cpl$j PL$j 0 20f" "cph$j PH$j 0 20f" }
@@ -316,11 +304,7 @@ lappend lines "vdata DS 0 0" "xbd DS 0 0 VTB VTB D sky130_fd_sc_hd__buf_2"
 lappend lines "" "* control and decoder; the held rows share the driver of row $shared"
 lappend lines "xctl CLK [bus A 5] [lrepeat 16 D] D [bus AL 5] [bus DL 15] PDEN WLEN WEN vdd_rail 0 control"
 lappend lines "xlow AL2 AL1 AL0 [bus PL 7] vdd_rail 0 predecoder" "xhigh AL5 AL4 AL3 [bus PH 7] vdd_rail 0 predecoder"
-foreach r [list $selected $shared] {
-    set suffix [expr {$r == $shared ? "H" : $r}]
-    lappend lines "xrd$r PL[expr {$r & 7}] PH[expr {$r >> 3}] WLEN WEN ROW$suffix WLB$suffix WSEL$suffix WSELB$suffix vdd_rail 0 row_driver"
-    lappend lines "xls$r ROW$suffix SEL$suffix SELB$suffix vdd_rail vnw_rail 0 level_shifter"
-}
+lappend lines {*}[row_drivers [list $selected $shared]]
 lappend lines "* estimated loads of the 62 row drivers, the 16 bitline drivers and wire"
 lappend lines "cpden PDEN 0 55f" "cwlen WLEN 0 100f" "cwen WEN 0 125f"
 for {set j 7} {$j >= 0} {incr j -1} { lappend lines "cpl$j PL$j 0 20f" "cph$j PH$j 0 20f" }

@@ -105,17 +105,14 @@ proc drive_key {header bench netlist} {
     return [lindex [exec md5sum << "$header\n$bench\n$netlist"] 0]
 }
 
-# Make a deck from signoff's header and netlist and a generated bench, whose own includes are dropped
+# Make a deck of a generated bench, whose leaf cells all come from signoff's netlist
 proc deck_text {bench {filter {}}} {
     global root env
     set header [read_text $env(SIGNOFF_HEADER)]
     if {$filter ne {}} { set header [$filter $header] }
-    set body [read_text [file join $root benches $bench]]
-    set title [string range $body 0 [string first \n $body]]
-    set body [string range $body [string length $title] end]
-    regsub -all -line {^\.include \.\./netlist/\S+$} $body "" body
-    set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    return "$title$header\n.include $env(SIGNOFF_NETLIST)\n.include $kit\n$body"
+    set text [read_text [file join $root benches $bench]]
+    regsub -all -line {^\.include \.\./netlist/\S+$} $text "" text
+    return [command_deck [string range $text 0 [expr {[string first \n $text] - 1}]] $header $text]
 }
 
 proc run_deck {name bench {filter {}}} {

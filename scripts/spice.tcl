@@ -39,3 +39,25 @@ proc write_file {path lines} {
     close $channel
     puts "wrote [file tail $path]"
 }
+
+# Rows of the macro benches: selected, unselected and written, unselected neighbour, shared driver of the held rows
+set selected 21
+set unselected 42
+set neighbour 22
+set shared 0
+set own [list $selected $unselected $neighbour]
+set checker 0x5555
+set period 1000
+
+# Row driver and level shifter of each given row; the shared row's nets end in H, and %s in the shifter's VNW
+# node stands for the row's suffix
+proc row_drivers {rows {vnw vnw_rail}} {
+    global shared
+    set lines {}
+    foreach r $rows {
+        set suffix [expr {$r == $shared ? "H" : $r}]
+        lappend lines "xrd$r PL[expr {$r & 7}] PH[expr {$r >> 3}] WLEN WEN ROW$suffix WLB$suffix WSEL$suffix WSELB$suffix vdd_rail 0 row_driver"
+        lappend lines "xls$r ROW$suffix SEL$suffix SELB$suffix vdd_rail [string map [list %s $suffix] $vnw] 0 level_shifter"
+    }
+    return $lines
+}

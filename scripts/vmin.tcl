@@ -72,12 +72,9 @@ proc deck_text {vdd} {
     set channel [open [file join $root benches column_read.sp]]
     set bench [read $channel]
     close $channel
-    set body [string range $bench [expr {[string first \n $bench] + 1}] end]
     # take the tile from signoff's netlist, where it is the extracted layout
-    regsub -line {^\.include \.\./netlist/array_tile\.sp$} $body "" body
-    regsub -all -line {^\.include \.\./netlist/} $body ".include $root/netlist/" body
-    set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    return "* column read at $vdd V\n$header\n.include $env(SIGNOFF_NETLIST)\n.include $kit\n$body"
+    regsub -line {^\.include \.\./netlist/array_tile\.sp$} $bench "" bench
+    return [command_deck "* column read at $vdd V" $header $bench]
 }
 
 # Run a round of supplies side by side, one thread each; a run that ngspice can't finish stops the search

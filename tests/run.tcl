@@ -76,6 +76,19 @@ foreach threshold {0.7237 0.812 0.95} {
 }
 check "vmin search fails when no level reads" {[catch {search [list threshold_runner 1.2] $coarse $above $fine}]}
 
+# Run a deck of test lines in ngspice under build/tests and return its output
+proc simulate {name lines} {
+    global root
+    set folder [file join $root build tests]
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    return $output
+}
+
 # Pattern measures of the slice on set waveforms: Q edges of known delay after the wordline
 puts "pattern measures"
 source $root/scripts/measures.tcl
@@ -91,21 +104,14 @@ proc wave {node levels edges} {
     return "v$node $node 0 pwl([join $points { }])"
 }
 proc run_measures {name q0 q1 edges0 edges1} {
-    global root pattern
-    set folder [file join $root build tests]
-    file mkdir $folder
+    global pattern
     set lines [list "measures test" [wave WLB21 {0.9 0.9 0.9 0} {0 0 0 2600}] \
         [wave Q0 [lmap q $q0 {expr {1.8 * $q}}] $edges0] [wave Q1 [lmap q $q1 {expr {1.8 * $q}}] $edges1] \
         "vblb BLB0 0 pwl(0 0 2600n 0 2900n 0.2 2950n 0)" ".control" "tran 0.1n 3000n" \
         "let half_vdd = 0.45" "let half_vccd = 0.9"]
     lappend lines {*}[pattern_measures $pattern 2 2 21 1000]
     lappend lines {echo "wrong_bitline_mv = $&wrong_bitline_mv"} {echo "read_errors = $&read_errors"} {echo "read_bits = $&read_bits"} {echo "t_access_ns = $&t_access_ns"} ".endc" ".end"
-    set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    return $output
+    return [simulate $name $lines]
 }
 proc figure {output name} {
     if {![regexp -line "^$name = (\\S+)" $output -> value]} { return "missing" }
@@ -126,9 +132,6 @@ check "a Q that keeps its old value voids the access figure" {[regexp -line {^Er
 # Write-margin search on stand-in cells that write when their written bitline passes a set threshold
 puts "write margin search"
 proc run_search {name threshold_a threshold_b {drift_b 0}} {
-    global root
-    set folder [file join $root build tests]
-    file mkdir $folder
     set lines [list "write margin search test" ".param levela=0 levelb=0 tstepa=60n trela=560n tstepb=60n trelb=560n"]
     lappend lines "* stand-in cell: Q moves at 10 V/us toward the side whose bitline is above the threshold, with the"
     lappend lines "* wordline low, and drift pushes it toward Q = 0 whatever the bitlines"
@@ -145,12 +148,7 @@ proc run_search {name threshold_a threshold_b {drift_b 0}} {
     lappend lines ".control" "setplot const" "let vdd_level = 0.9" "let half_vdd = 0.45"
     lappend lines {*}[string map {xcella.qb qba xcellb.qb qbb xcella.q qa xcellb.q qb} [write_margin_search 8 700n 720n 5e-7]]
     lappend lines {echo "write_margin_mv = $&write_margin_mv"} {echo "self_writes = $&self_writes"} ".endc" ".end"
-    set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    return $output
+    return [simulate $name $lines]
 }
 proc side_margin {output side} {
     if {![regexp -line "^side $side: margin (\\S+) mV" $output -> value]} { return "missing" }
