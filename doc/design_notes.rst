@@ -92,10 +92,25 @@ The write margin was first measured by ramping the written bitline over the acce
 
 The first version of this bench ran the control block, the predecoders, the row and the cell in one deck and bisected each side in turn. It took about 90 s a sample, because every ``reset`` expands the whole circuit again (about 4 s) and each of the 20 transients simulates the control block. The PWL breakpoints of a first replay deck raised its time steps to 3,400 a transient. The bench is now ``scripts/margins.tcl``, which runs two decks a sample through signoff's header:
 
-- ``benches/margins_drive.sp`` runs one write cycle through kit buffers on VCCD, the control block, the predecoders and the selected row driver with estimated loads, and records the row driver's four inputs.
-- ``benches/margins_write.sp`` replays those inputs, reduced to the points that leave a 2 mV error, into two rows. Each row has its own row driver, level shifter, 8 well switches and 8 footers (each group as one instance with ``m=8``), and the other 15 cells of the row as access, pull-up and pull-down loads with ``m=15``. Cell a is written from Q = 0 and cell b from Q = 1 in the same transient, so both sides are bisected at once.
+- ``benches/margins_drive.sp`` runs one write cycle through kit buffers on VCCD, the control block, the predecoders and the selected row driver with estimated loads, and records the row driver's four inputs. It runs without mismatch, so every sample of a corner shares its table, which the first samples to finish leave under ``build/margins``, named by a hash of the header, the bench and the netlist.
+- ``benches/margins_write.sp`` replays those inputs, reduced to the points that leave a 2 mV error, into two rows. Each row has its own row driver, level shifter, 8 well switches and 8 footers, each with its own mismatch, and the other 15 cells of the row as kit access, pull-up and pull-down devices with ``m=15`` and the cell's junctions. Cell a is written from Q = 0 and cell b from Q = 1 in the same transient, so both sides are bisected at once.
 
-A sample now takes about 10 s on one core (4 s for the drive deck, 6 s for the write deck, tt). The bisection is tested on stand-in cells with known thresholds in ``tests/run.tcl``.
+A sample now takes about 10 s on one core at ``ff_hot`` (8 samples in 39 s on two cores with ``signoff sim``). The write deck alone takes about 9 s, and the drive deck about 4 s when a sample has to run it. The bisection is tested on stand-in cells with known thresholds in ``tests/run.tcl``.
+
+Search state of the margins bench
+---------------------------------
+
+The first bisection of the write margin lost its state after every transient. ngspice's ``let`` puts a vector in the current plot, and each ``tran`` makes a new plot, so the bounds and edges of the search were gone by the next step. Its lower bound, named ``low``, also resolved to the node ``low`` of the bench's other cells, and the margin came out as a waveform. The search now keeps its state in the constants plot, which every plot sees, and every name of the search starts with ``wm_``.
+
+Multiplied instances in the write deck
+--------------------------------------
+
+To save time, the first write deck placed each row's 8 well switches and 8 footers as one instance with ``m=8``. ngspice can drop ``m=`` on a subcircuit, and even when it keeps it, the 8 copies share one mismatch draw, so the spread of the eight footers did not average out as it does in the macro. Its 15 other cells were kit devices with ``m=15`` but no junction areas. Each switch and footer is now its own instance, the loads carry the cell's junctions, and a test refuses ``m=`` on any instance of a project subcircuit in ``benches/``. This made a sample about 40% slower, so the drive deck, whose control block and predecoders only set the row driver's input edges, now runs once a corner without mismatch instead of once a sample.
+
+Probe names of the extracted tile
+---------------------------------
+
+The power-up and parked-clock benches first probed and initialised the cells as ``xcol.xt0.xc7_0.q``, which exist only in the schematic tile. With the extracted tile, whose nets carry the path joined by underscores (``xcol.xt0.xc7_0_q``), every probe failed. Their generator now joins the path below the tile with underscores, as the other column benches do.
 
 Leakage of the held cells
 -------------------------
