@@ -83,7 +83,7 @@ The 4-sigma write-margin goal takes the worst mean over the corners (``ss_cold``
 
 The third attempt is kept, because a write lasts one access phase and a longer ramp measures the drift. Its spread is still set by drift at the hot corners with fast NMOS, where the follower lifts VSSR most (0.28 to 0.30 V against 0.13 V at ``ss_cold``). The goal stays open in ``signoff/pending`` with its best figure, -46.7 mV. A lift that stays flat over the corners is the next step: in scratch runs a bleeder of 0.42/2 um lowered the lift at ``sf_hot`` to 0.24 V and the spread there, but not yet enough. A longer access device (0.18 um) cuts its leakage a hundredfold at ``ff_hot`` and raises the read margin by 30 to 50 mV, but it lowers the write margin at ``ss_cold`` to about 89 mV over one access phase, so it waits for a lift that stays flat over the corners.
 
-These three attempts used a measure that did not follow the write (design review R9), so the goal was measured anew with the bench described under "Write measure of the margins bench" and with the follower removed (see "Lift of the write assist"). In the CI run of commit e1bf270 (50 samples a corner) the worst mean was 190.5 mV at ``ss_cold`` and the largest sigma 18.5 mV at ``ff_hot``, so ``write_margin_4sigma_mv`` is 116.6 mV and the goal is met. No sample wrote itself at any corner. At kit ``sf`` 0 C, the project's own corner, the same run gave a mean of 141.1 mV with a sigma of 10.2 mV, 100.3 mV less 4 sigma.
+These three attempts used a measure that did not follow the write (design review R9), so the goal was measured anew with the bench described under "Write measure of the margins bench" and with the follower removed (see "Lift of the write assist"). In the CI run of commit a460595 (50 samples a corner, every well switch and footer its own instance) the worst mean was 185.3 mV at ``ss_cold`` and the largest sigma 11.7 mV at ``ff_hot``, so ``write_margin_4sigma_mv`` is 138.4 mV and the goal is met. No sample wrote itself at any corner. At kit ``sf`` 0 C, the project's own corner, the same run gave a mean of 135.0 mV with a sigma of 7.8 mV, 103.9 mV less 4 sigma. An earlier CI run of commit e1bf270, whose bench still multiplied the footers with ``m=8``, had given 116.6 mV and 100.3 mV.
 
 Write measure of the margins bench
 ----------------------------------
@@ -297,7 +297,7 @@ Wrong-bitline rise at ff_hot
 
 Through the critical read the wrong bitline of the critical column rose to 258 mV at ``ff_hot`` with VDD at 1.1 V, 121 mV at 0.9 V and 66.6 mV at kit ``fs`` 70 C (slice), against the plan's budget of 0.2 V. The 63 held access devices at 0.15 um length leak 0.83 nA each at ``ff_hot`` and 1.1 V even with the well at VNW, 52 nA into about 100 fF. A 0.18 um access device would cut that leakage a hundredfold but costs 65 to 72 mV of the cold write margin, so the rise is cut in the sense stage instead.
 
-Each sense stage now holds the other bitline at 0 once a read resolves: an NMOS of 0.42/1 um on BLB gated by the buffered sense output of BL, and its twin. The keeper turns on only after the read bitline has tripped its own inverter, so it never fights the read current, and in a write it only reinforces the bitline driver. With 52 nA fed into the other bitline for the whole 500 ns access phase, the sense bench now holds that bitline at 19 to 25 mV at every corner and crossing run, where the same current would have raised it by 0.26 V. Most of what remains is coupling from the rising read bitline. In the CI run of commit e1bf270 the slice's wrong bitline stayed between 19.8 mV (``sf_hot``, 0.9 V) and 31.5 mV (``ff_hot``, 1.1 V). Against the sense trip of each corner from the same run, the gap is at least 262 mV:
+Each sense stage now holds the other bitline at 0 once a read resolves: an NMOS of 0.42/1 um on BLB gated by the buffered sense output of BL, and its twin. The keeper turns on only after the read bitline has tripped its own inverter, so it never fights the read current, and in a write it only reinforces the bitline driver. With 52 nA fed into the other bitline for the whole 500 ns access phase, the sense bench now holds that bitline at 19 to 25 mV at every corner and crossing run, where the same current would have raised it by 0.26 V. Most of what remains is coupling from the rising read bitline. In the CI run of commit a460595 the slice's wrong bitline stayed between 19.8 mV (``sf_hot``, 0.9 V) and 31.5 mV (``ff_hot``, 1.1 V). Against the sense trip of each corner from the same run, the gap is at least 262 mV:
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +326,7 @@ The crossings are compared the same way in the crossing table below. The project
 Read Vmin
 ---------
 
-The column pair reads at 0.8 V at ``ss_cold`` and fails at 0.79 V and below, against the stretch goal of 0.75 V (vmin bench in CI and a run of the two-round search). At 0.75 V Q no longer moves on writes either, where the written bitline is driven to VDD, so the sense stage and up-shifter at VCCD of 1.62 V set the limit there, not the cell. At kit ``fs``, 0 C and VCCD of 1.95 V, where the up-shifter's PMOS is strongest against its inputs, the search gave 0.79 V (crossing run, see below).
+On the schematic tile the column pair read at 0.8 V at ``ss_cold`` and failed at 0.79 V and below, against the stretch goal of 0.75 V (vmin bench in an earlier CI run). On the extracted tile, with its larger bitline capacitance, the CI run of commit a460595 gave 0.81 V. At 0.75 V Q no longer moves on writes either, where the written bitline is driven to VDD, so the sense stage and up-shifter at VCCD of 1.62 V set the limit there, not the cell. At kit ``fs``, 0 C and VCCD of 1.95 V, where the up-shifter's PMOS is strongest against its inputs, the search gave 0.79 V (crossing run, see below).
 
 Sense trip by corner
 --------------------
@@ -480,7 +480,7 @@ The tile's own row, a read through the extracted tile with row 0 selected and it
 
 The column, slice, bitline, standby and column-read benches now simulate the extracted tile, and the tile's wire-load estimates are gone from the netlists. The extracted tile is flat, so the benches reach a cell's storage nodes as ``xcol.xt2.xc5_0_q``. Such a probe does not exist in the schematic tile, so these benches can't run with ``--schematic``.
 
-Two benches were run on the extracted tile at one corner each with ``signoff sim``. The bitline bench at ``tt`` gave a read-to-leakage ratio of 12130 and a bias gain of 5.72. The column read at kit ``sf``, 0 C and VCCD of 1.8 V (``signoff/pasnwell_cases.toml``) read all 4 bits with an access time of 92.0 ns. The slice and every other corner run on the extracted tile in CI (see the README).
+Two benches were run on the extracted tile at one corner each with ``signoff sim``. The bitline bench at ``tt`` gave a read-to-leakage ratio of 12130 and a bias gain of 5.72. The column read at kit ``sf``, 0 C and VCCD of 1.8 V (``signoff/pasnwell_cases.toml``) read all 4 bits with an access time of 92.0 ns. These were runs of the first cut of the tile, before the sense keeper and the new ``cbl_rest``. The slice and every other corner run on the extracted tile in CI (see the README).
 
 The first cuts failed in these ways:
 

@@ -32,24 +32,24 @@ pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for the always-on sensor hu
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of commit e1bf270, started 2026-12-24 06:39 UTC (`.ci/run` with an empty HOME, 1530 s on 8 cores, 185 CPU minutes of user and system time, SIGNOFF PASS for the tile and the cases, SIGNOFF OPEN for the macro). signoff simulated each bench with ngspice. The slice, column read, bitline, standby, Vmin, power-up and parked-clock benches run on the extracted array tile (Magic's C-only extraction of `build/layout/array_tile.gds`) with every other block from its schematic, so signoff marks the rows "on the schematic". The margins, sense and well benches use schematic blocks only. The timed model and the self-test controller are not built. A corner is the worst one of its row.
+Every figure below comes from one CI run: a clean clone of commit a460595 placed beside the project's shared folder, started 2026-12-24 07:11 UTC (`time .ci/run` with an empty HOME). It took 26 min 19 s on 8 cores and 196.6 CPU minutes of user and system time, with SIGNOFF PASS for the tile and the cases, SIGNOFF OPEN for the macro and a lock check that passed. signoff simulated each bench with ngspice. The slice, column read, bitline, standby, Vmin, power-up and parked-clock benches run on the extracted array tile (Magic's C-only extraction of `build/layout/array_tile.gds`) with every other block from its schematic, so signoff marks the rows "on the schematic". The margins, sense and well benches use schematic blocks only. The timed model and the self-test controller are not built. A corner is the worst one of its row.
 
 | Row | Limit | Measured | Corner | From |
 |---|---|---|---|---|
 | function_typical (read errors) | 0 | 0 of 54 checked bits | tt, 0.9 V | extracted tile |
 | function_corners (read errors) | 0 | 0 at every corner | all five, 0.9 and 1.1 V | extracted tile |
 | read_access | at most 250 ns | 76.3 ns | ss_cold | extracted tile |
-| read_snm_mean | at least 20 mV | 101.8 mV | fs_cold, 50 samples | schematic |
-| read_snm_sigma (stretch) | at most 107.5 mV | 9.07 mV | ss_cold, 50 samples | schematic |
-| read_snm_4sigma_mv (goal) | at least 20 mV | 65.6 mV | worst mean and sigma | schematic |
-| write_margin_mean | at least 50 mV | 190.5 mV | ss_cold, 50 samples | schematic |
-| write_margin_sigma (stretch) | at most 212.5 mV | 18.5 mV | ff_hot, 50 samples | schematic |
-| write_margin_4sigma_mv (goal) | at least 50 mV | 116.6 mV | worst mean and sigma | schematic |
+| read_snm_mean | at least 20 mV | 100.4 mV | fs_cold, 50 samples | schematic |
+| read_snm_sigma (stretch) | at most 107.5 mV | 8.81 mV | ss_cold, 50 samples | schematic |
+| read_snm_4sigma_mv (goal) | at least 20 mV | 65.1 mV | worst mean and sigma | schematic |
+| write_margin_mean | at least 50 mV | 185.3 mV | ss_cold, 50 samples | schematic |
+| write_margin_sigma (stretch) | at most 212.5 mV | 11.7 mV | ff_hot, 50 samples | schematic |
+| write_margin_4sigma_mv (goal) | at least 50 mV | 138.4 mV | worst mean and sigma | schematic |
 | bitline_ratio | at least 50 | 959 | ff_hot, 70 C | extracted tile |
 | standby_leakage | at most 10 nA a bit | 1.87 nA | ff_hot, 70 C, 0.9 V | extracted tile |
 | read_energy | at most 3.5 pJ | 3.46 pJ | tt, 0.9 V | extracted tile |
 | model_agreement | at most 15% | not built | | model |
-| read_vmin (stretch) | at most 0.75 V | 0.81 V, missed | ss_cold | extracted tile |
+| read_vmin (stretch) | at most 0.75 V | 0.81 V, missed and pending | ss_cold | extracted tile |
 | bias_gain (stretch) | at least 5 | 9.99 | ff_hot (339 at ss_cold) | extracted tile |
 | logic_bench, logic_reset, logic_slack, logic_routing | 0, 0, 0 ns, 0 | not built | | |
 
@@ -70,14 +70,14 @@ The project's own rows, from the same run:
 | shifter_cold_read (`signoff/pasnwell_cases.toml`) | 0 | 0 | ss, fs and sf at 0 C, VCCD 1.8 and 1.95 V | extracted tile |
 | shifter_cold_access (`signoff/pasnwell_cases.toml`) | at most 250 ns | 96.0 ns | sf at 0 C, VCCD 1.95 V | extracted tile |
 | function_sf_cold (`signoff/pasnwell_cases.toml`) | 0 | 0 | kit sf, 0 C | extracted tile |
-| write_margin_sf_cold_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 50 mV | 100.3 mV (mean 141.1 mV, sigma 10.2 mV) | kit sf, 0 C, 50 samples | schematic |
-| read_snm_fs_hot_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 20 mV | 71.3 mV (mean 97.4 mV, sigma 6.5 mV) | kit fs, 70 C, 50 samples | schematic |
+| write_margin_sf_cold_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 50 mV | 103.9 mV (mean 135.0 mV, sigma 7.8 mV) | kit sf, 0 C, 50 samples | schematic |
+| read_snm_fs_hot_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 20 mV | 69.7 mV (mean 96.8 mV, sigma 6.8 mV) | kit fs, 70 C, 50 samples | schematic |
 | sense_mismatch_delay (`signoff/pasnwell_cases.toml`) | at most 80 ns | 27.5 ns, every sample right | slow NMOS at 0 C, 20 samples | schematic |
 | tile_read_current (`signoff/array_tile.toml`) | at least 0.35 uA | 1.85 uA | ss_cold | extracted tile |
 
 The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit, against the plan's 15 um2 a cell. The drawn cell itself is 23.8 um2, and each row of the 2-column tile also carries its well switch and write-assist footer (`array_tile.area_um2`, same run, DRC clean and LVS matched).
 
-The CI run was the only work on the machine while it ran, but the machine is shared, so its times are those of that run. On a 2-core machine the same CPU time would take about 95 minutes. The lock comparison was not applicable in that clone, which lay outside the project's folder.
+No other simulation of this project ran on the machine while the CI run did, but the machine is shared, so its times are those of that run alone. Its 196.6 CPU minutes are over the 180 aimed at. Most of the rise from the previous run (185 CPU minutes) came from giving each well switch and footer of the margins bench its own instance. On a 2-core machine the same CPU time would take about 100 minutes, an estimate from the CPU time and not a run. A second clean clone of the same commit, with nothing beside it so that the lock check did not apply, also passed `.ci/run`, started 07:38 UTC right after the first, in 23 min 4 s and 174.9 CPU minutes. The spread between the two runs is the machine's noise.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints. `signoff run` writes the full table of a configuration to `build/signoff/NAME/spec/table.md`. The crossings of the corner ranges, run outside CI, are tabled in `doc/design_notes.rst`.
 
@@ -87,7 +87,7 @@ You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, and `
 
 | Command | What it does |
 |---|---|
-| `make` | Regenerates the levels and benches, draws the tile, then runs the whole circuit through its pattern at tt, 0.9 and 1.1 V (about 6 minutes on two cores) and ends with a table of the pattern result, the access time and the read energy |
+| `make` | Regenerates the levels and benches, draws the tile, then runs the whole circuit through its pattern at tt, 0.9 and 1.1 V (about 6 minutes on two cores, from two slice runs side by side outside CI) and ends with a table of the pattern result, the access time and the read energy |
 | `make check` | Runs `signoff run` on `signoff/array_tile.toml`, `signoff/pasnwell.toml` and `signoff/pasnwell_cases.toml`, then the project's own tests; this is what CI runs |
 | `make layout` | Draws the array tile with Magic into `build/layout/array_tile.gds` |
 | `make picture` | Redraws `doc/array_tile.png` from the tile's GDS with KLayout |
@@ -114,7 +114,7 @@ No block of the macro is a feedback amplifier or self-biased, so no stability or
 
 VNW must rise with or before VDD and fall with or after it. With VDD up and VNW below about 0.45 V, every row well leaks into the VNW rail: 13 uA a row at tt and 125 uA a row at ff_hot with VDD at 1.1 V. These figures come from one DC sweep of VNW on the schematic well switch, run outside CI while the switch was designed.
 
-The power-up bench ramps the supplies from 0 in 1 us each, in both orders, on the column pair with all 64 well switches. The figures below come from the CI run named above, with the VNW current scaled to the macro. The datasheet's order still misses its 0.3 V bound. While VNW rises before VDD, the row wells couple into the floating wordlines and bitlines of the unpowered VDD domain, which then forward bias into the VDD rail. The level shifter now settles unselected without VDD, which cut the VNW current of that order from 13.9 mA to 0.70 mA at tt, and three attempts at the forward bias are recorded in the design notes. The other order is printed without a bound. Power-down was not simulated.
+The power-up bench ramps the supplies from 0 in 1 us each, in both orders, on the column pair with all 64 well switches. The figures below come from the CI run named above, on the extracted tile, with the VNW current scaled to the macro. The datasheet's order still misses its 0.3 V bound. While VNW rises before VDD, the row wells couple into the floating wordlines and bitlines of the unpowered VDD domain, which then forward bias into the VDD rail. The level shifter now settles unselected without VDD, which cut the VNW current of that order from 13.9 mA to 0.70 mA at tt, and three attempts at the forward bias are recorded in the design notes. The other order is printed without a bound. Power-down was not simulated.
 
 | Order | Corner | Largest forward bias | Peak VNW current | Unselected wells off VNW after the ramp |
 |---|---|---|---|---|
@@ -125,7 +125,7 @@ The power-up bench ramps the supplies from 0 in 1 us each, in both orders, on th
 | VDD before VNW and VCCD | ss_cold | 0.632 V | 1.64 mA | 0 |
 | VDD before VNW and VCCD | ff_hot | 0.748 V | 4.43 mA | 0 |
 
-With CLK stopped low after a read at ff_hot and VDD at 1.1 V, Q held for the whole 22 us of the parked-clock run, and the sense stage held the wrong bitline at 30 mV against a trip of 421 mV. The macro is therefore safe with CLK parked low, and parking it high is a recommendation for the standby figures only.
+With CLK stopped low after a read at ff_hot and VDD at 1.1 V, Q held for the whole 22 us of the parked-clock run in the same CI run, on the extracted tile, and the sense stage held the wrong bitline at 30 mV against a trip of 421 mV. The macro is therefore safe with CLK parked low, and parking it high is a recommendation for the standby figures only.
 
 ## Layout of the repository
 
