@@ -1,0 +1,144 @@
+// pasnwell timed model
+
+`timescale 1ns / 1ps
+
+module pasnwell #(
+    // block figures of one corner, from the model bench
+    parameter real T_WORDLINE = 0.0,   // CLK fall to wordline 50%, ns
+    parameter real C_BL = 0.0,         // bitline, F
+    parameter real V_TRIP = 0.0,       // sense stage DC trip, V
+    parameter real I_READ = 0.0,       // selected cell into its bitline, A
+    parameter real I_LEAK = 0.0,       // 63 held cells against it, A
+    parameter real T_SENSE = 0.0,      // bitline at V_TRIP to sense output 50%, ns
+    parameter real T_SHIFT = 0.0,      // sense output 50% to Q 50%, ns
+    parameter real T_WRITE = 0.0,      // wordline 50% to the written cell flipped, ns
+    parameter real I_STANDBY = 0.0,    // standby current a bit, CLK parked high, A
+
+    // longest CLK-low time over which the parked-clock bench holds Q, ns
+    parameter real T_PARKED = 20000.0,
+    // CLK low for longer than this counts as a clock stopped low, ns
+    parameter real T_STOPPED = 1000.0
+) (
+    input  logic        CLK,
+    input  logic [5:0]  A,
+    input  logic [15:0] D,
+    input  logic        WE,
+    output logic [15:0] Q,
+
+    // supplies, 1 when within their range
+    input  logic        VDD,
+    input  logic        VNW,
+    input  logic        VCCD,
+    input  logic        VSS
+);
+
+    localparam int WORDS = 64;
+    localparam int BITS = 16;
+
+    // Derived timing, all in ns
+    real t_bitline;
+    real t_access;
+    real t_clock_to_q;
+    real t_write_done;
+    real i_standby_macro;
+
+    logic [BITS-1:0] memory [WORDS];
+
+    logic [5:0]      address;
+    logic [BITS-1:0] data;
+    logic            write;
+    logic            powered;
+    event            access_start;
+
+    // Check the parameters and derive the timing
+    initial begin
+        if (T_WORDLINE <= 0.0 || C_BL <= 0.0 || V_TRIP <= 0.0 || I_READ <= 0.0 || I_LEAK < 0.0
+            || T_SENSE <= 0.0 || T_SHIFT <= 0.0 || T_WRITE <= 0.0 || I_STANDBY <= 0.0)
+            $fatal(1, "pasnwell: a block figure is missing or not positive");
+        if (I_READ <= I_LEAK)
+            $fatal(1, "pasnwell: held-cell leakage %g A exceeds the read current %g A", I_LEAK, I_READ);
+
+        t_bitline = C_BL * V_TRIP / (I_READ - I_LEAK) * 1e9;
+        t_access = t_bitline + T_SENSE + T_SHIFT;
+        t_clock_to_q = T_WORDLINE + t_access;
+        t_write_done = T_WORDLINE + T_WRITE;
+        i_standby_macro = I_STANDBY * WORDS * BITS;
+        $display("pasnwell: access %.2f ns from the wordline, %.2f ns from CLK falling, write %.2f ns, standby %.3g A",
+                 t_access, t_clock_to_q, t_write_done, i_standby_macro);
+    end
+
+    // Power: losing VDD, VNW or ground loses the array, and losing any supply leaves Q undefined
+    assign powered = (VDD === 1'b1) && (VNW === 1'b1) && (VCCD === 1'b1) && (VSS === 1'b0);
+
+    always @(VDD, VNW, VSS) begin
+        if (!((VDD === 1'b1) && (VNW === 1'b1) && (VSS === 1'b0))) begin
+            foreach (memory[word]) memory[word] = 'x;
+        end
+    end
+
+    always @(powered) begin
+        if (!powered) Q = 'x;
+    end
+
+    initial Q = 'x;
+
+    // Close the input latches as CLK falls and start the access phase
+    realtime fell;
+
+    always @(negedge CLK) begin
+        fell = $realtime;
+        if (powered) begin
+            address = A;
+            data = D;
+            write = WE;
+            -> access_start;
+        end
+    end
+
+    // Read or write through the access phase; a CLK rising before it completes leaves the result undefined
+    logic [BITS-1:0] word_read;
+
+    always @(access_start) begin
+        if ($isunknown(write) || $isunknown(address)) begin
+            if (write !== 1'b0) foreach (memory[word]) memory[word] = 'x;
+            Q = 'x;
+        end else if (write) begin
+            fork
+                begin
+                    #(t_write_done) memory[address] = data;
+                    #(T_SENSE + T_SHIFT) if (powered) Q = data;
+                end
+                @(posedge CLK) begin
+                    if ($realtime - fell < t_write_done) memory[address] = 'x;
+                    Q = 'x;
+                end
+            join_any
+            disable fork;
+        end else begin
+            word_read = memory[address];
+            fork
+                #(t_clock_to_q) if (powered) Q = word_read;
+                @(posedge CLK) Q = 'x;
+            join_any
+            disable fork;
+        end
+    end
+
+    // Clock stopped low: the wordline stays on, and Q holds only for the parked-clock bench's time
+    initial forever begin
+        @(negedge CLK);
+        fork
+            begin
+                #(T_STOPPED) $display("pasnwell: %0t CLK held low in standby; park CLK high to keep the wordlines off",
+                                      $realtime);
+                #(T_PARKED - T_STOPPED) begin
+                    $display("pasnwell: %0t CLK low beyond %.0f ns, so Q is undefined", $realtime, T_PARKED);
+                    Q = 'x;
+                end
+            end
+            @(posedge CLK);
+        join_any
+        disable fork;
+    end
+
+endmodule
