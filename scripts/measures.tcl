@@ -43,6 +43,9 @@ proc pattern_measures {cycles critical width selected period} {
         lappend lines "if ta$c gt t_access" "  let t_access = ta$c" "end"
     }
     lappend lines "let t_access_ns = t_access * 1e9"
+    lappend lines "* wordline delay of the critical read: CLK 50% to the wordline 50%"
+    lappend lines {*}[measure t_wordline "trig v(CLK) val=\$&half_vccd fall=1 td=$from targ v(WLB$selected) val=\$&half_vdd fall=1 td=$from"]
+    lappend lines "let t_wordline_ns = t_wordline * 1e9"
 
     lappend lines "* highest level of the wrong bitline of the critical column through the critical read (design review R8)"
     set wrong [expr {[bit $word 0] ? "BLB0" : "BL0"}]

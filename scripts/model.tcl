@@ -1,0 +1,182 @@
+#!/usr/bin/env tclsh
+# Timed model against the extracted column
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts figures.tcl]
+
+# Blocks that signoff's netlist holds, so a deck's own include of them is dropped
+# Standby scaling of the standby bench, kept apart from this script's own procedures
+namespace eval standby { source [file join $::root scripts standby_scale.tcl] }
+
+set library {array_tile bitcell bitline_driver sense_shifter predecoder row_driver level_shifter well_switch write_assist control}
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Set '.param name=value' lines of a bench, each of which must be there
+proc set_params {bench params} {
+    dict for {name value} $params {
+        if {![regsub -line "^\\.param (.*\\m)$name=\\S+" $bench ".param \\1$name=$value" bench]} {
+            error "the bench sets no parameter $name"
+        }
+    }
+    return $bench
+}
+
+# Deck of a bench from signoff's header and netlist, with the library's blocks taken from the netlist
+proc model_deck {name {params {}}} {
+    global root env library
+    set bench [set_params [slurp [file join $root benches $name.sp]] $params]
+    foreach block $library { regsub -all -line "^\\.include \\.\\./netlist/$block\\.sp$" $bench "" bench }
+    return [command_deck "* $name for the timed model" [slurp $env(SIGNOFF_HEADER)] $bench]
+}
+
+# Standby bench at the corner's gmin only, since the standby bench itself checks the run a decade lower
+proc standby_deck {} {
+    set deck [model_deck standby]
+    if {![regsub {\n\* repeat a decade lower in gmin\n.*?\n\.endc} $deck "\n.endc" deck]} {
+        error "the standby bench has no second run to leave out"
+    }
+    return $deck
+}
+
+# Judge one ngspice output: a stop, an error or a measure that found nothing fails the bench
+proc judge {name output} {
+    if {[regexp -nocase -line {^.*(timestep too small|simulation\(s\) aborted|fatal error|undefined parameter|singular matrix).*$} $output line]} {
+        error "$name: ngspice stopped: $line"
+    }
+    if {[regexp -line {^(?:Error|ERROR)\M.*$} $output line]} { error "$name: $line" }
+}
+
+# Run decks side by side, one ngspice thread each, and return each one's output by name
+proc run_decks {decks} {
+    global env
+    set script ""
+    dict for {name text} $decks {
+        set path [file join $env(SIGNOFF_DIR) $name]
+        set channel [open $path.sp w]
+        puts $channel $text
+        close $channel
+        append script "(ngspice -b '$path.sp' > '$path.log' 2>&1; echo \$? > '$path.rc') &\n"
+    }
+    puts "model: running [join [dict keys $decks] {, }]"
+    exec sh -c "${script}wait"
+    set outputs {}
+    foreach name [dict keys $decks] {
+        set path [file join $env(SIGNOFF_DIR) $name]
+        set code [string trim [slurp $path.rc]]
+        set output [slurp $path.log]
+        if {$code ne "0"} { error "$name: ngspice exited with $code:\n[string range $output end-1500 end]" }
+        judge $name $output
+        dict set outputs $name $output
+    }
+    return $outputs
+}
+
+# Block figures in the model's units, checked for sign and size
+proc block_figures {trip write bitline sense standby} {
+    set figures [dict merge $trip $write $bitline $sense $standby]
+    foreach name {v_trip_mv t_wordline_ns t_write_ns c_bl_ff i_read_ua t_sense_ns t_shift_ns leak_na_per_bit} {
+        if {[dict get $figures $name] <= 0} { error "$name is [dict get $figures $name], not positive" }
+    }
+    if {[dict get $figures write_errors] != 0} { error "the write cycle left [dict get $figures write_errors] wrong bits on Q" }
+    if {[dict get $figures i_leak_na] / 1000.0 >= [dict get $figures i_read_ua]} { error "the held rows' leakage exceeds the read current" }
+    return $figures
+}
+
+# Parameters of the model, in its units (ns, F, V, A)
+proc model_params {figures} {
+    return [list \
+        T_WORDLINE [dict get $figures t_wordline_ns] \
+        C_BL [expr {[dict get $figures c_bl_ff] * 1e-15}] \
+        V_TRIP [expr {[dict get $figures v_trip_mv] * 1e-3}] \
+        I_READ [expr {[dict get $figures i_read_ua] * 1e-6}] \
+        I_LEAK [expr {max(0.0, [dict get $figures i_leak_na] * 1e-9)}] \
+        T_SENSE [dict get $figures t_sense_ns] \
+        T_SHIFT [dict get $figures t_shift_ns] \
+        T_WRITE [dict get $figures t_write_ns] \
+        I_STANDBY [expr {[dict get $figures leak_na_per_bit] * 1e-9}]]
+}
+
+# Run the critical read on the model in Icarus
+proc run_model {params} {
+    global root env
+    set overrides [lmap {name value} $params {string cat -Pmodel_read.$name= [format %.6g $value]}]
+    set binary [file join $env(SIGNOFF_DIR) model_read.vvp]
+    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale {*}$overrides -o $binary \
+            [file join $root benches model_read.sv] [file join $root model pasnwell.sv] 2>@1} output]} {
+        error "iverilog: $output"
+    }
+    if {[catch {exec vvp -n $binary 2>@1} output]} { error "vvp: $output" }
+    puts $output
+    return [parse_figures $output {model_clock_to_q_ns model_access_ns model_bitline_ns}]
+}
+
+# Error of the model's access time from CLK falling, against the same interval of the column read
+proc access_error_pct {model reference} {
+    if {$reference <= 0 || $model <= 0} { error "access times must be positive, got $model ns and $reference ns" }
+    return [expr {100.0 * abs($model - $reference) / $reference}]
+}
+
+if {[info script] eq $argv0} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
+        if {![info exists env($name)]} { fail "$name is not set; run under signoff" }
+    }
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
+
+    # Trip of the sense stage first, since the bitline figures are taken at it
+    if {[catch {
+        set outputs [run_decks [dict create model_trip [model_deck model_trip]]]
+        set trip [parse_figures [dict get $outputs model_trip] {v_trip_mv}]
+        set vtrip [format %.5g [expr {[dict get $trip v_trip_mv] / 1000.0}]]
+        puts "model: sense trip [dict get $trip v_trip_mv] mV"
+
+        # Write cycle, bitline, standby and the column read itself, side by side
+        set outputs [run_decks [dict create \
+            model_write [model_deck model_write] \
+            model_bitline [model_deck model_bitline [list vtrip $vtrip]] \
+            standby [standby_deck] \
+            column_read [model_deck column_read]]]
+        set write [parse_figures [dict get $outputs model_write] {t_wordline_ns t_write_ns write_errors}]
+        set bitline [parse_figures [dict get $outputs model_bitline] {c_bl_ff i_read_ua i_leak_na i_net_ua}]
+        set reference [parse_figures [dict get $outputs column_read] {read_errors t_access_ns t_wordline_ns}]
+        if {[dict get $reference read_errors] != 0} { error "the column read gave [dict get $reference read_errors] read errors" }
+
+        # Standby current a bit, scaled to the macro as the standby bench does
+        set groups [parse_figures [dict get $outputs standby] [dict keys $standby::counts]]
+        set standby [dict create leak_na_per_bit [standby::per_bit $groups $standby::counts $standby::bits]]
+
+        # Sense and shift delays on a bitline that rises as the column's does
+        set net [expr {[dict get $bitline i_net_ua] * 1e-6}]
+        set sense_params [list cbl [format %.5g [expr {[dict get $bitline c_bl_ff] * 1e-15}]] inet [format %.5g $net] vtrip $vtrip]
+        set outputs [run_decks [dict create model_sense [model_deck model_sense $sense_params]]]
+        set sense [parse_figures [dict get $outputs model_sense] {t_sense_ns t_shift_ns}]
+
+        set figures [block_figures $trip $write $bitline $sense $standby]
+        set model [run_model [model_params $figures]]
+    } message]} {
+        fail $message
+    }
+
+    # Compare from CLK falling, and report the wordline-to-Q part too
+    set reference_clock [expr {[dict get $reference t_wordline_ns] + [dict get $reference t_access_ns]}]
+    if {[catch {access_error_pct [dict get $model model_clock_to_q_ns] $reference_clock} error_pct]} { fail $error_pct }
+    puts "model: at $corner the model gives [dict get $model model_clock_to_q_ns] ns from CLK falling, the column read $reference_clock ns"
+    foreach name {v_trip_mv t_wordline_ns c_bl_ff i_read_ua i_leak_na t_sense_ns t_shift_ns t_write_ns leak_na_per_bit} {
+        puts "$name = [dict get $figures $name]"
+    }
+    foreach name {model_clock_to_q_ns model_access_ns model_bitline_ns} { puts "$name = [dict get $model $name]" }
+    puts "reference_clock_to_q_ns = $reference_clock"
+    puts "reference_access_ns = [dict get $reference t_access_ns]"
+    puts [format "access_error_wordline_pct = %.4f" [access_error_pct [dict get $model model_access_ns] [dict get $reference t_access_ns]]]
+    puts [format "access_error_pct = %.4f" $error_pct]
+}
