@@ -228,8 +228,8 @@ module bist_tb #(
         coupling_fault(RISE_INVERTS, 31, 6, 32, 6);
         run_case(1'b1, 32);
 
-        // Setting coupling. A victim set to 1 from above fails only the r0 of down(r0,w1), and one set
-        // to 0 from below only the r1 of down(r1,w0), so these cases fail if either element ascends.
+        // Setting coupling. A victim set to 1 from above fails only the r0 of down(r0,w1). Victims set
+        // to 0 from below fail only the r1 of down(r1,w0), which must reach the higher one first.
         coupling_fault(RISE_SETS_1, 62, 14, 5, 14);
         run_case(1'b1, 5);
         coupling_fault(RISE_SETS_1, 1, 2, 33, 9);
