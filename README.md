@@ -83,7 +83,7 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints. `sig
 
 ## Use
 
-You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, and `signoff`, the project's sign-off command, with the SKY130 kit under `PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, Icarus Verilog (iverilog and vvp), Yosys, and `signoff`, the project's sign-off command, with the SKY130 kit under `PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -91,6 +91,7 @@ You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, and `
 | `make check` | Runs `signoff run` on `signoff/array_tile.toml`, `signoff/pasnwell.toml` and `signoff/pasnwell_cases.toml`, then the project's own tests; this is what CI runs |
 | `make layout` | Draws the array tile with Magic into `build/layout/array_tile.gds` |
 | `make picture` | Redraws `doc/array_tile.png` from the tile's GDS with KLayout |
+| `make bist` | Runs the self-test controller's logic bench and reset test in Icarus, on the RTL and on a sky130_fd_sc_hd netlist from Yosys, into `build/bist` (about 8 s) |
 | `make bench BENCH=margins CORNER=fs_cold` | Runs one bench at one corner |
 | `make slice CORNER=ss_cold` | Runs the whole circuit at another corner |
 
