@@ -585,3 +585,89 @@ Planted fault of the well switch
 --------------------------------
 
 The planted fault ``tests/faults/well_switch_same_sense.patch`` buffers each well-switch gate from the shifter output of its own sense, so both switches follow the shifter's skew the wrong way (design review R4). At tt the well bench gave ``t_break_ns`` of -1.74 ns at 0.9 V and -1.49 ns at 1.1 V, against 1.0 to 1.6 ns for the product, and the VNW charge of a select and release rose from 208 to 841 fC. In ``signoff run signoff/pasnwell.toml --only faults`` the patched copy failed well_break_before_make at all 10 corner and supply points, from -2.78 ns (``ss_cold``, 0.9 V) to -1.24 ns. That run then began the clean copy's rerun of every row, starting with the slice, and it was stopped there, so the clean half of the check comes from CI's own well bench figures (at least 1.01 ns). The patch keeps the gate nets GVDD and GVNW. Wiring the switch gates straight to SEL and SELB removes those nets, so the well bench cannot measure the gap and the run fails as an error rather than a caught fault.
+
+Self-test controller benches
+----------------------------
+
+The March C- controller (``rtl/pasnwell_bist.sv``) is checked in Icarus around the timed model. ``scripts/bist.tcl`` runs every bench, and signoff runs it as the ``bist`` bench. You run it by hand with ``make bist``, which writes its logs to ``build/bist``. The script first maps the controller onto sky130_fd_sc_hd with Yosys (``read_slang``, typical Liberty) and then runs each bench on the RTL and on that netlist, with the kit's functional cell models and a 1 ns unit delay. This netlist is not the flow's, so the gate runs show only that the mapped logic behaves as the RTL does.
+
+The logic bench (``benches/bist_tb.sv``) clocks the controller and the model together at 1 MHz with a 50% duty cycle. ``benches/bist_memory.sv`` gives the model one of two sets of block figures. The slow set puts Q exactly at the specification's limit, 250 ns after a 30 ns wordline, and the fast set puts it 9.2 ns after a 4 ns wordline. Every case cycles VDD, so the array starts unknown, and then pulses start. Each of the 640 operations is checked at the macro's pins as the macro latches it, and then the verdict and the first failing address are checked. Reset is asserted at power-up and again in the middle of a march, and it must leave busy, done, fail and mem_we low. ``failures`` counts the wrong cases and wrong resets over the four runs. A run that does not end within 20,000 cycles, or a done that does not come within 4 cycles of the last operation, stops the bench with ``$fatal``.
+
+Faults are planted by ``bist_memory``, which writes into the model's array at the end of each access phase and leaves the model unchanged. A cell is named word.bit. A cell that cannot fall starts unknown, so its first write of 0 succeeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - First element to fail
+     - Address reported
+   * - 0.0 stuck-at 0
+     - up(r1,w0)
+     - 0
+   * - 63.15 and 21.7 stuck-at 1 (two cases)
+     - up(r0,w1)
+     - 63, 21
+   * - 63.3 and 37.8 cannot rise (two cases)
+     - up(r1,w0)
+     - 63, 37
+   * - 0.12 cannot fall
+     - down(r0,w1)
+     - 0
+   * - 40.2 and 7.11 stuck-at 1
+     - up(r0,w1)
+     - 7
+   * - 10.1 and 50.9 cannot fall
+     - down(r0,w1)
+     - 50
+   * - 63.4 inverted by a rise of 0.4
+     - up(r0,w1)
+     - 63
+   * - 0.5 inverted by a rise of 63.0
+     - up(r1,w0)
+     - 0
+   * - 32.6 inverted by a rise of 31.6
+     - up(r0,w1)
+     - 32
+   * - 5.14 set to 1 by a rise of 62.14
+     - down(r0,w1), the only one
+     - 5
+   * - 33.9 set to 1 by a rise of 1.2
+     - up(r0,w1)
+     - 33
+   * - 0.7 set to 0 by a rise of 63.7
+     - up(r1,w0)
+     - 0
+   * - 30.3 and 60.10 set to 0 by rises of 5.3 and 40.10
+     - down(r1,w0), the only one
+     - 60
+   * - 44.9 set to 0 by a fall of 0.9
+     - up(r1,w0), the only one
+     - 44
+   * - 63.13 set to 1 by a fall of 20.13
+     - final (r0), the only one
+     - 63
+   * - 2.1 inverted by a fall of 63.1
+     - down(r0,w1)
+     - 2
+
+The faults that only one element finds tie the direction of each element to a case. In scratch copies of the controller, an ascending down(r0,w1) missed 5.14 and reported 10 for the cells that cannot fall, an ascending down(r1,w0) reported 30 for the pair set to 0, a descending up(r1,w0) missed 44.9, and a final element whose reads were not compared missed 63.13. Two clean cases, the first and the last, must pass.
+
+The reset test (``benches/bist_reset_tb.sv``) asserts rst_n with the clock, start and Q unknown, then toggles the clock with start and Q unknown and then random, still in reset. Reset is released between clock edges, 20 idle cycles and a whole march on the fast model follow, and every output is sampled every 10 ns from 20 ns after reset is asserted. ``unknown_outputs`` counts the output bits that were ever X or Z, over the RTL and the netlist runs. In a scratch copy with fail_address left out of the reset, it gave 6.
+
+``tests/faults/bist_final_read_dropped.patch`` narrows the read decode to the elements with two operations, so the final element issues 64 writes of 0 and compares nothing. In ``signoff run signoff/pasnwell.toml --only faults`` the patched copy gave ``failures`` = 80 (20 in each run), so logic_bench failed. That run then started the clean copy's rerun of every row and was stopped there. The clean half comes from ``signoff sim signoff/pasnwell.toml bist``, which gave 0 failures and 0 unknown outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Measured
+     - From
+   * - ``bist.failures``
+     - 0
+     - 0 (20 cases and 2 resets in each of 4 runs)
+     - model with RTL and with a Yosys netlist
+   * - ``bist.unknown_outputs``
+     - 0
+     - 0 of 31 output bits in both runs
+     - RTL and Yosys netlist
