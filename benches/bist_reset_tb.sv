@@ -110,7 +110,7 @@ module bist_reset_tb;
         #(PERIOD / 4) rst_n = 1'b1;
         $display("bist_reset_tb: reset released at %.0f ns", $realtime);
 
-        // idle, then a whole march
+        // run idle, then a whole march
         repeat (20) @(negedge clk);
         start = 1'b1;
         @(negedge clk) start = 1'b0;

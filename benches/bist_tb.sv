@@ -53,7 +53,7 @@ module bist_tb #(
         .VSS(1'b0)
     );
 
-    // Clock at 1 MHz, parked high at the start
+    // Run the clock at 1 MHz, parked high at the start
     always #(PERIOD / 2) clk = !clk;
 
     // Stop a run that never ends
@@ -189,7 +189,7 @@ module bist_tb #(
     initial begin
         $display("bist_tb: %s model", FAST ? "fast" : "slow");
 
-        // reset, released between clock edges
+        // apply reset, released between clock edges
         #100 rst_n = 1'b0;
         #10 check_reset("at power-up");
         repeat (2) @(negedge clk);
