@@ -6,7 +6,7 @@ CASES := signoff/pasnwell_cases.toml
 TILE := signoff/array_tile.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout picture slice check test signoff sweep clean
+.PHONY: all netlists layout picture slice flow check test signoff sweep clean
 
 all: slice
 
@@ -37,6 +37,10 @@ slice: netlists layout
 # Run one bench at one corner, for example: make bench BENCH=margins CORNER=fs_cold
 bench: netlists layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Take the self-test controller through the stock flow in build/flow
+flow:
+	tclsh scripts/flow.tcl
 
 # Run the project's own tests
 test:

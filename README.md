@@ -83,7 +83,7 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints. `sig
 
 ## Use
 
-You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, and `signoff`, the project's sign-off command, with the SKY130 kit under `PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, and `signoff`, the project's sign-off command, with the SKY130 kit under `PDK_ROOT`. The controller's flow also needs OpenROAD-flow-scripts under `FLOW_HOME`, with Yosys, OpenROAD and KLayout, and Tcl's json package from tcllib. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -93,6 +93,7 @@ You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, and `
 | `make picture` | Redraws `doc/array_tile.png` from the tile's GDS with KLayout |
 | `make bench BENCH=margins CORNER=fs_cold` | Runs one bench at one corner |
 | `make slice CORNER=ss_cold` | Runs the whole circuit at another corner |
+| `make flow` | Takes the self-test controller through the stock OpenROAD flow in `build/flow` (about 80 s on two cores) and prints its worst slack, routing violations, die area and cell count |
 
 The crossings of the corner ranges are in `signoff/crossings.toml`, which CI does not run. You run one bench there with `signoff sim signoff/crossings.toml sense --corner sf_cold --samples 0`.
 
