@@ -6,7 +6,7 @@ CASES := signoff/pasnwell_cases.toml
 TILE := signoff/array_tile.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout picture slice bist check test signoff sweep clean
+.PHONY: all netlists layout picture slice bist flow check test signoff sweep clean
 
 all: slice
 
@@ -41,6 +41,10 @@ bench: netlists layout
 # Run the self-test controller's logic bench and reset test in Icarus, into build/bist
 bist:
 	tclsh scripts/bist.tcl
+
+# Take the self-test controller through the stock flow in build/flow
+flow:
+	tclsh scripts/flow.tcl
 
 # Run the project's own tests
 test:

@@ -287,6 +287,7 @@ foreach path [concat [glob $scratch/netlist/*.sp] [glob $scratch/benches/*.sp]] 
 }
 
 source [file join $root tests bist.tcl]
+source [file join $root tests flow.tcl]
 
 # Report, with the listed misses that do not fail
 foreach miss $misses { puts "listed miss: $miss" }
