@@ -37,9 +37,9 @@ module bist_memory #(
 
     // The slow set puts Q exactly at the specification's 250 ns from the wordline: 100 fF charged
     // to the 0.42 V trip by 204 nA less 4 nA of held-cell leakage takes 210 ns, then 25 ns of sense
-    // and 15 ns of up-shift. Its 30 ns wordline covers the decoder and the WLEN delay line at
-    // ss_cold, so Q is valid 280 ns after CLK falls.
-    localparam real T_WORDLINE = FAST ? 4.0 : 30.0;
+    // and 15 ns of up-shift. Its 50 ns wordline then puts Q at the datasheet's bound, 300 ns after
+    // CLK falls.
+    localparam real T_WORDLINE = FAST ? 4.0 : 50.0;
     localparam real C_BL = 100e-15;
     localparam real V_TRIP = 0.42;
     localparam real I_READ = FAST ? 10e-6 : 204e-9;

@@ -46,15 +46,13 @@ meas tran shift0 trig v(xdut.sb) val=$&half_vdd rise=1 td=2000n targ v(q) val=$&
 if sense1 lt -1e29 or shift1 lt -1e29 or sense0 lt -1e29 or shift0 lt -1e29
   echo "Error: measure of the sense delay found nothing"
 end
-* keep the slower read whole
-if sense1 + shift1 gt sense0 + shift0
-  let t_sense_ns = sense1 * 1e9
-  let t_shift_ns = shift1 * 1e9
-else
-  let t_sense_ns = sense0 * 1e9
-  let t_shift_ns = shift0 * 1e9
-end
-echo "t_sense_ns = $&t_sense_ns"
-echo "t_shift_ns = $&t_shift_ns"
+let sense1_ns = sense1 * 1e9
+let shift1_ns = shift1 * 1e9
+let sense0_ns = sense0 * 1e9
+let shift0_ns = shift0 * 1e9
+echo "sense1_ns = $&sense1_ns"
+echo "shift1_ns = $&shift1_ns"
+echo "sense0_ns = $&sense0_ns"
+echo "shift0_ns = $&shift0_ns"
 .endc
 .end

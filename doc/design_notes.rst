@@ -591,7 +591,7 @@ Self-test controller benches
 
 The March C- controller (``rtl/pasnwell_bist.sv``) is checked in Icarus around the timed model. ``scripts/bist.tcl`` runs every bench, and signoff runs it as the ``bist`` bench. You run it by hand with ``make bist``, which writes its logs to ``build/bist``. The script first maps the controller onto sky130_fd_sc_hd with Yosys (``read_slang``, typical Liberty) and then runs each bench on the RTL and on that netlist, with the kit's functional cell models and a 1 ns unit delay. This netlist is not the flow's, so the gate runs show only that the mapped logic behaves as the RTL does.
 
-The logic bench (``benches/bist_tb.sv``) clocks the controller and the model together at 1 MHz with a 50% duty cycle. ``benches/bist_memory.sv`` gives the model one of two sets of block figures. The slow set puts Q exactly at the specification's limit, 250 ns after a 30 ns wordline, and the fast set puts it 9.2 ns after a 4 ns wordline. Every case cycles VDD, so the array starts unknown, and then pulses start. Each of the 640 operations is checked at the macro's pins as the macro latches it, and then the verdict and the first failing address are checked. Reset is asserted at power-up and again in the middle of a march, and it must leave busy, done, fail and mem_we low. ``failures`` counts the wrong cases and wrong resets over the four runs. A run that does not end within 20,000 cycles, or a done that does not come within 4 cycles of the last operation, stops the bench with ``$fatal``.
+The logic bench (``benches/bist_tb.sv``) clocks the controller and the model together at 1 MHz with a 50% duty cycle. ``benches/bist_memory.sv`` gives the model one of two sets of block figures. The slow set puts Q exactly at the specification's limit, 250 ns after a 50 ns wordline, which is the datasheet's bound of 300 ns after CLK falls, and the fast set puts it 9.2 ns after a 4 ns wordline. Every case cycles VDD, so the array starts unknown, and then pulses start. Each of the 640 operations is checked at the macro's pins as the macro latches it, and then the verdict and the first failing address are checked. Reset is asserted at power-up and again in the middle of a march, and it must leave busy, done, fail and mem_we low. ``failures`` counts the wrong cases and wrong resets over the four runs. A run that does not end within 20,000 cycles, or a done that does not come within 4 cycles of the last operation, stops the bench with ``$fatal``.
 
 Faults are planted by ``bist_memory``, which writes into the model's array at the end of each access phase and leaves the model unchanged. A cell is named word.bit. A cell that cannot fall starts unknown, so its first write of 0 succeeds.
 

@@ -14,10 +14,10 @@ set macro_inputs [get_ports {mem_a[*] mem_d[*] mem_we}]
 set_output_delay -max [expr {$period / 2 + 50}] -clock clk $macro_inputs
 set_output_delay -min 0 -clock clk $macro_inputs
 
-# Q is valid 250 ns after the wordline, which falls after CLK falls at 500 ns.
-# With 50 ns for the wordline it arrives at 800 ns and is captured at the next rising edge.
-# It holds through the next decode phase, so it cannot change before CLK falls again.
-set_input_delay -max [expr {$period / 2 + 50 + 250}] -clock clk [get_ports {mem_q[*]}]
+# Q is valid at most 300 ns after CLK falls at 500 ns, the datasheet's bound, so it arrives at
+# 800 ns and is captured at the next rising edge. It holds through the next decode phase, so it
+# cannot change before CLK falls again.
+set_input_delay -max [expr {$period / 2 + 300}] -clock clk [get_ports {mem_q[*]}]
 set_input_delay -min [expr {$period / 2}] -clock clk [get_ports {mem_q[*]}]
 
 # Hub pins

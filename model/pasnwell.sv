@@ -70,10 +70,13 @@ module pasnwell #(
     // Power: losing VDD, VNW or ground loses the array, and losing any supply leaves Q undefined
     assign powered = (VDD === 1'b1) && (VNW === 1'b1) && (VCCD === 1'b1) && (VSS === 1'b0);
 
-    always @(VDD, VNW, VSS) begin
+    int unsigned outages;
+
+    always @(VDD, VNW, VCCD, VSS) begin
         if (!((VDD === 1'b1) && (VNW === 1'b1) && (VSS === 1'b0))) begin
             foreach (memory[word]) memory[word] = 'x;
         end
+        if (!((VDD === 1'b1) && (VNW === 1'b1) && (VCCD === 1'b1) && (VSS === 1'b0))) outages++;
     end
 
     always @(powered) begin
@@ -95,18 +98,21 @@ module pasnwell #(
         end
     end
 
-    // Read or write through the access phase; a CLK rising before it completes leaves the result undefined
+    // Read or write through the access phase; a CLK rising before it completes, or a supply lost on the way,
+    // leaves the result undefined
     logic [BITS-1:0] word_read;
+    int unsigned     access_outages;
 
     always @(access_start) begin
+        access_outages = outages;
         if ($isunknown(write) || $isunknown(address)) begin
             if (write !== 1'b0) foreach (memory[word]) memory[word] = 'x;
             Q = 'x;
         end else if (write) begin
             fork
                 begin
-                    #(t_write_done) memory[address] = data;
-                    #(T_SENSE + T_SHIFT) if (powered) Q = data;
+                    #(t_write_done) if (outages == access_outages) memory[address] = data;
+                    #(T_SENSE + T_SHIFT) if (outages == access_outages) Q = data;
                 end
                 @(posedge CLK) begin
                     if ($realtime - fell < t_write_done) memory[address] = 'x;
@@ -117,7 +123,7 @@ module pasnwell #(
         end else begin
             word_read = memory[address];
             fork
-                #(t_clock_to_q) if (powered) Q = word_read;
+                #(t_clock_to_q) if (outages == access_outages) Q = word_read;
                 @(posedge CLK) Q = 'x;
             join_any
             disable fork;

@@ -567,13 +567,12 @@ lappend lines "tran 2n ${period}n"
 lappend lines "let half_vdd = v(vdd_rail)\[0\] / 2" "let half_vccd = v(vccd_rail)\[0\] / 2"
 lappend lines "* CLK 50% to the wordline 50%"
 lappend lines {*}[measure t_wordline "trig v(CLK) val=\$&half_vccd fall=1 td=$from targ v(WLB$selected) val=\$&half_vdd fall=1 td=$from"]
-lappend lines "* wordline 50% to the later of the two cells crossing over"
-lappend lines "let t_write = 0"
+lappend lines "* wordline 50% to each cell crossing over"
 foreach c {0 1} {
     set direction [expr {[bit $checker $c] ? "rise" : "fall"}]
     lappend lines "let flip$c = v([cell $selected $c]q) - v([cell $selected $c]qb)"
     lappend lines {*}[measure write$c "trig v(WLB$selected) val=\$&half_vdd fall=1 td=$from targ flip$c val=0 $direction=1 td=$from"]
-    lappend lines "if write$c gt t_write" "  let t_write = write$c" "end"
+    lappend lines "let write${c}_ns = write$c * 1e9"
 }
 lappend lines "* Q shows the written data at the end of the cycle"
 lappend lines "let write_errors = 0"
@@ -581,8 +580,8 @@ foreach c {0 1} {
     set wrong [expr {[bit $checker $c] ? "lt" : "gt"}]
     lappend lines {*}[measure qw$c "find v(Q$c) at=[expr {$period - 10}]n"] "if qw$c $wrong half_vccd" "  let write_errors = write_errors + 1" "end"
 }
-lappend lines "let t_wordline_ns = t_wordline * 1e9" "let t_write_ns = t_write * 1e9"
-foreach figure {t_wordline_ns t_write_ns write_errors} { lappend lines "echo \"$figure = \$&$figure\"" }
+lappend lines "let t_wordline_ns = t_wordline * 1e9"
+foreach figure {t_wordline_ns write0_ns write1_ns write_errors} { lappend lines "echo \"$figure = \$&$figure\"" }
 lappend lines ".endc" ".end"
 write_file $root/benches/model_write.sp $lines
 

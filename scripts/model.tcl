@@ -82,6 +82,20 @@ proc run_decks {decks} {
     return $outputs
 }
 
+# Slower of the two reads of the sense bench, kept whole: its sense and its shift delay
+proc slower_read {figures} {
+    set one [expr {[dict get $figures sense1_ns] + [dict get $figures shift1_ns]}]
+    set zero [expr {[dict get $figures sense0_ns] + [dict get $figures shift0_ns]}]
+    set side [expr {$one >= $zero ? 1 : 0}]
+    return [dict create t_sense_ns [dict get $figures sense${side}_ns] t_shift_ns [dict get $figures shift${side}_ns]]
+}
+
+# Later of the two cells of the write cycle
+proc later_write {figures} {
+    return [dict create t_wordline_ns [dict get $figures t_wordline_ns] write_errors [dict get $figures write_errors] \
+        t_write_ns [expr {max([dict get $figures write0_ns], [dict get $figures write1_ns])}]]
+}
+
 # Block figures in the model's units, checked for sign and size
 proc block_figures {trip write bitline sense standby} {
     set figures [dict merge $trip $write $bitline $sense $standby]
@@ -146,7 +160,7 @@ if {[info script] eq $argv0} {
             model_bitline [model_deck model_bitline [list vtrip $vtrip]] \
             standby [standby_deck] \
             column_read [model_deck column_read]]]
-        set write [parse_figures [dict get $outputs model_write] {t_wordline_ns t_write_ns write_errors}]
+        set write [later_write [parse_figures [dict get $outputs model_write] {t_wordline_ns write0_ns write1_ns write_errors}]]
         set bitline [parse_figures [dict get $outputs model_bitline] {c_bl_ff i_read_ua i_leak_na i_net_ua}]
         set reference [parse_figures [dict get $outputs column_read] {read_errors t_access_ns t_wordline_ns}]
         if {[dict get $reference read_errors] != 0} { error "the column read gave [dict get $reference read_errors] read errors" }
@@ -159,7 +173,7 @@ if {[info script] eq $argv0} {
         set net [expr {[dict get $bitline i_net_ua] * 1e-6}]
         set sense_params [list cbl [format %.5g [expr {[dict get $bitline c_bl_ff] * 1e-15}]] inet [format %.5g $net] vtrip $vtrip]
         set outputs [run_decks [dict create model_sense [model_deck model_sense $sense_params]]]
-        set sense [parse_figures [dict get $outputs model_sense] {t_sense_ns t_shift_ns}]
+        set sense [slower_read [parse_figures [dict get $outputs model_sense] {sense1_ns shift1_ns sense0_ns shift0_ns}]]
 
         set figures [block_figures $trip $write $bitline $sense $standby]
         set model [run_model [model_params $figures]]
