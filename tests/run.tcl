@@ -105,12 +105,12 @@ proc wave {node levels edges} {
 }
 proc run_measures {name q0 q1 edges0 edges1} {
     global pattern
-    set lines [list "measures test" [wave WLB21 {0.9 0.9 0.9 0} {0 0 0 2600}] \
+    set lines [list "measures test" [wave CLK {1.8 1.8 1.8 0} {0 0 0 2500}] [wave WLB21 {0.9 0.9 0.9 0} {0 0 0 2600}] \
         [wave Q0 [lmap q $q0 {expr {1.8 * $q}}] $edges0] [wave Q1 [lmap q $q1 {expr {1.8 * $q}}] $edges1] \
         "vblb BLB0 0 pwl(0 0 2600n 0 2900n 0.2 2950n 0)" ".control" "tran 0.1n 3000n" \
         "let half_vdd = 0.45" "let half_vccd = 0.9"]
     lappend lines {*}[pattern_measures $pattern 2 2 21 1000]
-    lappend lines {echo "wrong_bitline_mv = $&wrong_bitline_mv"} {echo "read_errors = $&read_errors"} {echo "read_bits = $&read_bits"} {echo "t_access_ns = $&t_access_ns"} ".endc" ".end"
+    lappend lines {echo "wrong_bitline_mv = $&wrong_bitline_mv"} {echo "read_errors = $&read_errors"} {echo "read_bits = $&read_bits"} {echo "t_access_ns = $&t_access_ns"} {echo "t_wordline_ns = $&t_wordline_ns"} ".endc" ".end"
     return [simulate $name $lines]
 }
 proc figure {output name} {
@@ -124,6 +124,7 @@ foreach {case edge0 edge1 expected} {early 2620 2634 34 late 2634 2620 34} {
     check "access picks the later Q edge ($case)" {[string is double -strict $access] && abs($access - $expected) < 0.1} "t_access_ns = $access"
     check "wrong bitline peak is found ($case)" {abs([figure $output wrong_bitline_mv] - 200) < 1}
     check "no read error on right data ($case)" {[figure $output read_errors] == 0 && [figure $output read_bits] == 2}
+    check "wordline delay from CLK falling ($case)" {abs([figure $output t_wordline_ns] - 100) < 0.1} "t_wordline_ns = [figure $output t_wordline_ns]"
 }
 set output [run_measures measures_stuck {1 0 1} {0 1 1} {0 990 2620} {0 990 2634}]
 check "a Q that keeps its old value is a read error" {[figure $output read_errors] == 1}
@@ -288,6 +289,7 @@ foreach path [concat [glob $scratch/netlist/*.sp] [glob $scratch/benches/*.sp]] 
 
 source [file join $root tests bist.tcl]
 source [file join $root tests flow.tcl]
+source [file join $root tests model.tcl]
 
 # Report, with the listed misses that do not fail
 foreach miss $misses { puts "listed miss: $miss" }
