@@ -6,7 +6,7 @@ CASES := signoff/pasnwell_cases.toml
 TILE := signoff/array_tile.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout picture slice check test signoff sweep clean
+.PHONY: all netlists layout picture curves plots slice check test signoff sweep clean
 
 all: slice
 
@@ -26,6 +26,15 @@ layout:
 # Redraw doc/array_tile.png from the tile's GDS
 picture: layout
 	$(PYTHON_EXE) scripts/plot_tile.py
+
+# Rerun the sweeps behind the datasheet's curves, then redraw them (about 30 minutes on three cores)
+curves: netlists layout
+	tclsh scripts/curves.tcl sweep
+	tclsh scripts/curves.tcl plot
+
+# Redraw the datasheet's curves from the sweeps in build/curves
+plots:
+	tclsh scripts/curves.tcl plot
 
 # Run the whole circuit through its pattern at one corner
 slice: netlists layout
