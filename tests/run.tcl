@@ -286,6 +286,8 @@ foreach path [concat [glob $scratch/netlist/*.sp] [glob $scratch/benches/*.sp]] 
     check "$relative is up to date" {$made eq $committed}
 }
 
+source [file join $root tests curves.tcl]
+
 # Report, with the listed misses that do not fail
 foreach miss $misses { puts "listed miss: $miss" }
 file mkdir [file join $root build tests]
