@@ -329,6 +329,12 @@ proc read_stamp {path} {
     return $stamp
 }
 
+# Exit code of one sweep in the record
+proc sweep_exit {stamp name} {
+    if {![regexp {\(exit (\d+)\)$} [dict get $stamp $name] -> code]} { error "the record of the $name sweep has no exit code" }
+    return $code
+}
+
 # Conditions of a locked corner, as a caption names them
 proc conditions {corners name} {
     set corner [lsearch -inline -index 1 $corners $name]
@@ -342,7 +348,7 @@ proc draw {name script} {
     global data root
     set png [file join $root doc $name.png]
     set path [file join $data $name.gp]
-    write_text $path "set terminal pngcairo size 640,400 font \"DejaVu Sans,9\"\nset output \"$png\"\n$script\n"
+    write_text $path "set terminal pngcairo noenhanced size 640,400 font \"DejaVu Sans,9\"\nset output \"$png\"\n$script\n"
     if {[catch {exec gnuplot $path 2>@1} message]} { error "gnuplot on $name.gp: $message" }
     set size [file size $png]
     if {$size > 60000} { error "$name.png takes $size bytes" }
@@ -379,7 +385,7 @@ proc access_plot {rows corners run} {
         lappend plots "\"$data/access_$corner.dat\" using 1:2 with linespoints lw 1.5 pt 7 ps 0.8 lc rgb \"$colour\" title \"$corner ([conditions $corners $corner])\""
         if {$failed ne ""} {
             write_text [file join $data noread_$corner.dat] $failed
-            lappend plots "\"$data/noread_$corner.dat\" using 1:([expr {$bottom * 1.25}]) with points pt 2 ps 2 lw 2 lc rgb \"$colour\" title \"$corner: no read\""
+            lappend plots "\"$data/noread_$corner.dat\" using 1:([expr {$bottom * 1.25}]) with points pt 2 ps 2 lw 2 lc rgb \"$colour\" title \"$corner: does not read\""
         }
     }
     return [draw access_vdd [join [list \
@@ -402,7 +408,7 @@ proc leakage_plot {rows run} {
     return [draw leakage_temp [join [list \
         "set title \"Leakage of 63 held cells into a bitline at 0, extracted tile, tt, VDD 0.9 V\"" \
         "set xlabel \"Temperature (C)\"" "set ylabel \"Leakage (pA)\"" \
-        "set logscale y" "set format y \"10^{%L}\"" "set xrange \[-2:72\]" "set grid" "set key top left" \
+        "set logscale y" "set xrange \[-2:72\]" "set grid" "set key top left" \
         "set label \"$run\" at screen 0.01, screen 0.02 left font \",7\"" "set bmargin 4" \
         "plot \"$data/leakage.dat\" using 1:2 with linespoints lw 1.5 pt 7 ps 0.8 lc rgb \"#2060c0\" title \"held wells at VNW (1.8 V)\", \"$data/leakage.dat\" using 1:3 with linespoints lw 1.5 pt 5 ps 0.8 lc rgb \"#c03020\" title \"held wells at VDD (unbiased)\""] \n]]
 }
@@ -428,7 +434,7 @@ proc butterfly_plot {input outa outb squares run} {
         "set xlabel \"V(Q) (V)\"" "set ylabel \"V(QB) (V)\"" \
         "set size ratio -1" "set xrange \[0:0.9\]" "set yrange \[0:0.9\]" "set grid" "set key top right" \
         {*}$objects \
-        "set label \"read SNM $snm mV\" at 0.52,0.62 tc rgb \"#208020\"" \
+        "set label \"read SNM $snm mV\" at 0.42,0.64 tc rgb \"#208020\"" \
         "set label \"$run\" at screen 0.01, screen 0.02 left font \",7\"" "set bmargin 4" \
         "plot \"$data/butterfly.dat\" using 2:1 with lines lw 1.5 lc rgb \"#2060c0\" title \"left half: Q from QB\", \"$data/butterfly.dat\" using 1:3 with lines lw 1.5 lc rgb \"#c03020\" title \"right half: QB from Q\""] \n]]
 }
@@ -455,7 +461,7 @@ proc histogram_plot {name values label run {resolution {}}} {
     write_text [file join $data $name.dat] "[join $lines \n]\n"
     set floor [expr {$mean - 4 * $sigma}]
     return [draw $name [join [list \
-        [format "set title \"%s, schematic cell, tt, 25 C, VDD 0.9 V, %d mismatch samples\\nmean %.1f mV, sigma %.2f mV, mean less 4 sigma %.1f mV\"" $label [llength $values] $mean $sigma $floor] \
+        [format "set title \"%s of the margins bench, schematic cell, tt, 25 C, VDD 0.9 V, %d mismatch samples\\nmean %.1f mV, sigma %.2f mV, mean less 4 sigma %.1f mV\"" $label [llength $values] $mean $sigma $floor] \
         "set xlabel \"$label (mV)\"" "set ylabel \"Samples\"" "set grid ytics" \
         "set style fill solid 0.5 border" "set boxwidth [expr {0.9 * $width}]" \
         "set xrange \[[expr {min($floor, [tcl::mathfunc::min {*}$values]) - $width}]:[expr {[tcl::mathfunc::max {*}$values] + 2 * $width}]\]" \
@@ -477,32 +483,38 @@ proc plots {} {
     if {[dict get $stamp changes] ne "none"} { append run ", with uncommitted changes" }
     set corners [read_corners [file join $root signoff pasnwell.limits.toml]]
 
-    # access against VDD
+    # signoff voids the column reads that find no Q edge, so only the access sweep may exit non-zero
+    foreach name {leakage butterfly margins} {
+        if {[sweep_exit $stamp $name]} { error "the $name sweep exited with [sweep_exit $stamp $name]" }
+    }
+
+    # draw the access against VDD
     puts "curves: access against VDD"
     set access [access_table [file join $data access spec column_read] $access_corners $supplies]
     access_plot $access $corners $run
 
-    # leakage against temperature
+    # draw the leakage against temperature
     puts "curves: leakage against temperature"
     set leakage [leakage_table [file join $data leakage spec bitline] tt $temperatures]
     leakage_plot $leakage $run
 
-    # butterfly and its largest squares
+    # draw the butterfly and its largest squares
     puts "curves: read butterfly"
     set path [file join $data butterfly spec butterfly tt butterfly.txt]
     if {![file exists $path]} { error "no butterfly curves in $path" }
     lassign [butterfly [read_text $path]] input outa outb squares
     butterfly_plot $input $outa $outb $squares $run
 
-    # margins of the mismatch samples, checked against signoff's own statistics
+    # draw the margins of the mismatch samples, held against signoff's statistics
     puts "curves: margins of $samples mismatch samples"
     set margins [margin_statistics [file join $data margins spec] $samples]
     foreach name {write_margin read_snm} label {"Write margin" "Read SNM"} {
         set values [lindex [dict get $margins $name] 0]
-        set resolution [expr {$name eq "write_margin" ? [write_resolution [read_text [file join $root benches margins_write.sp]] 0.9] : ""}]
+        set resolution [expr {$name eq "write_margin" ? [write_resolution [read_text [file join $root benches margins_write.sp]] [dict get [lsearch -inline -index 1 $corners tt] vdd]] : ""}]
         histogram_plot $name $values $label $run $resolution
     }
 
+    # record the run
     write_record $stamp $access $leakage $squares $margins
 }
 
@@ -511,8 +523,11 @@ proc write_record {stamp access leakage squares margins} {
     global root access_corners samples
     set lines [list "Datasheet curves" "" \
         "Sweeps started [dict get $stamp date] at commit [dict get $stamp commit] ([expr {[dict get $stamp changes] eq "none" ? "no uncommitted changes" : "with uncommitted changes"}])." \
-        "Drawn by scripts/curves.tcl (make plots) with gnuplot. Generated file: make curves writes it again." ""]
+        "This file and the plots are written by scripts/curves.tcl with gnuplot. make plots draws them again from build/curves, and make curves reruns the sweeps first." ""]
     lappend lines "access_vdd.png: read access time of the column pair against VDD, extracted tile" "  [dict get $stamp access]"
+    if {[sweep_exit $stamp access]} {
+        lappend lines "  signoff exits non-zero because it voids a run in which a measure found no Q edge. Each run is judged from its own log."
+    }
     foreach corner $access_corners {
         set read {}
         set failed {}
@@ -520,7 +535,8 @@ proc write_record {stamp access leakage squares margins} {
             lassign $row - vdd value
             if {$value eq ""} { lappend failed $vdd } else { lappend read "$vdd V [format %.1f $value] ns" }
         }
-        lappend lines "  $corner: [join $read {, }]" "  $corner does not read at: [expr {[llength $failed] ? [join $failed {, }] : "none of the supplies"}]"
+        lappend lines "  $corner: [join $read {, }]"
+        lappend lines [expr {[llength $failed] ? "  $corner does not read at [join $failed { and }] V" : "  $corner reads at every supply of the sweep"}]
     }
     lappend lines "" "leakage_temp.png: leakage of the 63 held cells into a bitline at 0, tt, VDD 0.9 V, extracted tile" "  [dict get $stamp leakage]"
     foreach row $leakage {

@@ -79,6 +79,8 @@ check "record of the sweeps gives commit and date" {[dict get $stamp commit] eq 
 foreach bad {missing garbled} {
     check "a $bad record of the sweeps fails" {[catch {read_stamp $cases/curves_stamp_$bad.txt}]}
 }
+check "record gives the exit code of each sweep" {[sweep_exit $stamp access] == 0 && [sweep_exit [dict replace $stamp margins "signoff sim (exit 1)"] margins] == 1}
+check "a sweep without its exit code fails" {[catch {sweep_exit [dict replace $stamp margins "signoff sim"] margins}]}
 check "an absent record of the sweeps fails" {[catch {read_stamp $cases/no_such_file.txt}]}
 set corners [read_corners $root/signoff/pasnwell.limits.toml]
 check "captions take the conditions of the locked corners" {[conditions $corners ss_cold] eq "ss, 0 C, VCCD 1.62 V" && [conditions $corners ff_hot] eq "ff, 70 C, VCCD 1.95 V"}
