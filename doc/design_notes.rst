@@ -585,3 +585,34 @@ Planted fault of the well switch
 --------------------------------
 
 The planted fault ``tests/faults/well_switch_same_sense.patch`` buffers each well-switch gate from the shifter output of its own sense, so both switches follow the shifter's skew the wrong way (design review R4). At tt the well bench gave ``t_break_ns`` of -1.74 ns at 0.9 V and -1.49 ns at 1.1 V, against 1.0 to 1.6 ns for the product, and the VNW charge of a select and release rose from 208 to 841 fC. In ``signoff run signoff/pasnwell.toml --only faults`` the patched copy failed well_break_before_make at all 10 corner and supply points, from -2.78 ns (``ss_cold``, 0.9 V) to -1.24 ns. That run then began the clean copy's rerun of every row, starting with the slice, and it was stopped there, so the clean half of the check comes from CI's own well bench figures (at least 1.01 ns). The patch keeps the gate nets GVDD and GVNW. Wiring the switch gates straight to SEL and SELB removes those nets, so the well bench cannot measure the gap and the run fails as an error rather than a caught fault.
+
+Datasheet curves
+----------------
+
+``make curves`` runs the sweeps of the datasheet curves into ``build/curves`` and draws them into ``doc/`` with gnuplot, and ``make plots`` draws them again from ``build/curves`` alone. ``doc/curves.txt`` names the sweep behind each plot with its date and commit, and lists the figures that the plots show. Every figure below comes from the sweeps of commit 552fa85, started 2026-12-24 09:35 UTC (``tclsh scripts/curves.tcl sweep``, 22 minutes on three cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Sweep
+     - Figures
+   * - ``access_vdd.png``
+     - column read on the extracted tile at ``tt``, ``ss_cold`` and ``ff_hot``, VDD from 0.75 to 1.1 V in steps of 0.05 V (``signoff/curves.toml``)
+     - access at 0.9 V of 18.0 ns (``tt``), 70.0 ns (``ss_cold``) and 7.0 ns (``ff_hot``). At ``ss_cold`` the column does not read at 0.75 and 0.8 V, which are marked at the foot of the plot.
+   * - ``leakage_temp.png``
+     - bitline bench on the extracted tile at ``tt`` and 0.9 V, 0 to 70 C in steps of 10 C
+     - 63 held cells leak 1.13 pA into a bitline at 0 with their wells at VNW and 196 pA with them at VDD at 0 C, and 991 pA and 47.1 nA at 70 C, a ratio of 174 falling to 47.5
+   * - ``butterfly.png``
+     - ``benches/butterfly.sp``, DC sweeps of both halves of the schematic cell at ``tt``, no mismatch
+     - read SNM 170.5 mV, equal in both lobes
+   * - ``write_margin.png``, ``read_snm.png``
+     - margins bench at ``tt``, 50 mismatch samples (``signoff/pasnwell.toml``)
+     - write margin mean 270.3 mV, sigma 7.93 mV. Read SNM mean 144.0 mV, sigma 7.87 mV.
+
+The write-margin histogram has one bin a level of the bisection, because the bench resolves the margin only to VDD over 128 (7.03 mV). At ``ss_cold`` and 0.8 V the column read found Q edges, but the read data were wrong, so that supply is marked as not reading too. The sweep of the column reads exits with 1, because signoff voids the run at 0.75 V, where no measure found a Q edge. The plot script judges each run from its own log and stops on any run that did not finish.
+
+Read margin of the butterfly ramp
+---------------------------------
+
+The DC butterfly of the cell at ``tt`` without mismatch gives a read SNM of 170.5 mV, while the margins bench gives 151.3 mV for the same cell (``signoff sim`` of ``margins`` with ``--samples 0``). Both take the same square from their curves, which was checked by running the square of ``scripts/curves.tcl`` on the bench's own curves (151.3 mV). The difference lies in the margins bench's input ramp of 400 ns. In a scratch copy of ``benches/butterfly.sp`` driven by that ramp, the output of each half lags its DC curve by about 30 mV of input near the trip, and the SNM came out at 151.2 mV. With a ramp of 4 us it was 169.6 mV. The read SNM of the margins bench is therefore conservative by about 19 mV at ``tt``, and the bench was left unchanged.
