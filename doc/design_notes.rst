@@ -702,3 +702,16 @@ Read margin of the butterfly ramp
 ---------------------------------
 
 The DC butterfly of the cell at ``tt`` without mismatch gives a read SNM of 170.5 mV, while the margins bench gives 151.3 mV for the same cell (``signoff sim`` of ``margins`` with ``--samples 0``). Both take the same square from their curves, which was checked by running the square of ``scripts/curves.tcl`` on the bench's own curves (151.3 mV). The difference lies in the margins bench's input ramp of 400 ns. In a scratch copy of ``benches/butterfly.sp`` driven by that ramp, the output of each half lags its DC curve by about 30 mV of input near the trip, and the SNM came out at 151.2 mV. With a ramp of 4 us it was 169.6 mV. The read SNM of the margins bench is therefore conservative by about 19 mV at ``tt``, and the bench was left unchanged.
+
+Timed model
+-----------
+
+The timed model (``model/pasnwell.sv``) takes its block figures from the model bench (``scripts/model.tcl``) at the same corner. The bench runs the sense trip (``benches/model_trip.sp``), a write cycle of the column pair for the wordline delay and the write time (``benches/model_write.sp``), the column pair with BL0 held by a source for the bitline charge up to the trip, the read current and the held rows' leakage at half the trip (``benches/model_bitline.sp``), the standby bench at the corner's gmin, and the sense stage and up-shifter on a bitline that rises as the column's does (``benches/model_sense.sp``). It then runs the critical read on the model in Icarus and the column read on the extracted tile, and compares the time from CLK falling to Q.
+
+In ``signoff sim`` runs of the bench, the model's clock-to-Q time was within 4.4% (``ss_cold``), 5.2% (``tt``) and 5.8% (``ff_hot``) of the column read. From the wordline alone the error was 6.6%, 9.9% and 16.4%, where the access at ``ff_hot`` is only 2.5 ns.
+
+The first CI run of the bench (commit 9b54a31) voided every model run and the Vmin search with "Killed". Each command ran its four column decks side by side while signoff ran all five corners and the Vmin search at once, and the machine ran out of memory. The bench now runs its decks one after another.
+
+Half-width sense NMOS, a short sense PMOS, a long sense NMOS and small up-shifter pull-downs each moved the model's access time at ``ss_cold`` by under 10% in scratch runs, and the model followed the transistors in each, so none of them fails a row. The planted fault of the model therefore slows the control block's delay line instead (``tests/faults/control_delay_load.patch``). In a ``signoff sim`` run of a patched copy, the model's clock-to-Q time at ``ss_cold`` rose to 337.7 ns against the 300 ns bound of ``model_clock_to_q``, while the wordline-to-Q access did not change.
+
+A maximum step of 5 ns in the write deck of the margins bench would save about 15 CPU minutes in CI, but in 10 samples at ``tt`` it lowered the sigma of the write margin from 9.26 to 6.67 mV, so the bench keeps its 1 ns step.

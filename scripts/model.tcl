@@ -57,7 +57,9 @@ proc judge {name output} {
     if {[regexp -line {^(?:Error|ERROR)\M.*$} $output line]} { error "$name: $line" }
 }
 
-# Run decks side by side, one ngspice thread each, and return each one's output by name
+# Run decks one after another, one ngspice thread each, and return each one's output by name.
+# They are not run side by side, because signoff already runs every corner's command at once, and in CI
+# the extra column decks of five corners beside the Vmin search ran the machine out of memory.
 proc run_decks {decks} {
     global env
     set script ""
@@ -66,10 +68,10 @@ proc run_decks {decks} {
         set channel [open $path.sp w]
         puts $channel $text
         close $channel
-        append script "(ngspice -b '$path.sp' > '$path.log' 2>&1; echo \$? > '$path.rc') &\n"
+        append script "ngspice -b '$path.sp' > '$path.log' 2>&1; echo \$? > '$path.rc'\n"
     }
     puts "model: running [join [dict keys $decks] {, }]"
-    exec sh -c "${script}wait"
+    exec sh -c $script
     set outputs {}
     foreach name [dict keys $decks] {
         set path [file join $env(SIGNOFF_DIR) $name]
