@@ -56,7 +56,7 @@ proc sweep {} {
 
 # Stop on a run that did not finish, and on any ngspice error whose line does not match one of the allowed patterns
 proc check_run {text {allowed {}}} {
-    if {[regexp -nocase -line {^.*(timestep too small|simulation\(s\) aborted|fatal error|undefined parameter).*$} $text line]} {
+    if {[set line [ngspice_stop $text]] ne ""} {
         error "the run stopped: $line"
     }
     foreach line [regexp -all -inline -line {^(?:Error|ERROR)\M.*$} $text] {

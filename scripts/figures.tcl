@@ -13,6 +13,14 @@ proc parse_figures {text names} {
     return $figures
 }
 
+# Line of ngspice's output that says a run stopped, or empty
+proc ngspice_stop {output} {
+    if {[regexp -nocase -line {^.*(timestep too small|simulation\(s\) aborted|fatal error|undefined parameter|singular matrix).*$} $output line]} {
+        return $line
+    }
+    return ""
+}
+
 # Deck of a command bench: a title, signoff's header, its netlist and the kit's cells, then a generated bench
 # less its title line, whose includes of the project's levels are taken from the project
 proc command_deck {title header bench} {

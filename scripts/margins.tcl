@@ -84,7 +84,7 @@ proc simplify {points tolerance} {
 
 # Stop on any ngspice error, since every measure of these decks is needed
 proc check_output {output name} {
-    if {[regexp -nocase -line {^.*(timestep too small|simulation\(s\) aborted|fatal error|undefined parameter|^error\M).*$} $output line]} {
+    if {[set line [ngspice_stop $output]] ne "" || [regexp -nocase -line {^error\M.*$} $output line]} {
         error "$name: $line"
     }
 }

@@ -51,7 +51,7 @@ proc standby_deck {} {
 
 # Judge one ngspice output: a stop, an error or a measure that found nothing fails the bench
 proc judge {name output} {
-    if {[regexp -nocase -line {^.*(timestep too small|simulation\(s\) aborted|fatal error|undefined parameter|singular matrix).*$} $output line]} {
+    if {[set line [ngspice_stop $output]] ne ""} {
         error "$name: ngspice stopped: $line"
     }
     if {[regexp -line {^(?:Error|ERROR)\M.*$} $output line]} { error "$name: $line" }
@@ -109,7 +109,8 @@ proc block_figures {trip write bitline sense standby} {
     return $figures
 }
 
-# Parameters of the model, in its units (ns, F, V, A)
+# Parameters of the model, in its units (ns, F, V, A). Where the well junctions drive the read bitline up
+# (tt and colder), the held rows' current helps the read, and it is taken as no leakage.
 proc model_params {figures} {
     return [list \
         T_WORDLINE [dict get $figures t_wordline_ns] \

@@ -48,7 +48,7 @@ proc search {runner coarse above fine} {
 # Judge one run: a simulation that stopped or any other ngspice error ends the search, a read that went
 # wrong fails this supply. A measure that found no edge on Q is a failed read too, since Q never switched.
 proc judge {output vdd} {
-    if {[regexp -nocase -line {^.*(timestep too small|simulation\(s\) aborted|fatal error|undefined parameter).*$} $output line]} {
+    if {[set line [ngspice_stop $output]] ne ""} {
         error "ngspice stopped at $vdd V: $line"
     }
     foreach line [regexp -all -inline -line {^(?:Error|ERROR)\M.*$} $output] {
