@@ -710,6 +710,12 @@ The timed model (``model/pasnwell.sv``) takes its block figures from the model b
 
 In ``signoff sim`` runs of the bench, the model's clock-to-Q time was within 4.4% (``ss_cold``), 5.2% (``tt``) and 5.8% (``ff_hot``) of the column read. From the wordline alone the error was 6.6%, 9.9% and 16.4%, where the access at ``ff_hot`` is only 2.5 ns.
 
+The first trip deck solved an operating point for VDD/2 and then swept the bitline. The vector of VDD/2 vanished with the operating point's plot, so the trip measure stopped with "no such variable". The deck now takes VDD/2 from the sweep itself.
+
+The first model let a write that had started before VDD dropped land in the array after the drop had made it unknown, so a word read back its data across a supply loss. The model now counts supply losses, and a read or write lands only if none came during its access phase.
+
+The first cut of the self-test controller started down(r1,w0) at address 0 instead of 63, because only the step into down(r0,w1) reloaded the top address. A clean memory then failed at address 1. Both descending elements now start at 63.
+
 The first CI run of the bench (commit 9b54a31) voided every model run and the Vmin search with "Killed". Each command ran its four column decks side by side while signoff ran all five corners and the Vmin search at once, and the machine ran out of memory. The bench now runs its decks one after another.
 
 Half-width sense NMOS, a short sense PMOS, a long sense NMOS and small up-shifter pull-downs each moved the model's access time at ``ss_cold`` by under 10% in scratch runs, and the model followed the transistors in each, so none of them fails a row. The planted fault of the model therefore slows the control block's delay line instead (``tests/faults/control_delay_load.patch``). In a ``signoff sim`` run of a patched copy, the model's clock-to-Q time at ``ss_cold`` rose to 337.7 ns against the 300 ns bound of ``model_clock_to_q``, while the wordline-to-Q access did not change.
