@@ -5,7 +5,7 @@
 module bist_reset_tb;
 
     localparam real PERIOD = 1000.0;
-    localparam int OUTPUTS = 31;
+    localparam int OUTPUTS = 32;
     localparam int CYCLE_LIMIT = 1000;
 
     logic        clk;
