@@ -669,7 +669,7 @@ The reset test (``benches/bist_reset_tb.sv``) asserts rst_n with the clock, star
      - model with RTL and with a Yosys netlist
    * - ``bist.unknown_outputs``
      - 0
-     - 0 of 31 output bits in both runs
+     - 0 of 32 output bits in both runs
      - RTL and Yosys netlist
 
 Datasheet curves
@@ -715,6 +715,8 @@ The first trip deck solved an operating point for VDD/2 and then swept the bitli
 The first model let a write that had started before VDD dropped land in the array after the drop had made it unknown, so a word read back its data across a supply loss. The model now counts supply losses, and a read or write lands only if none came during its access phase.
 
 The first cut of the self-test controller started down(r1,w0) at address 0 instead of 63, because only the step into down(r0,w1) reloaded the top address. A clean memory then failed at address 1. Both descending elements now start at 63.
+
+The reset test first packed the controller's outputs into a vector of 31 bits, one fewer than the 32 output bits, so the top bit of mem_a was never checked. The vector now holds 32 bits. The CI run of commit 3e2c8d5 still ran the 31-bit test, and ``tclsh scripts/bist.tcl`` gave 0 unknown outputs with 32.
 
 The first CI run of the bench (commit 9b54a31) voided every model run and the Vmin search with "Killed". Each command ran its four column decks side by side while signoff ran all five corners and the Vmin search at once, and the machine ran out of memory. The bench now runs its decks one after another.
 

@@ -32,7 +32,7 @@ pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for the always-on sensor hu
 
 ## Results
 
-Every figure below comes from one CI run: a clean clone of commit a460595 placed beside the project's shared folder, started 2026-12-24 07:11 UTC (`time .ci/run` with an empty HOME). It took 26 min 19 s on 8 cores and 196.6 CPU minutes of user and system time, with SIGNOFF PASS for the tile and the cases, SIGNOFF OPEN for the macro and a lock check that passed. signoff simulated each bench with ngspice. The slice, column read, bitline, standby, Vmin, power-up and parked-clock benches run on the extracted array tile (Magic's C-only extraction of `build/layout/array_tile.gds`) with every other block from its schematic, so signoff marks the rows "on the schematic". The margins, sense and well benches use schematic blocks only. The timed model and the self-test controller are not built. A corner is the worst one of its row.
+Every figure below comes from one CI run: a clean clone of commit 3e2c8d5 placed beside the project's shared folder, started 2026-12-24 14:37 UTC (`time .ci/run` with an empty HOME). It took 32 min 50 s on 8 cores and 225.5 CPU minutes of user and system time, with SIGNOFF PASS for the tile and the cases, SIGNOFF OPEN for the macro and a lock check that passed. signoff simulated each bench with ngspice. The slice, column read, bitline, standby, Vmin, power-up and parked-clock benches, and the column read inside the model bench, run on the extracted array tile (Magic's C-only extraction of `build/layout/array_tile.gds`) with every other block from its schematic, so signoff marks the rows "on the schematic". The margins, sense and well benches use schematic blocks only. The model rows come from the timed SystemVerilog model in Icarus, whose block figures the model bench simulates at the same corner, and the logic rows from Icarus and the stock OpenROAD flow. A corner is the worst one of its row.
 
 | Row | Limit | Measured | Corner | From |
 |---|---|---|---|---|
@@ -48,10 +48,13 @@ Every figure below comes from one CI run: a clean clone of commit a460595 placed
 | bitline_ratio | at least 50 | 959 | ff_hot, 70 C | extracted tile |
 | standby_leakage | at most 10 nA a bit | 1.87 nA | ff_hot, 70 C, 0.9 V | extracted tile |
 | read_energy | at most 3.5 pJ | 3.46 pJ | tt, 0.9 V | extracted tile |
-| model_agreement | at most 15% | not built | | model |
+| model_agreement | at most 15% | 7.66% (1.28% at sf_hot to 7.66%) | fs_cold | model against extracted tile |
 | read_vmin (stretch) | at most 0.75 V | 0.81 V, missed and pending | ss_cold | extracted tile |
 | bias_gain (stretch) | at least 5 | 9.99 | ff_hot (339 at ss_cold) | extracted tile |
-| logic_bench, logic_reset, logic_slack, logic_routing | 0, 0, 0 ns, 0 | not built | | |
+| logic_bench (failures) | 0 | 0 wrong verdicts in 20 cases and a reset in a march, in each of 4 runs (RTL and netlist, slow and fast block figures) | one run | controller RTL and Yosys netlist around the model |
+| logic_reset (unknown outputs) | 0 | 0 | one run | controller RTL and Yosys netlist |
+| logic_slack | at least 0 ns | 0.109 ns (hold, fast Liberty corner) | slow and fast Liberty, 5% derate | routed controller |
+| logic_routing | 0 | 0 | one run | routed controller |
 
 The project's own rows, from the same run:
 
@@ -68,16 +71,17 @@ The project's own rows, from the same run:
 | powerup_wells | 0 | 0 | tt, ss_cold, ff_hot, both orders | extracted tile |
 | parked_clock_hold | at least 20 us | 22 us (the run's end), wrong bitline 30 mV | ff_hot, 1.1 V | extracted tile |
 | shifter_cold_read (`signoff/pasnwell_cases.toml`) | 0 | 0 | ss, fs and sf at 0 C, VCCD 1.8 and 1.95 V | extracted tile |
-| shifter_cold_access (`signoff/pasnwell_cases.toml`) | at most 250 ns | 96.0 ns | sf at 0 C, VCCD 1.95 V | extracted tile |
+| shifter_cold_access (`signoff/pasnwell_cases.toml`) | at most 250 ns | 102.0 ns | sf at 0 C, VCCD 1.95 V | extracted tile |
 | function_sf_cold (`signoff/pasnwell_cases.toml`) | 0 | 0 | kit sf, 0 C | extracted tile |
 | write_margin_sf_cold_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 50 mV | 103.9 mV (mean 135.0 mV, sigma 7.8 mV) | kit sf, 0 C, 50 samples | schematic |
 | read_snm_fs_hot_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 20 mV | 69.7 mV (mean 96.8 mV, sigma 6.8 mV) | kit fs, 70 C, 50 samples | schematic |
 | sense_mismatch_delay (`signoff/pasnwell_cases.toml`) | at most 80 ns | 27.5 ns, every sample right | slow NMOS at 0 C, 20 samples | schematic |
+| model_clock_to_q | at most 300 ns | 129.5 ns | ss_cold | model |
 | tile_read_current (`signoff/array_tile.toml`) | at least 0.35 uA | 1.85 uA | ss_cold | extracted tile |
 
 The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit, against the plan's 15 um2 a cell. The drawn cell itself is 23.8 um2, and each row of the 2-column tile also carries its well switch and write-assist footer (`array_tile.area_um2`, same run, DRC clean and LVS matched).
 
-No other simulation of this project ran on the machine while the CI run did, but the machine is shared, so its times are those of that run alone. Its 196.6 CPU minutes are over the 180 aimed at. Most of the rise from the previous run (185 CPU minutes) came from giving each well switch and footer of the margins bench its own instance. On a 2-core machine the same CPU time would take about 100 minutes, an estimate from the CPU time and not a run. A second clean clone of the same commit, with nothing beside it so that the lock check did not apply, also passed `.ci/run`, started 07:38 UTC right after the first, in 23 min 4 s and 174.9 CPU minutes. The spread between the two runs is the machine's noise.
+No other simulation of this project ran on the machine while that CI run did, but the machine is shared, so its times are those of that run alone. Its 225.5 CPU minutes are over the 180 aimed at, and its 32 min 50 s are over the 30 minutes aimed at on 8 cores. The rise from the previous run (196.6 CPU minutes) came from the model bench, which simulates five block decks and the column read at each of the five corners and again under its planted fault, and from the controller's flow. On a 2-core machine the same CPU time would take about 115 minutes, an estimate from the CPU time and not a run. The CI budget stays open in `signoff/pending`. A second clean clone, of commit 54df26b (which adds only design notes to 3e2c8d5), with nothing beside it so that the lock check did not apply, is reported below.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints. `signoff run` writes the full table of a configuration to `build/signoff/NAME/spec/table.md`. The crossings of the corner ranges, run outside CI, are tabled in `doc/design_notes.rst`.
 
