@@ -70,11 +70,13 @@ module pasnwell #(
     // Power: losing VDD, VNW or ground loses the array, and losing any supply leaves Q undefined
     assign powered = (VDD === 1'b1) && (VNW === 1'b1) && (VCCD === 1'b1) && (VSS === 1'b0);
 
+    int unsigned array_outages;
     int unsigned outages;
 
     always @(VDD, VNW, VCCD, VSS) begin
         if (!((VDD === 1'b1) && (VNW === 1'b1) && (VSS === 1'b0))) begin
             foreach (memory[word]) memory[word] = 'x;
+            array_outages++;
         end
         if (!((VDD === 1'b1) && (VNW === 1'b1) && (VCCD === 1'b1) && (VSS === 1'b0))) outages++;
     end
@@ -99,11 +101,13 @@ module pasnwell #(
     end
 
     // Read or write through the access phase; a CLK rising before it completes, or a supply lost on the way,
-    // leaves the result undefined
+    // leaves the result undefined. Only VDD, VNW and ground hold the array, so a write lands without VCCD.
     logic [BITS-1:0] word_read;
+    int unsigned     access_array_outages;
     int unsigned     access_outages;
 
     always @(access_start) begin
+        access_array_outages = array_outages;
         access_outages = outages;
         if ($isunknown(write) || $isunknown(address)) begin
             if (write !== 1'b0) foreach (memory[word]) memory[word] = 'x;
@@ -111,7 +115,7 @@ module pasnwell #(
         end else if (write) begin
             fork
                 begin
-                    #(t_write_done) if (outages == access_outages) memory[address] = data;
+                    #(t_write_done) if (array_outages == access_array_outages) memory[address] = data;
                     #(T_SENSE + T_SHIFT) if (outages == access_outages) Q = data;
                 end
                 @(posedge CLK) begin
