@@ -99,8 +99,7 @@ proc later_write {figures} {
 }
 
 # Block figures in the model's units, checked for sign and size
-proc block_figures {trip write bitline sense standby} {
-    set figures [dict merge $trip $write $bitline $sense $standby]
+proc block_figures {figures} {
     foreach name {v_trip_mv t_wordline_ns t_write_ns c_bl_ff i_read_ua t_sense_ns t_shift_ns leak_na_per_bit} {
         if {[dict get $figures $name] <= 0} { error "$name is [dict get $figures $name], not positive" }
     }
@@ -178,7 +177,7 @@ if {[info script] eq $argv0} {
         set outputs [run_decks [dict create model_sense [model_deck model_sense $sense_params]]]
         set sense [slower_read [parse_figures [dict get $outputs model_sense] {sense1_ns shift1_ns sense0_ns shift0_ns}]]
 
-        set figures [block_figures $trip $write $bitline $sense $standby]
+        set figures [block_figures [dict merge $trip $write $bitline $sense $standby]]
         set model [run_model [model_params $figures]]
     } message]} {
         fail $message

@@ -30,16 +30,16 @@ foreach {case first second} {first 44.5 29.5 second 29.5 44.5} {
 }
 set known {v_trip_mv 400 t_wordline_ns 10 write_errors 0 t_write_ns 30 c_bl_ff 100 i_read_ua 1.01 i_leak_na 10 i_net_ua 1.0
     t_sense_ns 10 t_shift_ns 5 leak_na_per_bit 2}
-set params [model_params [block_figures $known {} {} {} {}]]
+set params [model_params [block_figures $known]]
 check "model parameters are in seconds, farads, volts and amperes" {abs([dict get $params C_BL] - 1e-13) < 1e-18
     && abs([dict get $params V_TRIP] - 0.4) < 1e-9 && abs([dict get $params I_READ] - 1.01e-6) < 1e-12
     && abs([dict get $params I_LEAK] - 1e-8) < 1e-14 && abs([dict get $params I_STANDBY] - 2e-9) < 1e-15} $params
 foreach {name value} {c_bl_ff -100 t_sense_ns 0 v_trip_mv -1 leak_na_per_bit -2} {
-    check "model refuses $name of $value" {[catch {block_figures [dict replace $known $name $value] {} {} {} {}}]}
+    check "model refuses $name of $value" {[catch {block_figures [dict replace $known $name $value]}]}
 }
-check "model refuses a leakage above the read current" {[catch {block_figures [dict replace $known i_leak_na 2000] {} {} {} {}}]}
-check "model refuses a write that left wrong bits" {[catch {block_figures [dict replace $known write_errors 1] {} {} {} {}}]}
-check "model refuses a missing figure" {[catch {block_figures [dict remove $known t_shift_ns] {} {} {} {}}]}
+check "model refuses a leakage above the read current" {[catch {block_figures [dict replace $known i_leak_na 2000]}]}
+check "model refuses a write that left wrong bits" {[catch {block_figures [dict replace $known write_errors 1]}]}
+check "model refuses a missing figure" {[catch {block_figures [dict remove $known t_shift_ns]}]}
 check "access error of a slow model" {abs([access_error_pct 110 100] - 10) < 1e-9}
 check "access error of a fast model" {abs([access_error_pct 90 100] - 10) < 1e-9}
 check "access error refuses a zero reference" {[catch {access_error_pct 90 0}]}
@@ -68,13 +68,13 @@ proc behaviour {name body} {
     set channel [open $path.sv w]
     puts $channel "`timescale 1ns / 1ps
 module $name;
-    logic clk = 1'b1, vdd = 1'b1;
+    logic clk = 1'b1, vdd = 1'b1, vccd = 1'b1;
     logic \[5:0\] address = 6'd5;
     logic \[15:0\] data = 16'h1234, q;
     logic write = 1'b1;
     pasnwell #(.T_WORDLINE(50.0), .C_BL(100e-15), .V_TRIP(0.4), .I_READ(204e-9), .I_LEAK(4e-9), .T_SENSE(25.0),
         .T_SHIFT(15.0), .T_WRITE(100.0), .I_STANDBY(2e-9)) macro (.CLK(clk), .A(address), .D(data), .WE(write), .Q(q),
-        .VDD(vdd), .VNW(1'b1), .VCCD(1'b1), .VSS(1'b0));
+        .VDD(vdd), .VNW(1'b1), .VCCD(vccd), .VSS(1'b0));
     initial begin
 $body
         \$finish;
@@ -108,6 +108,15 @@ set output [behaviour outage {
         #498 clk = 0;
         #400 $display("after %h", q);}]
 check "model loses a write cut by a supply" {[regexp -line {^after xxxx$} $output]} $output
+set output [behaviour logic_outage {
+        #500 clk = 0;
+        #10 vccd = 0;
+        #10 vccd = 1;
+        #480 clk = 1;
+        #2 write = 0;
+        #498 clk = 0;
+        #400 $display("after %h", q);}]
+check "model keeps a write through a loss of VCCD alone" {[regexp -line {^after 1234$} $output]} $output
 set output [behaviour short_phase {
         #500 clk = 0;
         #60 clk = 1;

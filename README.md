@@ -114,7 +114,7 @@ No block of the macro is a feedback amplifier or self-biased, so no stability or
 | A[5:0] | in | 0 to VCCD | word address, launched on the rising edge of CLK |
 | D[15:0] | in | 0 to VCCD | write data |
 | WE | in | 0 to VCCD | high for a write |
-| Q[15:0] | out | 0 to VCCD | read data, valid 250 ns after the wordline falls and held through the next decode phase; a write also shows the written data |
+| Q[15:0] | out | 0 to VCCD | read data, valid 250 ns after the wordline falls and at most 300 ns after CLK falls (the timed model, `model_clock_to_q`), and held through the next decode phase; a write also shows the written data |
 | VDD | supply | 0.9 to 1.1 V | array and periphery |
 | VNW | supply | 1.8 V | unselected-row wells and the well-switch level shifters |
 | VCCD | supply | 1.8 V (1.62 to 1.95 V) | output up-shifters |
