@@ -714,6 +714,8 @@ The first trip deck solved an operating point for VDD/2 and then swept the bitli
 
 The first model let a write that had started before VDD dropped land in the array after the drop had made it unknown, so a word read back its data across a supply loss. The model now counts supply losses, and a read or write lands only if none came during its access phase.
 
+That fix first blocked a write on a loss of any supply, so a write through a short loss of VCCD alone left the old data, though VCCD feeds only the up-shifters. A write now lands unless VDD, VNW or ground was lost during its access phase, and Q still goes unknown on a loss of any of them.
+
 The first cut of the self-test controller started down(r1,w0) at address 0 instead of 63, because only the step into down(r0,w1) reloaded the top address. A clean memory then failed at address 1. Both descending elements now start at 63.
 
 The reset test first packed the controller's outputs into a vector of 31 bits, one fewer than the 32 output bits, so the top bit of mem_a was never checked. The vector now holds 32 bits. The CI run of commit 3e2c8d5 still ran the 31-bit test, and ``tclsh scripts/bist.tcl`` gave 0 unknown outputs with 32.
