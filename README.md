@@ -81,7 +81,7 @@ The project's own rows, from the same run:
 
 The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit, against the plan's 15 um2 a cell. The drawn cell itself is 23.8 um2, and each row of the 2-column tile also carries its well switch and write-assist footer (`array_tile.area_um2`, same run, DRC clean and LVS matched).
 
-No other simulation of this project ran on the machine while that CI run did, but the machine is shared, so its times are those of that run alone. Its 225.5 CPU minutes are over the 180 aimed at, and its 32 min 50 s are over the 30 minutes aimed at on 8 cores. The rise from the previous run (196.6 CPU minutes) came from the model bench, which simulates five block decks and the column read at each of the five corners and again under its planted fault, and from the controller's flow. On a 2-core machine the same CPU time would take about 115 minutes, an estimate from the CPU time and not a run. The CI budget stays open in `signoff/pending`. A second clean clone, of commit 54df26b (which adds only design notes to 3e2c8d5), with nothing beside it so that the lock check did not apply, is reported below.
+No other simulation of this project ran on the machine while that CI run did, but the machine is shared, so its times are those of that run alone. Its 225.5 CPU minutes are over the 180 aimed at, and its 32 min 50 s are over the 30 minutes aimed at on 8 cores. The rise from the previous run (196.6 CPU minutes) came from the model bench, which simulates five block decks and the column read at each of the five corners and again under its planted fault, and from the controller's flow. On a 2-core machine the same CPU time would take about 115 minutes, an estimate from the CPU time and not a run. The CI budget stays open in `signoff/pending`. A second clean clone, of commit bbcbe15, was placed with nothing beside it, so the lock check did not apply. Started 2026-12-24 15:12 UTC, it passed `.ci/run` in 30 min 28 s and 210.6 CPU minutes, with the same verdicts and the same model figures. It adds these to 3e2c8d5: the reset test's check of all 32 output bits (31 before), the model's write through a loss of VCCD alone, and notes. Commit 44d672a after it only drops an unused argument of a generator, whose output stays the same, and this README. It has not been through a CI run.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints. `signoff run` writes the full table of a configuration to `build/signoff/NAME/spec/table.md`. The crossings of the corner ranges, run outside CI, are tabled in `doc/design_notes.rst`.
 
