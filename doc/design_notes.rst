@@ -724,4 +724,12 @@ The first CI run of the bench (commit 9b54a31) voided every model run and the Vm
 
 Half-width sense NMOS, a short sense PMOS, a long sense NMOS and small up-shifter pull-downs each moved the model's access time at ``ss_cold`` by under 10% in scratch runs, and the model followed the transistors in each, so none of them fails a row. The planted fault of the model therefore slows the control block's delay line instead (``tests/faults/control_delay_load.patch``). In a ``signoff sim`` run of a patched copy, the model's clock-to-Q time at ``ss_cold`` rose to 337.7 ns against the 300 ns bound of ``model_clock_to_q``, while the wordline-to-Q access did not change.
 
-A maximum step of 5 ns in the write deck of the margins bench would save about 15 CPU minutes in CI, but in 10 samples at ``tt`` it lowered the sigma of the write margin from 9.26 to 6.67 mV, so the bench keeps its 1 ns step.
+CI time
+-------
+
+CI took 210.6 to 225.5 CPU minutes in the runs of commits bbcbe15 and 3e2c8d5, against about 180. The slice (ten runs of about 6 minutes), the margins bench (350 samples of about 9.5 s in both configurations) and the bitline bench (eight runs of about 2 to 4 minutes) take most of it. These changes were tried, each in ``signoff sim`` runs of one bench at one corner:
+
+- A maximum step of 5 ns in the write transients of the margins bench would save about 15 CPU minutes, but in 10 samples at ``tt`` it lowered the sigma of the write margin from 9.26 to 6.67 mV. It was not kept.
+- A maximum step of 2 ns in the same transients, with 1 ns kept for the butterfly of the calibration run, left every one of 10 samples at ``tt`` and at ``ff_hot`` on the same side of every bisection step, so the means and sigmas came out the same to the last printed digit. It took 13% (``tt``) and 17% (``ff_hot``) less CPU time, and it was kept.
+- A maximum step of 10 ns in the bitline bench cut its two runs at ``ss_cold`` from 268 to 149 CPU seconds, but it moved the bias gain at 0 C from 339 to 224, while 0.5 ns gave 342. It was not kept, as the 20 ns step under "gmin and integration of the leakage benches" was not.
+- The Vmin search ran 7 coarse levels side by side and then 4 fine ones, 11 column reads in two rounds. It now bisects the 10 mV levels from 0.6 to 0.9 V one run a round, with 0.9 V run beside the first level. At ``ss_cold`` it found the same 0.81 V in 6 runs and 518 CPU seconds, and took 7 min 18 s instead of two rounds. The search is tested on stand-in thresholds in ``tests/run.tcl``, which also limit it to 8 runs.

@@ -86,7 +86,9 @@ proc write_margin_search {steps judge_at stop phase {first_run {}}} {
 
     lappend lines "" "* full write, timed from the wordline edge to the crossing of Q and QB"
     foreach {side target} $sides { lappend lines "let wm_level_$side = vdd_level" "alterparam level$side=\$&wm_level_$side" }
-    lappend lines "reset" "tran 1n $stop"
+    # A 2 ns step limit left 10 samples at tt and at ff_hot on the same side of every bisection step as 1 ns
+    # and saves about 15% of the bench, while 5 ns moved the sigma. The calibration keeps 1 ns for its butterfly.
+    lappend lines "reset" "tran 1n $stop 0 2n"
     foreach {side target} $sides {
         lappend lines {*}[write_judge xcell$side wm_state $judge_at]
         lappend lines "let wm_time_$side = $phase" "let wm_full_$side = wm_state" "if wm_full_$side * $target gt 0"
@@ -104,7 +106,7 @@ proc write_margin_search {steps judge_at stop phase {first_run {}}} {
         lappend lines "  let wm_middle_$side = (wm_low_$side + wm_high_$side) / 2" "  let wm_level_$side = vdd_level - wm_middle_$side"
         lappend lines "  alterparam level$side=\$&wm_level_$side"
     }
-    lappend lines "  reset" "  tran 1n $stop"
+    lappend lines "  reset" "  tran 1n $stop 0 2n"
     foreach {side target} $sides {
         lappend lines {*}[lmap line [write_judge xcell$side wm_state $judge_at] {string cat "  " $line}]
         lappend lines "  if wm_state * $target gt 0" "    let wm_low_$side = wm_middle_$side" "  else" "    let wm_high_$side = wm_middle_$side" "  end"

@@ -4,11 +4,12 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts figures.tcl]
 
-# Coarse levels run together, then 4 fine levels between the lowest pass and the next coarse level,
-# so the search takes two rounds of runs and resolves 10 mV.
-set coarse {0.9 0.85 0.8 0.75 0.7 0.65 0.6}
+# Bisect the 10 mV levels from 0.6 to 0.9 V, one run a round; the first round also runs 0.9 V, and 1.0 and
+# 1.1 V run only when 0.9 V fails. Five runs of bisection resolve the 31 levels.
+set top 0.9
+set floor 0.6
+set step 0.01
 set above {1.1 1.0}
-set fine 4
 
 proc fail {message} {
     puts stderr "vmin: $message"
@@ -25,24 +26,33 @@ proc lowest_passing {levels verdicts} {
     return $found
 }
 
-# Search with a runner that takes a list of levels and returns their verdicts
-proc search {runner coarse above fine} {
-    set levels $coarse
-    set pass [lowest_passing $levels [{*}$runner $levels]]
-    if {$pass eq ""} {
-        set levels [concat $above [lindex $coarse 0]]
-        set pass [lowest_passing $levels [concat [{*}$runner $above] 0]]
+# Level of a count of steps, printed without float noise
+proc level {count step} {
+    return [format %.4f [expr {$count * $step}]]
+}
+
+# Search with a runner that takes a list of levels and returns their verdicts. The bisection keeps a
+# failing count below and a passing count above, and one step below the floor counts as failing.
+proc search {runner top floor step above} {
+    set high [expr {round($top / $step)}]
+    set low [expr {round($floor / $step) - 1}]
+    set middle [expr {($low + $high) / 2}]
+    lassign [{*}$runner [list [level $high $step] [level $middle $step]]] top_passes middle_passes
+    if {$top_passes} {
+        if {$middle_passes} { set high $middle } else { set low $middle }
+    } else {
+        set pass [lowest_passing $above [{*}$runner $above]]
         if {$pass eq ""} { error "the column does not read at [lindex $above 0] V" }
+        set index [lsearch -exact -real $above $pass]
+        set next [expr {$index + 1 < [llength $above] ? [lindex $above [expr {$index + 1}]] : $top}]
+        set high [expr {round($pass / $step)}]
+        set low [expr {round($next / $step)}]
     }
-    set index [lsearch -exact -real $levels $pass]
-    if {$index == [llength $levels] - 1} { return $pass }
-    set next [lindex $levels [expr {$index + 1}]]
-    set steps {}
-    for {set k 1} {$k <= $fine} {incr k} {
-        lappend steps [format %.4f [expr {$pass - $k * ($pass - $next) / ($fine + 1.0)}]]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex [{*}$runner [list [level $middle $step]]] 0]} { set high $middle } else { set low $middle }
     }
-    set lower [lowest_passing $steps [{*}$runner $steps]]
-    return [expr {$lower eq "" ? $pass : $lower}]
+    return [level $high $step]
 }
 
 # Judge one run: a simulation that stopped or any other ngspice error ends the search, a read that went
@@ -111,6 +121,6 @@ if {[info script] eq $argv0} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
         if {![info exists env($name)]} { fail "$name is not set; run under signoff" }
     }
-    if {[catch {search run_round $coarse $above $fine} vmin]} { fail $vmin }
+    if {[catch {search run_round $top $floor $step $above} vmin]} { fail $vmin }
     puts [format "read_vmin_v = %.4f" $vmin]
 }

@@ -69,12 +69,18 @@ check "vmin stops on any other ngspice error" {[catch {judged vmin_other_error.l
 check "lowest pass stops at the first failure" {[lowest_passing {0.9 0.8 0.7 0.6} {1 1 0 1}] == 0.8}
 check "lowest pass is empty when the top fails" {[lowest_passing {0.9 0.8} {0 1}] eq ""}
 check "lowest pass takes the last level when all pass" {[lowest_passing {0.9 0.8 0.7} {1 1 1}] == 0.7}
-proc threshold_runner {threshold levels} { lmap level $levels {expr {$level >= $threshold}} }
-foreach threshold {0.7237 0.812 0.95} {
-    set found [search [list threshold_runner $threshold] $coarse $above $fine]
-    check "vmin search finds $threshold" {$found >= $threshold && $found - $threshold <= 0.0101} "found $found"
+proc threshold_runner {threshold levels} {
+    global runs
+    incr runs [llength $levels]
+    lmap level $levels {expr {$level >= $threshold}}
 }
-check "vmin search fails when no level reads" {[catch {search [list threshold_runner 1.2] $coarse $above $fine}]}
+foreach threshold {0.7237 0.812 0.81 0.95 0.5} expected {0.73 0.82 0.81 0.95 0.6} {
+    set runs 0
+    set found [search [list threshold_runner $threshold] $top $floor $step $above]
+    check "vmin search finds $expected for a threshold of $threshold V" {$found == $expected} "found $found"
+    check "vmin search for $threshold V takes at most 8 runs" {$runs <= 8} "$runs runs"
+}
+check "vmin search fails when no level reads" {[catch {search [list threshold_runner 1.2] $top $floor $step $above}]}
 
 # Run a deck of test lines in ngspice under build/tests and return its output
 proc simulate {name lines} {
