@@ -6,7 +6,7 @@ CASES := signoff/pasnwell_cases.toml
 TILE := signoff/array_tile.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout picture curves plots slice bist flow check test signoff sweep clean
+.PHONY: all netlists layout picture curves plots results slice bist flow check test signoff sweep clean
 
 all: slice
 
@@ -35,6 +35,12 @@ curves: netlists layout
 # Redraw the datasheet's curves from the sweeps in build/curves
 plots:
 	tclsh scripts/curves.tcl plot
+
+# Write the datasheet's table of every row at every corner from the last signoff run, for example:
+# make results RUN="the CI run of commit 1234567"
+results:
+	@test -n "$(RUN)" || { echo "results: name the run that made build/signoff with RUN=..."; exit 1; }
+	tclsh scripts/datasheet.tcl build/signoff "$(RUN)"
 
 # Run the whole circuit through its pattern at one corner
 slice: netlists layout

@@ -297,6 +297,7 @@ source [file join $root tests bist.tcl]
 source [file join $root tests flow.tcl]
 source [file join $root tests model.tcl]
 source [file join $root tests curves.tcl]
+source [file join $root tests datasheet.tcl]
 
 # Report, with the listed misses that do not fail
 foreach miss $misses { puts "listed miss: $miss" }

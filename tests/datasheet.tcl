@@ -1,0 +1,34 @@
+# Tests of the datasheet's results table
+
+puts "datasheet results"
+source $root/scripts/datasheet.tcl
+
+# Row lines of a table as {row condition value from}, four lines to an entry
+proc table_rows {text} {
+    set rows {}
+    foreach {name condition value from} [lrange [split [string trim $text] \n] 9 end] {
+        lappend rows [lmap line [list $name $condition $value $from] {regsub {^\s*(?:\* )?- } $line ""}]
+    }
+    return $rows
+}
+
+check "values are shown to four digits" {[shown 20.8693] eq "20.87" && [shown 0.693977] eq "0.694" && [shown 9.51521e-05] eq "9.515e-05"}
+check "large values are shown whole" {[shown 120724.0] eq "120724" && [shown 0.0] eq "0"}
+check "rows take their bench from the configuration" {[dict get [row_benches $root/signoff/pasnwell.toml] read_vmin] eq "vmin" && [dict get [row_benches $root/signoff/pasnwell.toml] well_settling] eq "well"}
+check "rows of an included file are found" {[dict get [row_benches $root/signoff/pasnwell.toml] model_agreement] eq "model"}
+
+set text [results $cases/datasheet "a test"]
+set rows [table_rows $text]
+check "the table names its run" {[string match "*values that signoff wrote in a test.*" $text]}
+check "every value of every configuration is listed, in order" {[llength $rows] == 8 && [lindex $rows 0 0] eq "``tile_read_current`` (array_tile)" && [lindex $rows end 0] eq "``sense_mismatch_delay`` (pasnwell_cases)"} $rows
+check "each corner of a row keeps its own value" {[lindex $rows 1] eq {``read_access`` {tt vdd=0.9} {20.87 ns} {extracted tile}} && [lindex $rows 2 2] eq "76.3 ns"} $rows
+check "a value without unit stands alone" {[lindex $rows 3 2] eq "120724"} $rows
+check "margins rows are schematic, model rows model" {[lindex $rows 4 3] eq "schematic" && [lindex $rows 6 3] eq "model" && [lindex $rows 5 3] eq "model against extracted tile"} $rows
+
+check "a missing folder fails" {[catch {results $cases/datasheet_none "a test"}]}
+check "a garbled value fails" {[catch {read_values $cases/datasheet_garbled/pasnwell/spec/values.csv}]}
+check "a short line fails" {[catch {read_values $cases/datasheet_short.csv}]}
+check "values without a row fail" {[catch {read_values $cases/datasheet_empty.csv}]}
+check "another header fails" {[catch {read_values $cases/datasheet_header.csv}]}
+set code [catch {results $cases/datasheet_unknown "a test"} message]
+check "a row that no configuration holds fails" {$code == 1 && [string match "*read_speed*" $message]} $message
