@@ -71,11 +71,18 @@ signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CASES)
 
-# What CI runs: sign-off first, then the project's own tests, whose summary ends the output
+# What CI runs: sign-off first, then the project's own tests, whose summary ends the output.
+# The cases run beside the macro, whose faults and slower corners leave cores idle, and their
+# output follows the macro's.
 check: netlists layout
 	$(SIGNOFF) run $(TILE)
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(CASES)
+	@mkdir -p build
+	@echo "check: signoff run $(CASES) runs beside the macro into build/cases.log"
+	@$(SIGNOFF) run $(CASES) > build/cases.log 2>&1 & cases=$$!; \
+	$(SIGNOFF) run $(CONFIG); macro=$$?; \
+	wait $$cases; status=$$?; \
+	echo "check: signoff run $(CASES)"; cat build/cases.log; \
+	test $$macro -eq 0 && test $$status -eq 0
 	tclsh tests/run.tcl
 
 clean:

@@ -730,7 +730,9 @@ CI time
 CI took 210.6 to 225.5 CPU minutes in the runs of commits bbcbe15 and 3e2c8d5, against about 180. The slice (ten runs of about 6 minutes), the margins bench (350 samples of about 9.5 s in both configurations) and the bitline bench (eight runs of about 2 to 4 minutes) take most of it. These changes were tried, each in ``signoff sim`` runs of one bench at one corner:
 
 - A maximum step of 5 ns in the write transients of the margins bench would save about 15 CPU minutes, but in 10 samples at ``tt`` it lowered the sigma of the write margin from 9.26 to 6.67 mV. It was not kept.
-- A maximum step of 2 ns in the same transients, with 1 ns kept for the butterfly of the calibration run, left every one of 10 samples at ``tt`` and at ``ff_hot`` on the same side of every bisection step, so the means and sigmas came out the same to the last printed digit. It took 13% (``tt``) and 17% (``ff_hot``) less CPU time, and it was kept.
+- A maximum step of 2 ns in the same transients, with 1 ns kept for the butterfly of the calibration run, left every one of 10 samples at ``tt`` and at ``ff_hot`` on the same side of every bisection step, so the means and sigmas came out the same to the last printed digit. It took 13% (``tt``) and 17% (``ff_hot``) less CPU time, and it was kept. Over the 50 samples of CI (run of commit cee9176) it moved some samples at ``ff_hot`` by a bisection step: the sigma there rose from 11.74 to 12.40 mV, so ``write_margin_4sigma_mv`` fell from 138.4 to 135.8 mV against its bound of 50 mV. The worst write and read means, the sigma of the read margin, the figures at ``tt`` (as in the sweep of the curves) and those at kit ``sf`` 0 C came out the same as before to the printed digit. The earlier figures of the other corners were not kept, so they were not compared.
 - A maximum step of 10 ns in the bitline bench cut its two runs at ``ss_cold`` from 268 to 149 CPU seconds, but it moved the bias gain at 0 C from 339 to 224, while 0.5 ns gave 342. It was not kept, as the 20 ns step under "gmin and integration of the leakage benches" was not.
 - A maximum step of 4 ns in the slice cut its two runs at ``tt`` from 629 to 421 CPU seconds, but the read energy rose from 3.460 to 3.589 pJ, over its 3.5 pJ limit. It was not kept. With 1 ns the same run gave 3.404 pJ and an access of 21.31 ns against 20.87 ns at 2 ns, so the 2 ns step of CI overstates the read energy by about 1.6%.
 - The Vmin search ran 7 coarse levels side by side and then 4 fine ones, 11 column reads in two rounds. It now bisects the 10 mV levels from 0.6 to 0.9 V one run a round, with 0.9 V run beside the first level. At ``ss_cold`` it found the same 0.81 V in 6 runs and 518 CPU seconds, and took 7 min 18 s instead of two rounds. The search is tested on stand-in thresholds in ``tests/run.tcl``, which also limit it to 8 runs.
+
+With these changes the CI run of commit cee9176 (a clean clone beside the shared folder, started 2026-12-24 17:06 UTC) took 31 min 49 s and 197.7 CPU minutes, against 32 min 50 s and 225.5 CPU minutes for commit 3e2c8d5 in the same place. The three sign-off runs had followed each other: the macro's spec checks took 1306 s, its planted faults 198 s, and the cases 391 s, while the macro's run used about six of the eight cores on average. The cases now run beside the macro's run in ``make check``, which changes no figure.

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Results table of the datasheet
 
+package require csv
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 set configurations {array_tile pasnwell pasnwell_cases}
 
@@ -53,7 +55,7 @@ proc read_values {path} {
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { error "$path does not start with the header of signoff's values" }
     set rows {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5} { error "$path: cannot read '$line'" }
         lassign $fields row where value unit
         if {$row eq "" || $where eq "" || ![string is double -strict $value]} { error "$path: cannot read '$line'" }
@@ -61,6 +63,37 @@ proc read_values {path} {
     }
     if {![llength $rows]} { error "$path holds no value" }
     return $rows
+}
+
+# Merge the values of single samples into one entry a row and condition, with their range
+proc merge_samples {entries} {
+    set merged {}
+    set samples {}
+    foreach entry $entries {
+        lassign $entry row where value unit
+        if {[regexp {^(.*) sample \d+$} $where -> stem]} {
+            set key [list $row $stem $unit]
+            if {![dict exists $samples $key]} { lappend merged [list sample $key] }
+            dict lappend samples $key $value
+        } else {
+            lappend merged [list value $entry]
+        }
+    }
+    set entries {}
+    foreach item $merged {
+        lassign $item kind data
+        if {$kind eq "value"} { lappend entries $data; continue }
+        lassign $data row stem unit
+        set values [lsort -real [dict get $samples $data]]
+        set least [lindex $values 0]
+        set greatest [lindex $values end]
+        set least [string trim "[shown $least] $unit"]
+        set greatest [string trim "[shown $greatest] $unit"]
+        set range [expr {$least eq $greatest ? "$least in every sample" : "$least to $greatest"}]
+        set count [llength $values]
+        lappend entries [list $row "$stem, $count sample[expr {$count == 1 ? "" : "s"}]" $range ""]
+    }
+    return $entries
 }
 
 # Value with four significant digits, whole numbers from 10,000 up
@@ -79,7 +112,7 @@ proc results {folder label} {
     lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Row" "     - Condition" "     - Value" "     - From"
     foreach configuration $configurations {
         set benches [row_benches [file join $root signoff $configuration.toml]]
-        foreach entry [read_values [file join $folder $configuration spec values.csv]] {
+        foreach entry [merge_samples [read_values [file join $folder $configuration spec values.csv]]] {
             lassign $entry row where value unit
             if {![dict exists $benches $row]} { error "$row is no row of signoff/$configuration.toml" }
             set bench [dict get $benches $row]
@@ -87,7 +120,8 @@ proc results {folder label} {
             set from [dict get $sources $bench]
             if {$row eq "model_agreement"} { set from "model against extracted tile" }
             set name [expr {$configuration eq "pasnwell" ? "``$row``" : "``$row`` ($configuration)"}]
-            lappend lines "   * - $name" "     - $where" "     - [string trim "[shown $value] $unit"]" "     - $from"
+            set text [expr {[string is double -strict $value] ? [shown $value] : $value}]
+            lappend lines "   * - $name" "     - $where" "     - [string trim "$text $unit"]" "     - $from"
         }
     }
     return [join $lines \n]\n

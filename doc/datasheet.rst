@@ -1,0 +1,399 @@
+pasnwell datasheet
+==================
+
+pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for an always-on sensor hub. It reads and writes with its array at 0.9 V, and its pins and data outputs work at the 1.8 V logic supply. The cell is a 6T cell with PMOS access devices, so the bitlines are pre-discharged to 0 and a read charges one of them toward VDD. Every row has its own n-well strip. The selected row's well is switched to VDD, and every unselected row's well is held at VNW (1.8 V), which reverse biases the access devices that leak onto the bitlines. No deep n-well is needed. The macro comes with a timed SystemVerilog model and a March C- self-test controller in the 1.8 V domain.
+
+Every figure in this datasheet names the run that made it. Unless stated otherwise it comes from the CI run of commit cee9176, a clean clone placed beside the project's shared folder and started 2026-12-24 17:06 UTC, which passed ``.ci/run``. A figure marked "extracted tile" was simulated with the drawn and extracted 8-row by 2-column array tile and every other block from its schematic. A figure marked "schematic" was simulated on schematic blocks only, and one marked "model" comes from the timed model.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - CLK
+     - in
+     - VCCD
+     - Clock. High is the decode phase and low is the access phase. Keep CLK high while the macro is idle.
+   * - A[5:0]
+     - in
+     - VCCD
+     - Word address
+   * - D[15:0]
+     - in
+     - VCCD
+     - Write data
+   * - WE
+     - in
+     - VCCD
+     - High for a write, low for a read
+   * - Q[15:0]
+     - out
+     - VCCD
+     - Read data. After a write, Q shows the written data.
+   * - VDD
+     - supply
+     - 0.9 to 1.1 V
+     - Array, decoder, control and bitline periphery
+   * - VNW
+     - supply
+     - 1.8 V
+     - Wells of the unselected rows and the well-switch level shifters
+   * - VCCD
+     - supply
+     - 1.62 to 1.95 V
+     - Output up-shifters
+   * - VSS
+     - ground
+     - 0 V
+     - Substrate and sources
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VDD
+     - 0.9 to 1.1 V
+   * - VNW
+     - 1.8 V, and never below VDD
+   * - VCCD
+     - 1.62 to 1.95 V
+   * - Temperature
+     - 0 to 70 C
+   * - CLK
+     - 1 MHz, 50% duty cycle, idle high
+
+The corners of the results are the kit's model sections at these conditions. ``tt`` is typical at 25 C, ``ss_cold`` slow at 0 C, ``ff_hot`` fast at 70 C, ``sf_hot`` fast NMOS with slow PMOS at 70 C, and ``fs_cold`` slow NMOS with fast PMOS at 0 C. VCCD is 1.8 V except at ``ss_cold`` (1.62 V) and ``ff_hot`` (1.95 V).
+
+Supply order
+------------
+
+Ramp VNW and VCCD first, and VDD with or after them. At power-down, VDD must fall first, with VNW following. VNW below VDD forward biases every PMOS source of a row into its well. With VDD up and VNW below about 0.45 V, each row well leaks 13 uA into the VNW rail at ``tt`` and 125 uA at ``ff_hot`` with VDD at 1.1 V (one DC sweep of VNW on the schematic well switch, outside CI).
+
+The power-up bench ramps each supply from 0 in 1 us on the column pair with all 64 well switches, in both orders. The order above still misses its own bound on junction forward bias (``powerup_forward_bias``, at most 0.3 V), which stays open. While VNW rises before VDD, the row wells couple into the floating wordlines and bitlines of the unpowered VDD domain, which then forward bias into the VDD rail. The current into VNW is scaled to the whole macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - Corner
+     - Largest forward bias
+     - Peak VNW current
+     - Unselected wells off VNW after the ramp
+   * - VNW and VCCD before VDD
+     - ``tt``
+     - 0.694 V
+     - 0.70 mA
+     - 0
+   * - VNW and VCCD before VDD
+     - ``ss_cold``
+     - 0.806 V
+     - 0.64 mA
+     - 0
+   * - VNW and VCCD before VDD
+     - ``ff_hot``
+     - 0.520 V
+     - 0.75 mA
+     - 0
+   * - VDD before VNW and VCCD
+     - ``tt``
+     - 0.597 V
+     - 0.55 mA
+     - 0
+   * - VDD before VNW and VCCD
+     - ``ss_cold``
+     - 0.632 V
+     - 1.64 mA
+     - 0
+   * - VDD before VNW and VCCD
+     - ``ff_hot``
+     - 0.748 V
+     - 4.43 mA
+     - 0
+
+Power-down was not simulated.
+
+Clock and timing
+----------------
+
+Each cycle starts when CLK rises. You launch A, D and WE on that edge, while the macro pre-discharges the bitlines. When CLK falls, the control block latches A, D and WE, and after its delay line it turns on the addressed wordline for the access phase. A read charges one bitline of each column, the sense stage trips, and the up-shifter drives Q. A write drives the written bitlines to VDD and lifts the selected row's cell ground to help the write. The wordline turns off when CLK rises again, and Q holds through the next decode phase until CLK falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Bound
+     - Worst figure
+     - From
+   * - CLK falling to Q valid
+     - at most 300 ns
+     - 129.5 ns at ``ss_cold``
+     - model
+   * - Wordline 50% to Q valid (read access)
+     - at most 250 ns
+     - 76.3 ns at ``ss_cold``
+     - extracted tile
+   * - A, D and WE stable before CLK falls
+     - at least 50 ns
+     - not simulated
+     - timing budget of the controller's flow
+   * - Q held with CLK parked low after a read
+     - at least 20 us
+     - 22 us, the run's end, at ``ff_hot`` and 1.1 V
+     - extracted tile
+
+The benches launch A, D and WE 2 ns after CLK rises, so the 50 ns before CLK falls is the timing budget that the self-test controller is routed to, not a simulated setup time. A, D and WE need no hold time after CLK falls, because the latch reopens only after the wordline is off.
+
+Keep CLK high when the macro is idle. The standby figures are taken with CLK parked high. A CLK parked low keeps the addressed wordline on, and Q still holds, because the sense stage holds the other bitline at 0. The timed model reports a CLK held low for more than 1 us, and it drives Q unknown after 20 us, the longest time that the parked-clock bench shows.
+
+Self-test controller
+--------------------
+
+``rtl/pasnwell_bist.sv`` runs March C- over all 64 words: (w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0), (r0). It runs in the VCCD domain on sky130_fd_sc_hd, on the same CLK as the macro, and compares Q at the next rising edge of CLK. A march takes 640 cycles, 640 us at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - The macro's CLK
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. It clears busy, done, fail and mem_we.
+   * - start
+     - in
+     - Starts a march when sampled high with busy low
+   * - mem_a[5:0], mem_d[15:0], mem_we
+     - out
+     - To the macro's A, D and WE, launched on the rising edge of clk
+   * - mem_q[15:0]
+     - in
+     - From the macro's Q
+   * - busy
+     - out
+     - High from start until the last compare
+   * - done
+     - out
+     - High after a march, within 4 cycles of its last operation, until the next start
+   * - fail
+     - out
+     - High when any compare failed
+   * - fail_address[5:0]
+     - out
+     - Address of the first failing compare
+
+Through the kit's stock OpenROAD flow, with the slow and fast Liberty corners and a 5% derate, the controller has a worst slack of 0.109 ns (hold, fast corner) and no routing violation, with 302 cells on a die of 5646 um2.
+
+Timed model
+-----------
+
+``model/pasnwell.sv`` has the macro's pins, with each supply as a bit that is 1 while the supply is in range. Its read access is
+
+.. math::
+
+   t_{access} = \frac{C_{BL} V_{trip}}{I_{read} - I_{leak}} + t_{sense} + t_{shift}
+
+and Q is valid :math:`t_{wordline} + t_{access}` after CLK falls. The model bench simulates every parameter at the corner, and you pass them in as parameters of the module. A write lands :math:`t_{wordline} + t_{write}` after CLK falls. A read or write cut short by CLK rising, or by the loss of VDD, VNW or VSS during its access phase, leaves the word or Q unknown, and the loss of any supply makes Q unknown.
+
+Results
+-------
+
+These are the specification's rows at their worst corner. The table under "Every row at every corner" gives each value that signoff judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - From
+   * - ``function_typical`` (read errors)
+     - 0
+     - 0
+     - ``tt``, 0.9 V
+     - extracted tile
+   * - ``function_corners`` (read errors)
+     - 0
+     - 0 at every corner
+     - all five, 0.9 and 1.1 V
+     - extracted tile
+   * - ``read_access``
+     - at most 250 ns
+     - 76.3 ns
+     - ``ss_cold``
+     - extracted tile
+   * - ``read_snm_mean``
+     - at least 20 mV
+     - 100.4 mV
+     - ``fs_cold``, 50 samples
+     - schematic
+   * - ``read_snm_sigma`` (stretch)
+     - at most 107.5 mV
+     - 8.81 mV
+     - ``ss_cold``, 50 samples
+     - schematic
+   * - ``read_snm_4sigma_mv`` (goal)
+     - at least 20 mV
+     - 65.1 mV
+     - worst mean less 4 times the largest sigma
+     - schematic
+   * - ``write_margin_mean``
+     - at least 50 mV
+     - 185.3 mV
+     - ``ss_cold``, 50 samples
+     - schematic
+   * - ``write_margin_sigma`` (stretch)
+     - at most 212.5 mV
+     - 12.4 mV
+     - ``ff_hot``, 50 samples
+     - schematic
+   * - ``write_margin_4sigma_mv`` (goal)
+     - at least 50 mV
+     - 135.8 mV
+     - worst mean less 4 times the largest sigma
+     - schematic
+   * - ``bitline_ratio``
+     - at least 50
+     - 959
+     - ``ff_hot``, 70 C
+     - extracted tile
+   * - ``standby_leakage``
+     - at most 10 nA a bit
+     - 1.87 nA
+     - ``ff_hot``, 70 C, 0.9 V
+     - extracted tile
+   * - ``read_energy``
+     - at most 3.5 pJ
+     - 3.46 pJ
+     - ``tt``, 0.9 V
+     - extracted tile
+   * - ``model_agreement``
+     - at most 15%
+     - 7.66%
+     - ``fs_cold``
+     - model against extracted tile
+   * - ``read_vmin`` (stretch)
+     - at most 0.75 V
+     - 0.81 V, missed
+     - ``ss_cold``
+     - extracted tile
+   * - ``bias_gain`` (stretch)
+     - at least 5
+     - 9.99
+     - ``ff_hot``
+     - extracted tile
+   * - ``logic_bench`` (failures)
+     - 0
+     - 0
+     - one run
+     - controller RTL and netlist
+   * - ``logic_reset`` (unknown outputs)
+     - 0
+     - 0
+     - one run
+     - controller RTL and netlist
+   * - ``logic_slack``
+     - at least 0 ns
+     - 0.109 ns
+     - slow and fast Liberty, 5% derate
+     - routed controller
+   * - ``logic_routing``
+     - 0
+     - 0
+     - one run
+     - routed controller
+
+Every row at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A condition names the corner and any VDD, temperature or supply order that the row sets, otherwise the corner's own. Rows of ``pasnwell_cases`` run at the project's own cases: slow, ``sf`` and ``fs`` at 0 C with VCCD at 1.8 or 1.95 V, and kit ``fs`` at 70 C.
+
+.. include:: results.rst
+
+Curves
+------
+
+The curves come from the sweeps of ``make curves`` at commit 552fa85, started 2026-12-24 09:35 UTC. ``doc/curves.txt`` lists every point.
+
+.. figure:: access_vdd.png
+
+   Read access time against VDD at ``tt``, ``ss_cold`` and ``ff_hot``, extracted tile. At 0.9 V it is 18.0 ns at ``tt``, 70.0 ns at ``ss_cold`` and 7.0 ns at ``ff_hot``. At ``ss_cold`` the column does not read at 0.75 and 0.8 V.
+
+.. figure:: leakage_temp.png
+
+   Leakage of the 63 held cells into a bitline at 0 against temperature at ``tt`` and 0.9 V, with the wells at VNW and at VDD, extracted tile. The bias cuts it 174 times at 0 C and 47.5 times at 70 C.
+
+.. figure:: butterfly.png
+
+   Read butterfly of the schematic cell at ``tt``, 25 C and 0.9 V without mismatch. The static noise margin is 170.5 mV. The margins bench reads about 19 mV less for the same cell, because its input ramps in 400 ns.
+
+.. figure:: write_margin.png
+
+   Write margin of 50 mismatch samples at ``tt``, schematic: mean 270.3 mV, sigma 7.93 mV.
+
+.. figure:: read_snm.png
+
+   Read static noise margin of the same 50 samples: mean 144.0 mV, sigma 7.87 mV.
+
+.. figure:: array_tile.png
+
+   The 8-row by 2-column array tile with its well switches and write-assist footers.
+
+Area
+----
+
+The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit (``array_tile.area_um2``, CI run of commit cee9176). The drawn cell is 23.8 um2. Each row of the tile also carries its well switch and write-assist footer, and the tap column between the two mirrored columns. The decoder, row drivers, level shifters, bitline periphery and control were not drawn, so the area of the whole macro is not known.
+
+Estimates
+---------
+
+These figures rest on estimates rather than on drawn layout:
+
+- Every block outside the array tile is simulated from its schematic with estimated wire loads, and the blocks that a bench leaves out are estimated loads (for example the 62 row drivers and 16 bitline drivers on the control lines).
+- The slice populates the column pair, and the other 14 columns are their periphery with the extracted bitline capacitance. The read energy of 16 bits is therefore the slice's, not a drawn macro's.
+- The standby leakage a bit is the standby bench's current of the column pair and one row of each kind, scaled to the macro's counts of cells, rows and columns and divided by 1024.
+- The power-up bench's current into VNW is scaled from the column pair to the macro.
+- The read SNM of the margins bench is low by about 19 mV against a DC butterfly (see "Curves").
+
+Changes from the published FDSOI design
+---------------------------------------
+
+The cell follows the PMOS-access cell of "Fine-Grain Body Biasing Aware SRAM Bitcell Structure for Ultra Low Voltage Operation" (section 2.2), which was designed in a 65 nm FDSOI process. The table gives what changed in bulk SKY130 and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Change
+     - Why
+     - Figure
+   * - Reverse bias only
+     - The published process allows source-to-body voltages up to 2.0 V (section 3.1). In bulk, a well below the PMOS sources forward biases their junctions, so the selected row's well sits at VDD and only unselected rows are biased.
+     - Selected well at VDD, unselected at 1.8 V. The junction forward bias of the power-up order is the open row ``powerup_forward_bias``.
+   * - VNW capped by the 1.8 V devices
+     - The well switch and its level shifter are nfet_01v8 and pfet_01v8, whose oxide takes 1.8 V. VNW therefore stops at 1.8 V, so the reverse bias is 0.9 V at VDD of 0.9 V and 0.7 V at 1.1 V.
+     - VNW at 1.8 V, the bias gain below
+   * - Weaker body effect in bulk
+     - A well bias moves the threshold of a bulk PMOS less than a back gate moves an FDSOI device. The bias cuts the held cells' channel leakage, which carries most of it at every corner, 10 times at ``ff_hot`` and 320 times at ``ss_cold`` (split of the leakage in the design notes).
+     - ``bias_gain`` from 9.99 at ``ff_hot`` to 339 at ``ss_cold``. Leakage of 63 held cells into a bitline at 0: 52.2 nA biased against 522 nA unbiased at ``ff_hot``, 0.043 pA against 10.8 pA at ``ss_cold``.
+   * - Supply set by SKY130 thresholds
+     - The published cell reads down to 0.19 V at typical (section 3.3). The standard-threshold 1.8 V devices of SKY130 sit far above that. At slow and 0 C the access PMOS is weak at 0.9 V, and below 0.8 V the sense stage and up-shifter stop moving Q, so the array runs from 0.9 V.
+     - Read Vmin 0.81 V at ``ss_cold`` (``read_vmin``, stretch bound 0.75 V, missed)
+   * - Wells per row for n-well spacing
+     - The published cell biases its wells one or two bits at a time (section 3.2). SKY130 keeps separate n-wells 1.27 um apart, so a well of its own for each cell would add that spacing to every cell. One strip serves the 16 cells of a row instead, separated from the next row's by the row's NMOS region (1.7 um).
+     - 73.7 um2 a bit in the tile, against 4.56 and 3.90 um2 a bit published
+   * - 64 cells a bitline
+     - The published bitlines carry 1024 cells (section 3.2). The macro holds 64 words, and with the weaker body effect the 63 held cells already leak 52 nA at ``ff_hot`` and 1.1 V. Scaled to 1023 held cells, the same leakage would leave a ratio of about 59 at that corner (an estimate), and the bitline's capacitance would grow 16 times.
+     - ``bitline_ratio`` 959 at ``ff_hot`` and 70 C, against at least 50

@@ -32,7 +32,7 @@ pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for the always-on sensor hu
 
 ## Results
 
-Every figure below comes from one CI run: a clean clone of commit 3e2c8d5 placed beside the project's shared folder, started 2026-12-24 14:37 UTC (`time .ci/run` with an empty HOME). It took 32 min 50 s on 8 cores and 225.5 CPU minutes of user and system time, with SIGNOFF PASS for the tile and the cases, SIGNOFF OPEN for the macro and a lock check that passed. signoff simulated each bench with ngspice. The slice, column read, bitline, standby, Vmin, power-up and parked-clock benches, and the column read inside the model bench, run on the extracted array tile (Magic's C-only extraction of `build/layout/array_tile.gds`) with every other block from its schematic, so signoff marks the rows "on the schematic". The margins, sense and well benches use schematic blocks only. The model rows come from the timed SystemVerilog model in Icarus, whose block figures the model bench simulates at the same corner, and the logic rows from Icarus and the stock OpenROAD flow. A corner is the worst one of its row.
+Every figure below comes from one CI run: a clean clone of commit cee9176 placed beside the project's shared folder, started 2026-12-24 17:06 UTC (`time .ci/run` with an empty HOME). It took 31 min 49 s on 8 cores and 197.7 CPU minutes of user and system time, with SIGNOFF PASS for the tile and the cases, SIGNOFF OPEN for the macro and a lock check that passed. signoff simulated each bench with ngspice. The slice, column read, bitline, standby, Vmin, power-up and parked-clock benches, and the column read inside the model bench, run on the extracted array tile (Magic's C-only extraction of `build/layout/array_tile.gds`) with every other block from its schematic, so signoff marks the rows "on the schematic". The margins, sense and well benches use schematic blocks only. The model rows come from the timed SystemVerilog model in Icarus, whose block figures the model bench simulates at the same corner, and the logic rows from Icarus and the stock OpenROAD flow. A corner is the worst one of its row. `doc/datasheet.rst` gives every row at every corner from the same run.
 
 | Row | Limit | Measured | Corner | From |
 |---|---|---|---|---|
@@ -43,8 +43,8 @@ Every figure below comes from one CI run: a clean clone of commit 3e2c8d5 placed
 | read_snm_sigma (stretch) | at most 107.5 mV | 8.81 mV | ss_cold, 50 samples | schematic |
 | read_snm_4sigma_mv (goal) | at least 20 mV | 65.1 mV | worst mean and sigma | schematic |
 | write_margin_mean | at least 50 mV | 185.3 mV | ss_cold, 50 samples | schematic |
-| write_margin_sigma (stretch) | at most 212.5 mV | 11.7 mV | ff_hot, 50 samples | schematic |
-| write_margin_4sigma_mv (goal) | at least 50 mV | 138.4 mV | worst mean and sigma | schematic |
+| write_margin_sigma (stretch) | at most 212.5 mV | 12.4 mV | ff_hot, 50 samples | schematic |
+| write_margin_4sigma_mv (goal) | at least 50 mV | 135.8 mV | worst mean and sigma | schematic |
 | bitline_ratio | at least 50 | 959 | ff_hot, 70 C | extracted tile |
 | standby_leakage | at most 10 nA a bit | 1.87 nA | ff_hot, 70 C, 0.9 V | extracted tile |
 | read_energy | at most 3.5 pJ | 3.46 pJ | tt, 0.9 V | extracted tile |
@@ -81,7 +81,7 @@ The project's own rows, from the same run:
 
 The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit, against the plan's 15 um2 a cell. The drawn cell itself is 23.8 um2, and each row of the 2-column tile also carries its well switch and write-assist footer (`array_tile.area_um2`, same run, DRC clean and LVS matched).
 
-No other simulation of this project ran on the machine while that CI run did, but the machine is shared, so its times are those of that run alone. Its 225.5 CPU minutes are over the 180 aimed at, and its 32 min 50 s are over the 30 minutes aimed at on 8 cores. The rise from the previous run (196.6 CPU minutes) came from the model bench, which simulates five block decks and the column read at each of the five corners and again under its planted fault, and from the controller's flow. On a 2-core machine the same CPU time would take about 115 minutes, an estimate from the CPU time and not a run. The CI budget stays open in `signoff/pending`. A second clean clone, of commit bbcbe15, was placed with nothing beside it, so the lock check did not apply. Started 2026-12-24 15:12 UTC, it passed `.ci/run` in 30 min 28 s and 210.6 CPU minutes, with the same verdicts and the same model figures. It adds these to 3e2c8d5: the reset test's check of all 32 output bits (31 before), the model's write through a loss of VCCD alone, and notes. Commit 44d672a after it only drops an unused argument of a generator, whose output stays the same, and this README. It has not been through a CI run.
+No other simulation of this project ran on the machine while that CI run did, but the machine is shared, so its times are those of that run alone. Its 197.7 CPU minutes are over the 180 aimed at, and its 31 min 49 s are over the 30 minutes aimed at on 8 cores. The run before, of commit 3e2c8d5 in the same place, took 225.5 CPU minutes. The Vmin search now bisects one run a round (6 column reads instead of 11), and the write transients of the margins bench step by at most 2 ns, which moved the write-margin sigma at ff_hot from 11.7 to 12.4 mV. Three other trials of a coarser step would have moved figures and were not kept, as recorded under "CI time" in `doc/design_notes.rst`. Commit cee9176 still ran its three sign-off configurations one after another. `make check` now runs the cases beside the macro's run, which changes no figure. On a 2-core machine 197.7 CPU minutes would take about 100 minutes, an estimate from the CPU time and not a run. The CI budget stays open in `signoff/pending`.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints. `signoff run` writes the full table of a configuration to `build/signoff/NAME/spec/table.md`. The crossings of the corner ranges, run outside CI, are tabled in `doc/design_notes.rst`.
 
@@ -92,12 +92,13 @@ You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, Icaru
 | Command | What it does |
 |---|---|
 | `make` | Regenerates the levels and benches, draws the tile, then runs the whole circuit through its pattern at tt, 0.9 and 1.1 V (about 6 minutes on two cores, from two slice runs side by side outside CI) and ends with a table of the pattern result, the access time and the read energy |
-| `make check` | Runs `signoff run` on `signoff/array_tile.toml`, `signoff/pasnwell.toml` and `signoff/pasnwell_cases.toml`, then the project's own tests; this is what CI runs |
+| `make check` | Runs `signoff run` on `signoff/array_tile.toml`, then on `signoff/pasnwell.toml` with `signoff/pasnwell_cases.toml` beside it (whose output follows, from `build/cases.log`), then the project's own tests; this is what CI runs |
 | `make layout` | Draws the array tile with Magic into `build/layout/array_tile.gds` |
 | `make picture` | Redraws `doc/array_tile.png` from the tile's GDS with KLayout |
 | `make bist` | Runs the self-test controller's logic bench and reset test in Icarus, on the RTL and on a sky130_fd_sc_hd netlist from Yosys, into `build/bist` (about 8 s) |
 | `make curves` | Reruns the sweeps of the datasheet curves into `build/curves` through `signoff/curves.toml` and the margins bench, then redraws them (about 25 minutes on three cores) |
 | `make plots` | Redraws the datasheet curves in `doc/` and their record `doc/curves.txt` from `build/curves` only |
+| `make results RUN="..."` | Writes `doc/results.rst`, the datasheet's table of every row at every corner, from the values that the last `make check` left in `build/signoff`, naming the run that you give |
 | `make bench BENCH=margins CORNER=fs_cold` | Runs one bench at one corner |
 | `make slice CORNER=ss_cold` | Runs the whole circuit at another corner |
 | `make flow` | Takes the self-test controller through the stock OpenROAD flow in `build/flow` (about 80 s on two cores) and prints its worst slack, routing violations, die area and cell count |
@@ -106,34 +107,9 @@ The crossings of the corner ranges are in `signoff/crossings.toml`, which CI doe
 
 No block of the macro is a feedback amplifier or self-biased, so no stability or start-up row applies.
 
-## Ports
+## Datasheet
 
-| Port | Direction | Levels | Function |
-|---|---|---|---|
-| CLK | in | 0 to VCCD | 1 MHz, 50% duty. High is the decode phase, low the access phase. Park CLK high when the macro is idle: the standby figures are taken that way. A CLK parked low keeps the addressed wordline on, and Q still holds, because the sense stage holds the other bitline at 0 (parked_clock at ff_hot, 1.1 V). |
-| A[5:0] | in | 0 to VCCD | word address, launched on the rising edge of CLK |
-| D[15:0] | in | 0 to VCCD | write data |
-| WE | in | 0 to VCCD | high for a write |
-| Q[15:0] | out | 0 to VCCD | read data, valid 250 ns after the wordline falls and at most 300 ns after CLK falls (the timed model, `model_clock_to_q`), and held through the next decode phase; a write also shows the written data |
-| VDD | supply | 0.9 to 1.1 V | array and periphery |
-| VNW | supply | 1.8 V | unselected-row wells and the well-switch level shifters |
-| VCCD | supply | 1.8 V (1.62 to 1.95 V) | output up-shifters |
-| VSS | ground | 0 V | substrate and sources |
-
-VNW must rise with or before VDD and fall with or after it. With VDD up and VNW below about 0.45 V, every row well leaks into the VNW rail: 13 uA a row at tt and 125 uA a row at ff_hot with VDD at 1.1 V. These figures come from one DC sweep of VNW on the schematic well switch, run outside CI while the switch was designed.
-
-The power-up bench ramps the supplies from 0 in 1 us each, in both orders, on the column pair with all 64 well switches. The figures below come from the CI run named above, on the extracted tile, with the VNW current scaled to the macro. The datasheet's order still misses its 0.3 V bound. While VNW rises before VDD, the row wells couple into the floating wordlines and bitlines of the unpowered VDD domain, which then forward bias into the VDD rail. The level shifter now settles unselected without VDD, which cut the VNW current of that order from 13.9 mA to 0.70 mA at tt, and three attempts at the forward bias are recorded in the design notes. The other order is printed without a bound. Power-down was not simulated.
-
-| Order | Corner | Largest forward bias | Peak VNW current | Unselected wells off VNW after the ramp |
-|---|---|---|---|---|
-| VNW and VCCD before VDD | tt | 0.694 V (limit 0.3 V) | 0.70 mA | 0 |
-| VNW and VCCD before VDD | ss_cold | 0.806 V (limit 0.3 V) | 0.64 mA | 0 |
-| VNW and VCCD before VDD | ff_hot | 0.520 V (limit 0.3 V) | 0.75 mA | 0 |
-| VDD before VNW and VCCD | tt | 0.597 V | 0.55 mA | 0 |
-| VDD before VNW and VCCD | ss_cold | 0.632 V | 1.64 mA | 0 |
-| VDD before VNW and VCCD | ff_hot | 0.748 V | 4.43 mA | 0 |
-
-With CLK stopped low after a read at ff_hot and VDD at 1.1 V, Q held for the whole 22 us of the parked-clock run in the same CI run, on the extracted tile, and the sense stage held the wrong bitline at 30 mV against a trip of 421 mV. The macro is therefore safe with CLK parked low, and parking it high is a recommendation for the standby figures only.
+`doc/datasheet.rst` is the user guide of the macro: its pins, operating conditions, supply order (VNW and VCCD before VDD), CLK idle level (high), timing (Q valid at most 300 ns after CLK falls), the self-test controller and the timed model, every row at every corner, the main curves, the area, the figures that are estimates, and what changed from the published FDSOI design. Its table of every row at every corner, `doc/results.rst`, is generated by `scripts/datasheet.tcl`.
 
 ## Layout of the repository
 
@@ -141,7 +117,7 @@ With CLK stopped low after a read at ff_hot and VDD at 1.1 V, Q held for the who
 |---|---|
 | `netlist/` | One block a file, hand-written SPICE. `row_decoder.sp`, `array_tile.sp` and `column.sp` are generated by `scripts/gen_netlists.tcl`. |
 | `benches/` | ngspice decks. `sense.sp`, `well.sp` and `butterfly.sp` are hand-written. `slice.sp`, `column_read.sp`, `bitline.sp`, `standby.sp`, `margins_drive.sp` and `margins_write.sp` are generated by `scripts/gen_benches.tcl`, and `powerup.sp` and `parked_clock.sp` by `scripts/gen_sequences.tcl`. |
-| `scripts/` | Tcl generators, the tile layout (`layout_tile.tcl`), the margins runner (`margins.tcl`), the Vmin search, the standby scaling, the summary of the main job, the leakage split of the held cells (`leakage_split.tcl`, run by hand), the datasheet curves (`curves.tcl`), and the Python script of the tile picture |
+| `scripts/` | Tcl generators, the tile layout (`layout_tile.tcl`), the margins runner (`margins.tcl`), the Vmin search, the standby scaling, the summary of the main job, the leakage split of the held cells (`leakage_split.tcl`, run by hand), the datasheet curves (`curves.tcl`), the datasheet's results table (`datasheet.tcl`), and the Python script of the tile picture |
 | `signoff/` | Configurations, the copy of the locked limits and the list of open items |
 | `tests/` | The project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Design review, design notes, the tile picture, and the datasheet curves with their record `curves.txt`, which `scripts/curves.tcl` writes |
+| `doc/` | The datasheet with its generated results table, design review, design notes, the tile picture, and the datasheet curves with their record `curves.txt`, which `scripts/curves.tcl` writes |
