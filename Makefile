@@ -72,17 +72,12 @@ signoff: netlists layout
 	$(SIGNOFF) run $(CASES)
 
 # What CI runs: sign-off first, then the project's own tests, whose summary ends the output.
-# The cases run beside the macro, whose faults and slower corners leave cores idle, and their
-# output follows the macro's.
+# The configurations run one after another, because a slice run takes about 2.3 GB and two
+# configurations side by side ran the machine out of memory.
 check: netlists layout
 	$(SIGNOFF) run $(TILE)
-	@mkdir -p build
-	@echo "check: signoff run $(CASES) runs beside the macro into build/cases.log"
-	@$(SIGNOFF) run $(CASES) > build/cases.log 2>&1 & cases=$$!; \
-	$(SIGNOFF) run $(CONFIG); macro=$$?; \
-	wait $$cases; status=$$?; \
-	echo "check: signoff run $(CASES)"; cat build/cases.log; \
-	test $$macro -eq 0 && test $$status -eq 0
+	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CASES)
 	tclsh tests/run.tcl
 
 clean:

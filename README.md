@@ -81,7 +81,7 @@ The project's own rows, from the same run:
 
 The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit, against the plan's 15 um2 a cell. The drawn cell itself is 23.8 um2, and each row of the 2-column tile also carries its well switch and write-assist footer (`array_tile.area_um2`, same run, DRC clean and LVS matched).
 
-No other simulation of this project ran on the machine while that CI run did, but the machine is shared, so its times are those of that run alone. Its 197.7 CPU minutes are over the 180 aimed at, and its 31 min 49 s are over the 30 minutes aimed at on 8 cores. The run before, of commit 3e2c8d5 in the same place, took 225.5 CPU minutes. The Vmin search now bisects one run a round (6 column reads instead of 11), and the write transients of the margins bench step by at most 2 ns, which moved the write-margin sigma at ff_hot from 11.7 to 12.4 mV. Three other trials of a coarser step would have moved figures and were not kept, as recorded under "CI time" in `doc/design_notes.rst`. Commit cee9176 still ran its three sign-off configurations one after another. `make check` now runs the cases beside the macro's run, which changes no figure. On a 2-core machine 197.7 CPU minutes would take about 100 minutes, an estimate from the CPU time and not a run. The CI budget stays open in `signoff/pending`.
+No other simulation of this project ran on the machine while that CI run did, but the machine is shared, so its times are those of that run alone. Its 197.7 CPU minutes are over the 180 aimed at, and its 31 min 49 s are over the 30 minutes aimed at on 8 cores. The run before, of commit 3e2c8d5 in the same place, took 225.5 CPU minutes. The Vmin search now bisects one run a round (6 column reads instead of 11), and the write transients of the margins bench step by at most 2 ns, which moved the write-margin sigma at ff_hot from 11.7 to 12.4 mV. Three other trials of a coarser step would have moved figures and were not kept, as recorded under "CI time" in `doc/design_notes.rst`. The three sign-off configurations run one after another, because the cases beside the macro's run ran the machine out of memory (see the design notes). On a 2-core machine 197.7 CPU minutes would take about 100 minutes, an estimate from the CPU time and not a run. The CI budget stays open in `signoff/pending`.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints. `signoff run` writes the full table of a configuration to `build/signoff/NAME/spec/table.md`. The crossings of the corner ranges, run outside CI, are tabled in `doc/design_notes.rst`.
 
@@ -92,7 +92,7 @@ You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, Icaru
 | Command | What it does |
 |---|---|
 | `make` | Regenerates the levels and benches, draws the tile, then runs the whole circuit through its pattern at tt, 0.9 and 1.1 V (about 6 minutes on two cores, from two slice runs side by side outside CI) and ends with a table of the pattern result, the access time and the read energy |
-| `make check` | Runs `signoff run` on `signoff/array_tile.toml`, then on `signoff/pasnwell.toml` with `signoff/pasnwell_cases.toml` beside it (whose output follows, from `build/cases.log`), then the project's own tests; this is what CI runs |
+| `make check` | Runs `signoff run` on `signoff/array_tile.toml`, `signoff/pasnwell.toml` and `signoff/pasnwell_cases.toml`, then the project's own tests; this is what CI runs |
 | `make layout` | Draws the array tile with Magic into `build/layout/array_tile.gds` |
 | `make picture` | Redraws `doc/array_tile.png` from the tile's GDS with KLayout |
 | `make bist` | Runs the self-test controller's logic bench and reset test in Icarus, on the RTL and on a sky130_fd_sc_hd netlist from Yosys, into `build/bist` (about 8 s) |
