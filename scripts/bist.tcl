@@ -2,6 +2,7 @@
 # Self-test controller benches in Icarus
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts figures.tcl]
 set kit_verilog [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}] sky130A libs.ref sky130_fd_sc_hd verilog]
 set liberty [file join [file dirname $kit_verilog] lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 
@@ -25,14 +26,6 @@ set reset_runs {
 proc fail {message} {
     puts stderr "bist: $message"
     exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} { error "cannot read $path" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Take the one line 'name = count' of a simulation's output. A missing, doubled or garbled count fails,

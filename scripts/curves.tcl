@@ -21,13 +21,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -4,6 +4,7 @@
 package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts figures.tcl]
 set configurations {array_tile pasnwell pasnwell_cases}
 
 # Benches by what they simulate: the extracted tile with schematic periphery, schematic blocks only,
@@ -20,14 +21,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    if {![file readable $path]} { error "cannot read $path" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Bench of every row in a configuration and the files that it includes, from the rows' figure keys
 proc row_benches {path} {
     global root
@@ -40,10 +33,12 @@ proc row_benches {path} {
         } elseif {[regexp {^\[} $line]} {
             set block $line
             set name ""
-        } elseif {$block eq {[[spec]]} && [regexp {^name = "([^"]+)"$} $line -> name]} {
-        } elseif {$block eq {[[spec]]} && [regexp {^figure = "([^".]+)\.[^"]+"$} $line -> bench]} {
-            if {$name eq ""} { error "$path: a row gives its figure before its name" }
-            dict set benches $name $bench
+        } elseif {$block eq {[[spec]]}} {
+            regexp {^name = "([^"]+)"$} $line -> name
+            if {[regexp {^figure = "([^".]+)\.[^"]+"$} $line -> bench]} {
+                if {$name eq ""} { error "$path: a row gives its figure before its name" }
+                dict set benches $name $bench
+            }
         }
     }
     return $benches
@@ -85,10 +80,8 @@ proc merge_samples {entries} {
         if {$kind eq "value"} { lappend entries $data; continue }
         lassign $data row stem unit
         set values [lsort -real [dict get $samples $data]]
-        set least [lindex $values 0]
-        set greatest [lindex $values end]
-        set least [string trim "[shown $least] $unit"]
-        set greatest [string trim "[shown $greatest] $unit"]
+        set least [string trim "[shown [lindex $values 0]] $unit"]
+        set greatest [string trim "[shown [lindex $values end]] $unit"]
         set range [expr {$least eq $greatest ? "$least in every sample" : "$least to $greatest"}]
         set count [llength $values]
         lappend entries [list $row "$stem, $count sample[expr {$count == 1 ? "" : "s"}]" $range ""]

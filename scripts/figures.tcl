@@ -1,5 +1,14 @@
 # Figures printed by ngspice
 
+# Whole text of a file, which must be readable
+proc read_text {path} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Take 'name = number' figures from ngspice's output, each exactly once
 proc parse_figures {text names} {
     set figures {}

@@ -12,13 +12,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Turn the drive deck's table (time, then one column a node) into PWL sources on the given nodes
 proc drive_sources {text nodes {tolerance 0.002}} {
     set rows [lmap line [split [string trim $text] \n] { string trim $line }]
