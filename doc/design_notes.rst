@@ -724,15 +724,20 @@ The first CI run of the bench (commit 9b54a31) voided every model run and the Vm
 
 Half-width sense NMOS, a short sense PMOS, a long sense NMOS and small up-shifter pull-downs each moved the model's access time at ``ss_cold`` by under 10% in scratch runs, and the model followed the transistors in each, so none of them fails a row. The planted fault of the model therefore slows the control block's delay line instead (``tests/faults/control_delay_load.patch``). In a ``signoff sim`` run of a patched copy, the model's clock-to-Q time at ``ss_cold`` rose to 337.7 ns against the 300 ns bound of ``model_clock_to_q``, while the wordline-to-Q access did not change.
 
+Quoted conditions in signoff's values
+-------------------------------------
+
+The first results table of the datasheet (``scripts/datasheet.tcl``) split each line of signoff's ``values.csv`` at every comma, and it stopped on the values of the CI run of commit cee9176, because the condition of a sampled row is quoted and holds a comma (``"tt vdd=0.9, mean of 50 samples"``). The script now reads the lines with tcllib's ``csv`` package, and a test case holds such a line.
+
 CI time
 -------
 
-CI took 210.6 to 225.5 CPU minutes in the runs of commits bbcbe15 and 3e2c8d5, against about 180. The slice (ten runs of about 6 minutes), the margins bench (350 samples of about 9.5 s in both configurations) and the bitline bench (eight runs of about 2 to 4 minutes) take most of it. These changes were tried, each in ``signoff sim`` runs of one bench at one corner:
+CI took 210.6 to 225.5 CPU minutes in the runs of commits bbcbe15 and 3e2c8d5, against about 180. The slice (ten runs, about 5 CPU minutes each at ``tt``), the margins bench (350 samples, about 9.5 CPU seconds each at ``ss_cold``) and the bitline bench (eight runs, about 2 CPU minutes each at ``ss_cold``) take most of it, by the ``signoff sim`` runs below. These changes were tried, each in ``signoff sim`` runs of one bench at one corner:
 
 - A maximum step of 5 ns in the write transients of the margins bench would save about 15 CPU minutes, but in 10 samples at ``tt`` it lowered the sigma of the write margin from 9.26 to 6.67 mV. It was not kept.
 - A maximum step of 2 ns in the same transients, with 1 ns kept for the butterfly of the calibration run, left every one of 10 samples at ``tt`` and at ``ff_hot`` on the same side of every bisection step, so the means and sigmas came out the same to the last printed digit. It took 13% (``tt``) and 17% (``ff_hot``) less CPU time, and it was kept. Over the 50 samples of CI (run of commit cee9176) it moved some samples at ``ff_hot`` by a bisection step: the sigma there rose from 11.74 to 12.40 mV, so ``write_margin_4sigma_mv`` fell from 138.4 to 135.8 mV against its bound of 50 mV. The worst write and read means, the sigma of the read margin, the figures at ``tt`` (as in the sweep of the curves) and those at kit ``sf`` 0 C came out the same as before to the printed digit. The earlier figures of the other corners were not kept, so they were not compared.
 - A maximum step of 10 ns in the bitline bench cut its two runs at ``ss_cold`` from 268 to 149 CPU seconds, but it moved the bias gain at 0 C from 339 to 224, while 0.5 ns gave 342. It was not kept, as the 20 ns step under "gmin and integration of the leakage benches" was not.
-- A maximum step of 4 ns in the slice cut its two runs at ``tt`` from 629 to 421 CPU seconds, but the read energy rose from 3.460 to 3.589 pJ, over its 3.5 pJ limit. It was not kept. With 1 ns the same run gave 3.404 pJ and an access of 21.31 ns against 20.87 ns at 2 ns, so the 2 ns step of CI overstates the read energy by about 1.6%.
+- A maximum step of 4 ns in the slice cut its two runs at ``tt`` from 629 to 421 CPU seconds, but the read energy rose from 3.460 to 3.589 pJ, over its 3.5 pJ limit. It was not kept. With 1 ns the same run gave 3.404 pJ and an access of 21.31 ns against 20.87 ns at 2 ns, so the 2 ns step of CI gives about 1.6% more read energy than 1 ns.
 - The Vmin search ran 7 coarse levels side by side and then 4 fine ones, 11 column reads in two rounds. It now bisects the 10 mV levels from 0.6 to 0.9 V one run a round, with 0.9 V run beside the first level. At ``ss_cold`` it found the same 0.81 V in 6 runs and 518 CPU seconds, and took 7 min 18 s instead of two rounds. The search is tested on stand-in thresholds in ``tests/run.tcl``, which also limit it to 8 runs.
 
 With these changes the CI run of commit cee9176 (a clean clone beside the shared folder, started 2026-12-24 17:06 UTC) took 31 min 49 s and 197.7 CPU minutes, against 32 min 50 s and 225.5 CPU minutes for commit 3e2c8d5 in the same place. The three sign-off runs had followed each other: the macro's spec checks took 1306 s, its planted faults 198 s, and the cases 391 s, while the macro's run used about six of the eight cores on average. The cases were then run beside the macro's run in ``make check``. In a clean clone of commit aea1234 with nothing beside it, started 2026-12-24 18:10 UTC, the kernel killed the slice of the cases at kit ``sf`` 0 C for lack of memory after 772 s, so ``function_sf_cold`` gave no value and the cases failed. Each slice run holds about 2.3 GB, and the two runs together started up to 16 ngspice runs on a machine of 23 GB. The CI run was stopped there, and the configurations run one after another again.

@@ -91,17 +91,17 @@ You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, Icaru
 
 | Command | What it does |
 |---|---|
-| `make` | Regenerates the levels and benches, draws the tile, then runs the whole circuit through its pattern at tt, 0.9 and 1.1 V (about 6 minutes on two cores, from two slice runs side by side outside CI) and ends with a table of the pattern result, the access time and the read energy |
+| `make` | Regenerates the levels and benches, draws the tile, then runs the whole circuit through its pattern at tt, 0.9 and 1.1 V (5 min 26 s on two cores in a `signoff sim` run of the slice at tt on commit 492774d, outside CI) and ends with a table of the pattern result, the access time and the read energy |
 | `make check` | Runs `signoff run` on `signoff/array_tile.toml`, `signoff/pasnwell.toml` and `signoff/pasnwell_cases.toml`, then the project's own tests; this is what CI runs |
 | `make layout` | Draws the array tile with Magic into `build/layout/array_tile.gds` |
 | `make picture` | Redraws `doc/array_tile.png` from the tile's GDS with KLayout |
-| `make bist` | Runs the self-test controller's logic bench and reset test in Icarus, on the RTL and on a sky130_fd_sc_hd netlist from Yosys, into `build/bist` (about 8 s) |
-| `make curves` | Reruns the sweeps of the datasheet curves into `build/curves` through `signoff/curves.toml` and the margins bench, then redraws them (about 25 minutes on three cores) |
+| `make bist` | Runs the self-test controller's logic bench and reset test in Icarus, on the RTL and on a sky130_fd_sc_hd netlist from Yosys, into `build/bist` (4.9 s in a run of commit 0ec4ec6) |
+| `make curves` | Reruns the sweeps of the datasheet curves into `build/curves` through `signoff/curves.toml` and the margins bench, then redraws them (22 minutes on three cores for the sweeps of commit 552fa85) |
 | `make plots` | Redraws the datasheet curves in `doc/` and their record `doc/curves.txt` from `build/curves` only |
 | `make results RUN="..."` | Writes `doc/results.rst`, the datasheet's table of every row at every corner, from the values that the last `make check` left in `build/signoff`, naming the run that you give |
 | `make bench BENCH=margins CORNER=fs_cold` | Runs one bench at one corner |
 | `make slice CORNER=ss_cold` | Runs the whole circuit at another corner |
-| `make flow` | Takes the self-test controller through the stock OpenROAD flow in `build/flow` (about 80 s on two cores) and prints its worst slack, routing violations, die area and cell count |
+| `make flow` | Takes the self-test controller through the stock OpenROAD flow in `build/flow` (73 s on two cores in a run of commit 0ec4ec6) and prints its worst slack, routing violations, die area and cell count |
 
 The crossings of the corner ranges are in `signoff/crossings.toml`, which CI does not run. You run one bench there with `signoff sim signoff/crossings.toml sense --corner sf_cold --samples 0`. The sweeps of the datasheet curves are in `signoff/curves.toml`, which includes the locked corners and is not run by CI either.
 
