@@ -732,7 +732,7 @@ The first results table of the datasheet (``scripts/datasheet.tcl``) split each 
 CI time
 -------
 
-CI took 210.6 to 225.5 CPU minutes in the runs of commits bbcbe15 and 3e2c8d5, against about 180. The slice (ten runs, about 5 CPU minutes each at ``tt``), the margins bench (350 samples, about 9.5 CPU seconds each at ``ss_cold``) and the bitline bench (eight runs, about 2 CPU minutes each at ``ss_cold``) take most of it, by the ``signoff sim`` runs below. These changes were tried, each in ``signoff sim`` runs of one bench at one corner:
+CI took 210.6 to 225.5 CPU minutes in the runs of commits bbcbe15 and 3e2c8d5, against about 180. The slice (ten runs, about 5 CPU minutes each at ``tt``), the margins bench (350 samples, about 10 CPU seconds each at ``ss_cold``) and the bitline bench (eight runs, about 2 CPU minutes each at ``ss_cold``) take most of it, by the ``signoff sim`` runs below. These changes were tried, each in ``signoff sim`` runs of one bench at one corner:
 
 - A maximum step of 5 ns in the write transients of the margins bench would save about 15 CPU minutes, but in 10 samples at ``tt`` it lowered the sigma of the write margin from 9.26 to 6.67 mV. It was not kept.
 - A maximum step of 2 ns in the same transients, with 1 ns kept for the butterfly of the calibration run, left every one of 10 samples at ``tt`` and at ``ff_hot`` on the same side of every bisection step, so the means and sigmas came out the same to the last printed digit. It took 13% (``tt``) and 17% (``ff_hot``) less CPU time, and it was kept. Over the 50 samples of CI (run of commit cee9176) it moved some samples at ``ff_hot`` by a bisection step: the sigma there rose from 11.74 to 12.40 mV, so ``write_margin_4sigma_mv`` fell from 138.4 to 135.8 mV against its bound of 50 mV. The worst write and read means, the sigma of the read margin, the figures at ``tt`` (as in the sweep of the curves) and those at kit ``sf`` 0 C came out the same as before to the printed digit. The earlier figures of the other corners were not kept, so they were not compared.
