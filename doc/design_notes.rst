@@ -577,7 +577,7 @@ Three attempts were made at the datasheet's order, each run with the power-up be
      - 0.89 mA
      - scratch copy of the bench; the wordlines stay down, and the bitlines are lifted through the junctions of the access drains instead
 
-The second attempt removes the crowbar current from VNW into the unpowered VDD rail, so it stays. The bound is still missed, because every floating node of the VDD domain that the rising wells reach through a capacitance is lifted until a junction to the unpowered VDD rail conducts. A fix needs a signal in the VNW domain that tells VDD is absent and clamps every wordline and bitline while it is, or a datasheet that ramps VNW with VDD rather than before it. The row ``powerup_forward_bias`` stays in ``signoff/pending`` with its best figure, 0.694 V at tt in the design as it stands (the CI figures are in the README).
+The second attempt removes the crowbar current from VNW into the unpowered VDD rail, so it stays. The bound is still missed, because every floating node of the VDD domain that the rising wells reach through a capacitance is lifted until a junction to the unpowered VDD rail conducts. A fix needs a signal in the VNW domain that tells VDD is absent and clamps every wordline and bitline while it is, or a datasheet that ramps VNW with VDD rather than before it. The row ``powerup_forward_bias`` stays in ``signoff/pending`` with its best figure, 0.806 V at ``ss_cold``, the worst of its three corners in the CI run of commit cee9176, where ``tt`` gave 0.694 V as in the second attempt.
 
 The parked-clock bench (``benches/parked_clock.sp``) writes 0x5555 to row 21 over an inverse background, reads it, and stops CLK low in a second read with the wordline on. At ``ff_hot`` with VDD at 1.1 V, Q held through the 22 us run (``t_hold_us`` = 22, the run's end). Before the sense keeper, the wrong bitline peaked at 359 mV against the 421 mV trip of the sense bench, held there only by the selected cell's own access device, one PMOS threshold above its 0 node. With the keeper it stays at 30 mV (one ``signoff sim`` run of 36 s). Only ``ff_hot``, where the held cells leak most, is run.
 
