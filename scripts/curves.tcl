@@ -245,7 +245,7 @@ proc margin_samples {folder count names} {
 # Samples, mean and sigma of the write margin and read SNM of a margins run, with the mean and sigma held
 # against those that signoff tabled in values.csv for the same run: {name {values mean sigma} ...}
 proc margin_statistics {folder count} {
-    set tabled [read_text [file join $folder values.csv]]
+    set tabled [read_values [file join $folder values.csv]]
     set result {}
     foreach name {write_margin read_snm} values [margin_samples [file join $folder margins] $count {write_margin_mv read_snm_mv}] {
         lassign [statistics $values] mean sigma
@@ -270,13 +270,11 @@ proc statistics {values} {
     return [list $mean [expr {sqrt($squares / ($count - 1))}]]
 }
 
-# One value of signoff's spec/values.csv, by its row
-proc tabled_value {text row} {
-    set found [regexp -all -inline -line "^$row,(?:\"\[^\"\]*\"|\[^,\]*),(\[^,\]*)," $text]
-    if {[llength $found] != 2} { error "[expr {[llength $found] / 2}] lines of row $row" }
-    set value [lindex $found 1]
-    if {![string is double -strict $value]} { error "row $row holds '$value'" }
-    return $value
+# One value of signoff's spec/values.csv, from the rows that read_values gives, by its row
+proc tabled_value {rows row} {
+    set found [lsearch -all -inline -index 0 -exact $rows $row]
+    if {[llength $found] != 1} { error "[llength $found] lines of row $row" }
+    return [lindex $found 0 2]
 }
 
 # Counts in bins of the given width, with edges at the offset plus multiples of the width and the empty bins

@@ -1,8 +1,6 @@
 #!/usr/bin/env tclsh
 # Results table of the datasheet
 
-package require csv
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts figures.tcl]
 set configurations {array_tile pasnwell pasnwell_cases}
@@ -42,22 +40,6 @@ proc row_benches {path} {
         }
     }
     return $benches
-}
-
-# Rows of one values.csv as lists of row, where, value and unit
-proc read_values {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { error "$path does not start with the header of signoff's values" }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [csv::split $line]
-        if {[llength $fields] != 5} { error "$path: cannot read '$line'" }
-        lassign $fields row where value unit
-        if {$row eq "" || $where eq "" || ![string is double -strict $value]} { error "$path: cannot read '$line'" }
-        lappend rows [list $row $where $value $unit]
-    }
-    if {![llength $rows]} { error "$path holds no value" }
-    return $rows
 }
 
 # Merge the values of single samples into one entry a row and condition, with their range

@@ -1,4 +1,6 @@
-# Figures printed by ngspice
+# Figures printed by ngspice and tabled by signoff
+
+package require csv
 
 # Whole text of a file, which must be readable
 proc read_text {path} {
@@ -7,6 +9,22 @@ proc read_text {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Rows of one of signoff's values.csv as lists of row, where, value and unit
+proc read_values {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { error "$path does not start with the header of signoff's values" }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} { error "$path: cannot read '$line'" }
+        lassign $fields row where value unit
+        if {$row eq "" || $where eq "" || ![string is double -strict $value]} { error "$path: cannot read '$line'" }
+        lappend rows [list $row $where $value $unit]
+    }
+    if {![llength $rows]} { error "$path holds no value" }
+    return $rows
 }
 
 # Take 'name = number' figures from ngspice's output, each exactly once

@@ -63,8 +63,9 @@ check "read SNM mean and sigma" {abs($mean - 145.0973) < 1e-3 && abs($sigma - 5.
 check "a missing sample fails" {[catch {margin_statistics $cases/curves_margins 4}]}
 check "samples that signoff did not table fail" {[catch {margin_statistics $cases/curves_margins 2}]}
 check "a garbled sample fails" {[catch {margin_samples $cases/curves_margins_garbled/margins 2 {write_margin_mv}}]}
-check "a garbled tabled value fails" {[catch {tabled_value [case_text curves_margins_garbled/values.csv] write_margin_sigma}]}
-check "a row that signoff did not table fails" {[catch {tabled_value [case_text curves_margins/values.csv] read_snm_median}]}
+check "a garbled tabled value fails" {[catch {read_values $cases/curves_margins_garbled/values.csv}]}
+check "a tabled value is found by its row" {[tabled_value [read_values $cases/curves_margins/values.csv] write_margin_sigma] == 10.740029903744846}
+check "a row that signoff did not table fails" {[catch {tabled_value [read_values $cases/curves_margins/values.csv] read_snm_median}]}
 
 # Histogram bins
 check "histogram counts each bin and keeps empty ones" {[histogram {1 2 2 7 9} 5] eq {0 3 5 2}}
