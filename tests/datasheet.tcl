@@ -30,6 +30,8 @@ check "samples of a row merge into one entry" {[lindex $rows 9] eq {{``self_writ
 check "unequal samples give their range with the unit" {[lindex $rows 10 2] eq "19.25 ns to 21.5 ns"} $rows
 set merged [merge_samples {{a {tt sample 1} 3.0 mV} {a {tt sample 2} 1.0 mV} {a {ff sample 1} 2.0 mV}}]
 check "samples merge in both orders, by condition" {$merged eq {{a {tt, 2 samples} {1 mV to 3 mV} {}} {a {ff, 1 sample} {2 mV in every sample} {}}}} $merged
+set merged [merge_samples {{a {tt sample 1} 1.0 mV} {a {tt sample 2} 3.0 mV}}]
+check "rising samples give the same range" {$merged eq {{a {tt, 2 samples} {1 mV to 3 mV} {}}}} $merged
 check "a missing folder fails" {[catch {results $cases/datasheet_none "a test"}]}
 check "a garbled value fails" {[catch {read_values $cases/datasheet_garbled/pasnwell/spec/values.csv}]}
 check "a short line fails" {[catch {read_values $cases/datasheet_short.csv}]}
