@@ -741,4 +741,4 @@ CI took 210.6 to 225.5 CPU minutes in the runs of commits bbcbe15 and 3e2c8d5, a
 - The Vmin search ran 7 coarse levels side by side and then 4 fine ones, 11 column reads in two rounds. It now bisects the 10 mV levels from 0.6 to 0.9 V one run a round, with 0.9 V run beside the first level. At ``ss_cold`` it found the same 0.81 V in 6 runs and 518 CPU seconds, and took 7 min 18 s instead of two rounds. The search is tested on stand-in thresholds in ``tests/run.tcl``, which also limit it to 8 runs.
 
 With these changes the CI run of commit cee9176 (a clean clone beside the shared folder, started 2026-12-24 17:06 UTC) took 31 min 49 s and 197.7 CPU minutes, against 32 min 50 s and 225.5 CPU minutes for commit 3e2c8d5 in the same place. The three sign-off runs had followed each other: the macro's spec checks took 1306 s, its planted faults 198 s, and the cases 391 s, while the macro's run used about six of the eight cores on average. The cases were then run beside the macro's run in ``make check``. In a clean clone of commit aea1234 with nothing beside it, started 2026-12-24 18:10 UTC, the kernel killed the slice of the cases at kit ``sf`` 0 C for lack of memory after 772 s, so ``function_sf_cold`` gave no value and the cases failed. Each slice run holds about 2.3 GB, and the two runs together started up to 16 ngspice runs on a machine of 23 GB. The CI run was stopped there, and the configurations run one after another again.
-A clean clone of commit e9d1fd6, with them in that order and nothing beside it, started 2026-12-24 18:36 UTC, passed ``.ci/run`` in 30 min 16 s and 191.7 CPU minutes. Commit 0392e50 passed it in a clean clone beside the shared folder, started 2026-12-24 19:27 UTC, in 31 min 5 s and 193.8 CPU minutes, and in a clean clone with nothing beside it, started 2026-12-24 20:24 UTC on another, slower machine, in 50 min 50 s and 321.2 CPU minutes. In that run the macro's spec checks took 2103 s, its planted faults 304 s and the cases 622 s, each about 1.6 times the run of cee9176, with the same values. The bitline bench alone at ``ss_cold`` (``signoff sim``, its two runs side by side) took 349 CPU seconds on that machine, against 268 on the machine of the trials above, and its two runs took 8% longer inside CI than alone, while the slice runs, at about 2.3 GB each, took 450 to 590 s each inside CI against about 300 CPU seconds each before. So the CPU minutes depend on the machine by a factor of 1.3 to 1.7, and the slice's runs slow most when eight run at once. The budget of 30 minutes and about 180 CPU minutes is still missed and stays in ``signoff/pending``.
+A clean clone of commit e9d1fd6, with them in that order and nothing beside it, started 2026-12-24 18:36 UTC, passed ``.ci/run`` in 30 min 16 s and 191.7 CPU minutes. Commit 0392e50 passed it in a clean clone beside the shared folder, started 2026-12-24 19:27 UTC, in 31 min 5 s and 193.8 CPU minutes, and in a clean clone with nothing beside it, started 2026-12-24 20:24 UTC on another, slower machine, in 50 min 50 s and 321.2 CPU minutes. In that run the macro's spec checks took 2103 s, its planted faults 304 s and the cases 622 s, each about 1.6 times the run of cee9176, with the same values. The bitline bench alone at ``ss_cold`` (``signoff sim``, its two runs side by side) took 349 CPU seconds on that machine, against 268 on the machine of the trials above, and its two runs took 8% longer inside CI than alone, while the slice runs, at about 2.3 GB each, took 450 to 590 s each inside CI against about 300 CPU seconds each before. So the CPU minutes depend on the machine by a factor of 1.3 to 1.7, and the slice's runs slow most when eight run at once. On the slower machine, commit d944b36, whose changes after 0392e50 are a shared reader of signoff's values in the Tcl scripts, a test, and the README, the pending list and these notes, passed ``.ci/run`` in a clean clone beside the shared folder, started 2026-12-24 21:42 UTC, in 51 min 49 s and 328.8 CPU minutes, and with nothing beside it, started 22:34 UTC, in 44 min 46 s and 295.8 CPU minutes, both with the same values. The budget of 30 minutes and about 180 CPU minutes is still missed and stays in ``signoff/pending``.

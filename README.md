@@ -81,7 +81,7 @@ The project's own rows, from the same run:
 
 The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit, against the plan's 15 um2 a cell. The drawn cell itself is 23.8 um2, and each row of the 2-column tile also carries its well switch and write-assist footer (`array_tile.area_um2`, same run, DRC clean and LVS matched).
 
-No other simulation of this project ran on the machine while that CI run did, but the machine is shared, so its times are those of that run alone. Its 197.7 CPU minutes are over the 180 aimed at, and its 31 min 49 s are over the 30 minutes aimed at on 8 cores. The run before, of commit 3e2c8d5 in the same place, took 225.5 CPU minutes. The Vmin search now bisects one run a round (6 column reads instead of 11), and the write transients of the margins bench step by at most 2 ns, which moved the write-margin sigma at ff_hot from 11.7 to 12.4 mV. Three other trials of a coarser step would have moved figures and were not kept, as recorded under "CI time" in `doc/design_notes.rst`. The three sign-off configurations run one after another, because the cases beside the macro's run ran the machine out of memory (see the design notes). A second clean clone, of commit e9d1fd6, was placed with nothing beside it, so the lock check did not apply. Started 2026-12-24 18:36 UTC, it passed `.ci/run` in 30 min 16 s and 191.7 CPU minutes, with the same verdicts, and every value of the datasheet's table came out the same as in the run of cee9176. Its commits after cee9176 add the datasheet, its table and this README, and bring back the order of the sign-off runs. The commit after it changes only this README, the pending list and the design notes. Commit 0392e50, whose changes after e9d1fd6 share a file-reading function among the Tcl scripts, plainer loops in the datasheet script and changes to this README, the pending list and the design notes, passed `.ci/run` twice in clean clones: beside the shared folder (started 2026-12-24 19:27 UTC, lock passed) in 31 min 5 s and 193.8 CPU minutes, and with nothing beside it (started 2026-12-24 20:24 UTC, on another, slower machine) in 50 min 50 s and 321.2 CPU minutes. Both gave the same verdicts, and every value of the datasheet's table came out the same as in the run of cee9176, checked by writing the table again from each run and comparing. In the second run each sign-off configuration took about 1.6 times as long as in the run of cee9176, and the bitline bench alone at ss_cold took 349 CPU seconds against 268 on the machine of the earlier runs, so that machine was slower, not the project. On a 2-core machine 193.8 CPU minutes would take about 100 minutes and 321.2 CPU minutes about 160, estimates from the CPU time and not runs. The CI budget stays open in `signoff/pending`.
+CI time: the last CI run, of commit d944b36 in a clean clone beside the project's shared folder (started 2026-12-24 21:42 UTC, `time .ci/run` with an empty HOME), passed in 51 min 49 s on 8 cores and 328.8 CPU minutes of user and system time. Its verdicts were those above, its lock check passed, and every value of the datasheet's table came out the same as in the run of cee9176, checked by writing the table again from that run and comparing. A clean clone of the same commit with nothing beside it, where the lock check does not apply, started 2026-12-24 22:34 UTC, passed in 44 min 46 s and 295.8 CPU minutes with the same verdicts and values. No other simulation of this project ran on the machine during either run. Both are over the 30 minutes and about 180 CPU minutes aimed at, and the CI budget stays open in `signoff/pending`. They ran on a slower machine than the run of cee9176 (31 min 49 s, 197.7 CPU minutes): there commit 0392e50 passed in 31 min 5 s and 193.8 CPU minutes (started 19:27 UTC), while on the slower machine the same commit took 50 min 50 s and 321.2 CPU minutes (started 20:24 UTC), and the bitline bench alone at ss_cold took 349 CPU seconds against 268. The run of commit 3e2c8d5 had taken 225.5 CPU minutes on the faster machine. Since then the Vmin search bisects one run a round (6 column reads instead of 11), and the write transients of the margins bench step by at most 2 ns, which moved the write-margin sigma at ff_hot from 11.7 to 12.4 mV. Three other trials of a coarser step would have moved figures and were not kept, as recorded under "CI time" in `doc/design_notes.rst`. The three sign-off configurations run one after another, because the cases beside the macro's run ran the machine out of memory (see the design notes). On a 2-core machine 328.8 CPU minutes would take about 165 minutes and 193.8 about 100, estimates from the CPU time and not runs.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints. `signoff run` writes the full table of a configuration to `build/signoff/NAME/spec/table.md`. The crossings of the corner ranges, run outside CI, are tabled in `doc/design_notes.rst`.
 
