@@ -1,7 +1,7 @@
 * control
 .subckt control CLK A5 A4 A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 WE
 + AL5 AL4 AL3 AL2 AL1 AL0 DL15 DL14 DL13 DL12 DL11 DL10 DL9 DL8 DL7 DL6 DL5 DL4 DL3 DL2 DL1 DL0
-+ PDEN WLEN WEN VDD VSS
++ PDEN WLEN WEN VDD VCCD VSS
 * clock input, a VCCD-level pin on VDD gates: the PMOS is only more firmly off above its source
 xpc0 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnc0 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

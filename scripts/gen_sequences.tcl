@@ -110,7 +110,7 @@ proc column_pair {{column_vnw vnw_rail} {shifter_vnw {}}} {
     global selected unselected neighbour shared own
     set lines {}
     lappend lines "" "* control and decoder; the held rows share the driver of row $shared"
-    lappend lines "xctl CLK [bus A 5] [bus D 15] WE [bus AL 5] [bus DL 15] PDEN WLEN WEN vdd_rail 0 control"
+    lappend lines "xctl CLK [bus A 5] [bus D 15] WE [bus AL 5] [bus DL 15] PDEN WLEN WEN vdd_rail vccd_rail 0 control"
     lappend lines "xlow AL2 AL1 AL0 [bus PL 7] vdd_rail 0 predecoder" "xhigh AL5 AL4 AL3 [bus PH 7] vdd_rail 0 predecoder"
     lappend lines {*}[row_drivers [list {*}$own $shared] [expr {$shifter_vnw eq {} ? "vnw_rail" : "$shifter_vnw%s"}]]
     lappend lines "* estimated loads of the 60 row drivers not simulated, and wire"
