@@ -30,8 +30,22 @@ proc metric {metrics key path {pattern {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[
     return $value
 }
 
-# Collect the judged figures and the routed design's size from a finished run's log folder
-proc flow_figures {folder} {
+# Clock period of the flow's constraints, from their 'set period' line
+proc clock_period {path} {
+    if {![file readable $path]} { error "no constraints file $path" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^set period ([0-9]+(?:\.[0-9]+)?)$} $text -> period] || $period <= 0} {
+        error "$path sets no clock period"
+    }
+    return $period
+}
+
+# Collect the judged figures and the routed design's size from a finished run's log folder.
+# A slack larger than the clock period means that no path was timed (the flow reports 1e+30 then,
+# for example after a clock port is misnamed), so it is refused.
+proc flow_figures {folder period} {
     set report [file join $folder 6_report.json]
     set route [file join $folder 5_2_route.json]
     set final [read_metrics $report]
@@ -41,6 +55,9 @@ proc flow_figures {folder} {
     # parasitics at both corners together, so each worst slack is already the worse of slow and fast.
     set setup [metric $final finish__timing__setup__ws $report]
     set hold [metric $final finish__timing__hold__ws $report]
+    foreach {name slack} [list setup $setup hold $hold] {
+        if {$slack > $period} { error "$report gives a $name slack of $slack ns, more than the $period ns period, so no path was timed" }
+    }
 
     # Violations from the detailed router's own metrics (5_2_route.json), after its last iteration
     set violations [metric $routed detailedroute__route__drc_errors $route {^[0-9]+$}]
@@ -110,6 +127,7 @@ if {[info script] eq $argv0} {
         set metrics_folder [file join $folder $logs]
     }
 
-    if {[catch {flow_figures $metrics_folder} figures]} { fail $figures }
+    if {[catch {clock_period [file join $root flow constraint.sdc]} period]} { fail $period }
+    if {[catch {flow_figures $metrics_folder $period} figures]} { fail $figures }
     print_figures $figures
 }

@@ -34,3 +34,15 @@ foreach {case what} {missing_key "a missing key" missing_file "a missing route f
     lassign [run $root/scripts/flow.tcl $cases/flow_$case] code output
     check "flow fails on $what" {$code != 0 && [llength [printed $output worst_slack_ns]] == 0} $output
 }
+
+# Check that a slack beyond the clock period, the flow's figure for no timed path, is refused
+foreach {case what} {unconstrained "an unconstrained setup slack" unconstrained_hold "an unconstrained hold slack"} {
+    lassign [run $root/scripts/flow.tcl $cases/flow_$case] code output
+    check "flow refuses $what" {$code != 0 && [llength [printed $output worst_slack_ns]] == 0 && [string match "*no path was timed*" $output]} $output
+}
+
+# Check the period read from the constraints
+source $root/scripts/flow.tcl
+check "flow reads the 1000 ns period of its constraints" {[clock_period $root/flow/constraint.sdc] == 1000.0}
+check "flow refuses constraints with no period line" {[catch {clock_period $cases/flow_no_period.sdc}]}
+check "flow refuses an absent constraints file" {[catch {clock_period $cases/no_such.sdc}]}

@@ -1,0 +1,2 @@
+# constraints without a period
+create_clock -name clk -period 1000 [get_ports clk]
