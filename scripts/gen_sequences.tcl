@@ -44,10 +44,11 @@ proc read_subckts {files} {
     return [dict map {name list} $ports { list $list [dict get $bodies $name] }]
 }
 
-# Walk the hierarchy and record every junction as {anode cathode}.
-# Every NMOS body of the macro is on VSS, which the bench ties to node 0, so each n+ node and
-# each n-well is judged against node 0 as the substrate. Kit cells sit on the bench's own rail.
-# Below the array tile the names are those of its flat extracted netlist, with the path joined by underscores.
+# Walk the hierarchy and record every junction as {anode cathode}, with the probes of the MOS junction
+# currents that make it up. Every NMOS body of the macro is on VSS, which the bench ties to node 0, so each
+# n+ node and each n-well is judged against node 0 as the substrate. Kit cells sit on the bench's own rail.
+# Below the array tile the names are those of its flat extracted netlist, with the path joined by underscores,
+# and its devices, renamed by the extraction, have no probes.
 proc walk {subckts cards prefix map {flat 0}} {
     global pairs
     foreach words $cards {
@@ -63,18 +64,20 @@ proc walk {subckts cards prefix map {flat 0}} {
                 lappend nodes $prefix$node
             }
         }
+        set device "@m.$prefix[lindex $words 0].m$model"
         switch -glob -- $model {
             sky130_fd_pr__pfet_01v8 {
                 lassign $nodes drain gate source body
-                foreach pair [list [list $drain $body] [list $source $body] [list 0 $body]] {
-                    if {[lindex $pair 0] ne $body} { dict set pairs $pair 1 }
+                foreach pair [list [list $drain $body] [list $source $body]] current {ibd ibs} {
+                    if {[lindex $pair 0] ne $body} { dict lappend pairs $pair [expr {$flat ? "" : "$device\[$current\]"}] }
                 }
+                dict lappend pairs [list 0 $body] ""
             }
             sky130_fd_pr__nfet_01v8 {
                 lassign $nodes drain gate source body
                 if {$body ne "0"} { error "[lindex $words 0] under $prefix has its body on $body, not the substrate" }
-                foreach node [list $drain $source] {
-                    if {$node ne "0"} { dict set pairs [list 0 $node] 1 }
+                foreach node [list $drain $source] current {ibd ibs} {
+                    if {$node ne "0"} { dict lappend pairs [list 0 $node] [expr {$flat ? "" : "$device\[$current\]"}] }
                 }
             }
             sky130_fd_sc_hd__* {}
@@ -98,7 +101,7 @@ proc junctions {subckts lines} {
         if {[string index $card 0] eq "x"} { lappend cards [string tolower $card] }
     }
     walk $subckts $cards {} [dict create]
-    return [dict keys $pairs]
+    return $pairs
 }
 
 proc voltage {node} { expr {$node eq "0" ? "0" : "v($node)"} }
@@ -106,13 +109,21 @@ proc voltage {node} { expr {$node eq "0" ? "0" : "v($node)"} }
 # Control, decoder, column pair and its periphery, wired as in the column read.
 # The VNW nodes of the level shifters and of the column are arguments, so that a bench can
 # measure each one's current.
-proc column_pair {{column_vnw vnw_rail} {shifter_vnw {}}} {
+proc column_pair {{column_vnw vnw_rail} {shifter_vnw {}} {shared_copies 1}} {
     global selected unselected neighbour shared own
     set lines {}
     lappend lines "" "* control and decoder; the held rows share the driver of row $shared"
     lappend lines "xctl CLK [bus A 5] [bus D 15] WE [bus AL 5] [bus DL 15] PDEN WLEN WEN vdd_rail vccd_rail 0 control"
     lappend lines "xlow AL2 AL1 AL0 [bus PL 7] vdd_rail 0 predecoder" "xhigh AL5 AL4 AL3 [bus PH 7] vdd_rail 0 predecoder"
-    lappend lines {*}[row_drivers [list {*}$own $shared] [expr {$shifter_vnw eq {} ? "vnw_rail" : "$shifter_vnw%s"}]]
+    set vnw [expr {$shifter_vnw eq {} ? "vnw_rail" : "$shifter_vnw%s"}]
+    lappend lines {*}[row_drivers $own $vnw]
+    if {$shared_copies > 1} {
+        lappend lines "* $shared_copies copies of the shared row's driver and level shifter in parallel, so that each carries the gates"
+        lappend lines "* and well switches of about 8 held rows, as a driver of the macro carries those of its own row"
+    }
+    for {set copy 1} {$copy <= $shared_copies} {incr copy} {
+        foreach line [row_drivers $shared $vnw] { lappend lines [regsub {^(x\S+)} $line [expr {$shared_copies > 1 ? "\\1_$copy" : "\\1"}]] }
+    }
     lappend lines "* estimated loads of the 60 row drivers not simulated, and wire"
     lappend lines "cpden PDEN 0 15f" "cwlen WLEN 0 100f" "cwen WEN 0 125f"
     for {set j 7} {$j >= 0} {incr j -1} { lappend lines "cpl$j PL$j 0 20f" "cph$j PH$j 0 20f" }
@@ -182,11 +193,20 @@ set levels [list CLK VTB]
 for {set a 5} {$a >= 0} {incr a -1} { lappend levels A$a [expr {[bit $selected $a] ? "VTB" : "0"}] }
 foreach pin [list {*}[bus D 15] WE] { lappend levels $pin 0 }
 lappend lines {*}[pin_buffers $levels]
-lappend lines {*}[column_pair VNWCOL VNWLS]
+set copies 8
+lappend lines {*}[column_pair VNWCOL VNWLS $copies]
 
+# Junctions grouped by their cathode, with the substrate's junctions apart; each group is one loop
 set pairs [junctions $subckts $lines]
+set groups [dict create]
+set probes {}
+dict for {pair currents} $pairs {
+    lassign $pair anode cathode
+    if {$anode eq "0"} { dict lappend groups substrate [voltage $cathode] } else { dict lappend groups [voltage $cathode] [voltage $anode] }
+    foreach probe $currents { if {$probe ne ""} { lappend probes $probe } }
+}
 set nodes [dict create]
-foreach pair $pairs { foreach node $pair { if {$node ne "0"} { dict set nodes $node 1 } } }
+dict for {pair currents} $pairs { foreach node $pair { if {$node ne "0"} { dict set nodes $node 1 } } }
 foreach r [bus NW 63] { dict set nodes [string tolower $r] 1 }
 set nodes [dict keys $nodes]
 
@@ -194,28 +214,34 @@ lappend lines "" ".control"
 for {set i 0} {$i < [llength $nodes]} {incr i 20} {
     lappend lines "save [join [lmap node [lrange $nodes $i [expr {$i + 19}]] { voltage $node }]]"
 }
+for {set i 0} {$i < [llength $probes]} {incr i 8} {
+    lappend lines "save [join [lrange $probes $i [expr {$i + 7}]]]"
+}
 lappend lines "save v(vdd_rail) v(vnw_rail) v(vccd_rail) i(vnwcol) [join [lmap suffix [list {*}$own H] { string cat "i(vnwls$suffix)" }]]"
 # A 5 ns step limit keeps a latch that flips on the ramp from overshooting its rail by a
 # truncation error, which a 20 ns limit did.
 lappend lines "tran 1n ${stop}n 0 5n"
 
-lappend lines "" "* scale the VNW current to the macro: 8 switches a row, 64 shifters"
+lappend lines "" "* scale the VNW current to the macro: 8 switches a row, 64 shifters, $copies of them on the shared row"
 set vnw "8 * i(vnwcol)"
 foreach r $own { append vnw " + i(vnwls$r)" }
-append vnw " + [expr {64 - [llength $own]}] * i(vnwlsH)"
+append vnw " + [expr {64 - [llength $own]}] / $copies * i(vnwlsH)"
 lappend lines "let i_vnw = $vnw"
 lappend lines "let i_vnw_peak_ua = vecmax(abs(i_vnw)) * 1e6"
 lappend lines "let i_vnw_in_ua = vecmax(i_vnw) * 1e6" "let i_vnw_out_ua = -vecmin(i_vnw) * 1e6"
 
-lappend lines "" "* find the largest forward bias of [llength $pairs] junctions"
-lappend lines "let junction_forward_v = -1e30" "set worst_junction = none"
-foreach pair $pairs {
-    lassign $pair anode cathode
-    set expression [expr {$anode eq "0" ? "-[voltage $cathode]" : "[voltage $anode] - [voltage $cathode]"}]
-    lappend lines "let bias = vecmax($expression)"
-    lappend lines "if bias gt junction_forward_v" "  let junction_forward_v = bias" "  set worst_junction = \"$anode to $cathode\"" "end"
+# scripts/powerup_junctions.tcl picks the worst junction from these lines and sums its devices' currents
+lappend lines "" "* largest forward bias of each of [dict size $pairs] junctions, anode first"
+dict for {cathode anodes} $groups {
+    if {$cathode eq "substrate"} {
+        lappend lines "foreach cathode [join $anodes]" "  let bias = vecmax(-\$cathode)" "  echo \"junction 0 \$cathode \$&bias\"" "end"
+    } else {
+        lappend lines "foreach anode [join $anodes]" "  let bias = vecmax(\$anode - $cathode)" "  echo \"junction \$anode $cathode \$&bias\"" "end"
+    }
 }
-lappend lines "echo \"worst junction: \$worst_junction\""
+lappend lines "" "* peak and charge of the junction current of every device outside the extracted tile"
+lappend lines "foreach probe [join $probes]" "  let peak = vecmax(abs(\$probe))" "  let charge = integ(abs(\$probe))" \
+    "  let total = charge\[length(charge) - 1\]" "  echo \"current \$probe \$&peak \$&total\"" "end"
 
 lappend lines "" "* count the unselected wells more than 10 mV from VNW at the end"
 lappend lines "let last = length(time) - 1"
@@ -225,9 +251,19 @@ for {set r 0} {$r < 64} {incr r} {
     lappend lines "if abs(v(vnw_rail)\[last\] - v(nw$r)\[last\]) gt 0.01" "  let wells_off = wells_off + 1" "end"
 }
 lappend lines "let selected_well_mv = abs(v(vdd_rail)\[last\] - v(nw$selected)\[last\]) * 1000"
-lappend lines {*}[echo_figures {i_vnw_peak_ua i_vnw_in_ua i_vnw_out_ua junction_forward_v wells_off selected_well_mv}]
+lappend lines {*}[echo_figures {i_vnw_peak_ua i_vnw_in_ua i_vnw_out_ua wells_off selected_well_mv}]
 lappend lines ".endc" ".end"
 write_file $root/benches/powerup.sp $lines
+
+# Junctions of the power-up bench with the probes of their currents, for scripts/powerup_junctions.tcl
+set table [list "# Junctions of benches/powerup.sp: anode, cathode, the probes of their currents, unprobed for a device without one" \
+    "# Generated by scripts/gen_sequences.tcl; edit the script, not this file."]
+dict for {pair currents} $pairs {
+    set probes [lsearch -all -inline -not -exact $currents ""]
+    if {[llength $probes] < [llength $currents]} { lappend probes unprobed }
+    lappend table [join [list [voltage [lindex $pair 0]] [voltage [lindex $pair 1]] {*}$probes]]
+}
+write_file $root/benches/powerup_junctions.txt $table
 
 
 # Parked-clock bench: a write and a read of the selected row, then CLK stops low in a second read.

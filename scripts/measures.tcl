@@ -226,3 +226,28 @@ end
 }
     return [split [string map [list \$from $from \$to $to] $text] \n]
 }
+
+# Levels along the read and write paths of a short pattern run, for the Vmin search to name the first signal
+# that failed: the wordline enable and wordline of the critical read, the write enable of the first write, and
+# the read bitline and sense output of the column pair in the critical read, the lower of both columns.
+proc path_measures {cycles critical selected period} {
+    set lines {}
+    set from [expr {$critical * $period + $period / 2}]n
+    set to [expr {($critical + 1) * $period}]n
+    lappend lines "* levels along the path of the critical read and the first write"
+    lappend lines {*}[measure wlen_peak "max v(WLEN) from=$from to=$to"]
+    lappend lines {*}[measure wordline_low "min v(WLB$selected) from=$from to=$to"]
+    set write [lsearch -index 0 $cycles write]
+    lappend lines {*}[measure wen_peak "max v(WEN) from=[expr {$write * $period + $period / 2}]n to=[expr {($write + 1) * $period}]n"]
+    set word [lindex $cycles $critical 2]
+    lappend lines "let bitline_peak = 1e30" "let sense_peak = 1e30"
+    foreach c {0 1} {
+        lassign [expr {[bit $word $c] ? {BL S} : {BLB SB}}] bitline sense
+        lappend lines {*}[measure bitline_peak$c "max v($bitline$c) from=$from to=$to"]
+        lappend lines {*}[measure sense_peak$c "max v(xss$c.$sense) from=$from to=$to"]
+        lappend lines "if bitline_peak$c lt bitline_peak" "  let bitline_peak = bitline_peak$c" "end"
+        lappend lines "if sense_peak$c lt sense_peak" "  let sense_peak = sense_peak$c" "end"
+    }
+    foreach name {wlen_peak wordline_low wen_peak bitline_peak sense_peak} { lappend lines "let ${name}_v = $name" }
+    return $lines
+}

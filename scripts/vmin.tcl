@@ -4,12 +4,14 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts figures.tcl]
 
-# Bisect the 10 mV levels from 0.6 to 0.9 V, one run a round; the first round also runs 0.9 V, and 1.0 and
-# 1.1 V run only when 0.9 V fails. Five runs of bisection resolve the 31 levels.
+# Bisect the 10 mV levels from 0.61 to 0.9 V, one run a round; the first round runs 0.9 V beside the middle
+# level, 0.75 V, whose wordline delays the search prints, and 1.0 and 1.1 V run only when 0.9 V fails.
+# Five runs of bisection resolve the 30 levels.
 set top 0.9
-set floor 0.6
+set floor 0.61
 set step 0.01
 set above {1.1 1.0}
+set timed {0.75 0.9}
 
 proc fail {message} {
     puts stderr "vmin: $message"
@@ -55,21 +57,46 @@ proc search {runner top floor step above} {
     return [level $high $step]
 }
 
-# Judge one run: a simulation that stopped or any other ngspice error ends the search, a read that went
-# wrong fails this supply. A measure that found no edge on Q is a failed read too, since Q never switched.
+# First signal along the path that missed its level in a failing run: the wordline enable and the write
+# enable must reach 90% of VDD, the wordline fall below 10%, the read bitline and the sense output pass VDD/2.
+# A write that failed with every enable and the wordline in place is the cell's own write.
+proc failing_signal {figures vdd} {
+    set high [expr {0.9 * $vdd}]
+    set half [expr {$vdd / 2}]
+    if {[dict get $figures wlen_peak_v] < $high} { return "wordline enable" }
+    if {[dict get $figures write_errors] > 0 && [dict get $figures wen_peak_v] < $high} { return "write enable" }
+    if {[dict get $figures wordline_low_v] > 0.1 * $vdd} { return "wordline" }
+    if {[dict get $figures write_errors] > 0} { return "cell write" }
+    if {[dict get $figures bitline_peak_v] < $half} { return "bitline swing" }
+    if {[dict get $figures sense_peak_v] < $half} { return "sense" }
+    return "Q"
+}
+
+# Judge one run: a simulation that stopped or any other ngspice error ends the search, a read or a write that
+# went wrong fails this supply and names the signal that failed. A measure that found no edge on Q is a failed
+# read too, since Q never switched; the wordline delay is kept for the levels that the search prints.
 proc judge {output vdd} {
+    global wordline_delays
     if {[set line [ngspice_stop $output]] ne ""} {
         error "ngspice stopped at $vdd V: $line"
     }
     foreach line [regexp -all -inline -line {^(?:Error|ERROR)\M.*$} $output] {
         if {![string match "Error: measure *" $line]} { error "ngspice at $vdd V: $line" }
     }
-    if {[catch {parse_figures $output {read_errors read_bits}} figures]} { error "$figures at $vdd V" }
+    set names {read_errors read_bits write_errors wlen_peak_v wordline_low_v wen_peak_v bitline_peak_v sense_peak_v}
+    if {[catch {parse_figures $output $names} figures]} { error "$figures at $vdd V" }
     if {[dict get $figures read_bits] < 1} { error "no bit was checked at $vdd V" }
     set errors [dict get $figures read_errors]
+    set write_errors [dict get $figures write_errors]
     set missed [regexp -all -line {^Error: measure \S+ found nothing} $output]
-    puts "vmin: $vdd V, $errors read errors, $missed edges not found"
-    return [expr {$errors == 0 && $missed == 0}]
+    if {![regexp -all -line {^Error: measure t_wordline found nothing} $output]} {
+        if {[catch {parse_figures $output {t_wordline_ns}} delay]} { error "$delay at $vdd V" }
+        dict set wordline_delays [format %.2f $vdd] [dict get $delay t_wordline_ns]
+    }
+    set passes [expr {$errors == 0 && $write_errors == 0 && $missed == 0}]
+    set verdict [expr {$passes ? "passes" : "fails at the [failing_signal $figures $vdd]"}]
+    puts "vmin: $vdd V, $errors read errors, $write_errors write errors, $missed edges not found, $verdict"
+    return $passes
 }
 
 # Make the column-read deck at one supply from signoff's header and netlist
@@ -121,6 +148,15 @@ if {[info script] eq $argv0} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
         if {![info exists env($name)]} { fail "$name is not set; run under signoff" }
     }
+    set wordline_delays [dict create]
     if {[catch {search run_round $top $floor $step $above} vmin]} { fail $vmin }
     puts [format "read_vmin_v = %.4f" $vmin]
+
+    # CLK 50% to the wordline 50% at the levels that the first round ran
+    foreach vdd $timed {
+        set key [format %.2f $vdd]
+        if {[dict exists $wordline_delays $key]} {
+            puts [format "t_wordline_%s_ns = %s" [string map {. v} $key] [dict get $wordline_delays $key]]
+        }
+    }
 }

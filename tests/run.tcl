@@ -60,9 +60,34 @@ proc judged {name} {
     close $channel
     return [judge $text 0.7]
 }
+set wordline_delays [dict create]
 check "vmin passes a clean read" {[judged vmin_output.log] == 1}
+check "vmin keeps the wordline delay of a level" {[dict get $wordline_delays 0.70] == 23.25}
 check "vmin fails a read error" {[judged vmin_read_error.log] == 0}
+check "vmin fails a write error" {[judged vmin_write_error.log] == 0}
 check "vmin fails an access edge not found" {[judged vmin_missed_edge.log] == 0}
+set wordline_delays [dict create]
+check "vmin fails a wordline never found and keeps no delay" {[judged vmin_no_wordline.log] == 0 && ![dict exists $wordline_delays 0.70]}
+check "vmin stops on missing path levels" {[catch {judged vmin_missing_path.log}]}
+
+# Failing signal: each level alone at a known supply of 0.8 V, then two at once, where the earlier one is named
+set clean {read_errors 1 write_errors 0 wlen_peak_v 0.79 wen_peak_v 0.79 wordline_low_v 0.01 bitline_peak_v 0.6 sense_peak_v 0.7}
+foreach {name value expected} {
+    wlen_peak_v 0.70 "wordline enable"
+    wordline_low_v 0.09 "wordline"
+    bitline_peak_v 0.39 "bitline swing"
+    sense_peak_v 0.39 "sense"
+} {
+    set found [failing_signal [dict replace $clean $name $value] 0.8]
+    check "vmin names the $expected" {$found eq $expected} "named $found"
+}
+check "vmin names the Q with every level in place" {[failing_signal $clean 0.8] eq "Q"}
+check "vmin takes 0.41 V of bitline as enough at 0.8 V" {[failing_signal [dict replace $clean bitline_peak_v 0.41] 0.8] eq "Q"}
+check "vmin names the write enable of a failed write" {[failing_signal [dict replace $clean write_errors 1 wen_peak_v 0.5] 0.8] eq "write enable"}
+check "vmin ignores a low write enable without a failed write" {[failing_signal [dict replace $clean wen_peak_v 0.5] 0.8] eq "Q"}
+check "vmin names the cell of a failed write with every enable in place" {[failing_signal [dict replace $clean write_errors 1] 0.8] eq "cell write"}
+check "vmin names the earlier of two failed signals" {[failing_signal [dict replace $clean wlen_peak_v 0.5 sense_peak_v 0.1] 0.8] eq "wordline enable"}
+check "vmin names the earlier of two failed signals in the other order" {[failing_signal [dict replace $clean bitline_peak_v 0.1 wordline_low_v 0.5] 0.8] eq "wordline"}
 check "vmin stops on an aborted simulation" {[catch {judged vmin_aborted.log}]}
 check "vmin stops on a garbled figure" {[catch {judged vmin_garbled.log}]}
 check "vmin stops on any other ngspice error" {[catch {judged vmin_other_error.log}]}
@@ -74,13 +99,51 @@ proc threshold_runner {threshold levels} {
     incr runs [llength $levels]
     lmap level $levels {expr {$level >= $threshold}}
 }
-foreach threshold {0.7237 0.812 0.81 0.95 0.5} expected {0.73 0.82 0.81 0.95 0.6} {
+foreach threshold {0.7237 0.812 0.81 0.95 0.5} expected {0.73 0.82 0.81 0.95 0.61} {
     set runs 0
     set found [search [list threshold_runner $threshold] $top $floor $step $above]
     check "vmin search finds $expected for a threshold of $threshold V" {$found == $expected} "found $found"
     check "vmin search for $threshold V takes at most 8 runs" {$runs <= 8} "$runs runs"
 }
 check "vmin search fails when no level reads" {[catch {search [list threshold_runner 1.2] $top $floor $step $above}]}
+
+# Worst junction of the power-up bench on a stand-in table of three junctions
+puts "power-up junctions"
+set table $cases/powerup_table.txt
+lassign [run $root/scripts/powerup_junctions.tcl $cases/powerup_known.log $table] code output
+check "power-up worst junction is the unprobed one at 0.7 V" {$code == 0 && [regexp -line {^junction_forward_v = 0.7000$} $output]} $output
+check "power-up probed junction is a at 0.5 V" {[regexp -line {^probed_junction_v = 0.5000$} $output]} $output
+check "power-up current sums the junction's two devices" {[regexp -line {^probed_junction_ua = (\S+)$} $output -> value] && abs($value - 3.0) < 1e-6} $output
+check "power-up charge sums the junction's two devices" {[regexp -line {^probed_junction_pc = (\S+)$} $output -> value] && abs($value - 1.5) < 1e-6} $output
+lassign [run $root/scripts/powerup_junctions.tcl $cases/powerup_known_other.log $table] code output
+check "power-up probed junction follows the larger bias (substrate to b)" {$code == 0 && [regexp -line {^probed_junction_v = 0.4000$} $output] && [regexp -line {^probed_junction_ua = (\S+)$} $output -> value] && abs($value - 4.0) < 1e-6} $output
+foreach bad {garbled missing twice no_current} {
+    lassign [run $root/scripts/powerup_junctions.tcl $cases/powerup_$bad.log $table] code output
+    check "power-up $bad input fails" {$code != 0 && ![regexp -line {^junction_forward_v} $output]} $output
+}
+lassign [run $root/scripts/powerup_junctions.tcl $cases/no_such.log $table] code output
+check "power-up absent log fails" {$code != 0} $output
+lassign [run $root/scripts/powerup_junctions.tcl $cases/powerup_known.log $cases/no_such.txt] code output
+check "power-up absent table fails" {$code != 0} $output
+
+# Simulation time table on a stand-in tree of run folders
+puts "simulation time table"
+lassign [run $root/scripts/cpu_table.tcl $cases/cpu] code output
+proc minutes {output configuration group} {
+    if {![regexp -line "^$configuration +$group +(\\d+) +(\\S+)$" $output -> runs value]} { return {} }
+    return [list $runs $value]
+}
+check "time table sums the slice's two runs" {$code == 0 && [minutes $output pasnwell spec/slice] eq {2 7.01}} $output
+check "time table leaves out a command bench's own output" {[minutes $output pasnwell spec/vmin] eq {2 1.50}} $output
+check "time table keeps a fault apart from the bench it reruns" {[minutes $output pasnwell faults/well_switch_same_sense] eq {1 0.10}} $output
+check "time table keeps each configuration apart" {[minutes $output array_tile spec/tile] eq {1 0.03}} $output
+check "time table totals every run" {[regexp -line {^total +(\S+)$} $output -> total] && $total == 8.64} $output
+foreach bad {garbled twice empty} {
+    lassign [run $root/scripts/cpu_table.tcl $cases/cpu_$bad] code output
+    check "time table fails on a $bad log" {$code != 0} $output
+}
+lassign [run $root/scripts/cpu_table.tcl $cases/no_such_folder] code output
+check "time table fails on an absent folder" {$code != 0} $output
 
 # Run a deck of test lines in ngspice under build/tests and return its output
 proc simulate {name lines} {
