@@ -263,7 +263,11 @@ dict for {pair currents} $pairs {
     if {[llength $probes] < [llength $currents]} { lappend probes unprobed }
     lappend table [join [list [voltage [lindex $pair 0]] [voltage [lindex $pair 1]] {*}$probes]]
 }
-write_file $root/benches/powerup_junctions.txt $table
+# written whole, since the continuation lines of write_file are for SPICE cards
+set channel [open $root/benches/powerup_junctions.txt w]
+puts $channel [join $table \n]
+close $channel
+puts "wrote powerup_junctions.txt"
 
 
 # Parked-clock bench: a write and a read of the selected row, then CLK stops low in a second read.

@@ -96,10 +96,17 @@ proc junction_current {pair table currents} {
 proc name {node} { regsub {^v\((.*)\)$} $node {\1} }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] != 2} { fail "usage: powerup_junctions.tcl RUN_LOG TABLE" }
+    if {[llength $argv] == 2} {
+        lassign $argv log table_path
+    } elseif {[llength $argv] == 0 && [info exists env(SIGNOFF_DIR)]} {
+        set log [file join $env(SIGNOFF_DIR) run.log]
+        set table_path [file join $root benches powerup_junctions.txt]
+    } else {
+        fail "give the bench's log and its junction table, or run under signoff with SIGNOFF_DIR set"
+    }
     if {[catch {
-        set table [read_table [slurp [lindex $argv 1]]]
-        lassign [read_output [slurp [lindex $argv 0]] $table] biases currents
+        set table [read_table [slurp $table_path]]
+        lassign [read_output [slurp $log] $table] biases currents
         lassign [worst $biases $table] pair bias
         lassign [worst $biases $table 1] probed probed_bias
         lassign [junction_current $probed $table $currents] peak charge
