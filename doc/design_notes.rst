@@ -11,7 +11,57 @@ At a gate drive of 0.9 V and 0 C, a 1/0.15 um nfet gives 16 uA in the kit's ``fs
 Delay line of the control block
 -------------------------------
 
-The first delay line used four inverters with 2 um channels. At tt it delayed WLEN by 444 ns, and at ``ss_cold`` WLEN never rose inside the access phase, because long sky130 channels sit near threshold at 0.9 V. The line now uses eight minimum inverters, each loaded by a 1 um by 1 um gate, which gave about 1 ns of delay at ``ff_hot`` and 12 to 16 ns at ``ss_cold`` for four stages in a scratch deck.
+The first delay line used four inverters with 2 um channels. At tt it delayed WLEN by 444 ns, and at ``ss_cold`` WLEN never rose inside the access phase, because long sky130 channels sit near threshold at 0.9 V. The line then used eight minimum inverters, each loaded by a 1 um by 1 um gate, which gave about 1 ns of delay at ``ff_hot`` and 12 to 16 ns at ``ss_cold`` for four stages in a scratch deck.
+
+Access start at low VDD
+-----------------------
+
+With the CLK buffers, the eight-stage delay line and the enable gates all on VDD, the start of the access slowed with VDD. At ``ss_cold`` and VDD of 0.75 V the wordline enable reached 50% 416 ns after CLK fell and the wordline 557 ns after, so the wordline came on only after CLK had risen again, and WEN peaked at 0.08 mV, so no write took place (design review R25). The PMOS of a 0.9 V domain sits about 0.15 V below threshold there. These figures and those below come from a scratch deck of the control block, both predecoders, one row driver with 150 fF on WLB and the 16 bitline drivers, fed through kit buffers on VCCD (``signoff sim`` at each corner, outside CI).
+
+The control block now starts the access from VCCD. CLK is buffered on VCCD, and WLEN is driven by a VDD inverter whose input is the VCCD-level CLKI, so its PMOS is firmly off while CLK is high. An NMOS from VDD gated by the VCCD-level CLKB pulls WLEN up in parallel, since its gate drive does not depend on VDD. The pre-discharge and latch enables come from a NAND on VDD with the same NMOS pull-up. Only the start of the decode phase, when the pre-discharge and the latches wait for the wordlines to turn off, is still timed by a delay line on VDD, because it must track the row drivers, which run on VDD. Its two falling edges after CLK rises are starved by 0.42/10 um NMOS and its two rising ones drive 1 um by 1 um gates, so the line is slow only in that direction and resets within a few stage delays when CLK falls. Four attempts preceded it:
+
+- A VCCD delay line with a plain VDD inverter for WLEN. WLEN still took 83 ns at 0.75 V, because its PMOS is below threshold, and the wordline 224 ns.
+- An NMOS pull-up on WLEN and a VDD line starved on its PMOS edges. The wordline came at 40 ns at 0.75 V, but a starved PMOS below threshold never let the pre-discharge rise again at ``ss_cold``.
+- The same line starved on its NMOS edges only, with minimum loads. At ``ss_cold`` and 0.9 V the pre-discharge rose 13.6 ns before the wordline had turned off (to 90% of VDD).
+- PMOS stages of 0.25 um. The line took 157 ns at tt and never finished at ``ss_cold``, because the longer PMOS sits closer to threshold.
+
+The block as drawn gives these figures at 0.9 V (1.1 V at ``ff_hot``). The dead times are measured from the pre-discharge enable at 10% of VDD to the wordline at 90%, and from the wordline back at 90% to the pre-discharge at 10% and to the latch enable at 50%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK to wordline 50%
+     - Dead time, access start
+     - Dead time, access end
+     - Latches open after the wordline is off
+   * - tt
+     - 3.1 ns
+     - 0.93 ns
+     - 11.8 ns
+     - 12.5 ns
+   * - ``ss_cold``
+     - 8.4 ns
+     - 4.2 ns
+     - 9.0 ns
+     - 10.9 ns
+   * - ``ff_hot``
+     - 1.1 ns
+     - 0.28 ns
+     - 2.3 ns
+     - 2.6 ns
+   * - ``sf_hot``
+     - 2.3 ns
+     - 0.82 ns
+     - 14.1 ns
+     - 14.9 ns
+   * - ``fs_cold``
+     - 5.0 ns
+     - 0.91 ns
+     - 16.9 ns
+     - 17.5 ns
+
+At ``ss_cold`` and 0.75 V the wordline falls 39.7 ns after CLK and the write enable reaches VDD. The end of the access then overlaps: the delay line lets the pre-discharge and the latches start 219 ns after CLK rises, while the row driver, whose PMOS are below threshold, takes about 415 ns to turn the wordline off. The overlap acts on a cell as a read does, and the old row's decoder output falls while WLEN is already low, so no second row is selected. It is left as it is, because 0.75 V lies below the supply range.
 
 Supply nodes named like a parameter
 -----------------------------------
@@ -326,7 +376,9 @@ The crossings are compared the same way in the crossing table below. The project
 Read Vmin
 ---------
 
-On the schematic tile the column pair read at 0.8 V at ``ss_cold`` and failed at 0.79 V and below, against the stretch goal of 0.75 V (vmin bench in an earlier CI run). On the extracted tile, with its larger bitline capacitance, the CI run of commit a460595 gave 0.81 V. At 0.75 V Q no longer moves on writes either, where the written bitline is driven to VDD, so the sense stage and up-shifter at VCCD of 1.62 V set the limit there, not the cell. At kit ``fs``, 0 C and VCCD of 1.95 V, where the up-shifter's PMOS is strongest against its inputs, the search gave 0.79 V (crossing run, see below).
+On the schematic tile the column pair read at 0.8 V at ``ss_cold`` and failed at 0.79 V and below, against the stretch goal of 0.75 V (vmin bench in an earlier CI run). On the extracted tile, with its larger bitline capacitance, the CI run of commit a460595 gave 0.81 V. This note once said that the sense stage and up-shifter stopped moving Q at 0.75 V. That was wrong: the sense bench alone read correctly at 0.75 V, and in the column read the wordline enable rose 420 ns after CLK fell and the write enable never rose, so the control block set the limit (design review R25, and "Access start at low VDD" above).
+
+The search now judges the writes of the column read as well as its reads, and for a failing level it names the first signal along the path that missed its level: the wordline enable or the write enable below 90% of VDD, the wordline above 10%, a failed write with every enable in place (the cell's write), the read bitline or the sense output below VDD/2, and otherwise Q. With the access started from VCCD, ``signoff sim`` of the vmin bench at ``ss_cold`` (the tree of commit 55f3276) found 0.78 V. At 0.77 V the read bitline stayed below VDD/2 in the critical read, and at 0.75 V the writes failed with the wordline and the write enable in place, so the cell sets the limit now. Its PMOS access device is below threshold there and cannot pull the 0-node up against the pull-down, even with the assist. The wordline fell 35.4 ns after CLK at 0.75 V and 7.9 ns at 0.9 V in the same runs. At kit ``fs``, 0 C and VCCD of 1.95 V the earlier search gave 0.79 V (crossing run, see below), before the control block changed.
 
 Sense trip by corner
 --------------------
