@@ -82,20 +82,13 @@ proc check_output {output name} {
     }
 }
 
-# Take mismatch and the seed out of a header. The drive deck runs without mismatch, since the row drivers and all
-# that they drive in the write deck carry each sample's own, so every sample of a corner shares one drive table.
+# Take mismatch and the seed out of a header, for the drive deck
 proc nominal {header} {
     if {![regsub -all -line {^\.param MC_MM_SWITCH=\S+$} $header ".param MC_MM_SWITCH=0" header]} {
         error "the header sets no MC_MM_SWITCH"
     }
     regsub -all -line {^\.option seed=.*$} $header "" header
     return $header
-}
-
-# Name a drive table by all that sets it: the header less its comments, the bench and the netlist
-proc drive_key {header bench netlist} {
-    regsub -all -line {^\*.*$} $header "" header
-    return [lindex [exec md5sum << "$header\n$bench\n$netlist"] 0]
 }
 
 # Make a deck of a generated bench, whose leaf cells all come from signoff's netlist
@@ -128,21 +121,11 @@ if {[info script] eq $argv0} {
         if {![info exists env($name)]} { fail "$name is not set; run under signoff" }
     }
 
-    # record the row driver's inputs in one write cycle, or take them from a sample of the same corner and netlist
-    set key [drive_key [nominal [read_text $env(SIGNOFF_HEADER)]] [read_text [file join $root benches margins_drive.sp]] \
-        [read_text $env(SIGNOFF_NETLIST)]]
-    set shared [file join $root build margins drive_$key.txt]
+    # record the row driver's inputs in one write cycle, in this run's own folder
     set table [file join $env(SIGNOFF_DIR) drive.txt]
-    if {[file exists $shared]} {
-        puts "margins: taking the drive table of this corner from [file tail $shared]"
-        file copy -force $shared $table
-    } else {
-        if {[catch {run_deck drive_deck margins_drive.sp nominal} output]} { fail $output }
-        if {![file exists $table]} { fail "the drive deck wrote no drive.txt" }
-        file mkdir [file dirname $shared]
-        file copy -force $table $shared.[pid]
-        file rename -force $shared.[pid] $shared
-    }
+    file delete $table
+    if {[catch {run_deck drive_deck margins_drive.sp nominal} output]} { fail $output }
+    if {![file exists $table]} { fail "the drive deck wrote no drive.txt" }
     if {[catch {drive_sources [read_text $table] $recorded} sources]} { fail $sources }
     set channel [open [file join $env(SIGNOFF_DIR) drive.sp] w]
     puts $channel [join $sources \n]

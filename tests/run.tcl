@@ -188,9 +188,76 @@ set header "* tt vdd=0.9 sample 3\n.param MC_MM_SWITCH=1\n.option seed=3\n.temp 
 set plain [nominal $header]
 check "the drive header loses mismatch and seed" {[regexp -line {^\.param MC_MM_SWITCH=0$} $plain] && ![regexp {seed} $plain] && [regexp -line {^\.param vdd=0.9$} $plain]} $plain
 check "a header without the mismatch switch fails" {[catch {nominal ".temp 25"}]}
-set other [nominal [string map {"sample 3" "sample 4" "seed=3" "seed=4"} $header]]
-check "samples of one corner share a drive table" {[drive_key $plain bench netlist] eq [drive_key $other bench netlist]}
-check "another supply, bench or netlist gets its own table" {[llength [lsort -unique [list [drive_key $plain bench netlist] [drive_key [string map {vdd=0.9 vdd=1.1} $plain] bench netlist] [drive_key $plain bench2 netlist] [drive_key $plain bench netlist2]]]] == 4}
+
+# Margins runner: every file that it opens, writes or simulates lies in its own run folder, the project's
+# benches and scripts, or the kit, which a stand-in simulator and a trace of the script's file commands show
+puts "margins run folder"
+proc outside {entries allowed} {
+    set found {}
+    foreach entry $entries {
+        lassign $entry what path
+        set inside 0
+        foreach folder [dict get $allowed $what] {
+            if {$path eq $folder || [string first $folder/ $path] == 0} { set inside 1 }
+        }
+        if {!$inside} { lappend found $entry }
+    }
+    return $found
+}
+set scratch [file join $root build tests margins_files]
+file delete -force $scratch
+file mkdir $scratch/run $scratch/bin
+set channel [open $scratch/run/header.spice w]
+puts $channel $header
+close $channel
+set channel [open $scratch/run/cells.spice w]
+puts $channel "* cells of the run"
+close $channel
+set channel [open $scratch/bin/ngspice w]
+puts $channel "#!/bin/sh\nexec tclsh [file join $cases margins_standin.tcl] \"\$@\""
+close $channel
+file attributes $scratch/bin/ngspice -permissions 0755
+set channel [open $scratch/trace.tcl w]
+puts $channel [string map [list @log@ $scratch/trace.txt @script@ $root/scripts/margins.tcl] {
+package require csv
+set trace [open @log@ w]
+rename open traced_open
+proc open {path {access r} args} {
+    set what [expr {[string match r* $access] && ![string match *+* $access] ? "read" : "write"}]
+    puts $::trace [list $what [file normalize $path]]
+    traced_open $path $access {*}$args
+}
+rename file traced_file
+proc file {command args} {
+    if {$command in {copy rename delete mkdir link}} {
+        foreach path [lsearch -all -inline -not -glob $args -*] { puts $::trace [list write [traced_file normalize $path]] }
+    }
+    traced_file $command {*}$args
+}
+set argv0 @script@
+set argv {}
+source @script@
+}]
+close $channel
+set environment [list SIGNOFF_HEADER=$scratch/run/header.spice SIGNOFF_NETLIST=$scratch/run/cells.spice SIGNOFF_DIR=$scratch/run \
+    PDK_ROOT=$env(PDK_ROOT) MARGINS_CALLS=$scratch/calls.txt PATH=$scratch/bin:$env(PATH)]
+set code [catch {exec env {*}$environment tclsh $scratch/trace.tcl 2>@1} output]
+check "margins runs on the stand-in simulator" {$code == 0 && [regexp -line {^write_margin_mv = 272.461$} $output]} $output
+set entries [split [string trim [read_text $scratch/trace.txt]] \n]
+set calls [split [string trim [read_text $scratch/calls.txt]] \n]
+foreach call $calls {
+    lassign $call folder deck
+    lappend entries [list simulate [file normalize $folder]] [list simulate [file normalize $deck]]
+    foreach path [regexp -all -inline -line {^\.include\s+\S+$} [read_text $deck]] {
+        lappend entries [list include [file normalize [file join $folder [lindex $path 1]]]]
+    }
+}
+set run [file normalize $scratch/run]
+set allowed [dict create read [list $run $root/benches] write [list $run] simulate [list $run] include [list $run [file normalize $env(PDK_ROOT)]]]
+check "margins reads its drive table from its own run" {[list read $run/drive.txt] in $entries} $entries
+check "margins simulates two decks, both in its run folder" {[llength $calls] == 2 && [llength [outside $entries $allowed]] == 0} [outside $entries $allowed]
+check "a path outside the run folder is found" {[outside [list [list read $root/build/margins/drive.txt] [list write $run/drive.sp]] $allowed] eq [list [list read $root/build/margins/drive.txt]]}
+check "an include outside the run folder and the kit is found" {[llength [outside [list [list include $root/netlist/bitcell.sp]] $allowed]] == 1}
 
 # Summary table of the main job: a known table, then inputs that must fail
 puts "slice summary"
