@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts figures.tcl]
 
-set figures {read_snm_mv write_margin_mv write_time_ns self_writes}
+set figures {write_margin_mv write_time_ns self_writes}
 set recorded {P0 P1 WLEN WEN}
 
 proc fail {message} {
@@ -75,6 +75,41 @@ proc simplify {points tolerance} {
     return $kept
 }
 
+# Curves of the write deck's calibration run from one time to another: the common input and both halves' outputs
+proc ramp_curves {text from to} {
+    set lines [split [string trim $text] \n]
+    if {![regexp {^\s*time\s+v\(in\)\s+v\(outa\)\s+v\(outb\)\s*$} [lindex $lines 0]]} {
+        error "the butterfly curves begin with '[lindex $lines 0]', not time, the input and both outputs"
+    }
+    set input {}
+    set outa {}
+    set outb {}
+    set last -1
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != 4} { error "a butterfly line holds [llength $values] values: '$line'" }
+        foreach value $values {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} { error "a butterfly line holds '$value'" }
+        }
+        lassign $values time x a b
+        if {$time <= $last} { error "the butterfly's time does not rise at $time s" }
+        set last $time
+        if {$time < $from || $time > $to} { continue }
+        lappend input $x
+        lappend outa $a
+        lappend outb $b
+    }
+    if {[llength $input] < 10} { error "the butterfly has [llength $input] points between $from and $to s" }
+    return [list $input $outa $outb]
+}
+
+# Read static noise margin in mV, the smaller square of the butterfly
+proc read_margin {text from to} {
+    lassign [ramp_curves $text $from $to] input outa outb
+    set squares [largest_square $input $outa $outb]
+    return [expr {1000 * [lindex [dict get $squares [dict get $squares worse]] 0]}]
+}
+
 # Stop on any ngspice error, since every measure of these decks is needed
 proc check_output {output name} {
     if {[set line [ngspice_stop $output]] ne "" || [regexp -nocase -line {^error\M.*$} $output line]} {
@@ -82,30 +117,20 @@ proc check_output {output name} {
     }
 }
 
-# Take mismatch and the seed out of a header, for the drive deck
-proc nominal {header} {
-    if {![regsub -all -line {^\.param MC_MM_SWITCH=\S+$} $header ".param MC_MM_SWITCH=0" header]} {
-        error "the header sets no MC_MM_SWITCH"
-    }
-    regsub -all -line {^\.option seed=.*$} $header "" header
-    return $header
-}
-
 # Make a deck of a generated bench, whose leaf cells all come from signoff's netlist
-proc deck_text {bench {filter {}}} {
+proc deck_text {bench} {
     global root env
     set header [read_text $env(SIGNOFF_HEADER)]
-    if {$filter ne {}} { set header [$filter $header] }
     set text [read_text [file join $root benches $bench]]
     regsub -all -line {^\.include \.\./netlist/\S+$} $text "" text
     return [command_deck [string range $text 0 [expr {[string first \n $text] - 1}]] $header $text]
 }
 
-proc run_deck {name bench {filter {}}} {
+proc run_deck {name bench} {
     global env
     set path [file join $env(SIGNOFF_DIR) $name]
     set channel [open $path.sp w]
-    puts $channel [deck_text $bench $filter]
+    puts $channel [deck_text $bench]
     close $channel
     puts "margins: running $bench"
     if {[catch {exec sh -c "cd '$env(SIGNOFF_DIR)' && ngspice -b '$path.sp' > '$path.log' 2>&1"} message]} {
@@ -121,19 +146,22 @@ if {[info script] eq $argv0} {
         if {![info exists env($name)]} { fail "$name is not set; run under signoff" }
     }
 
-    # record the row driver's inputs in one write cycle, in this run's own folder
+    # record the row driver's inputs in one write cycle, with this sample's mismatch, in this run's own folder
     set table [file join $env(SIGNOFF_DIR) drive.txt]
     file delete $table
-    if {[catch {run_deck drive_deck margins_drive.sp nominal} output]} { fail $output }
+    if {[catch {run_deck drive_deck margins_drive.sp} output]} { fail $output }
     if {![file exists $table]} { fail "the drive deck wrote no drive.txt" }
     if {[catch {drive_sources [read_text $table] $recorded} sources]} { fail $sources }
     set channel [open [file join $env(SIGNOFF_DIR) drive.sp] w]
     puts $channel [join $sources \n]
     close $channel
 
-    # write both sides and take the butterfly
+    # write both sides, then square the butterfly of the calibration run
     if {[catch {run_deck write_deck margins_write.sp} output]} { fail $output }
     foreach line [regexp -all -inline -line {^side .*$} $output] { puts "margins: $line" }
-    if {[catch {parse_figures $output $figures} values]} { fail $values }
-    dict for {name value} $values { puts "$name = $value" }
+    if {[catch {parse_figures $output [list butterfly_from butterfly_to {*}$figures]} values]} { fail $values }
+    set curves [file join $env(SIGNOFF_DIR) butterfly.txt]
+    if {[catch {read_margin [read_text $curves] [dict get $values butterfly_from] [dict get $values butterfly_to]} snm]} { fail $snm }
+    puts "read_snm_mv = [format %.6g $snm]"
+    foreach name $figures { puts "$name = [dict get $values $name]" }
 }

@@ -57,7 +57,7 @@ proc pattern_measures {cycles critical width selected period} {
 }
 
 # Search the write margin of both sides of a cell, as ngspice control lines. Cell xcella starts at Q = 0 and is
-# written through its BL (parameter levela), cell xcellb starts at Q = 1 and is written through its BLB (levelb),
+# written through its BL (source vwritea), cell xcellb starts at Q = 1 and is written through its BLB (vwriteb),
 # each on its own row (wordlines wlba and wlbb) with the other bitline at 0. Each run steps the written bitlines
 # to VDD less V at the wordline edge, holds one access phase, releases the rows as the macro does and judges the
 # stored states at judge_at. The first run, with every bitline at 0, times the wordline edges and counts the
@@ -69,26 +69,27 @@ proc write_margin_search {steps judge_at stop phase {first_run {}}} {
     lappend lines "* keep the search state in the constants plot, which outlives each transient"
     lappend lines "setplot const" "let write_margin = 1e30" "let write_time = 0" "let self_writes = 0" "let wm_step = 0"
     foreach {side target} $sides {
-        foreach name {fall rise held full time margin low high middle level edge} { lappend lines "let wm_${name}_$side = 0" }
+        foreach name {fall rise held full time margin low high middle level start release end} { lappend lines "let wm_${name}_$side = 0" }
     }
 
-    lappend lines "" "* calibration: every bitline at 0"
-    lappend lines "alterparam levela=0" "alterparam levelb=0" "reset" "tran 1n $stop" {*}$first_run
+    lappend lines "" "* calibration: every bitline at 0, as the bench starts"
+    lappend lines "tran 1n $stop" {*}$first_run
     foreach {side target} $sides {
         lappend lines {*}[measure wl_fall "when v(wlb$side)=\$&half_vdd fall=1"]
         lappend lines {*}[measure wl_rise "when v(wlb$side)=\$&half_vdd rise=1"]
         lappend lines {*}[write_judge xcell$side wm_state $judge_at]
         lappend lines "let wm_fall_$side = wl_fall" "let wm_rise_$side = wl_rise" "let wm_held_$side = wm_state"
         lappend lines "if wm_held_$side * $target gt 0" "  let self_writes = self_writes + 1" "end"
-        lappend lines "let wm_edge_$side = wm_fall_$side" "alterparam tstep$side=\$&wm_edge_$side"
-        lappend lines "let wm_edge_$side = wm_rise_$side + 2e-9" "alterparam trel$side=\$&wm_edge_$side"
+        lappend lines "let wm_start_$side = wm_fall_$side + 1e-9" "let wm_release_$side = wm_rise_$side + 2e-9" "let wm_end_$side = wm_rise_$side + 3e-9"
     }
 
+    # Each level is set by replacing the written bitline's PWL, with no reset, because a reset parses and
+    # expands the whole deck again and took as long as the transient itself.
     lappend lines "" "* full write, timed from the wordline edge to the crossing of Q and QB"
-    foreach {side target} $sides { lappend lines "let wm_level_$side = vdd_level" "alterparam level$side=\$&wm_level_$side" }
+    foreach {side target} $sides { lappend lines "let wm_level_$side = vdd_level" {*}[write_level $side] }
     # A 2 ns step limit left 10 samples at tt and at ff_hot on the same side of every bisection step as 1 ns
     # and saves about 15% of the bench, while 5 ns moved the sigma. The calibration keeps 1 ns for its butterfly.
-    lappend lines "reset" "tran 1n $stop 0 2n"
+    lappend lines "tran 1n $stop 0 2n"
     foreach {side target} $sides {
         lappend lines {*}[write_judge xcell$side wm_state $judge_at]
         lappend lines "let wm_time_$side = $phase" "let wm_full_$side = wm_state" "if wm_full_$side * $target gt 0"
@@ -104,9 +105,9 @@ proc write_margin_search {steps judge_at stop phase {first_run {}}} {
     lappend lines "while wm_step lt $steps"
     foreach {side target} $sides {
         lappend lines "  let wm_middle_$side = (wm_low_$side + wm_high_$side) / 2" "  let wm_level_$side = vdd_level - wm_middle_$side"
-        lappend lines "  alterparam level$side=\$&wm_level_$side"
+        lappend lines {*}[lmap line [write_level $side] {string cat "  " $line}]
     }
-    lappend lines "  reset" "  tran 1n $stop 0 2n"
+    lappend lines "  tran 1n $stop 0 2n"
     foreach {side target} $sides {
         lappend lines {*}[lmap line [write_judge xcell$side wm_state $judge_at] {string cat "  " $line}]
         lappend lines "  if wm_state * $target gt 0" "    let wm_low_$side = wm_middle_$side" "  else" "    let wm_high_$side = wm_middle_$side" "  end"
@@ -121,108 +122,15 @@ proc write_margin_search {steps judge_at stop phase {first_run {}}} {
     return $lines
 }
 
+# Step the written bitline of one side to its level at the wordline edge and back to 0 after the wordline
+proc write_level {side} {
+    return [list "alter @vwrite$side\[pwl\] = \[ 0 0 \$&wm_fall_$side 0 \$&wm_start_$side \$&wm_level_$side \$&wm_release_$side \$&wm_level_$side \$&wm_end_$side 0 \]"]
+}
+
 # Stored state of a cell at one time, positive for Q = 1
 proc write_judge {cell name at} {
     set lines {}
     lappend lines {*}[measure ${name}_q "find v($cell.q) at=$at"] {*}[measure ${name}_qb "find v($cell.qb) at=$at"]
     lappend lines "let $name = ${name}_q - ${name}_qb"
     return $lines
-}
-
-# Read static noise margin from the butterfly of two cell halves, as ngspice control lines.
-# The halves share an input that ramps slowly between the times from and to, with the wordline on.
-proc butterfly_lines {from to} {
-    set text {* take both halves over the slow ramp of their common input
-let first = 0
-while time[first] lt $from
-  let first = first + 1
-end
-let last = length(time) - 1
-while time[last] gt $to
-  let last = last - 1
-end
-let x = v(in)[first,last]
-let ya = v(outa)[first,last]
-let yb = v(outb)[first,last]
-let n = length(x)
-let root = sqrt(2)
-
-* rotate the butterfly by 45 degrees; half B is mirrored about x = y
-let ua = (ya - x) / root
-let va = (ya + x) / root
-let ub = (x - yb) / root
-let vb = (x + yb) / root
-
-* diagonal between the curves at each point of half A; ua falls and ub rises along the sweep
-let gap = ua * 0
-let found = ua * 0
-let i = 0
-let j = n - 2
-while i < n
-  while j >= 0
-    if ub[j] <= ua[i]
-      break
-    end
-    let j = j - 1
-  end
-  if j < 0
-    break
-  end
-  if ua[i] <= ub[n - 1]
-    let k = j
-    if k > n - 2
-      let k = n - 2
-    end
-    let t = (ua[i] - ub[k]) / (ub[k + 1] - ub[k])
-    let gap[i] = va[i] - (vb[k] + t * (vb[k + 1] - vb[k]))
-    let found[i] = 1
-  end
-  let i = i + 1
-end
-
-* take the metastable crossing nearest x = y; the diagonal is positive in the upper lobe
-let middle = -1
-let i = 0
-while i < n - 1
-  if found[i] > 0 and found[i + 1] > 0 and gap[i] > 0 and gap[i + 1] <= 0
-    if middle < 0
-      let middle = i
-    else
-      if abs(ua[i]) < abs(ua[middle])
-        let middle = i
-      end
-    end
-  end
-  let i = i + 1
-end
-
-* largest square of each lobe
-let upper = 0
-let lower = 0
-if middle >= 0
-  let i = 0
-  while i < n
-    if found[i] > 0
-      if i <= middle and gap[i] > upper
-        let upper = gap[i]
-      end
-      if i > middle and -gap[i] > lower
-        let lower = -gap[i]
-      end
-    end
-    let i = i + 1
-  end
-end
-let lobe = upper
-if lower < upper
-  let lobe = lower
-end
-if lobe > 0
-  let read_snm = 1000 * lobe / root
-  echo "read_snm_mv = $&read_snm"
-else
-  echo "Error: the butterfly has no metastable crossing or lacks a lobe"
-end
-}
-    return [split [string map [list \$from $from \$to $to] $text] \n]
 }

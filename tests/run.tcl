@@ -181,13 +181,35 @@ check "flat stretches are dropped, edges kept" {[lindex $sources 0] eq "vp0 P0 0
 check "a short drive table fails" {[catch {drive_sources "time v(pl5)\n0 0.9" {P0}}]}
 check "a garbled drive value fails" {[catch {drive_sources "time v(pl5)\n0 0.9\n1e-9 nan\n2e-9 0.9" {P0}}]}
 check "a drive table with a missing column fails" {[catch {drive_sources $table {P0 P1 WLEN}}]}
+# Read margin from the calibration's curves: the curves' known butterfly, whose lobes are 0.4 and 0.5 V, one point
+# every 2 ns, behind points before the window that a square must not take
+set known [lrange [split [string trim [read_text $cases/curves_butterfly_known.txt]] \n] 1 end]
+proc ramp_text {lines {swap 0}} {
+    set text "time v(in) v(outa) v(outb)\n0 0.9 0 0.9\n1e-09 0.5 0.9 0.1\n"
+    set index 0
+    foreach line $lines {
+        lassign $line x a b
+        if {$swap} { lassign [list $b $a] a b }
+        append text "[expr {110e-9 + 2e-9 * $index}] $x $a $b\n"
+        incr index
+    }
+    return $text
+}
+set to [expr {110e-9 + 2e-9 * ([llength $known] - 1)}]
+set margin [read_margin [ramp_text $known] 110e-9 $to]
+check "read margin is the smaller lobe of the ramp's butterfly" {abs($margin - 400) < 6} $margin
+set margin [read_margin [ramp_text $known 1] 110e-9 $to]
+check "read margin is the smaller lobe with the halves swapped" {abs($margin - 400) < 6} $margin
+check "points before the window are left out" {[catch {read_margin [ramp_text $known] 0 $to}]}
+check "a ramp with too few points fails" {[catch {read_margin [ramp_text $known] 110e-9 120e-9}]}
+check "a garbled curve value fails" {[catch {read_margin [regsub {\n(1\.1e-0?7 \S+ \S+) \S+\n} [ramp_text $known] "\n\\1 nan\n"] 110e-9 $to]}]}
+check "a curve line with a missing value fails" {[catch {read_margin [regsub {\n(1\.1e-0?7 \S+ \S+) \S+\n} [ramp_text $known] "\n\\1\n"] 110e-9 $to]}]}
+check "curves without their header fail" {[catch {read_margin [join [lrange [split [ramp_text $known] \n] 1 end] \n] 110e-9 $to]}]}
+check "a time that does not rise fails" {[catch {read_margin [string map {"\n1e-09 " "\n0 "} [ramp_text $known]] 110e-9 $to]}]}
 check "an ngspice error fails the margins run" {[catch {check_output "Error: measure wl_fall found nothing" write}]}
 check "an aborted transient fails the margins run" {[catch {check_output "doAnalyses: TRAN:  Timestep too small" write}]}
 check "a clean ngspice output passes" {![catch {check_output "side a: margin 400 mV" write}]}
 set header "* tt vdd=0.9 sample 3\n.param MC_MM_SWITCH=1\n.option seed=3\n.temp 25\n.param vdd=0.9"
-set plain [nominal $header]
-check "the drive header loses mismatch and seed" {[regexp -line {^\.param MC_MM_SWITCH=0$} $plain] && ![regexp {seed} $plain] && [regexp -line {^\.param vdd=0.9$} $plain]} $plain
-check "a header without the mismatch switch fails" {[catch {nominal ".temp 25"}]}
 
 # Margins runner: every file that it opens, writes or simulates lies in its own run folder, the project's
 # benches and scripts, or the kit, which a stand-in simulator and a trace of the script's file commands show
@@ -242,7 +264,8 @@ close $channel
 set environment [list SIGNOFF_HEADER=$scratch/run/header.spice SIGNOFF_NETLIST=$scratch/run/cells.spice SIGNOFF_DIR=$scratch/run \
     PDK_ROOT=$env(PDK_ROOT) MARGINS_CALLS=$scratch/calls.txt PATH=$scratch/bin:$env(PATH)]
 set code [catch {exec env {*}$environment tclsh $scratch/trace.tcl 2>@1} output]
-check "margins runs on the stand-in simulator" {$code == 0 && [regexp -line {^write_margin_mv = 272.461$} $output]} $output
+check "margins runs on the stand-in simulator" {$code == 0 && [regexp -line {^write_margin_mv = 274.219$} $output]} $output
+check "margins squares the stand-in's butterfly" {[regexp -line {^read_snm_mv = (\S+)$} $output -> value] && abs($value - 400) < 6} $output
 set entries [split [string trim [read_text $scratch/trace.txt]] \n]
 set calls [split [string trim [read_text $scratch/calls.txt]] \n]
 foreach call $calls {
