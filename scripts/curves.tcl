@@ -375,8 +375,9 @@ proc histogram_plot {name values label run {resolution {}}} {
         set offset 0
         set note "bins of [format %g $width] mV"
     } else {
+        # the bench prints the middle of its last interval, so each bin spans exactly one interval
         set width $resolution
-        set offset [expr {$width / 2.0}]
+        set offset 0
         set note "one bin a bisection level ([format %.2f $width] mV)"
     }
     set lines {}

@@ -62,7 +62,7 @@ proc pattern_measures {cycles critical width selected period} {
 # to VDD less V at the wordline edge, holds one access phase, releases the rows as the macro does and judges the
 # stored states at judge_at. The first run, with every bitline at 0, times the wordline edges and counts the
 # cells that write themselves; a full write times the flips; then V is bisected on both sides at once between
-# 0 (writes) and VDD (holds). The worse side is the margin.
+# 0 (writes) and VDD (holds). The worse side's middle of its last interval is the margin.
 proc write_margin_search {steps judge_at stop phase {first_run {}}} {
     set sides {a 1 b -1}
     set lines {}
@@ -114,8 +114,9 @@ proc write_margin_search {steps judge_at stop phase {first_run {}}} {
     }
     lappend lines "  let wm_step = wm_step + 1" "end"
 
+    lappend lines "" "* the margin lies within the last interval, so take its middle"
     foreach {side target} $sides {
-        lappend lines "let wm_margin_$side = 1000 * wm_low_$side" "if wm_margin_$side lt write_margin" "  let write_margin = wm_margin_$side" "end"
+        lappend lines "let wm_margin_$side = 500 * (wm_low_$side + wm_high_$side)" "if wm_margin_$side lt write_margin" "  let write_margin = wm_margin_$side" "end"
         lappend lines "echo \"side $side: margin \$&wm_margin_$side mV, flip \$&wm_time_$side s, state with bitlines at 0 \$&wm_held_$side V\""
     }
     lappend lines "" "let write_margin_mv = write_margin" "let write_time_ns = write_time * 1e9"

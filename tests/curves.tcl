@@ -71,7 +71,7 @@ check "a row that signoff did not table fails" {[catch {tabled_value [read_value
 check "histogram counts each bin and keeps empty ones" {[histogram {1 2 2 7 9} 5] eq {0 3 5 2}}
 check "histogram centres bins on levels with an offset" {[histogram {0 7 7 14} 7 3.5] eq {-3.5 1 3.5 2 10.5 1}}
 check "bin width is 1, 2 or 5 a decade, at most the sigma" {[bin_width 7.93] == 5 && [bin_width 0.9] == 0.5 && [bin_width 12] == 10 && [bin_width 2] == 2}
-check "write margin resolves VDD over 2 to the bisection steps" {[write_resolution [read_text $root/benches/margins_write.sp] 0.9] == 900.0 / 128}
+check "write margin resolves VDD over 2 to the bisection steps" {[write_resolution [read_text $root/benches/margins_write.sp] 0.9] == 900.0 / 256}
 check "a bench with no bisection loop fails" {[catch {write_resolution "tran 1n 720n" 0.9}]}
 
 # Record of the sweeps and the conditions of the captions

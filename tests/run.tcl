@@ -165,7 +165,7 @@ proc side_margin {output side} {
 foreach {case threshold_a threshold_b worse} {b_worse 0.3 0.5 b a_worse 0.5 0.3 a} {
     set output [run_search search_$case $threshold_a $threshold_b]
     set margin [figure $output write_margin_mv]
-    check "write margin is the worse side within one step ($case)" {[string is double -strict $margin] && $margin <= 400.5 && $margin > 396} "write_margin_mv = $margin"
+    check "write margin is the worse side within half a step ($case)" {[string is double -strict $margin] && abs($margin - 400) <= 900.0 / 512} "write_margin_mv = $margin"
     check "the worse side is side $worse ($case)" {abs([side_margin $output $worse] - $margin) < 1e-6 && [side_margin $output [expr {$worse eq "a" ? "b" : "a"}]] > 596}
     check "no stand-in writes itself ($case)" {[figure $output self_writes] == 0}
 }
