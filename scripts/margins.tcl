@@ -142,6 +142,8 @@ proc run_deck {name bench} {
 }
 
 if {[info script] eq $argv0} {
+    set mode [lindex $argv 0]
+    if {[llength $argv] > 1 || $mode ni {"" fighting}} { fail "usage: tclsh scripts/margins.tcl ?fighting?" }
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
         if {![info exists env($name)]} { fail "$name is not set; run under signoff" }
     }
@@ -155,6 +157,14 @@ if {[info script] eq $argv0} {
     set channel [open [file join $env(SIGNOFF_DIR) drive.sp] w]
     puts $channel [join $sources \n]
     close $channel
+
+    # write every cell of both rows against its old data
+    if {$mode eq "fighting"} {
+        if {[catch {run_deck fight_deck margins_fight.sp} output]} { fail $output }
+        if {[catch {parse_figures $output {unflipped lift_mv}} values]} { fail $values }
+        dict for {name value} $values { puts "$name = $value" }
+        exit 0
+    }
 
     # write both sides, then square the butterfly of the calibration run
     if {[catch {run_deck write_deck margins_write.sp} output]} { fail $output }

@@ -135,3 +135,43 @@ proc write_judge {cell name at} {
     lappend lines "let $name = ${name}_q - ${name}_qb"
     return $lines
 }
+
+# Write every cell of rows a and b against its old data, as ngspice control lines. Row a's cells xcella0 and on
+# start at Q = 0 and are written through vwritea, row b's at Q = 1 through vwriteb. A first run with every bitline
+# at 0 times each row's wordline, then the written bitlines step to 50 mV short of VDD at the wordline edge, and
+# the cells that kept their old data at judge_at are counted. The lift is the higher VSSR of both rows while the
+# wordline is on.
+proc fighting_measures {cells judge_at stop} {
+    set lines {}
+    lappend lines "* keep the edges in the constants plot, which outlives each transient"
+    lappend lines "setplot const" "let vdd_level = 0" "let half_vdd = 0" "let level = 0"
+    foreach side {a b} { foreach name {fall rise start release end} { lappend lines "let ${name}_$side = 0" } }
+    lappend lines "op" "let vdd_level = v(vdd_rail)" "let half_vdd = vdd_level / 2"
+    lappend lines "" "* wordline edges of each row with every bitline at 0" "tran 1n $stop"
+    foreach side {a b} {
+        lappend lines {*}[measure wl_fall "when v(wlb$side)=\$&half_vdd fall=1"] {*}[measure wl_rise "when v(wlb$side)=\$&half_vdd rise=1"]
+        lappend lines "let fall_$side = wl_fall" "let rise_$side = wl_rise"
+        lappend lines "let start_$side = fall_$side + 1e-9" "let release_$side = rise_$side + 2e-9" "let end_$side = rise_$side + 3e-9"
+    }
+    lappend lines "" "* step every written bitline to 50 mV short of VDD, the least write margin that the rows accept"
+    lappend lines "let level = vdd_level - 0.05"
+    foreach side {a b} {
+        lappend lines "alter @vwrite$side\[pwl\] = \[ 0 0 \$&fall_$side 0 \$&start_$side \$&level \$&release_$side \$&level \$&end_$side 0 \]"
+    }
+    lappend lines "tran 1n $stop 0 2n"
+    lappend lines "" "* count the cells that kept their old data, and take the higher VSSR of both rows while the wordline is on"
+    lappend lines "let unflipped = 0"
+    foreach {side target} {a 1 b -1} {
+        for {set c 0} {$c < $cells} {incr c} {
+            lappend lines {*}[write_judge xcell$side$c state $judge_at]
+            lappend lines "if state * $target le 0" "  let unflipped = unflipped + 1" "end"
+        }
+    }
+    lappend lines "let lift = 0"
+    foreach side {a b} {
+        lappend lines {*}[measure peak_$side "max v(vssr$side) from=\$&fall_$side to=\$&rise_$side"]
+        lappend lines "if peak_$side gt lift" "  let lift = peak_$side" "end"
+    }
+    lappend lines "let lift_mv = lift * 1000"
+    return $lines
+}

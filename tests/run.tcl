@@ -172,6 +172,41 @@ foreach {case threshold_a threshold_b worse} {b_worse 0.3 0.5 b a_worse 0.5 0.3 
 set output [run_search search_drift 0.3 0.5 0.2]
 check "a cell that writes itself is counted" {[figure $output self_writes] == 1} "self_writes = [figure $output self_writes]"
 
+# Fighting row on stand-in cells with inner nodes, some of which need more than the written level; the cell
+# grounds peak at set levels inside the wordline window and higher outside it
+puts "fighting row"
+proc run_fighting {name peak_a peak_b {stuck {a3 a9 b12}} {wordline_b 0}} {
+    set lines [list "fighting row test" "vvdd vdd_rail 0 0.9"]
+    lappend lines ".subckt standin bl blb wlb threshold=0.3 start=0"
+    lappend lines "bmove 0 q i = 10u * (v(wlb) < 0.45) * (0.5 * (1 + tanh((v(bl) - threshold) / 0.0002)) - 0.5 * (1 + tanh((v(blb) - threshold) / 0.0002))) * (v(q) < 0.9 || v(bl) < v(blb)) * (v(q) > 0 || v(bl) > v(blb))"
+    lappend lines "cq q 0 1p" "bqb qb 0 v = 0.9 - v(q)" ".ic v(q)={start}" ".ends standin"
+    lappend lines "vwla wlba 0 pwl(0 0.9 59n 0.9 61n 0 549n 0 551n 0.9)"
+    lappend lines [expr {$wordline_b ? "vwlb wlbb 0 0.9" : "vwlb wlbb 0 pwl(0 0.9 69n 0.9 71n 0 539n 0 541n 0.9)"}]
+    lappend lines "vvssra vssra 0 pwl(0 0.8 20n 0.8 21n 0 100n 0 200n $peak_a 300n 0 600n 0 601n 0.8)"
+    lappend lines "vvssrb vssrb 0 pwl(0 0.8 20n 0.8 21n 0 150n 0 250n $peak_b 350n 0 600n 0 601n 0.8)"
+    foreach {side written other start} {a bl blb 0 b blb bl 0.9} {
+        lappend lines "vwrite$side drive$side 0 pwl(0 0 1n 0)"
+        for {set c 0} {$c < 16} {incr c} {
+            set threshold [expr {"$side$c" in $stuck ? 0.87 : 0.3}]
+            lappend lines "r$written$side$c drive$side $written$side$c 1" "v$other$side$c $other$side$c 0 0"
+            lappend lines "xcell$side$c bl$side$c blb$side$c wlb$side standin threshold=$threshold start=$start"
+        }
+    }
+    lappend lines ".control" {*}[fighting_measures 16 700n 701n]
+    lappend lines {echo "unflipped = $&unflipped"} {echo "lift_mv = $&lift_mv"} ".endc" ".end"
+    return [simulate $name $lines]
+}
+# two cells of row a and one of row b need more than 0.85 V; then row b's ground peaks higher
+foreach {case peak_a peak_b} {a_higher 0.3 0.2 b_higher 0.2 0.3} {
+    set output [run_fighting fighting_$case $peak_a $peak_b]
+    check "fighting row counts the cells that kept their data ($case)" {[figure $output unflipped] == 3} "unflipped = [figure $output unflipped]"
+    check "fighting row takes the higher ground inside the wordline ($case)" {abs([figure $output lift_mv] - 300) < 1} "lift_mv = [figure $output lift_mv]"
+}
+set output [run_fighting fighting_all 0.3 0.2 {}]
+check "a fighting row that writes leaves none unflipped" {[figure $output unflipped] == 0} "unflipped = [figure $output unflipped]"
+set output [run_fighting fighting_no_wordline 0.3 0.2 {} 1]
+check "a wordline that never falls voids the fighting row" {[regexp -line {^Error: measure wl_fall found nothing} $output]} $output
+
 # Margins runner: the drive table of the row driver's inputs, and inputs that must fail
 source $root/scripts/margins.tcl
 set table "time v(pl5) v(ph2)\n0 0.9 0\n1e-9 0.9 0\n2e-9 0.9 0.45\n3e-9 0.9 0.9\n4e-9 0.9 0.9"
@@ -257,28 +292,34 @@ proc file {command args} {
     traced_file $command {*}$args
 }
 set argv0 @script@
-set argv {}
 source @script@
 }]
 close $channel
 set environment [list SIGNOFF_HEADER=$scratch/run/header.spice SIGNOFF_NETLIST=$scratch/run/cells.spice SIGNOFF_DIR=$scratch/run \
     PDK_ROOT=$env(PDK_ROOT) MARGINS_CALLS=$scratch/calls.txt PATH=$scratch/bin:$env(PATH)]
-set code [catch {exec env {*}$environment tclsh $scratch/trace.tcl 2>@1} output]
-check "margins runs on the stand-in simulator" {$code == 0 && [regexp -line {^write_margin_mv = 274.219$} $output]} $output
-check "margins squares the stand-in's butterfly" {[regexp -line {^read_snm_mv = (\S+)$} $output -> value] && abs($value - 400) < 6} $output
-set entries [split [string trim [read_text $scratch/trace.txt]] \n]
-set calls [split [string trim [read_text $scratch/calls.txt]] \n]
-foreach call $calls {
-    lassign $call folder deck
-    lappend entries [list simulate [file normalize $folder]] [list simulate [file normalize $deck]]
-    foreach path [regexp -all -inline -line {^\.include\s+\S+$} [read_text $deck]] {
-        lappend entries [list include [file normalize [file join $folder [lindex $path 1]]]]
-    }
-}
 set run [file normalize $scratch/run]
 set allowed [dict create read [list $run $root/benches] write [list $run] simulate [list $run] include [list $run [file normalize $env(PDK_ROOT)]]]
-check "margins reads its drive table from its own run" {[list read $run/drive.txt] in $entries} $entries
-check "margins simulates two decks, both in its run folder" {[llength $calls] == 2 && [llength [outside $entries $allowed]] == 0} [outside $entries $allowed]
+foreach mode {margins fighting} figure {write_margin_mv unflipped} value {274.219 0} {
+    file delete $scratch/calls.txt
+    set code [catch {exec env {*}$environment tclsh $scratch/trace.tcl {*}[lrange $mode [expr {$mode eq "margins"}] end] 2>@1} output]
+    check "$mode runs on the stand-in simulator" {$code == 0 && [regexp -line "^$figure = $value\$" $output]} $output
+    if {$mode eq "margins"} {
+        check "margins squares the stand-in's butterfly" {[regexp -line {^read_snm_mv = (\S+)$} $output -> snm] && abs($snm - 400) < 6} $output
+    }
+    set entries [split [string trim [read_text $scratch/trace.txt]] \n]
+    set calls [split [string trim [read_text $scratch/calls.txt]] \n]
+    foreach call $calls {
+        lassign $call folder deck
+        lappend entries [list simulate [file normalize $folder]] [list simulate [file normalize $deck]]
+        foreach path [regexp -all -inline -line {^\.include\s+\S+$} [read_text $deck]] {
+            lappend entries [list include [file normalize [file join $folder [lindex $path 1]]]]
+        }
+    }
+    check "$mode reads its drive table from its own run" {[list read $run/drive.txt] in $entries} $entries
+    check "$mode simulates two decks, both in its run folder" {[llength $calls] == 2 && [llength [outside $entries $allowed]] == 0} [outside $entries $allowed]
+}
+set code [catch {exec env {*}$environment tclsh $root/scripts/margins.tcl reading 2>@1} output]
+check "margins refuses an unknown mode" {$code != 0 && [regexp {usage} $output]} $output
 check "a path outside the run folder is found" {[outside [list [list read $root/build/margins/drive.txt] [list write $run/drive.sp]] $allowed] eq [list [list read $root/build/margins/drive.txt]]}
 check "an include outside the run folder and the kit is found" {[llength [outside [list [list include $root/netlist/bitcell.sp]] $allowed]] == 1}
 

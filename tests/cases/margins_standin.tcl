@@ -36,6 +36,9 @@ switch -- [lindex [split $text \n] 0] {
         puts "side b: margin 281.25 mV, flip 1.6e-09 s, state with bitlines at 0 0.9 V"
         puts "write_margin_mv = 274.219\nwrite_time_ns = 1.6\nself_writes = 0"
     }
+    "pasnwell margins fighting row" {
+        puts "unflipped = 0\nlift_mv = 100.617"
+    }
     default {
         puts "Error: unknown deck"
         exit 1
