@@ -153,6 +153,70 @@ proc transfer_curves {text} {
     return [list $input $outa $outb]
 }
 
+# Largest square in each lobe of the butterfly of curve A (x, ya) and curve B mirrored about x = y (yb, x).
+# Returns a dict with upper and lower, each {side x0 y0} with (x0, y0) the lower left corner, and the worse lobe.
+proc largest_square {x ya yb} {
+    set root2 [expr {sqrt(2)}]
+
+    # rotate by 45 degrees; u runs across the diagonal and falls along A, v runs along it
+    set ua {}
+    set ub {}
+    set vb {}
+    foreach xi $x a $ya b $yb {
+        lappend ua [expr {($a - $xi) / $root2}]
+        lappend ub [expr {($xi - $b) / $root2}]
+        lappend vb [expr {($xi + $b) / $root2}]
+    }
+    set count [llength $x]
+    for {set j 1} {$j < $count} {incr j} {
+        if {[lindex $ub $j] <= [lindex $ub [expr {$j - 1}]]} { error "curve B does not fall at [lindex $x $j] V" }
+    }
+
+    # diagonal from B to A at each point of A within the span of B, and the corners on B
+    set gaps {}
+    foreach xi $x a $ya u $ua {
+        if {$u < [lindex $ub 0] || $u > [lindex $ub end]} {
+            lappend gaps {}
+            continue
+        }
+        set low 0
+        set high [expr {$count - 1}]
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            if {[lindex $ub $middle] <= $u} { set low $middle } else { set high $middle }
+        }
+        set u0 [lindex $ub $low]
+        set u1 [lindex $ub $high]
+        set share [expr {$u1 > $u0 ? ($u - $u0) / ($u1 - $u0) : 0}]
+        set bx [expr {[lindex $yb $low] + $share * ([lindex $yb $high] - [lindex $yb $low])}]
+        set by [expr {[lindex $x $low] + $share * ([lindex $x $high] - [lindex $x $low])}]
+        lappend gaps [list [expr {$xi - $bx}] $xi $a $bx $by]
+    }
+
+    # take the metastable crossing nearest x = y; the gap is positive in the upper lobe
+    set middle -1
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set this [lindex $gaps $i 0]
+        set next [lindex $gaps [expr {$i + 1}] 0]
+        if {$this eq "" || $next eq "" || $this <= 0 || $next > 0} { continue }
+        if {$middle < 0 || abs([lindex $ua $i]) < abs([lindex $ua $middle])} { set middle $i }
+    }
+    if {$middle < 0} { error "the butterfly has no metastable crossing" }
+
+    # largest square of each lobe
+    set upper {0 0 0}
+    set lower {0 0 0}
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $gaps $i] eq ""} { continue }
+        lassign [lindex $gaps $i] side ax ay bx by
+        if {$i <= $middle && $side > [lindex $upper 0]} { set upper [list $side $bx $by] }
+        if {$i > $middle && -$side > [lindex $lower 0]} { set lower [list [expr {-$side}] $ax $ay] }
+    }
+    if {[lindex $upper 0] <= 0 || [lindex $lower 0] <= 0} { error "the butterfly lacks a lobe" }
+    set worse [expr {[lindex $lower 0] < [lindex $upper 0] ? "lower" : "upper"}]
+    return [dict create upper $upper lower $lower worse $worse]
+}
+
 # Curves of the butterfly deck and their squares, with V(Q) on x and V(QB) on y: the right half's curve is
 # (input, outb) and the left half's (outa, input)
 proc butterfly {text} {

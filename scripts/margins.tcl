@@ -103,11 +103,61 @@ proc ramp_curves {text from to} {
     return [list $input $outa $outb]
 }
 
-# Read static noise margin in mV, the smaller square of the butterfly
+# Read static noise margin in mV from the curves of a slow ramp. Curve B's points need not all rise across the
+# diagonal, since a short time step near a breakpoint can leave an output wiggle larger than the input's step, so
+# each point of A is matched on B by a scan from B's far end that only moves back.
+proc ramp_square {x ya yb} {
+    set count [llength $x]
+    set root [expr {sqrt(2)}]
+
+    # rotate the butterfly by 45 degrees; half B is mirrored about x = y
+    foreach xi $x a $ya b $yb {
+        lappend ua [expr {($a - $xi) / $root}]
+        lappend va [expr {($a + $xi) / $root}]
+        lappend ub [expr {($xi - $b) / $root}]
+        lappend vb [expr {($xi + $b) / $root}]
+    }
+
+    # diagonal between the curves at each point of A; ua falls and ub rises along the ramp
+    set gaps [lrepeat $count {}]
+    set j [expr {$count - 2}]
+    for {set i 0} {$i < $count} {incr i} {
+        set u [lindex $ua $i]
+        while {$j >= 0 && [lindex $ub $j] > $u} { incr j -1 }
+        if {$j < 0} { break }
+        if {$u > [lindex $ub end]} { continue }
+        set k [expr {min($j, $count - 2)}]
+        set share [expr {($u - [lindex $ub $k]) / ([lindex $ub $k+1] - [lindex $ub $k])}]
+        lset gaps $i [expr {[lindex $va $i] - ([lindex $vb $k] + $share * ([lindex $vb $k+1] - [lindex $vb $k]))}]
+    }
+
+    # take the metastable crossing nearest x = y; the diagonal is positive in the upper lobe
+    set middle -1
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set this [lindex $gaps $i]
+        set next [lindex $gaps $i+1]
+        if {$this eq "" || $next eq "" || $this <= 0 || $next > 0} { continue }
+        if {$middle < 0 || abs([lindex $ua $i]) < abs([lindex $ua $middle])} { set middle $i }
+    }
+    if {$middle < 0} { error "the butterfly has no metastable crossing" }
+
+    # largest square of each lobe
+    set upper 0
+    set lower 0
+    for {set i 0} {$i < $count} {incr i} {
+        set gap [lindex $gaps $i]
+        if {$gap eq ""} { continue }
+        if {$i <= $middle && $gap > $upper} { set upper $gap }
+        if {$i > $middle && -$gap > $lower} { set lower [expr {-$gap}] }
+    }
+    if {$upper <= 0 || $lower <= 0} { error "the butterfly lacks a lobe" }
+    return [expr {1000 * min($upper, $lower) / $root}]
+}
+
+# Read static noise margin in mV, from the calibration's curves between two times
 proc read_margin {text from to} {
     lassign [ramp_curves $text $from $to] input outa outb
-    set squares [largest_square $input $outa $outb]
-    return [expr {1000 * [lindex [dict get $squares [dict get $squares worse]] 0]}]
+    return [ramp_square $input $outa $outb]
 }
 
 # Stop on any ngspice error, since every measure of these decks is needed

@@ -219,13 +219,16 @@ check "a drive table with a missing column fails" {[catch {drive_sources $table 
 # Read margin from the calibration's curves: the curves' known butterfly, whose lobes are 0.4 and 0.5 V, one point
 # every 2 ns, behind points before the window that a square must not take
 set known [lrange [split [string trim [read_text $cases/curves_butterfly_known.txt]] \n] 1 end]
-proc ramp_text {lines {swap 0}} {
+proc ramp_text {lines {swap 0} {wiggle 0}} {
     set text "time v(in) v(outa) v(outb)\n0 0.9 0 0.9\n1e-09 0.5 0.9 0.1\n"
     set index 0
     foreach line $lines {
         lassign $line x a b
         if {$swap} { lassign [list $b $a] a b }
-        append text "[expr {110e-9 + 2e-9 * $index}] $x $a $b\n"
+        set time [expr {110e-9 + 2e-9 * $index}]
+        append text "$time $x $a $b\n"
+        # a short step just past the crossing of B, in which B rises by more than the input does
+        if {$wiggle && $index == 120} { append text "[expr {$time + 1e-12}] [expr {$x + 1e-6}] $a [expr {$b + 0.002}]\n" }
         incr index
     }
     return $text
@@ -235,6 +238,8 @@ set margin [read_margin [ramp_text $known] 110e-9 $to]
 check "read margin is the smaller lobe of the ramp's butterfly" {abs($margin - 400) < 6} $margin
 set margin [read_margin [ramp_text $known 1] 110e-9 $to]
 check "read margin is the smaller lobe with the halves swapped" {abs($margin - 400) < 6} $margin
+set margin [read_margin [ramp_text $known 0 1] 110e-9 $to]
+check "read margin takes a curve B that steps back" {abs($margin - 400) < 6} $margin
 check "points before the window are left out" {[catch {read_margin [ramp_text $known] 0 $to}]}
 check "a ramp with too few points fails" {[catch {read_margin [ramp_text $known] 110e-9 120e-9}]}
 check "a garbled curve value fails" {[catch {read_margin [regsub {\n(1\.1e-0?7 \S+ \S+) \S+\n} [ramp_text $known] "\n\\1 nan\n"] 110e-9 $to]}]}
