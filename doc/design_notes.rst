@@ -385,6 +385,16 @@ Sense trip by corner
 
 The DC trip of the skewed inverter is 350 mV at tt, 369 mV at ``ss_cold``, 416 mV at ``fs_cold``, 288 mV at ``sf_hot`` and 421 mV at ``ff_hot`` (sense bench in CI). The lowest hot trip is at ``sf_hot``, and the lowest of all at kit ``sf`` 0 C (274 mV, crossing run). The plan had expected the lowest trip at the corner it called ``fs_cold``, which in this kit is slow NMOS.
 
+Loads from the extracted array
+------------------------------
+
+The slice and the column read load each of the 14 unpopulated columns with a capacitor ``cbl_rest`` on each bitline, and the critical row with the wire of its 7 other tiles. They were estimates of 152 fF, and of 12.6 fF, 35 fF and 12.6 fF on WLB, NW and VSSR (design review R23). ``benches/loads.sp`` ramps one bitline of the extracted 64-row column from 0 to VDD with every wordline off, the wells at VNW and the cells holding checkerboard, and takes the charge. It gave 138 fF at tt, 140 fF at ``ss_cold`` and 134 fF at ``ff_hot`` (``signoff sim signoff/loads.toml loads`` at commit c9ab43f, not run by CI), and ``cbl_rest`` is now 138 fF. The wire of one tile's row, summed from the capacitors of the extracted tile (``signoff extract signoff/array_tile.toml`` at the same commit), is 2.97 fF on WLB, 9.29 fF on NW and 4.06 fF on VSSR, so the 7 other tiles now carry 20.8 fF, 65 fF and 28.4 fF.
+
+Read energy by supply
+---------------------
+
+The slice now prints the read energy of each supply beside the total. With the control block started from VCCD and the loads above, its first run at tt (the tree of commit 55f3276, trapezoidal rule) gave 3.486 pJ: 2.550 pJ from VDD, 0.478 pJ from VCCD and 0.458 pJ from VNW. The same run with its window moved 10 ns earlier gave 0.547 pJ from VCCD, and the charge of four sub-windows did not add up to that of the whole window. The trapezoidal rule rings on the currents of the supply sources, as it does in the leakage benches, and the ringing at the edges of the window set about 0.07 pJ of the figure. With gear the windows agree to five digits, and the same run gave 3.255 pJ: 2.543 pJ from VDD, 0.278 pJ from VCCD and 0.434 pJ from VNW (scratch copies of the run at tt, VDD 0.9 V). The slice therefore integrates with gear. It moved the access at tt from 19.42 to 19.16 ns and the wrong bitline from 21.8 to 21.4 mV. The first cut's 3.46 pJ, taken with the trapezoidal rule and the old loads, carried the same error.
+
 Length of the slice run
 -----------------------
 
@@ -630,6 +640,10 @@ Three attempts were made at the datasheet's order, each run with the power-up be
      - scratch copy of the bench; the wordlines stay down, and the bitlines are lifted through the junctions of the access drains instead
 
 The second attempt removes the crowbar current from VNW into the unpowered VDD rail, so it stays. The bound is still missed, because every floating node of the VDD domain that the rising wells reach through a capacitance is lifted until a junction to the unpowered VDD rail conducts. A fix needs a signal in the VNW domain that tells VDD is absent and clamps every wordline and bitline while it is, or a datasheet that ramps VNW with VDD rather than before it. The row ``powerup_forward_bias`` stays in ``signoff/pending`` with its best figure, 0.806 V at ``ss_cold``, the worst of its three corners in the CI run of commit cee9176, where ``tt`` gave 0.694 V as in the second attempt.
+
+The shared driver of the bench's held rows carried the coupling of 61 rows (244 access gates of the column pair), about 7.6 times a macro driver's 32 gates, and the worst junction was the p+ drain of that driver's output PMOS (design review R26). The bench now places 8 copies of the shared row's driver and level shifter in parallel, so that each carries the gates, footers and well switches of about 8 held rows, as a driver of the macro carries those of its own row, and the VNW current of the shared shifters is scaled by 61/8. The bench's own rows still carry only the 4 access gates of the column pair on their wordlines, with their other 14 cells as a capacitor to ground, so their coupling from the well is lower than in the macro. The junctions are now checked by loops over the node pairs in the deck, grouped by the cathode, which cut the deck from 9,300 to about 820 lines. The deck prints every junction's largest forward bias and the peak and charge of the junction current of every device outside the extracted tile (BSIM4's ``ibd`` and ``ibs``), and ``scripts/powerup_junctions.tcl`` picks the worst junction and sums its devices' currents, using the table ``benches/powerup_junctions.txt`` that the generator writes beside the deck. The devices of the extracted tile are renamed by the extraction and have no current probe, so a junction inside the tile is printed by its voltage only. The current is the sum of the devices' peaks, an upper bound of the peak of their sum.
+
+With these changes ``signoff sim`` of the power-up bench (commit 18053a0) gave, in the datasheet's order, 0.626 V at tt, 0.724 V at ``ss_cold`` and 0.448 V at ``ff_hot``, each at the shared wordline WLBH to VDD, where the 8 drivers' drains carried a peak of 0.52 uA, 1.75 uA and 0.09 uA and a charge of 5.3 fC, 13.8 fC and 1.8 fC over the ramp. In the reversed order the worst junction is a row well inside the tile against the VNW switch's well, at 0.609 V (tt), 0.586 V (``ss_cold``) and 0.748 V (``ff_hot``). Each run took about 40 s. The row ``powerup_forward_bias`` stays in ``signoff/pending``.
 
 The parked-clock bench (``benches/parked_clock.sp``) writes 0x5555 to row 21 over an inverse background, reads it, and stops CLK low in a second read with the wordline on. At ``ff_hot`` with VDD at 1.1 V, Q held through the 22 us run (``t_hold_us`` = 22, the run's end). Before the sense keeper, the wrong bitline peaked at 359 mV against the 421 mV trip of the sense bench, held there only by the selected cell's own access device, one PMOS threshold above its 0 node. With the keeper it stays at 30 mV (one ``signoff sim`` run of 36 s). Only ``ff_hot``, where the held cells leak most, is run.
 

@@ -57,38 +57,39 @@ proc pattern_measures {cycles critical width selected period} {
 }
 
 # Search the write margin of both sides of a cell, as ngspice control lines. Cell xcella starts at Q = 0 and is
-# written through its BL (parameter levela), cell xcellb starts at Q = 1 and is written through its BLB (levelb),
+# written through its BL (source vwritea), cell xcellb starts at Q = 1 and is written through its BLB (vwriteb),
 # each on its own row (wordlines wlba and wlbb) with the other bitline at 0. Each run steps the written bitlines
 # to VDD less V at the wordline edge, holds one access phase, releases the rows as the macro does and judges the
 # stored states at judge_at. The first run, with every bitline at 0, times the wordline edges and counts the
 # cells that write themselves; a full write times the flips; then V is bisected on both sides at once between
-# 0 (writes) and VDD (holds). The worse side is the margin.
+# 0 (writes) and VDD (holds). The worse side's middle of its last interval is the margin.
 proc write_margin_search {steps judge_at stop phase {first_run {}}} {
     set sides {a 1 b -1}
     set lines {}
     lappend lines "* keep the search state in the constants plot, which outlives each transient"
     lappend lines "setplot const" "let write_margin = 1e30" "let write_time = 0" "let self_writes = 0" "let wm_step = 0"
     foreach {side target} $sides {
-        foreach name {fall rise held full time margin low high middle level edge} { lappend lines "let wm_${name}_$side = 0" }
+        foreach name {fall rise held full time margin low high middle level start release end} { lappend lines "let wm_${name}_$side = 0" }
     }
 
-    lappend lines "" "* calibration: every bitline at 0"
-    lappend lines "alterparam levela=0" "alterparam levelb=0" "reset" "tran 1n $stop" {*}$first_run
+    lappend lines "" "* calibration: every bitline at 0, as the bench starts"
+    lappend lines "tran 1n $stop" {*}$first_run
     foreach {side target} $sides {
         lappend lines {*}[measure wl_fall "when v(wlb$side)=\$&half_vdd fall=1"]
         lappend lines {*}[measure wl_rise "when v(wlb$side)=\$&half_vdd rise=1"]
         lappend lines {*}[write_judge xcell$side wm_state $judge_at]
         lappend lines "let wm_fall_$side = wl_fall" "let wm_rise_$side = wl_rise" "let wm_held_$side = wm_state"
         lappend lines "if wm_held_$side * $target gt 0" "  let self_writes = self_writes + 1" "end"
-        lappend lines "let wm_edge_$side = wm_fall_$side" "alterparam tstep$side=\$&wm_edge_$side"
-        lappend lines "let wm_edge_$side = wm_rise_$side + 2e-9" "alterparam trel$side=\$&wm_edge_$side"
+        lappend lines "let wm_start_$side = wm_fall_$side + 1e-9" "let wm_release_$side = wm_rise_$side + 2e-9" "let wm_end_$side = wm_rise_$side + 3e-9"
     }
 
+    # Each level is set by replacing the written bitline's PWL, with no reset, because a reset parses and
+    # expands the whole deck again and took as long as the transient itself.
     lappend lines "" "* full write, timed from the wordline edge to the crossing of Q and QB"
-    foreach {side target} $sides { lappend lines "let wm_level_$side = vdd_level" "alterparam level$side=\$&wm_level_$side" }
+    foreach {side target} $sides { lappend lines "let wm_level_$side = vdd_level" {*}[write_level $side] }
     # A 2 ns step limit left 10 samples at tt and at ff_hot on the same side of every bisection step as 1 ns
     # and saves about 15% of the bench, while 5 ns moved the sigma. The calibration keeps 1 ns for its butterfly.
-    lappend lines "reset" "tran 1n $stop 0 2n"
+    lappend lines "tran 1n $stop 0 2n"
     foreach {side target} $sides {
         lappend lines {*}[write_judge xcell$side wm_state $judge_at]
         lappend lines "let wm_time_$side = $phase" "let wm_full_$side = wm_state" "if wm_full_$side * $target gt 0"
@@ -104,21 +105,27 @@ proc write_margin_search {steps judge_at stop phase {first_run {}}} {
     lappend lines "while wm_step lt $steps"
     foreach {side target} $sides {
         lappend lines "  let wm_middle_$side = (wm_low_$side + wm_high_$side) / 2" "  let wm_level_$side = vdd_level - wm_middle_$side"
-        lappend lines "  alterparam level$side=\$&wm_level_$side"
+        lappend lines {*}[lmap line [write_level $side] {string cat "  " $line}]
     }
-    lappend lines "  reset" "  tran 1n $stop 0 2n"
+    lappend lines "  tran 1n $stop 0 2n"
     foreach {side target} $sides {
         lappend lines {*}[lmap line [write_judge xcell$side wm_state $judge_at] {string cat "  " $line}]
         lappend lines "  if wm_state * $target gt 0" "    let wm_low_$side = wm_middle_$side" "  else" "    let wm_high_$side = wm_middle_$side" "  end"
     }
     lappend lines "  let wm_step = wm_step + 1" "end"
 
+    lappend lines "" "* the margin lies within the last interval, so take its middle"
     foreach {side target} $sides {
-        lappend lines "let wm_margin_$side = 1000 * wm_low_$side" "if wm_margin_$side lt write_margin" "  let write_margin = wm_margin_$side" "end"
+        lappend lines "let wm_margin_$side = 500 * (wm_low_$side + wm_high_$side)" "if wm_margin_$side lt write_margin" "  let write_margin = wm_margin_$side" "end"
         lappend lines "echo \"side $side: margin \$&wm_margin_$side mV, flip \$&wm_time_$side s, state with bitlines at 0 \$&wm_held_$side V\""
     }
     lappend lines "" "let write_margin_mv = write_margin" "let write_time_ns = write_time * 1e9"
     return $lines
+}
+
+# Step the written bitline of one side to its level at the wordline edge and back to 0 after the wordline
+proc write_level {side} {
+    return [list "alter @vwrite$side\[pwl\] = \[ 0 0 \$&wm_fall_$side 0 \$&wm_start_$side \$&wm_level_$side \$&wm_release_$side \$&wm_level_$side \$&wm_end_$side 0 \]"]
 }
 
 # Stored state of a cell at one time, positive for Q = 1
@@ -129,102 +136,44 @@ proc write_judge {cell name at} {
     return $lines
 }
 
-# Read static noise margin from the butterfly of two cell halves, as ngspice control lines.
-# The halves share an input that ramps slowly between the times from and to, with the wordline on.
-proc butterfly_lines {from to} {
-    set text {* take both halves over the slow ramp of their common input
-let first = 0
-while time[first] lt $from
-  let first = first + 1
-end
-let last = length(time) - 1
-while time[last] gt $to
-  let last = last - 1
-end
-let x = v(in)[first,last]
-let ya = v(outa)[first,last]
-let yb = v(outb)[first,last]
-let n = length(x)
-let root = sqrt(2)
-
-* rotate the butterfly by 45 degrees; half B is mirrored about x = y
-let ua = (ya - x) / root
-let va = (ya + x) / root
-let ub = (x - yb) / root
-let vb = (x + yb) / root
-
-* diagonal between the curves at each point of half A; ua falls and ub rises along the sweep
-let gap = ua * 0
-let found = ua * 0
-let i = 0
-let j = n - 2
-while i < n
-  while j >= 0
-    if ub[j] <= ua[i]
-      break
-    end
-    let j = j - 1
-  end
-  if j < 0
-    break
-  end
-  if ua[i] <= ub[n - 1]
-    let k = j
-    if k > n - 2
-      let k = n - 2
-    end
-    let t = (ua[i] - ub[k]) / (ub[k + 1] - ub[k])
-    let gap[i] = va[i] - (vb[k] + t * (vb[k + 1] - vb[k]))
-    let found[i] = 1
-  end
-  let i = i + 1
-end
-
-* take the metastable crossing nearest x = y; the diagonal is positive in the upper lobe
-let middle = -1
-let i = 0
-while i < n - 1
-  if found[i] > 0 and found[i + 1] > 0 and gap[i] > 0 and gap[i + 1] <= 0
-    if middle < 0
-      let middle = i
-    else
-      if abs(ua[i]) < abs(ua[middle])
-        let middle = i
-      end
-    end
-  end
-  let i = i + 1
-end
-
-* largest square of each lobe
-let upper = 0
-let lower = 0
-if middle >= 0
-  let i = 0
-  while i < n
-    if found[i] > 0
-      if i <= middle and gap[i] > upper
-        let upper = gap[i]
-      end
-      if i > middle and -gap[i] > lower
-        let lower = -gap[i]
-      end
-    end
-    let i = i + 1
-  end
-end
-let lobe = upper
-if lower < upper
-  let lobe = lower
-end
-if lobe > 0
-  let read_snm = 1000 * lobe / root
-  echo "read_snm_mv = $&read_snm"
-else
-  echo "Error: the butterfly has no metastable crossing or lacks a lobe"
-end
-}
-    return [split [string map [list \$from $from \$to $to] $text] \n]
+# Write every cell of rows a and b against its old data, as ngspice control lines. Row a's cells xcella0 and on
+# start at Q = 0 and are written through vwritea, row b's at Q = 1 through vwriteb. A first run with every bitline
+# at 0 times each row's wordline, then the written bitlines step to 50 mV short of VDD at the wordline edge, and
+# the cells that kept their old data at judge_at are counted. The lift is the higher VSSR of both rows while the
+# wordline is on.
+proc fighting_measures {cells judge_at stop} {
+    set lines {}
+    lappend lines "* keep the edges in the constants plot, which outlives each transient"
+    lappend lines "setplot const" "let vdd_level = 0" "let half_vdd = 0" "let level = 0"
+    foreach side {a b} { foreach name {fall rise start release end} { lappend lines "let ${name}_$side = 0" } }
+    lappend lines "op" "let vdd_level = v(vdd_rail)" "let half_vdd = vdd_level / 2"
+    lappend lines "" "* wordline edges of each row with every bitline at 0" "tran 1n $stop"
+    foreach side {a b} {
+        lappend lines {*}[measure wl_fall "when v(wlb$side)=\$&half_vdd fall=1"] {*}[measure wl_rise "when v(wlb$side)=\$&half_vdd rise=1"]
+        lappend lines "let fall_$side = wl_fall" "let rise_$side = wl_rise"
+        lappend lines "let start_$side = fall_$side + 1e-9" "let release_$side = rise_$side + 2e-9" "let end_$side = rise_$side + 3e-9"
+    }
+    lappend lines "" "* step every written bitline to 50 mV short of VDD, the least write margin that the rows accept"
+    lappend lines "let level = vdd_level - 0.05"
+    foreach side {a b} {
+        lappend lines "alter @vwrite$side\[pwl\] = \[ 0 0 \$&fall_$side 0 \$&start_$side \$&level \$&release_$side \$&level \$&end_$side 0 \]"
+    }
+    lappend lines "tran 1n $stop 0 2n"
+    lappend lines "" "* count the cells that kept their old data, and take the higher VSSR of both rows while the wordline is on"
+    lappend lines "let unflipped = 0"
+    foreach {side target} {a 1 b -1} {
+        for {set c 0} {$c < $cells} {incr c} {
+            lappend lines {*}[write_judge xcell$side$c state $judge_at]
+            lappend lines "if state * $target le 0" "  let unflipped = unflipped + 1" "end"
+        }
+    }
+    lappend lines "let lift = 0"
+    foreach side {a b} {
+        lappend lines {*}[measure peak_$side "max v(vssr$side) from=\$&fall_$side to=\$&rise_$side"]
+        lappend lines "if peak_$side gt lift" "  let lift = peak_$side" "end"
+    }
+    lappend lines "let lift_mv = lift * 1000"
+    return $lines
 }
 
 # Levels along the read and write paths of a short pattern run, for the Vmin search to name the first signal

@@ -228,12 +228,47 @@ proc side_margin {output side} {
 foreach {case threshold_a threshold_b worse} {b_worse 0.3 0.5 b a_worse 0.5 0.3 a} {
     set output [run_search search_$case $threshold_a $threshold_b]
     set margin [figure $output write_margin_mv]
-    check "write margin is the worse side within one step ($case)" {[string is double -strict $margin] && $margin <= 400.5 && $margin > 396} "write_margin_mv = $margin"
+    check "write margin is the worse side within half a step ($case)" {[string is double -strict $margin] && abs($margin - 400) <= 900.0 / 512} "write_margin_mv = $margin"
     check "the worse side is side $worse ($case)" {abs([side_margin $output $worse] - $margin) < 1e-6 && [side_margin $output [expr {$worse eq "a" ? "b" : "a"}]] > 596}
     check "no stand-in writes itself ($case)" {[figure $output self_writes] == 0}
 }
 set output [run_search search_drift 0.3 0.5 0.2]
 check "a cell that writes itself is counted" {[figure $output self_writes] == 1} "self_writes = [figure $output self_writes]"
+
+# Fighting row on stand-in cells with inner nodes, some of which need more than the written level; the cell
+# grounds peak at set levels inside the wordline window and higher outside it
+puts "fighting row"
+proc run_fighting {name peak_a peak_b {stuck {a3 a9 b12}} {wordline_b 0}} {
+    set lines [list "fighting row test" "vvdd vdd_rail 0 0.9"]
+    lappend lines ".subckt standin bl blb wlb threshold=0.3 start=0"
+    lappend lines "bmove 0 q i = 10u * (v(wlb) < 0.45) * (0.5 * (1 + tanh((v(bl) - threshold) / 0.0002)) - 0.5 * (1 + tanh((v(blb) - threshold) / 0.0002))) * (v(q) < 0.9 || v(bl) < v(blb)) * (v(q) > 0 || v(bl) > v(blb))"
+    lappend lines "cq q 0 1p" "bqb qb 0 v = 0.9 - v(q)" ".ic v(q)={start}" ".ends standin"
+    lappend lines "vwla wlba 0 pwl(0 0.9 59n 0.9 61n 0 549n 0 551n 0.9)"
+    lappend lines [expr {$wordline_b ? "vwlb wlbb 0 0.9" : "vwlb wlbb 0 pwl(0 0.9 69n 0.9 71n 0 539n 0 541n 0.9)"}]
+    lappend lines "vvssra vssra 0 pwl(0 0.8 20n 0.8 21n 0 100n 0 200n $peak_a 300n 0 600n 0 601n 0.8)"
+    lappend lines "vvssrb vssrb 0 pwl(0 0.8 20n 0.8 21n 0 150n 0 250n $peak_b 350n 0 600n 0 601n 0.8)"
+    foreach {side written other start} {a bl blb 0 b blb bl 0.9} {
+        lappend lines "vwrite$side drive$side 0 pwl(0 0 1n 0)"
+        for {set c 0} {$c < 16} {incr c} {
+            set threshold [expr {"$side$c" in $stuck ? 0.87 : 0.3}]
+            lappend lines "r$written$side$c drive$side $written$side$c 1" "v$other$side$c $other$side$c 0 0"
+            lappend lines "xcell$side$c bl$side$c blb$side$c wlb$side standin threshold=$threshold start=$start"
+        }
+    }
+    lappend lines ".control" {*}[fighting_measures 16 700n 701n]
+    lappend lines {echo "unflipped = $&unflipped"} {echo "lift_mv = $&lift_mv"} ".endc" ".end"
+    return [simulate $name $lines]
+}
+# two cells of row a and one of row b need more than 0.85 V; then row b's ground peaks higher
+foreach {case peak_a peak_b} {a_higher 0.3 0.2 b_higher 0.2 0.3} {
+    set output [run_fighting fighting_$case $peak_a $peak_b]
+    check "fighting row counts the cells that kept their data ($case)" {[figure $output unflipped] == 3} "unflipped = [figure $output unflipped]"
+    check "fighting row takes the higher ground inside the wordline ($case)" {abs([figure $output lift_mv] - 300) < 1} "lift_mv = [figure $output lift_mv]"
+}
+set output [run_fighting fighting_all 0.3 0.2 {}]
+check "a fighting row that writes leaves none unflipped" {[figure $output unflipped] == 0} "unflipped = [figure $output unflipped]"
+set output [run_fighting fighting_no_wordline 0.3 0.2 {} 1]
+check "a wordline that never falls voids the fighting row" {[regexp -line {^Error: measure wl_fall found nothing} $output]} $output
 
 # Margins runner: the drive table of the row driver's inputs, and inputs that must fail
 source $root/scripts/margins.tcl
@@ -244,16 +279,117 @@ check "flat stretches are dropped, edges kept" {[lindex $sources 0] eq "vp0 P0 0
 check "a short drive table fails" {[catch {drive_sources "time v(pl5)\n0 0.9" {P0}}]}
 check "a garbled drive value fails" {[catch {drive_sources "time v(pl5)\n0 0.9\n1e-9 nan\n2e-9 0.9" {P0}}]}
 check "a drive table with a missing column fails" {[catch {drive_sources $table {P0 P1 WLEN}}]}
+# Read margin from the calibration's curves: the curves' known butterfly, whose lobes are 0.4 and 0.5 V, one point
+# every 2 ns, behind points before the window that a square must not take
+set known [lrange [split [string trim [read_text $cases/curves_butterfly_known.txt]] \n] 1 end]
+proc ramp_text {lines {swap 0} {wiggle 0}} {
+    set text "time v(in) v(outa) v(outb)\n0 0.9 0 0.9\n1e-09 0.5 0.9 0.1\n"
+    set index 0
+    foreach line $lines {
+        lassign $line x a b
+        if {$swap} { lassign [list $b $a] a b }
+        set time [expr {110e-9 + 2e-9 * $index}]
+        append text "$time $x $a $b\n"
+        # a short step just past the crossing of B, in which B rises by more than the input does
+        if {$wiggle && $index == 120} { append text "[expr {$time + 1e-12}] [expr {$x + 1e-6}] $a [expr {$b + 0.002}]\n" }
+        incr index
+    }
+    return $text
+}
+set to [expr {110e-9 + 2e-9 * ([llength $known] - 1)}]
+set margin [read_margin [ramp_text $known] 110e-9 $to]
+check "read margin is the smaller lobe of the ramp's butterfly" {abs($margin - 400) < 6} $margin
+set margin [read_margin [ramp_text $known 1] 110e-9 $to]
+check "read margin is the smaller lobe with the halves swapped" {abs($margin - 400) < 6} $margin
+set margin [read_margin [ramp_text $known 0 1] 110e-9 $to]
+check "read margin takes a curve B that steps back" {abs($margin - 400) < 6} $margin
+check "points before the window are left out" {[catch {read_margin [ramp_text $known] 0 $to}]}
+check "a ramp with too few points fails" {[catch {read_margin [ramp_text $known] 110e-9 120e-9}]}
+check "a garbled curve value fails" {[catch {read_margin [regsub {\n(1\.1e-0?7 \S+ \S+) \S+\n} [ramp_text $known] "\n\\1 nan\n"] 110e-9 $to]}]}
+check "a curve line with a missing value fails" {[catch {read_margin [regsub {\n(1\.1e-0?7 \S+ \S+) \S+\n} [ramp_text $known] "\n\\1\n"] 110e-9 $to]}]}
+check "curves without their header fail" {[catch {read_margin [join [lrange [split [ramp_text $known] \n] 1 end] \n] 110e-9 $to]}]}
+check "a time that does not rise fails" {[catch {read_margin [string map {"\n1e-09 " "\n0 "} [ramp_text $known]] 110e-9 $to]}]}
 check "an ngspice error fails the margins run" {[catch {check_output "Error: measure wl_fall found nothing" write}]}
 check "an aborted transient fails the margins run" {[catch {check_output "doAnalyses: TRAN:  Timestep too small" write}]}
 check "a clean ngspice output passes" {![catch {check_output "side a: margin 400 mV" write}]}
 set header "* tt vdd=0.9 sample 3\n.param MC_MM_SWITCH=1\n.option seed=3\n.temp 25\n.param vdd=0.9"
-set plain [nominal $header]
-check "the drive header loses mismatch and seed" {[regexp -line {^\.param MC_MM_SWITCH=0$} $plain] && ![regexp {seed} $plain] && [regexp -line {^\.param vdd=0.9$} $plain]} $plain
-check "a header without the mismatch switch fails" {[catch {nominal ".temp 25"}]}
-set other [nominal [string map {"sample 3" "sample 4" "seed=3" "seed=4"} $header]]
-check "samples of one corner share a drive table" {[drive_key $plain bench netlist] eq [drive_key $other bench netlist]}
-check "another supply, bench or netlist gets its own table" {[llength [lsort -unique [list [drive_key $plain bench netlist] [drive_key [string map {vdd=0.9 vdd=1.1} $plain] bench netlist] [drive_key $plain bench2 netlist] [drive_key $plain bench netlist2]]]] == 4}
+
+# Margins runner: every file that it opens, writes or simulates lies in its own run folder, the project's
+# benches and scripts, or the kit, which a stand-in simulator and a trace of the script's file commands show
+puts "margins run folder"
+proc outside {entries allowed} {
+    set found {}
+    foreach entry $entries {
+        lassign $entry what path
+        set inside 0
+        foreach folder [dict get $allowed $what] {
+            if {$path eq $folder || [string first $folder/ $path] == 0} { set inside 1 }
+        }
+        if {!$inside} { lappend found $entry }
+    }
+    return $found
+}
+set scratch [file join $root build tests margins_files]
+file delete -force $scratch
+file mkdir $scratch/run $scratch/bin
+set channel [open $scratch/run/header.spice w]
+puts $channel $header
+close $channel
+set channel [open $scratch/run/cells.spice w]
+puts $channel "* cells of the run"
+close $channel
+set channel [open $scratch/bin/ngspice w]
+puts $channel "#!/bin/sh\nexec tclsh [file join $cases margins_standin.tcl] \"\$@\""
+close $channel
+file attributes $scratch/bin/ngspice -permissions 0755
+set channel [open $scratch/trace.tcl w]
+puts $channel [string map [list @log@ $scratch/trace.txt @script@ $root/scripts/margins.tcl] {
+package require csv
+set trace [open @log@ w]
+rename open traced_open
+proc open {path {access r} args} {
+    set what [expr {[string match r* $access] && ![string match *+* $access] ? "read" : "write"}]
+    puts $::trace [list $what [file normalize $path]]
+    traced_open $path $access {*}$args
+}
+rename file traced_file
+proc file {command args} {
+    if {$command in {copy rename delete mkdir link}} {
+        foreach path [lsearch -all -inline -not -glob $args -*] { puts $::trace [list write [traced_file normalize $path]] }
+    }
+    traced_file $command {*}$args
+}
+set argv0 @script@
+source @script@
+}]
+close $channel
+set environment [list SIGNOFF_HEADER=$scratch/run/header.spice SIGNOFF_NETLIST=$scratch/run/cells.spice SIGNOFF_DIR=$scratch/run \
+    PDK_ROOT=$env(PDK_ROOT) MARGINS_CALLS=$scratch/calls.txt PATH=$scratch/bin:$env(PATH)]
+set run [file normalize $scratch/run]
+set allowed [dict create read [list $run $root/benches] write [list $run] simulate [list $run] include [list $run [file normalize $env(PDK_ROOT)]]]
+foreach mode {margins fighting} figure {write_margin_mv unflipped} value {274.219 0} {
+    file delete $scratch/calls.txt
+    set code [catch {exec env {*}$environment tclsh $scratch/trace.tcl {*}[lrange $mode [expr {$mode eq "margins"}] end] 2>@1} output]
+    check "$mode runs on the stand-in simulator" {$code == 0 && [regexp -line "^$figure = $value\$" $output]} $output
+    if {$mode eq "margins"} {
+        check "margins squares the stand-in's butterfly" {[regexp -line {^read_snm_mv = (\S+)$} $output -> snm] && abs($snm - 400) < 6} $output
+    }
+    set entries [split [string trim [read_text $scratch/trace.txt]] \n]
+    set calls [split [string trim [read_text $scratch/calls.txt]] \n]
+    foreach call $calls {
+        lassign $call folder deck
+        lappend entries [list simulate [file normalize $folder]] [list simulate [file normalize $deck]]
+        foreach path [regexp -all -inline -line {^\.include\s+\S+$} [read_text $deck]] {
+            lappend entries [list include [file normalize [file join $folder [lindex $path 1]]]]
+        }
+    }
+    check "$mode reads its drive table from its own run" {[list read $run/drive.txt] in $entries} $entries
+    check "$mode simulates two decks, both in its run folder" {[llength $calls] == 2 && [llength [outside $entries $allowed]] == 0} [outside $entries $allowed]
+}
+set code [catch {exec env {*}$environment tclsh $root/scripts/margins.tcl reading 2>@1} output]
+check "margins refuses an unknown mode" {$code != 0 && [regexp {usage} $output]} $output
+check "a path outside the run folder is found" {[outside [list [list read $root/build/margins/drive.txt] [list write $run/drive.sp]] $allowed] eq [list [list read $root/build/margins/drive.txt]]}
+check "an include outside the run folder and the kit is found" {[llength [outside [list [list include $root/netlist/bitcell.sp]] $allowed]] == 1}
 
 # Summary table of the main job: a known table, then inputs that must fail
 puts "slice summary"
