@@ -29,5 +29,6 @@ set wr_vecnames
 wrdata butterfly.txt v(outa) v(outb)
 let points = length(v(outa))
 echo "butterfly_points = $&points"
+rusage totalcputime
 .endc
 .end

@@ -155,5 +155,6 @@ meas tran q_hold integ i(vbl) from=250n to=300n
 meas tran vend find v(BL0) at=299n
 let c_ff = -(q_ramp - 4*q_hold)/vend*1e15
 echo "c_bitline_ff = $&c_ff"
+rusage totalcputime
 .endc
 .end

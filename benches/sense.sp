@@ -111,5 +111,6 @@ dc vtrip 0 $&vsupply 1m
 meas dc trip_in_v when v(xtrip.sn)=$trip_level fall=1
 let sense_trip_mv = trip_in_v * 1000
 echo "sense_trip_mv = $&sense_trip_mv"
+rusage totalcputime
 .endc
 .end

@@ -65,5 +65,6 @@ let read_ua = read * 1e6
 let leak_pa = leak * 1e12
 echo "read_ua = $&read_ua"
 echo "leak_pa = $&leak_pa"
+rusage totalcputime
 .endc
 .end

@@ -77,5 +77,6 @@ meas tran i_vdd_idle avg i(vvdd) from=1000n to=1100n
 meas tran i_vnw_idle avg i(vvnw) from=1000n to=1100n
 let i_idle_na = (abs(i_vdd_idle) + abs(i_vnw_idle)) * 1e9
 echo "i_idle_na = $&i_idle_na"
+rusage totalcputime
 .endc
 .end

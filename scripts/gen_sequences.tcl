@@ -252,7 +252,7 @@ for {set r 0} {$r < 64} {incr r} {
 }
 lappend lines "let selected_well_mv = abs(v(vdd_rail)\[last\] - v(nw$selected)\[last\]) * 1000"
 lappend lines {*}[echo_figures {i_vnw_peak_ua i_vnw_in_ua i_vnw_out_ua wells_off selected_well_mv}]
-lappend lines ".endc" ".end"
+lappend lines {*}[control_end]
 write_file $root/benches/powerup.sp $lines
 
 # Junctions of the power-up bench with the probes of their currents, for scripts/powerup_junctions.tcl
@@ -338,5 +338,5 @@ lappend lines "let parked = time ge ${park}n"
 lappend lines "let wrong_bitline_mv = 1000 * vecmax(v([lindex $bitlines 0]) * parked)"
 lappend lines "if vecmax(v([lindex $bitlines 1]) * parked) * 1000 gt wrong_bitline_mv" "  let wrong_bitline_mv = 1000 * vecmax(v([lindex $bitlines 1]) * parked)" "end"
 lappend lines {*}[echo_figures {read_errors t_hold_us wrong_bitline_mv}]
-lappend lines ".endc" ".end"
+lappend lines {*}[control_end]
 write_file $root/benches/parked_clock.sp $lines

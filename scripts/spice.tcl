@@ -61,3 +61,8 @@ proc row_drivers {rows {vnw vnw_rail}} {
     }
     return $lines
 }
+
+# End of a control section: ngspice's elapsed time of the run, which scripts/cpu_table.tcl sums for CI
+proc control_end {} {
+    return [list "rusage totalcputime" ".endc" ".end"]
+}
