@@ -71,13 +71,15 @@ signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CASES)
 
-# What CI runs: sign-off first, then the project's own tests, whose summary ends the output.
-# The configurations run one after another, because a slice run takes about 2.3 GB and two
-# configurations side by side ran the machine out of memory.
+# What CI runs: sign-off first, then the table of simulation time, then the project's own tests,
+# whose summary ends the output. The configurations run one after another, because a slice run
+# takes about 2.3 GB and two configurations side by side ran the machine out of memory.
+TIMED := /usr/bin/time -f "check: %e s wall, %U s user and %S s system for %C"
 check: netlists layout
-	$(SIGNOFF) run $(TILE)
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(CASES)
+	$(TIMED) $(SIGNOFF) run $(TILE)
+	$(TIMED) $(SIGNOFF) run $(CONFIG)
+	$(TIMED) $(SIGNOFF) run $(CASES)
+	tclsh scripts/cpu_table.tcl build/signoff
 	tclsh tests/run.tcl
 
 clean:
