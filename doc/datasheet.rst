@@ -124,7 +124,7 @@ Power-down was not simulated.
 Clock and timing
 ----------------
 
-Each cycle starts when CLK rises. You launch A, D and WE on that edge, while the macro pre-discharges the bitlines. When CLK falls, the control block latches A, D and WE, and after its delay line it turns on the addressed wordline for the access phase. A read charges one bitline of each column, the sense stage trips, and the up-shifter drives Q. A write drives the written bitlines to VDD and lifts the selected row's cell ground to help the write. The wordline turns off when CLK rises again, and Q holds through the next decode phase until CLK falls.
+Each cycle starts when CLK rises. You launch A, D and WE on that edge, while the macro pre-discharges the bitlines. When CLK falls, the control block latches A, D and WE and turns on the addressed wordline for the access phase. The control block takes CLK on VCCD, so the start of the access does not slow with VDD (the wordline falls 7.9 ns after CLK at ``ss_cold`` and 0.9 V, and 35.4 ns at 0.75 V, on the column read). Only the pre-discharge and the reopening of the latches after CLK rises wait for a delay line on VDD, which tracks the row drivers turning the wordline off. A read charges one bitline of each column, the sense stage trips, and the up-shifter drives Q. A write drives the written bitlines to VDD and lifts the selected row's cell ground to help the write. The wordline turns off when CLK rises again, and Q holds through the next decode phase until CLK falls.
 
 .. list-table::
    :header-rows: 1

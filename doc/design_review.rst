@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading the specification and the plan and working concrete cases by hand. No simulation was run for the review. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run that covers it. Rows R1 to R8 come from the first review, rows C1 to C3 from a second reading of the plan, and rows R9 to R17 from the review of the first whole circuit. A run named here is a bench of ``signoff/pasnwell.toml`` or ``signoff/pasnwell_cases.toml`` at the corners that its row names.
+The plan was reviewed before design by reading the specification and the plan and working concrete cases by hand. No simulation was run for the review. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the run that covers it. Rows R1 to R8 come from the first review, rows C1 to C3 from a second reading of the plan, rows R9 to R17 from the review of the first whole circuit, rows R18 to R28 from the review of the drawn tile, the model and the logic, and rows R29 to R33 from the review of the plan for the drawn macro. A row whose part is not built yet says so. A run named here is a bench of ``signoff/pasnwell.toml`` or ``signoff/pasnwell_cases.toml`` at the corners that its row names.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,83 @@ The plan was reviewed before design by reading the specification and the plan an
      - medium
      - The slice, column and sequence benches use KLU, which halves their run time with the same figures, and the margins bench takes about 10 s a sample. The CI wall time and CPU minutes of a clean clone are recorded in the README.
      - the CI run named in the README
+   * - R18
+     - The model's agreement was taken from CLK falling, where the wordline part agrees by construction, and hid an 18% error of the wordline-to-Q access at ``fs_cold``.
+     - high
+     - MODEL_R18
+     - model (model_agreement) at every corner, on the wordline-to-Q interval
+   * - R19
+     - The model took an unknown CLK as an edge, checked no setup or clock phase, and dropped a write at a CLK fall without VCCD silently.
+     - medium
+     - MODEL_R19
+     - the model's tests in ``tests/model.tcl``, one case each
+   * - R20
+     - The datasheet gave no model parameters, two unexplained access times and no run for the tile picture.
+     - low
+     - MODEL_R20
+     - the datasheet generator's tests in ``tests/datasheet.tcl``
+   * - R21
+     - The flow's script took any number as the worst slack, including the 1e+30 of a design with no timed path.
+     - low
+     - ``scripts/flow.tcl`` reads the period from ``flow/constraint.sdc`` and refuses a setup or hold slack larger than it.
+     - ``tests/flow.tcl``, with an unconstrained setup slack and an unconstrained hold slack that must fail
+   * - R22
+     - The tile is two-thirds overhead (8 well switches and 8 footers on every 16-cell row), and the n-taps of its tap column have no contact.
+     - medium
+     - Not yet built: the compact cell, one switch and footer a row and the drawn array come with the drawn macro.
+     - not yet built
+   * - R23
+     - The loads that the benches put in place of undrawn parts did not match the extraction: 152 fF against 135 to 138 fF a bitline, and 12.6, 35 and 12.6 fF against 20.8, 65 and 28.4 fF on the critical row's WLB, NW and VSSR.
+     - medium
+     - ``cbl_rest`` is 138 fF, measured on the extracted column by ``benches/loads.sp``, and the critical row carries 7 times the extracted tile's wire, each with the run that measured it beside it in ``scripts/gen_benches.tcl``.
+     - slice (read_energy, read_access) at every corner, on these loads
+   * - R24
+     - The tile cannot be placed beside itself: its bitlines stop short of its boundary and nothing reaches its right edge.
+     - medium
+     - Not yet built: the drawn array comes with the drawn macro.
+     - not yet built
+   * - R25
+     - The read Vmin was set by the control block, whose delay line on VDD started the access 420 ns after CLK fell at 0.75 V, and the Vmin search judged reads only.
+     - medium
+     - The access starts from VCCD: the CLK buffers are on VCCD, and the wordline and pre-discharge enables are driven onto VDD by gates with VCCD-level inputs and NMOS pull-ups. Only the start of the decode phase waits for a VDD delay line that tracks the row drivers. The search judges writes too and names the first signal that failed at each failing level.
+     - vmin (read_vmin, access_start, access_start_low) at ``ss_cold``, and the search's tests in ``tests/run.tcl``
+   * - R26
+     - The power-up bench's shared row driver carried the coupling of 61 rows, 7.6 times a macro driver's, and the figure was a voltage alone.
+     - medium
+     - The shared row's driver and level shifter are placed 8 times in parallel, and the bench prints the worst junction's forward current and charge from the devices' own junction currents. The VDD-absent clamp is not built yet, so the bound is still missed.
+     - powerup (powerup_forward_bias, powerup_junction_current, powerup_junction_charge) at tt, ``ss_cold`` and ``ff_hot``
+   * - R27
+     - The margins bench was described wrongly (its two sides are two cells), resolved 7.0 mV and printed a lower bound, and no run had the row's other cells fighting.
+     - low
+     - The notes are corrected, the bisection runs 8 steps and prints the middle of the last interval (3.5 mV steps), and a fighting-row bench writes all 16 cells of a row against their old data.
+     - margins tests in ``tests/run.tcl``, and fighting_row (write_fighting_row) at ``ss_cold`` and kit ``sf`` 0 C
+   * - R28
+     - The margins bench kept its drive table under ``build/margins`` and reused it across runs, keyed by the header's text only.
+     - medium
+     - Each run computes its drive table in its own run folder, with its own mismatch.
+     - a test in ``tests/run.tcl`` that traces every file the runner opens, writes or includes
+   * - R29
+     - A replica bitline sized for the average cell would leave a 4-sigma weak cell unread, with no flag.
+     - high
+     - Not yet built: reads do not end on a replica bitline yet.
+     - not yet built
+   * - R30
+     - A replica that also ended writes would cut the write window that the write margin was measured with.
+     - high
+     - Not yet built. A write keeps its wordline until CLK rises, and the margins bench writes over the macro's whole access phase.
+     - not yet built
+   * - R31
+     - Replica cells in a biased row well run slow, and a replica-ended wordline could overlap the decode.
+     - medium
+     - Not yet built.
+     - not yet built
+   * - R32
+     - The drawn levels would push CI further past its budget.
+     - medium
+     - The CPU time of each configuration and bench is tabled from the clean-clone run. The drawn levels are not built yet.
+     - the CI run named in the README, with its table in the design notes
+   * - R33
+     - A VDD-absent detector on VNW can clamp too late or cost too much standby current.
+     - medium
+     - Not yet built: the detector comes with the power-up work of the drawn macro.
+     - not yet built
