@@ -138,14 +138,24 @@ These three attempts used a measure that did not follow the write (design review
 Write measure of the margins bench
 ----------------------------------
 
-The write margin was first measured by ramping the written bitline over the access phase with the wordline and the assist on from the start, and the selects came from kit buffers on the 0.9 V rail. The figure followed the drift of the cell under the lift and the slow select, not the bitline. The bench now follows the plan's definition. The written bitline steps to VDD less V at the wordline edge with the other bitline at 0, holds for the 500 ns access phase, is released 2 ns after the wordline, and the stored state is judged 160 ns after the clock rises. V is bisected in 8 steps between 0 and VDD, so the figure resolves 3.5 mV. Both sides of the cell are written and the worse is printed, with the flip time of a full write (``write_time_ns``) and the count of cells that wrote themselves with both bitlines at 0 (``self_writes``).
+The write margin was first measured by ramping the written bitline over the access phase with the wordline and the assist on from the start, and the selects came from kit buffers on the 0.9 V rail. The figure followed the drift of the cell under the lift and the slow select, not the bitline. The bench now follows the plan's definition. The written bitline steps to VDD less V at the wordline edge with the other bitline at 0, holds for the 500 ns access phase, is released 2 ns after the wordline, and the stored state is judged 160 ns after the clock rises. V is bisected in 8 steps between 0 and VDD, and the bench prints the middle of the last interval. The step is VDD/256 (3.52 mV at 0.9 V), so the printed figure lies within 1.76 mV of the bisected level. The two sides are two cells of the same sample, one written from Q = 0 and one from Q = 1, and the worse is printed, with the flip time of a full write (``write_time_ns``) and the count of cells that wrote themselves with both bitlines at 0 (``self_writes``). Runs before commit e25d679 bisected 7 steps of 7.0 mV and printed the lower bound of the last interval, so they read about 3.5 mV low, and this note gave their resolution wrongly as 3.5 mV (design review R27). With 8 steps and the middle, every margin moved up by 1.76 or 5.27 mV, always inside its old 7-step interval.
 
 The first version of this bench ran the control block, the predecoders, the row and the cell in one deck and bisected each side in turn. It took about 90 s a sample, because every ``reset`` expands the whole circuit again (about 4 s) and each of the 20 transients simulates the control block. The PWL breakpoints of a first replay deck raised its time steps to 3,400 a transient. The bench is now ``scripts/margins.tcl``, which runs two decks a sample through signoff's header:
 
-- ``benches/margins_drive.sp`` runs one write cycle through kit buffers on VCCD, the control block, the predecoders and the selected row driver with estimated loads, and records the row driver's four inputs. It runs without mismatch, so every sample of a corner shares its table, which the first samples to finish leave under ``build/margins``, named by a hash of the header, the bench and the netlist.
-- ``benches/margins_write.sp`` replays those inputs, reduced to the points that leave a 2 mV error, into two rows. Each row has its own row driver, level shifter, 8 well switches and 8 footers, each with its own mismatch, and the other 15 cells of the row as kit access, pull-up and pull-down devices with ``m=15`` and the cell's junctions. Cell a is written from Q = 0 and cell b from Q = 1 in the same transient, so both sides are bisected at once.
+- ``benches/margins_drive.sp`` runs one write cycle through kit buffers on VCCD, the control block, the predecoders and the selected row driver with estimated loads, and records the row driver's four inputs. It runs in every sample, in the sample's own run folder and with the sample's own mismatch. An earlier version ran it once a corner without mismatch and kept its table under ``build/margins``, named by a hash of the header's text, so a changed kit or simulator could have reused a stale table (design review R28). A test in ``tests/run.tcl`` runs the script against a stand-in ngspice and traces every file that it opens, writes or includes.
+- ``benches/margins_write.sp`` replays those inputs, reduced to the points that leave a 2 mV error, into two rows. Each row has its own row driver, level shifter, 8 well switches and 8 footers, each with its own mismatch, and the other 15 cells of the row as kit access, pull-up and pull-down devices with ``m=15`` and the cell's junctions. Cell a is written from Q = 0 and cell b from Q = 1 in the same transient, so both sides are bisected at once. Each bitline level is set by replacing the written bitline's PWL source with ``alter``, so the deck needs no ``reset``, and the butterfly of the calibration run is squared in ``scripts/margins.tcl``.
 
-A sample now takes about 10 s on one core at ``ff_hot`` (8 samples in 39 s on two cores with ``signoff sim``). The write deck alone takes about 9 s, and the drive deck about 4 s when a sample has to run it. The bisection is tested on stand-in cells with known thresholds in ``tests/run.tcl``.
+A sample took 10.0, 10.7, 11.0 and 11.1 CPU s at tt, ``ff_hot``, ``ss_cold`` and kit ``sf`` 0 C before these changes, and takes 9.6, 7.8, 7.8 and 8.1 CPU s now, with the drive deck in every sample (``signoff sim`` runs of 8, 8, 4 and 4 samples on two cores, on a machine shared with other runs). The write deck runs with ``.option bypass=1``, which left every margin of 8 samples at tt and at ``ff_hot`` the same and moved the write time by at most 0.64%. At kit ``sf`` 0 C one side of 4 samples, which sat on a bisection boundary, moved one step (3.5 mV). Trials that were not kept: KLU (no gain), bypass in the drive deck (the write time moved 2.0% at kit ``sf`` 0 C), a larger time step in either deck (the write time moved 2 to 3.5%, or a side moved a step at tt) and a looser reduction of the drive table (the write time moved 2.2%). The bisection is tested on stand-in cells with known thresholds in ``tests/run.tcl``.
+
+Butterfly squared in Tcl
+------------------------
+
+Squaring the read butterfly with the DC curves' square of ``scripts/curves.tcl`` stopped on a sample at kit ``sf`` and 0 C with "curve B does not fall": a short time step near a breakpoint let the ramp's output rise by more than its input. The runner now uses a port of the bench's former ngspice loop, which gave the same read SNM to six digits at tt, ``ff_hot`` and kit ``sf`` 0 C (``signoff sim`` runs of ``margins``, 8, 8 and 4 samples), and a test holds a curve that steps back.
+
+Fighting row
+------------
+
+The margins bench writes one cell while the row's other 15 cells hold data that does not fight. ``benches/margins_fight.sp`` writes all 16 cells of two rows against their old data, one row from Q = 0 through BL and one from Q = 1 through BLB, with the written bitlines stepped to 50 mV short of VDD. It counts the cells that keep their old data and prints the higher VSSR of both rows while the wordline is on (``tclsh scripts/margins.tcl fighting``). Every cell flipped at ``ss_cold`` (lift 100.6 mV) and at kit ``sf`` 0 C (lift 573.6 mV) in ``signoff sim`` runs at commit c45dc27. In scratch sweeps of the same decks the nominal row still flipped with its bitlines 200 mV short of VDD at ``ss_cold`` and 150 mV short at kit ``sf`` 0 C. The footers carry the current of every fighting cell, so the lift grows with the number of cells that fight, and the shared cell ground helps the write. The fighting margin is judged at the one level and not bisected.
 
 Search state of the margins bench
 ---------------------------------
