@@ -7,12 +7,17 @@ module pasnwell #(
     parameter real T_WORDLINE = 0.0,   // CLK fall to wordline 50%, ns
     parameter real C_BL = 0.0,         // bitline, F
     parameter real V_TRIP = 0.0,       // sense stage DC trip, V
-    parameter real I_READ = 0.0,       // selected cell into its bitline, A
+    parameter real I_READ = 0.0,       // selected cell into its bitline, mean over the swing to V_TRIP, A
     parameter real I_LEAK = 0.0,       // 63 held cells against it, A
     parameter real T_SENSE = 0.0,      // bitline at V_TRIP to sense output 50%, ns
     parameter real T_SHIFT = 0.0,      // sense output 50% to Q 50%, ns
     parameter real T_WRITE = 0.0,      // wordline 50% to the written cell flipped, ns
     parameter real I_STANDBY = 0.0,    // standby current a bit, CLK parked high, A
+
+    // pin timing of the datasheet, ns
+    parameter real T_SETUP = 50.0,     // A, D and WE stable before CLK falls
+    parameter real T_HIGH = 200.0,     // least CLK high phase
+    parameter real T_LOW = 300.0,      // least CLK low phase
 
     // longest CLK-low time over which the parked-clock bench holds Q, ns
     parameter real T_PARKED = 20000.0,
@@ -49,6 +54,7 @@ module pasnwell #(
     logic            write;
     logic            powered;
     event            access_start;
+    event            access_stop;
 
     // Check the parameters and derive the timing
     initial begin
@@ -66,6 +72,12 @@ module pasnwell #(
         $display("pasnwell: access %.2f ns from the wordline, %.2f ns from CLK falling, write %.2f ns, standby %.3g A",
                  t_access, t_clock_to_q, t_write_done, i_standby_macro);
     end
+
+    // Spoil one word, or every word when the address is unknown
+    task automatic spoil(input logic [5:0] word);
+        if ($isunknown(word)) foreach (memory[i]) memory[i] = 'x;
+        else memory[word] = 'x;
+    endtask
 
     // Power: losing VDD, VNW or ground loses the array, and losing any supply leaves Q undefined
     assign powered = (VDD === 1'b1) && (VNW === 1'b1) && (VCCD === 1'b1) && (VSS === 1'b0);
@@ -87,20 +99,101 @@ module pasnwell #(
 
     initial Q = 'x;
 
-    // Close the input latches as CLK falls and start the access phase
-    realtime fell;
+    // Pin changes for the setup check, with the address that the last change of A replaced
+    realtime    changed = -1.0e9;
+    realtime    address_changed = -1.0e9;
+    logic [5:0] address_before;
+    logic [5:0] address_now;
 
-    always @(negedge CLK) begin
-        fell = $realtime;
-        if (powered) begin
-            address = A;
-            data = D;
-            write = WE;
-            -> access_start;
+    always @(A, D, WE) begin
+        changed = $realtime;
+        if (A !== address_now) begin
+            address_changed = $realtime;
+            address_before = address_now;
+            address_now = A;
         end
     end
 
-    // Read or write through the access phase; a CLK rising before it completes, or a supply lost on the way,
+    // Follow CLK. Only a clean 1 to 0 or 0 to 1 is an edge. CLK at X or Z, or a change out of it, may or
+    // may not have closed the latches, so it leaves Q unknown and spoils any word that a write may reach.
+    realtime fell = -1.0e9;
+    realtime rose = -1.0e9;
+    logic    clock_level = 1'bx;
+    logic    clock_known = 1'b0;
+    logic    accessing = 1'b0;
+
+    always @(CLK) begin
+        if ($isunknown(CLK) || (clock_known && $isunknown(clock_level))) begin
+            unknown_clock();
+            if (CLK === 1'b1) rose = $realtime;
+            if (CLK === 1'b0) fell = $realtime;
+        end else if (CLK === 1'b0) begin
+            clock_fell();
+        end else begin
+            clock_rose();
+        end
+        clock_level = CLK;
+        clock_known = 1'b1;
+    end
+
+    task automatic unknown_clock();
+        if (accessing) begin
+            if (write !== 1'b0) spoil(address);
+            accessing = 1'b0;
+            -> access_stop;
+        end
+        if (WE !== 1'b0) spoil(A);
+        Q = 'x;
+    endtask
+
+    // Close the input latches and start the access phase, or spoil it when a rule is broken
+    task automatic clock_fell();
+        fell = $realtime;
+        if (!((VDD === 1'b1) && (VNW === 1'b1) && (VSS === 1'b0))) return;
+        if (VCCD !== 1'b1) begin
+            $display("pasnwell: %0t CLK fell without VCCD, so the access is unknown", $realtime);
+            address = 'x;
+            data = 'x;
+            write = 1'bx;
+        end else if (fell - changed < T_SETUP) begin
+            $display("pasnwell: %0t A, D or WE changed %.1f ns before CLK fell, under the %.0f ns setup",
+                     $realtime, fell - changed, T_SETUP);
+            if (WE !== 1'b0) begin
+                spoil(A);
+                if (fell - address_changed < T_SETUP) spoil(address_before);
+            end
+            Q = 'x;
+            return;
+        end else if (fell - rose < T_HIGH) begin
+            $display("pasnwell: %0t CLK high for %.1f ns, under the %.0f ns least high phase",
+                     $realtime, fell - rose, T_HIGH);
+            if (WE !== 1'b0) spoil(A);
+            Q = 'x;
+            return;
+        end else begin
+            address = A;
+            data = D;
+            write = WE;
+        end
+        accessing = 1'b1;
+        -> access_start;
+    endtask
+
+    // End the access phase, and spoil it when the low phase was too short
+    task automatic clock_rose();
+        rose = $realtime;
+        if (!accessing) return;
+        accessing = 1'b0;
+        if (rose - fell < T_LOW) begin
+            $display("pasnwell: %0t CLK low for %.1f ns, under the %.0f ns least low phase",
+                     $realtime, rose - fell, T_LOW);
+            if (write !== 1'b0) spoil(address);
+            Q = 'x;
+        end
+        -> access_stop;
+    endtask
+
+    // Read or write through the access phase; an end before it completes, or a supply lost on the way,
     // leaves the result undefined. Only VDD, VNW and ground hold the array, so a write lands without VCCD.
     logic [BITS-1:0] word_read;
     int unsigned     access_array_outages;
@@ -110,7 +203,7 @@ module pasnwell #(
         access_array_outages = array_outages;
         access_outages = outages;
         if ($isunknown(write) || $isunknown(address)) begin
-            if (write !== 1'b0) foreach (memory[word]) memory[word] = 'x;
+            if (write !== 1'b0) spoil(address);
             Q = 'x;
         end else if (write) begin
             fork
@@ -118,7 +211,7 @@ module pasnwell #(
                     #(t_write_done) if (array_outages == access_array_outages) memory[address] = data;
                     #(T_SENSE + T_SHIFT) if (outages == access_outages) Q = data;
                 end
-                @(posedge CLK) begin
+                @(access_stop) begin
                     if ($realtime - fell < t_write_done) memory[address] = 'x;
                     Q = 'x;
                 end
@@ -128,7 +221,7 @@ module pasnwell #(
             word_read = memory[address];
             fork
                 #(t_clock_to_q) if (outages == access_outages) Q = word_read;
-                @(posedge CLK) Q = 'x;
+                @(access_stop) Q = 'x;
             join_any
             disable fork;
         end
@@ -136,7 +229,7 @@ module pasnwell #(
 
     // Clock stopped low: the wordline stays on, and Q holds only for the parked-clock bench's time
     initial forever begin
-        @(negedge CLK);
+        @(access_start);
         fork
             begin
                 #(T_STOPPED) $display("pasnwell: %0t CLK held low in standby; park CLK high to keep the wordlines off",
@@ -146,7 +239,7 @@ module pasnwell #(
                     Q = 'x;
                 end
             end
-            @(posedge CLK);
+            @(access_stop);
         join_any
         disable fork;
     end

@@ -125,6 +125,85 @@ set output [behaviour short_phase {
         #400 $display("short %h", q);}]
 check "model makes a write cut short by CLK unknown" {[regexp -line {^short xxxx$} $output]} $output
 
+set output [behaviour unknown_clock_read {
+        #500 clk = 0;
+        #500 clk = 1;
+        #2 write = 0;
+        #498 clk = 1'bx;
+        #10 clk = 0;
+        #390 $display("unknown %h", q);
+        #100 clk = 1;
+        #500 clk = 0;
+        #400 $display("after %h", q);}]
+check "model makes Q unknown on a CLK at X" {[regexp -line {^unknown xxxx$} $output]} $output
+check "model keeps the word through a read with CLK at X" {[regexp -line {^after 1234$} $output]} $output
+set output [behaviour unknown_clock_write {
+        #500 clk = 0;
+        #500 clk = 1;
+        #2 data = 16'h5678;
+        #498 clk = 1'bx;
+        #300 clk = 1;
+        #2 write = 0;
+        #248 clk = 0;
+        #400 $display("read %h", q);}]
+check "model spoils the word of a write under a CLK pulse of 1, X, 1" {[regexp -line {^read xxxx$} $output]} $output
+set output [behaviour setup_read {
+        #500 clk = 0;
+        #500 clk = 1;
+        #2 write = 0;
+        address = 6'd6;
+        #497 address = 6'd5;
+        #1 clk = 0;
+        #400 $display("late %h", q);
+        #100 clk = 1;
+        #500 clk = 0;
+        #400 $display("after %h", q);}]
+check "model makes Q unknown on an address 1 ns before CLK falls" {[regexp -line {^late xxxx$} $output]} $output
+check "model reports the setup violation" {[regexp {under the 50 ns setup} $output]} $output
+check "model keeps the word through a read that misses setup" {[regexp -line {^after 1234$} $output]} $output
+set output [behaviour setup_write {
+        #500 clk = 0;
+        #500 clk = 1;
+        #499 data = 16'h5678;
+        #1 clk = 0;
+        #500 clk = 1;
+        #2 write = 0;
+        #498 clk = 0;
+        #400 $display("read %h", q);}]
+check "model spoils the word of a write whose data misses setup" {[regexp -line {^read xxxx$} $output]} $output
+set output [behaviour short_high {
+        #500 clk = 0;
+        #300 write = 0;
+        #200 clk = 1;
+        #5 clk = 0;
+        #400 $display("short %h", q);
+        #95 clk = 1;
+        #500 clk = 0;
+        #400 $display("after %h", q);}]
+check "model makes Q unknown after a 5 ns high phase" {[regexp -line {^short xxxx$} $output]} $output
+check "model reports the short high phase" {[regexp {under the 200 ns least high phase} $output]} $output
+check "model reads again after a full high phase" {[regexp -line {^after 1234$} $output]} $output
+set output [behaviour short_low {
+        #500 clk = 0;
+        #500 clk = 1;
+        #2 write = 0;
+        #498 clk = 0;
+        #295 clk = 1;
+        #5 $display("short %h", q);}]
+check "model makes a read unknown when the low phase is under 300 ns" {[regexp -line {^short xxxx$} $output]} $output
+set output [behaviour fall_without_vccd {
+        #500 clk = 0;
+        #500 clk = 1;
+        #2 data = 16'h5678;
+        #400 vccd = 0;
+        #98 clk = 0;
+        #100 vccd = 1;
+        #400 clk = 1;
+        #2 write = 0;
+        #498 clk = 0;
+        #400 $display("read %h", q);}]
+check "model spoils a write whose CLK falls without VCCD" {[regexp -line {^read xxxx$} $output]} $output
+
 # Measures of the block benches on stand-in circuits of known answer
 puts "model bench measures"
 set standin_sense {
