@@ -23,9 +23,11 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../scripts/layout_tile.tcl </dev/null
 	test -s build/layout/array_tile.gds || { echo "layout: no GDS was written"; exit 1; }
 
-# Redraw doc/array_tile.png from the tile's GDS
+# Redraw doc/array_tile.png from the tile's GDS, naming the run on it, for example:
+# make picture RUN="make layout at commit 1234567"
 picture: layout
-	$(PYTHON_EXE) scripts/plot_tile.py
+	@test -n "$(RUN)" || { echo "picture: name the run that drew the tile with RUN=..."; exit 1; }
+	$(PYTHON_EXE) scripts/plot_tile.py "$(RUN)"
 
 # Rerun the sweeps behind the datasheet's curves, then redraw them (about 30 minutes on three cores)
 curves: netlists layout

@@ -1,5 +1,5 @@
 # Picture of the array tile
-# Writes doc/array_tile.png from build/layout/array_tile.gds (run make layout first).
+# Writes doc/array_tile.png from build/layout/array_tile.gds (run make layout first), with the run named under it.
 # KLayout's view is only reachable from Python, so this one script is not Tcl.
 
 import os
@@ -14,6 +14,11 @@ png = os.path.join(root, "doc", "array_tile.png")
 if not os.path.exists(gds):
     sys.exit(f"error: {gds} is missing; run make layout")
 
+# Name the run that drew the layout, from the command line or TILE_RUN
+run = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("TILE_RUN", "")
+if not run.strip():
+    sys.exit("error: name the run that made the layout, as an argument or in TILE_RUN")
+
 # Show the layers that carry the structure, in fixed colours
 layers = [
     ((64, 20), 0x2080ff, "nwell"),
@@ -22,14 +27,32 @@ layers = [
     ((67, 20), 0xa0a000, "li1"),
     ((68, 20), 0x4040ff, "met1"),
     ((69, 20), 0xff40ff, "met2"),
+    ((255, 0), 0x000000, "caption"),
 ]
 
-view = lay.LayoutView()
+view = lay.LayoutView(True)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
+view.set_config("text-visible", "true")
+view.set_config("text-color", "#000000")
 index = view.load_layout(gds, True)
 view.max_hier()
+
+# Write the run's name under the tile, after dropping the tile's own labels from the copy in memory
+layout = view.cellview(index).layout()
+for cell in layout.each_cell():
+    for layer in layout.layer_indexes():
+        shapes = cell.shapes(layer)
+        for label in list(shapes.each(db.Shapes.STexts)):
+            shapes.erase(label)
+top = view.cellview(index).cell
+box = top.dbbox()
+caption = layout.layer(255, 0)
+height = box.width() / 20
+text = db.DText(f"run: {run}", db.DTrans(box.left, box.bottom - 1.5 * height))
+text.size = height
+top.shapes(caption).insert(text)
+view.set_config("default-text-size", str(height))
 for (layer, datatype), colour, name in layers:
     node = lay.LayerPropertiesNode()
     node.source = f"{layer}/{datatype}@1"
