@@ -1,9 +1,10 @@
 pasnwell model sense delay
 .include ../netlist/sense_shifter.sp
 .include ../netlist/bitline_driver.sp
+.include ../netlist/bitcell.sp
 
-* bitline of the column, its net read current and the sense trip, from scripts/model.tcl
-.param cbl=150f inet=2u vtrip=0.4
+* bitline of the column, the held rows' leakage against the read and the sense trip, from scripts/model.tcl
+.param cbl=150f ileak=0 vtrip=0.4
 .csparam vtrip={vtrip}
 
 * supplies
@@ -18,12 +19,20 @@ vwen wen 0 0
 vdata data 0 0
 xdriver bl blb pden wen data vdd 0 bitline_driver
 
-* Each bitline is its column's capacitance charged by the selected cell's net current. The capacitance already
-* holds this periphery's own share, which is counted here a second time, a few percent of the whole.
+* Each bitline is its column's capacitance, charged by a selected cell of its own, so that it slows as the column's
+* does once the cell's access device leaves saturation. The capacitance already holds the column's access drains
+* and this periphery, which are counted here a second time, a few percent of the whole.
 cbl bl 0 {cbl}
 cblb blb 0 {cbl}
-ibl 0 bl pwl(0 0 1001n 0 1002n {inet} 1700n {inet} 1701n 0)
-iblb 0 blb pwl(0 0 201n 0 202n {inet} 700n {inet} 701n 0 2001n 0 2002n {inet} 2700n {inet} 2701n 0)
+ileakbl bl 0 {ileak}
+ileakblb blb 0 {ileak}
+
+* one cell reads 1 onto BL and the other 0 onto BLB, each with its well at VDD and its other bitline at 0
+vwlone wlone 0 pwl(0 {vdd} 1004n {vdd} 1005n 0 1698n 0 1699n {vdd})
+vwlzero wlzero 0 pwl(0 {vdd} 204n {vdd} 205n 0 698n 0 699n {vdd} 2004n {vdd} 2005n 0 2698n 0 2699n {vdd})
+xone bl 0 wlone vdd vdd 0 0 bitcell
+xzero 0 blb wlzero vdd vdd 0 0 bitcell
+.ic v(xone.q)={vdd} v(xone.qb)=0 v(xzero.q)=0 v(xzero.qb)={vdd}
 
 * block under test, loaded by one logic input
 xdut bl blb q vdd vccd 0 sense_shifter

@@ -585,8 +585,8 @@ foreach figure {t_wordline_ns write0_ns write1_ns write_errors} { lappend lines 
 lappend lines ".endc" ".end"
 write_file $root/benches/model_write.sp $lines
 
-# Bitline: the column's charge up to the sense trip with no row on, then the read current and the held rows'
-# leakage with BL0 held at half the trip. The trip comes from scripts/model.tcl as the parameter vtrip.
+# Bitline: the column's charge up to the sense trip with no row on, then the held rows' leakage and the read
+# current with BL0 held at half the trip. The trip comes from scripts/model.tcl as the parameter vtrip.
 set lines [model_column "pasnwell model bitline" [list $selected $shared]]
 lappend lines "" ".param vtrip=0.4" $leakage_options
 lappend lines "" "* pins through kit buffers: an access phase with row $idle addressed, which the bench does not decode,"
@@ -614,7 +614,10 @@ for {set r 0} {$r < 64} {incr r} {
     foreach c {0 1} { lappend lines [store $r $c [expr {$r == $selected}]] }
 }
 set probe [cell $selected 0]
-lappend lines "" ".control" "save i(vbl) v(BL0) v(WLB$selected) v(${probe}q) v(vdd_rail)" "tran 1n [expr {2 * $period}]n"
+set access [expr {3 * $period / 2}]
+set stop [expr {$access + 300}]
+lappend lines "" ".control" "save i(vbl) v(BL0) v(WLB$selected) v(${probe}q) v(vdd_rail)" "tran 1n ${stop}n"
+lappend lines "let half_vdd = v(vdd_rail)\[0\] / 2" "let near_vdd = v(vdd_rail)\[0\] * 0.95"
 lappend lines "* leakage at half the trip with no row on, and the charge of each step less it"
 set leak_from [expr {$second - 50}]n
 set leak_to [expr {$second - 1}]n
@@ -625,11 +628,25 @@ lappend lines {*}[measure trip_level "find v(BL0) at=[expr {$second + 60}]n"]
 lappend lines "* The source's current is positive when the column drives its node, so the steps and the leakage of held"
 lappend lines "* cells are negative. The leakage at half the trip stands for both 65 ns windows."
 lappend lines "let i_leak = -leak" "let c_bl_ff = (-(step1 + step2) - 130e-9 * i_leak) / trip_level * 1e15"
-lappend lines "* net read current at half the trip late in the second access phase, where the row is on"
-lappend lines {*}[measure net "avg i(vbl) from=[expr {2 * $period - 60}]n to=[expr {2 * $period - 10}]n"]
-lappend lines {*}[measure stored "find v(${probe}q) at=[expr {2 * $period - 10}]n"]
+lappend lines "* Mean read current over the swing: the held bitline's charge, counted from the wordline leaving VDD,"
+lappend lines "* reaches the column's charge at the trip this long after the wordline's 50% point. Counting the charge"
+lappend lines "* rather than taking the settled current keeps the wordline's slew and coupling in the figure. The count"
+lappend lines "* starts after the pre-discharge has let go, because its current into the held bitline is no read current."
+set from [expr {$access - 100}]n
+lappend lines {*}[measure t_start "when v(WLB$selected)=\$&near_vdd fall=1 td=$from"]
+lappend lines {*}[measure t_wordline "when v(WLB$selected)=\$&half_vdd fall=1 td=$from"]
+lappend lines "let charge = integ(i(vbl))"
+lappend lines {*}[measure charge_start "find charge at=\$&t_start"]
+lappend lines "let swing_charge = c_bl_ff * 1e-15 * trip_level" "let charge_level = charge_start + swing_charge"
+lappend lines {*}[measure t_charged "when charge=\$&charge_level rise=1 td=\$&t_start"]
+lappend lines "let t_swing = t_charged - t_wordline"
+lappend lines "if t_swing le 0" "  echo \"Error: the bitline took its charge before the wordline\"" "end"
+lappend lines "* settled read current at half the trip late in the access phase, for comparison"
+lappend lines {*}[measure net "avg i(vbl) from=[expr {$stop - 60}]n to=[expr {$stop - 10}]n"]
+lappend lines {*}[measure stored "find v(${probe}q) at=[expr {$stop - 10}]n"]
 lappend lines "if stored lt v(vdd_rail)\[0\] / 2" "  echo \"Error: the selected cell lost its data\"" "end"
-lappend lines "let i_leak_na = i_leak * 1e9" "let i_net_ua = net * 1e6" "let i_read_ua = (net + i_leak) * 1e6"
-foreach figure {c_bl_ff i_read_ua i_leak_na i_net_ua} { lappend lines "echo \"$figure = \$&$figure\"" }
+lappend lines "let i_leak_na = i_leak * 1e9" "let i_settled_ua = (net + i_leak) * 1e6"
+lappend lines "let i_read_ua = (swing_charge / t_swing + i_leak) * 1e6" "let t_swing_ns = t_swing * 1e9"
+foreach figure {c_bl_ff i_read_ua i_leak_na i_settled_ua t_swing_ns} { lappend lines "echo \"$figure = \$&$figure\"" }
 lappend lines ".endc" ".end"
 write_file $root/benches/model_bitline.sp $lines

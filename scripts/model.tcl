@@ -108,15 +108,20 @@ proc block_figures {figures} {
     return $figures
 }
 
-# Parameters of the model, in its units (ns, F, V, A). Where the well junctions drive the read bitline up
-# (tt and colder), the held rows' current helps the read, and it is taken as no leakage.
+# Held rows' current against the read, in A. Where the well junctions drive the read bitline up (tt and
+# colder), that current helps the read, and it is taken as no leakage.
+proc held_leakage {i_leak_na} {
+    return [expr {max(0.0, $i_leak_na * 1e-9)}]
+}
+
+# Parameters of the model, in its units (ns, F, V, A)
 proc model_params {figures} {
     return [list \
         T_WORDLINE [dict get $figures t_wordline_ns] \
         C_BL [expr {[dict get $figures c_bl_ff] * 1e-15}] \
         V_TRIP [expr {[dict get $figures v_trip_mv] * 1e-3}] \
         I_READ [expr {[dict get $figures i_read_ua] * 1e-6}] \
-        I_LEAK [expr {max(0.0, [dict get $figures i_leak_na] * 1e-9)}] \
+        I_LEAK [held_leakage [dict get $figures i_leak_na]] \
         T_SENSE [dict get $figures t_sense_ns] \
         T_SHIFT [dict get $figures t_shift_ns] \
         T_WRITE [dict get $figures t_write_ns] \
@@ -137,7 +142,7 @@ proc run_model {params} {
     return [parse_figures $output {model_clock_to_q_ns model_access_ns model_bitline_ns}]
 }
 
-# Error of the model's access time from CLK falling, against the same interval of the column read
+# Error of the model's access time against the same interval of the column read
 proc access_error_pct {model reference} {
     if {$reference <= 0 || $model <= 0} { error "access times must be positive, got $model ns and $reference ns" }
     return [expr {100.0 * abs($model - $reference) / $reference}]
@@ -163,7 +168,7 @@ if {[info script] eq $argv0} {
             standby [standby_deck] \
             column_read [model_deck column_read]]]
         set write [later_write [parse_figures [dict get $outputs model_write] {t_wordline_ns write0_ns write1_ns write_errors}]]
-        set bitline [parse_figures [dict get $outputs model_bitline] {c_bl_ff i_read_ua i_leak_na i_net_ua}]
+        set bitline [parse_figures [dict get $outputs model_bitline] {c_bl_ff i_read_ua i_leak_na i_settled_ua t_swing_ns}]
         set reference [parse_figures [dict get $outputs column_read] {read_errors t_access_ns t_wordline_ns}]
         if {[dict get $reference read_errors] != 0} { error "the column read gave [dict get $reference read_errors] read errors" }
 
@@ -171,9 +176,9 @@ if {[info script] eq $argv0} {
         set groups [parse_figures [dict get $outputs standby] [dict keys $standby::counts]]
         set standby [dict create leak_na_per_bit [standby::per_bit $groups $standby::counts $standby::bits]]
 
-        # Sense and shift delays on a bitline that rises as the column's does
-        set net [expr {[dict get $bitline i_net_ua] * 1e-6}]
-        set sense_params [list cbl [format %.5g [expr {[dict get $bitline c_bl_ff] * 1e-15}]] inet [format %.5g $net] vtrip $vtrip]
+        # Sense and shift delays on the column's capacitance, charged by a cell against the held rows' leakage
+        set leak [held_leakage [dict get $bitline i_leak_na]]
+        set sense_params [list cbl [format %.5g [expr {[dict get $bitline c_bl_ff] * 1e-15}]] ileak [format %.5g $leak] vtrip $vtrip]
         set outputs [run_decks [dict create model_sense [model_deck model_sense $sense_params]]]
         set sense [slower_read [parse_figures [dict get $outputs model_sense] {sense1_ns shift1_ns sense0_ns shift0_ns}]]
 
@@ -183,16 +188,21 @@ if {[info script] eq $argv0} {
         fail $message
     }
 
-    # Compare from CLK falling, and report the wordline-to-Q part too
+    # Compare from the wordline's 50% point, and report the interval from CLK falling too
     set reference_clock [expr {[dict get $reference t_wordline_ns] + [dict get $reference t_access_ns]}]
-    if {[catch {access_error_pct [dict get $model model_clock_to_q_ns] $reference_clock} error_pct]} { fail $error_pct }
-    puts "model: at $corner the model gives [dict get $model model_clock_to_q_ns] ns from CLK falling, the column read $reference_clock ns"
-    foreach name {v_trip_mv t_wordline_ns c_bl_ff i_read_ua i_leak_na t_sense_ns t_shift_ns t_write_ns leak_na_per_bit} {
+    if {[catch {
+        set error_pct [access_error_pct [dict get $model model_access_ns] [dict get $reference t_access_ns]]
+        set error_clock_pct [access_error_pct [dict get $model model_clock_to_q_ns] $reference_clock]
+    } message]} {
+        fail $message
+    }
+    puts "model: at $corner the model gives [dict get $model model_access_ns] ns from the wordline, the column read [dict get $reference t_access_ns] ns"
+    foreach name {v_trip_mv t_wordline_ns c_bl_ff i_read_ua i_leak_na i_settled_ua t_swing_ns t_sense_ns t_shift_ns t_write_ns leak_na_per_bit} {
         puts "$name = [dict get $figures $name]"
     }
     foreach name {model_clock_to_q_ns model_access_ns model_bitline_ns} { puts "$name = [dict get $model $name]" }
     puts "reference_clock_to_q_ns = $reference_clock"
     puts "reference_access_ns = [dict get $reference t_access_ns]"
-    puts [format "access_error_wordline_pct = %.4f" [access_error_pct [dict get $model model_access_ns] [dict get $reference t_access_ns]]]
+    puts [format "access_error_clock_pct = %.4f" $error_clock_pct]
     puts [format "access_error_pct = %.4f" $error_pct]
 }

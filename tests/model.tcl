@@ -28,7 +28,7 @@ foreach {case first second} {first 44.5 29.5 second 29.5 44.5} {
     set write [later_write [list t_wordline_ns 20 write0_ns $first write1_ns $second write_errors 0]]
     check "model takes the later cell of the write ($case slower)" {[dict get $write t_write_ns] == 44.5} $write
 }
-set known {v_trip_mv 400 t_wordline_ns 10 write_errors 0 t_write_ns 30 c_bl_ff 100 i_read_ua 1.01 i_leak_na 10 i_net_ua 1.0
+set known {v_trip_mv 400 t_wordline_ns 10 write_errors 0 t_write_ns 30 c_bl_ff 100 i_read_ua 1.01 i_leak_na 10 i_settled_ua 1.2
     t_sense_ns 10 t_shift_ns 5 leak_na_per_bit 2}
 set params [model_params [block_figures $known]]
 check "model parameters are in seconds, farads, volts and amperes" {abs([dict get $params C_BL] - 1e-13) < 1e-18
@@ -230,7 +230,17 @@ bqo Q 0 v = 2 * v(qout)
 .ends
 }
 # The latch swings in 1 ns, so its 50% point adds 0.5 ns to each shift.
-set lines [list "model sense test" ".param vdd=0.9 vccd=1.8 cbl=100f inet=1u vtrip=0.4" ".csparam vtrip={vtrip}" $standin_sense]
+# A stand-in cell drives 1 uA into both of its bitlines while its wordline is low. Each cell of the bench has its
+# other bitline at 0, so only the read bitline takes it, and its data nodes are there only for the bench's .ic.
+set standin_cell {
+.subckt bitcell BL BLB WLB NW VDD VSSR VSS
+rq q 0 1k
+rqb qb 0 1k
+bbl 0 BL i = 1u * (v(WLB) < 0.45 ? 1 : 0)
+bblb 0 BLB i = 1u * (v(WLB) < 0.45 ? 1 : 0)
+.ends
+}
+set lines [list "model sense test" ".param vdd=0.9 vccd=1.8 cbl=100f ileak=0 vtrip=0.4" ".csparam vtrip={vtrip}" $standin_sense $standin_cell]
 lappend lines ".subckt bitline_driver BL BLB PDEN WEN D VDD VSS" "bbl BL 0 i = (v(PDEN) > 0.45 ? v(BL) / 1k : 0)" \
     "bblb BLB 0 i = (v(PDEN) > 0.45 ? v(BLB) / 1k : 0)" ".ends" ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y" "r A VGND 1e9" ".ends"
 set text [slurp [file join $root benches model_sense.sp]]
@@ -241,3 +251,23 @@ foreach {name expected} {sense1_ns 7 shift1_ns 3.5 sense0_ns 9 shift0_ns 3.5} {
     set value [figure $output $name]
     check "sense bench $name of a stand-in" {[string is double -strict $value] && abs($value - $expected) < 0.3} "$name = $value"
 }
+
+# Bitline bench measures on a stand-in column: 100 fF, 1 nA of held leakage, and a read current that ramps to
+# 2 uA over the 4 ns after the wordline's 50% point. The column's 40 fC to the 0.4 V trip then arrive 22.01 ns
+# after that point, a mean of 1.819 uA against the settled 2 uA.
+proc bitline_standin {name wordline} {
+    set parts [bench_parts model_bitline {vbl vblb}]
+    set lines [list "model bitline test" ".param vtrip=0.4" ".option method=gear"]
+    lappend lines ".subckt probe_cell" "vq xc5_0_q 0 0.9" ".ends" ".subckt probe_tile" "xt2 probe_cell" ".ends" "xcol probe_tile"
+    lappend lines "vvdd vdd_rail 0 0.9" "vpden PDEN 0 pwl(0 0.9 1502n 0.9 1504n 0)" "vwlb WLB21 0 $wordline"
+    lappend lines "cbl BL0 0 100f" "ileak BL0 0 1n" "bread 0 BL0 i = 2u * min(1, max(0, (time - 1525n) / 4n))"
+    lappend lines {*}[lrange $parts 0 end-1] [lindex $parts end] ".end"
+    return [simulate $name $lines]
+}
+set output [bitline_standin bitline_known "pwl(0 0.9 1524n 0.9 1526n 0)"]
+foreach {name expected tolerance} {c_bl_ff 100 1 i_leak_na 1 0.01 t_swing_ns 22.01 0.1 i_read_ua 1.819 0.01 i_settled_ua 2.0 0.01} {
+    set value [figure $output $name]
+    check "bitline bench $name of a stand-in" {[string is double -strict $value] && abs($value - $expected) < $tolerance} "$name = $value"
+}
+set output [bitline_standin bitline_no_wordline "0.9"]
+check "bitline bench refuses a wordline that never falls" {[catch {judge bitline_no_wordline $output}]} $output
