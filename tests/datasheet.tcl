@@ -39,3 +39,27 @@ check "values without a row fail" {[catch {read_values $cases/datasheet_empty.cs
 check "another header fails" {[catch {read_values $cases/datasheet_header.csv}]}
 set code [catch {results $cases/datasheet_unknown "a test"} message]
 check "a row that no configuration holds fails" {$code == 1 && [string match "*read_speed*" $message]} $message
+
+# Model parameter table: known values given corner by corner, rows in both orders
+puts "datasheet model parameters"
+check "the locked corners are read in their order" {[corner_names $root/signoff/pasnwell.limits.toml] eq {tt ss_cold ff_hot sf_hot fs_cold}}
+set text [parameter_table $cases/model_parameters/known "a test"]
+set lines [split [string trim $text] \n]
+check "the parameter table names its run" {[string match "*model bench's figures in a test.*" $text]}
+check "the parameter table has a column a corner, in the limits' order" {[lrange $lines 6 12] eq {{     - Unit} {     - ``tt``} {     - ``ss_cold``} {     - ``ff_hot``} {     - ``sf_hot``} {     - ``fs_cold``} {   * - ``T_WORDLINE``}}} [lrange $lines 6 12]
+set table {}
+foreach {name unit a b c d e} [lrange $lines 12 end] {
+    dict set table [regsub {^\s*\* - } $name ""] [lmap line [list $unit $a $b $c $d $e] {regsub {^\s*- } $line ""}]
+}
+check "the parameter table gives every parameter once" {[dict keys $table] eq {``T_WORDLINE`` ``C_BL`` ``V_TRIP`` ``I_READ`` ``I_LEAK`` ``T_SENSE`` ``T_SHIFT`` ``T_WRITE`` ``I_STANDBY``}} [dict keys $table]
+check "C_BL keeps each corner's value" {[dict get $table ``C_BL``] eq {fF 139.5 141.8 138.1 143.7 135.2}} [dict get $table ``C_BL``]
+check "T_SENSE keeps each corner's value" {[dict get $table ``T_SENSE``] eq {ns 9.1 33.2 1.3 8.6 8.35}} [dict get $table ``T_SENSE``]
+check "a negative held leakage is shown as measured" {[lindex [dict get $table ``I_LEAK``] 1] eq "-0.02213"} [dict get $table ``I_LEAK``]
+set code [catch {parameter_table $cases/model_parameters/missing "a test"} message]
+check "a parameter missing at one corner fails" {$code == 1 && [string match "*model_t_sense*sf_hot*" $message]} $message
+check "a garbled parameter fails" {[catch {parameter_table $cases/model_parameters/garbled "a test"}]}
+set code [catch {parameter_table $cases/model_parameters/doubled "a test"} message]
+check "a parameter given twice at one corner fails" {$code == 1 && [string match "*twice*" $message]} $message
+set code [catch {parameter_table $cases/model_parameters/other_corner "a test"} message]
+check "a parameter at no locked corner fails" {$code == 1 && [string match "*no locked corner*" $message]} $message
+check "a missing run folder fails" {[catch {parameter_table $cases/model_parameters/none "a test"}]}
