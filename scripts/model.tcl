@@ -32,12 +32,58 @@ proc set_params {bench params} {
     return $bench
 }
 
-# Deck of a bench from signoff's header and netlist, with the library's blocks taken from the netlist
-proc model_deck {name {params {}}} {
+# Deck of a bench from signoff's header and netlist, with the library's blocks taken from the netlist.
+# Each pair of a source and a time (ns) in timed gives the deck forced time points from that source's first fall
+# after the time.
+proc model_deck {name {params {}} {timed {}}} {
     global root env library
     set bench [set_params [slurp [file join $root benches $name.sp]] $params]
     foreach block $library { regsub -all -line "^\\.include \\.\\./netlist/$block\\.sp$" $bench "" bench }
+    if {[llength $timed]} {
+        set starts {}
+        foreach {source after} $timed {
+            set falls [lmap fall [source_falls $bench $source] {expr {$fall >= $after ? $fall : [continue]}}]
+            if {![llength $falls]} { error "$name: $source does not fall after $after ns" }
+            lappend starts [lindex $falls 0]
+        }
+        if {![regsub {\n\.control\n} $bench "\n[time_points $starts]\n.control\n" bench]} { error "$name has no control section" }
+    }
     return [command_deck "* $name for the timed model" [slurp $env(SIGNOFF_HEADER)] $bench]
+}
+
+# Times in ns at which a PWL source of a bench steps from a level down to 0
+proc source_falls {bench source} {
+    if {![regexp -line -nocase "^$source \\S+ \\S+ pwl\\((.*(?:\n\\+.*)*)" $bench -> points]} {
+        error "the bench has no PWL source $source"
+    }
+    set points [string map {"\n+" " " ")" " "} $points]
+    set falls {}
+    set previous ""
+    foreach {time level} $points {
+        if {![regexp {^([0-9.]+)n?$} $time -> value]} { error "$source: cannot read the time '$time'" }
+        if {$previous ne "" && $previous ne "0" && $level eq "0"} { lappend falls $value }
+        set previous $level
+    }
+    return $falls
+}
+
+# Source of forced time points from each start (ns): 0.05 ns apart at first, widening by 2% of the time since the
+# start, over 300 ns. The benches' own steps of 1 or 2 ns read an access of about 3 ns (ff_hot) 18% short, and
+# these points resolve it while costing little at the slow corners.
+proc time_points {starts} {
+    set times {}
+    foreach start $starts {
+        for {set elapsed 0.0} {$elapsed <= 300.0} {set elapsed [expr {$elapsed + 0.05 + 0.02 * $elapsed}]} {
+            lappend times [expr {$start + $elapsed}]
+        }
+    }
+    set points [list 0 0]
+    foreach time [lsort -real -unique $times] { lappend points [format %.4fn $time] 0 }
+    set lines [list "* forced time points from each access, on a node of their own" "vpoints points 0 pwl([lrange $points 0 19]"]
+    for {set i 20} {$i < [llength $points]} {incr i 20} { lappend lines "+ [lrange $points $i [expr {$i + 19}]]" }
+    lset lines end "[lindex $lines end])"
+    lappend lines "rpoints points 0 1k"
+    return [join $lines \n]
 }
 
 # Standby bench at the corner's gmin only, since the standby bench itself checks the run a decade lower
@@ -164,9 +210,9 @@ if {[info script] eq $argv0} {
         # Write cycle, bitline, standby and the column read itself, side by side
         set outputs [run_decks [dict create \
             model_write [model_deck model_write] \
-            model_bitline [model_deck model_bitline [list vtrip $vtrip]] \
+            model_bitline [model_deck model_bitline [list vtrip $vtrip] {vclk 1400}] \
             standby [standby_deck] \
-            column_read [model_deck column_read]]]
+            column_read [model_deck column_read {} {vclk 2400}]]]
         set write [later_write [parse_figures [dict get $outputs model_write] {t_wordline_ns write0_ns write1_ns write_errors}]]
         set bitline [parse_figures [dict get $outputs model_bitline] {c_bl_ff i_read_ua i_leak_na i_settled_ua t_swing_ns}]
         set reference [parse_figures [dict get $outputs column_read] {read_errors t_access_ns t_wordline_ns}]
@@ -179,7 +225,7 @@ if {[info script] eq $argv0} {
         # Sense and shift delays on the column's capacitance, charged by a cell against the held rows' leakage
         set leak [held_leakage [dict get $bitline i_leak_na]]
         set sense_params [list cbl [format %.5g [expr {[dict get $bitline c_bl_ff] * 1e-15}]] ileak [format %.5g $leak] vtrip $vtrip]
-        set outputs [run_decks [dict create model_sense [model_deck model_sense $sense_params]]]
+        set outputs [run_decks [dict create model_sense [model_deck model_sense $sense_params {vwlone 1000 vwlzero 2000}]]]
         set sense [slower_read [parse_figures [dict get $outputs model_sense] {sense1_ns shift1_ns sense0_ns shift0_ns}]]
 
         set figures [block_figures [dict merge $trip $write $bitline $sense $standby]]

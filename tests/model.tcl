@@ -45,6 +45,14 @@ check "access error of a fast model" {abs([access_error_pct 90 100] - 10) < 1e-9
 check "access error refuses a zero reference" {[catch {access_error_pct 90 0}]}
 check "model sets a bench parameter" {[set_params ".param cbl=150f inet=2u vtrip=0.4\n" {inet 3u}] eq ".param cbl=150f inet=3u vtrip=0.4\n"}
 check "model refuses a parameter that the bench lacks" {[catch {set_params ".param cbl=150f\n" {vtrip 0.4}}]}
+set bench "title\nvx a 0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd}\n+ 300n {vdd} 301n 0)\nvy b 0 0\n"
+check "model finds each fall of a PWL source, over continuation lines" {[source_falls $bench vx] eq {101 301}} [source_falls $bench vx]
+check "model refuses a source that is no PWL" {[catch {source_falls $bench vy}]}
+check "model refuses a garbled PWL time" {[catch {source_falls "vx a 0 pwl(0 1 1x0n 0)" vx]}]}
+set points [regexp -all -inline {[0-9.]+n} [time_points {100}]]
+check "forced time points start at the fall, 0.05 ns apart" {[lrange $points 0 2] eq {100.0000n 100.0500n 100.1010n}} [lrange $points 0 2]
+check "forced time points widen to about 6 ns and stop within 300 ns" {[string trimright [lindex $points end] n] <= 400 && [string trimright [lindex $points end] n] > 390
+    && [string trimright [lindex $points end] n] - [string trimright [lindex $points end-1] n] > 5} [lrange $points end-1 end]
 check "model refuses an ngspice error" {[catch {judge test "v = 1\nError: measure t found nothing\n"}]}
 check "model refuses a stopped run" {[catch {judge test "doAnalyses: TRAN:  Timestep too small\n"}]}
 check "model passes a clean run" {![catch {judge test "v = 1\n"}]}
