@@ -68,12 +68,13 @@ proc source_falls {bench source} {
 }
 
 # Source of forced time points from each start (ns): 0.05 ns apart at first, widening by 2% of the time since the
-# start, over 300 ns. The benches' own steps of 1 or 2 ns read an access of about 3 ns (ff_hot) 18% short, and
-# these points resolve it while costing little at the slow corners.
+# start, over 60 ns, where they reach the column read's own step. The column read's 2 ns steps read the access of
+# about 3 ns at ff_hot 18% short. Points beyond 60 ns would only cut the steps of the slow corners' reads, which
+# need none.
 proc time_points {starts} {
     set times {}
     foreach start $starts {
-        for {set elapsed 0.0} {$elapsed <= 300.0} {set elapsed [expr {$elapsed + 0.05 + 0.02 * $elapsed}]} {
+        for {set elapsed 0.0} {$elapsed <= 60.0} {set elapsed [expr {$elapsed + 0.05 + 0.02 * $elapsed}]} {
             lappend times [expr {$start + $elapsed}]
         }
     }
@@ -210,7 +211,7 @@ if {[info script] eq $argv0} {
         # Write cycle, bitline, standby and the column read itself, side by side
         set outputs [run_decks [dict create \
             model_write [model_deck model_write] \
-            model_bitline [model_deck model_bitline [list vtrip $vtrip] {vclk 1400}] \
+            model_bitline [model_deck model_bitline [list vtrip $vtrip]] \
             standby [standby_deck] \
             column_read [model_deck column_read {} {vclk 2400}]]]
         set write [later_write [parse_figures [dict get $outputs model_write] {t_wordline_ns write0_ns write1_ns write_errors}]]

@@ -51,8 +51,8 @@ check "model refuses a source that is no PWL" {[catch {source_falls $bench vy}]}
 check "model refuses a garbled PWL time" {[catch {source_falls "vx a 0 pwl(0 1 1x0n 0)" vx]}]}
 set points [regexp -all -inline {[0-9.]+n} [time_points {100}]]
 check "forced time points start at the fall, 0.05 ns apart" {[lrange $points 0 2] eq {100.0000n 100.0500n 100.1010n}} [lrange $points 0 2]
-check "forced time points widen to about 6 ns and stop within 300 ns" {[string trimright [lindex $points end] n] <= 400 && [string trimright [lindex $points end] n] > 390
-    && [string trimright [lindex $points end] n] - [string trimright [lindex $points end-1] n] > 5} [lrange $points end-1 end]
+check "forced time points widen to about 1.2 ns and stop within 60 ns" {[string trimright [lindex $points end] n] <= 160 && [string trimright [lindex $points end] n] > 158
+    && abs([string trimright [lindex $points end] n] - [string trimright [lindex $points end-1] n] - 1.2) < 0.1} [lrange $points end-1 end]
 check "model refuses an ngspice error" {[catch {judge test "v = 1\nError: measure t found nothing\n"}]}
 check "model refuses a stopped run" {[catch {judge test "doAnalyses: TRAN:  Timestep too small\n"}]}
 check "model passes a clean run" {![catch {judge test "v = 1\n"}]}
