@@ -615,7 +615,7 @@ for {set r 0} {$r < 64} {incr r} {
 }
 set probe [cell $selected 0]
 set access [expr {3 * $period / 2}]
-set stop [expr {$access + 300}]
+set stop [expr {$access + 500}]
 lappend lines "" ".control" "save i(vbl) v(BL0) v(WLB$selected) v(${probe}q) v(vdd_rail)" "tran 1n ${stop}n"
 lappend lines "let half_vdd = v(vdd_rail)\[0\] / 2" "let near_vdd = v(vdd_rail)\[0\] * 0.95"
 lappend lines "* leakage at half the trip with no row on, and the charge of each step less it"
