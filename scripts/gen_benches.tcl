@@ -206,6 +206,9 @@ set short [list \
     [list read $unselected $inverse]]
 macro_bench $root/benches/column_read.sp "pasnwell column read" $short 2 -1 2
 
+# The timed model's reference: the same column read up to its critical read, which the last cycle only follows
+macro_bench $root/benches/model_column_read.sp "pasnwell model column read" [lrange $short 0 2] 2 -1 2
+
 
 # Bitline bench: the column held at each bias, read current against the leakage of the held rows
 # Phases of 300 ns each: read, leakage with held wells at VNW, leakage with held wells at VDD, first with

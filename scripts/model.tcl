@@ -213,7 +213,7 @@ if {[info script] eq $argv0} {
             model_write [model_deck model_write] \
             model_bitline [model_deck model_bitline [list vtrip $vtrip]] \
             standby [standby_deck] \
-            column_read [model_deck column_read {} {vclk 2400}]]]
+            column_read [model_deck model_column_read {} {vclk 2400}]]]
         set write [later_write [parse_figures [dict get $outputs model_write] {t_wordline_ns write0_ns write1_ns write_errors}]]
         set bitline [parse_figures [dict get $outputs model_bitline] {c_bl_ff i_read_ua i_leak_na i_settled_ua t_swing_ns}]
         set reference [parse_figures [dict get $outputs column_read] {read_errors t_access_ns t_wordline_ns}]
