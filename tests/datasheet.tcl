@@ -45,10 +45,10 @@ puts "datasheet model parameters"
 check "the locked corners are read in their order" {[corner_names $root/signoff/pasnwell.limits.toml] eq {tt ss_cold ff_hot sf_hot fs_cold}}
 set text [parameter_table $cases/model_parameters/known "a test"]
 set lines [split [string trim $text] \n]
-check "the parameter table names its run" {[string match "*model bench's figures in a test.*" $text]}
-check "the parameter table has a column a corner, in the limits' order" {[lrange $lines 6 12] eq {{     - Unit} {     - ``tt``} {     - ``ss_cold``} {     - ``ff_hot``} {     - ``sf_hot``} {     - ``fs_cold``} {   * - ``T_WORDLINE``}}} [lrange $lines 6 12]
+check "the parameter table names its run, in a comment and in its text" {[string match "*model bench's figures in a test.*" [lindex $lines 0]] && [string match "*model bench's figures in a test.*" [lindex $lines 2]]} [lrange $lines 0 2]
+check "the parameter table has a column a corner, in the limits' order" {[lrange $lines 8 14] eq {{     - Unit} {     - ``tt``} {     - ``ss_cold``} {     - ``ff_hot``} {     - ``sf_hot``} {     - ``fs_cold``} {   * - ``T_WORDLINE``}}} [lrange $lines 8 14]
 set table {}
-foreach {name unit a b c d e} [lrange $lines 12 end] {
+foreach {name unit a b c d e} [lrange $lines 14 end] {
     dict set table [regsub {^\s*\* - } $name ""] [lmap line [list $unit $a $b $c $d $e] {regsub {^\s*- } $line ""}]
 }
 check "the parameter table gives every parameter once" {[dict keys $table] eq {``T_WORDLINE`` ``C_BL`` ``V_TRIP`` ``I_READ`` ``I_LEAK`` ``T_SENSE`` ``T_SHIFT`` ``T_WRITE`` ``I_STANDBY``}} [dict keys $table]
