@@ -145,12 +145,22 @@ Each cycle starts when CLK rises. You launch A, D and WE on that edge, while the
      - at least 50 ns
      - not simulated
      - timing budget of the controller's flow
+   * - CLK high
+     - at least 200 ns
+     - not simulated
+     - wordline release, latch reopening and well settling
+   * - CLK low
+     - at least 300 ns
+     - not simulated
+     - the bound of CLK falling to Q valid
    * - Q held with CLK parked low after a read
      - at least 20 us
      - 22 us, the run's end, at ``ff_hot`` and 1.1 V
      - extracted tile
 
 The benches launch A, D and WE 2 ns after CLK rises, so the 50 ns before CLK falls is the timing budget that the self-test controller is routed to, not a simulated setup time. A, D and WE need no hold time after CLK falls, because the latch reopens only after the wordline is off.
+
+The least phases of CLK come from the design's own bounds rather than from a search. The low phase must hold a whole access, which the datasheet bounds at 300 ns from CLK falling to Q valid, and a write completes inside the same time. The high phase must let the wordline turn off and the latches reopen, which the control block does with the same kind of delay line that delays the wordline after CLK falls, and then let the addressed row's well settle within its 100 ns bound (``well_settling``). A delay of up to 100 ns for the first part and the well's 100 ns give the 200 ns. The timed model checks the setup time and both phases.
 
 Keep CLK high when the macro is idle. The standby figures are taken with CLK parked high. A CLK parked low keeps the addressed wordline on, and Q still holds, because the sense stage holds the other bitline at 0. The timed model reports a CLK held low for more than 1 us, and it drives Q unknown after 20 us, the longest time that the parked-clock bench shows.
 
@@ -204,7 +214,52 @@ Timed model
 
    t_{access} = \frac{C_{BL} V_{trip}}{I_{read} - I_{leak}} + t_{sense} + t_{shift}
 
-and Q is valid :math:`t_{wordline} + t_{access}` after CLK falls. The model bench simulates every parameter at the corner, and you pass them in as parameters of the module. A write lands :math:`t_{wordline} + t_{write}` after CLK falls. A read or write cut short by CLK rising, or by the loss of VDD, VNW or VSS during its access phase, leaves the word or Q unknown, and the loss of any supply makes Q unknown.
+and Q is valid :math:`t_{wordline} + t_{access}` after CLK falls. The model bench simulates every parameter at the corner, and you pass them in as parameters of the module. A write lands :math:`t_{wordline} + t_{write}` after CLK falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Bench
+     - Meaning
+   * - ``T_WORDLINE``
+     - write cycle of the column
+     - CLK 50% falling to the selected wordline 50%
+   * - ``C_BL``
+     - bitline, first access phase
+     - Charge that the column's bitline takes up to the sense trip, over the trip
+   * - ``V_TRIP``
+     - sense trip, DC
+     - Bitline level that brings the skewed inverter's output to VDD/2
+   * - ``I_READ``
+     - bitline, second access phase
+     - Mean current of the selected cell into its bitline over the swing to the trip. The bitline is held at half the trip, and its charge is counted from the wordline leaving VDD until it reaches :math:`C_{BL} V_{trip}`, so the current's rise while the wordline slews is part of it.
+   * - ``I_LEAK``
+     - bitline, first access phase
+     - Current of the 63 held rows out of the bitline at half the trip. Where it flows into the bitline (a negative figure), the model takes 0.
+   * - ``T_SENSE``, ``T_SHIFT``
+     - sense delay
+     - Bitline at the trip to the sense output 50%, then to Q 50%, for the slower of a read of 1 and of 0. Each bitline is ``C_BL`` charged by a cell of its own, so it slows near the top as the column's does.
+   * - ``T_WRITE``
+     - write cycle of the column
+     - Wordline 50% to the later of two written cells crossing over
+   * - ``I_STANDBY``
+     - standby
+     - Current of every supply with CLK parked high, scaled to the macro and divided by 1024
+
+The model is held to the extracted column read on the interval from the wordline 50% to the later Q 50% (``model_agreement``, at most 15%, and the project's goal ``model_agreement_goal``, 5%). The interval from CLK falling is printed beside it as ``access_error_clock_pct``. It agrees more closely, because the model's wordline delay comes from the same control, decoder and row driver as the column read's. The model bench runs the column read up to and through its critical read (``benches/model_column_read.sp``, the first three of its four cycles), with time points forced over the 40 ns after the critical read's CLK fall, 0.1 ns apart at first, and the sense bench likewise from its reads, because the column read's own 2 ns steps read the access of about 3 ns at ``ff_hot`` short.
+
+.. include:: model_parameters.rst
+
+The model also checks its pins. Each of the following leaves Q unknown, and on a write it leaves the addressed word unknown, or every word when the address is unknown:
+
+- CLK at X or Z, or a change of CLK out of X or Z
+- A, D or WE changing less than 50 ns before CLK falls (a late change of A spoils both the old and the new word of a write)
+- a CLK high phase under 200 ns, or a low phase under 300 ns
+- CLK falling while VCCD is off, because the pins and the control block's VCCD side are then undefined
+- a read or write cut short by CLK rising, or by the loss of VDD, VNW or VSS during its access phase
+
+The loss of any supply makes Q unknown, and the loss of VDD, VNW or VSS makes every word unknown. Each violation is reported on the simulator's output with its time.
 
 Results
 -------
@@ -281,7 +336,7 @@ These are the specification's rows at their worst corner. The table under "Every
      - extracted tile
    * - ``model_agreement``
      - at most 15%
-     - 7.66%
+     - 18.1%, missed, from the wordline (the run gated 7.66% from CLK falling)
      - ``fs_cold``
      - model against extracted tile
    * - ``read_vmin`` (stretch)
@@ -330,6 +385,8 @@ The curves come from the sweeps of ``make curves`` at commit 552fa85, started 20
 .. figure:: access_vdd.png
 
    Read access time against VDD at ``tt``, ``ss_cold`` and ``ff_hot``, extracted tile. At 0.9 V it is 18.0 ns at ``tt``, 70.0 ns at ``ss_cold`` and 7.0 ns at ``ff_hot``. At ``ss_cold`` the column does not read at 0.75 and 0.8 V.
+
+The curves come from the column read (``benches/column_read.sp``) and the tables' ``read_access`` from the slice, so the two give different access times at the same corner (18.0 against 20.87 ns at ``tt``, 70.0 against 76.3 ns at ``ss_cold``, each from its own run). The column read simulates the column pair and only an estimated load for the other 14 cells of the selected row, and it times the later of 2 outputs. The slice drives the whole critical row with its wire, the periphery of all 16 columns and the loads of the other bitlines, and it times the last of 16 outputs, so its access is the longer.
 
 .. figure:: leakage_temp.png
 
