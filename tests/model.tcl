@@ -43,7 +43,7 @@ check "model refuses a missing figure" {[catch {block_figures [dict remove $know
 check "access error of a slow model" {abs([access_error_pct 110 100] - 10) < 1e-9}
 check "access error of a fast model" {abs([access_error_pct 90 100] - 10) < 1e-9}
 check "access error refuses a zero reference" {[catch {access_error_pct 90 0}]}
-check "model sets a bench parameter" {[set_params ".param cbl=150f inet=2u vtrip=0.4\n" {inet 3u}] eq ".param cbl=150f inet=3u vtrip=0.4\n"}
+check "model sets a bench parameter" {[set_params ".param cbl=150f ileak=2n vtrip=0.4\n" {ileak 3n}] eq ".param cbl=150f ileak=3n vtrip=0.4\n"}
 check "model refuses a parameter that the bench lacks" {[catch {set_params ".param cbl=150f\n" {vtrip 0.4}}]}
 set bench "title\nvx a 0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd}\n+ 300n {vdd} 301n 0)\nvy b 0 0\n"
 check "model finds each fall of a PWL source, over continuation lines" {[source_falls $bench vx] eq {101 301}} [source_falls $bench vx]
