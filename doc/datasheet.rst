@@ -247,7 +247,7 @@ and Q is valid :math:`t_{wordline} + t_{access}` after CLK falls. The model benc
      - standby
      - Current of every supply with CLK parked high, scaled to the macro and divided by 1024
 
-The model is held to the extracted column read on the interval from the wordline 50% to the later Q 50% (``model_agreement``, at most 15%, and the project's goal ``model_agreement_goal``, 5%). The interval from CLK falling is printed beside it as ``access_error_clock_pct``. It agrees more closely, because the model's wordline delay comes from the same control, decoder and row driver as the column read's. The model bench runs the column read up to and through its critical read (``benches/model_column_read.sp``, the first three of its four cycles), with time points forced over the 40 ns after the critical read's CLK fall, 0.1 ns apart at first, and the sense bench likewise from its reads, because the column read's own 2 ns steps read the access of about 3 ns at ``ff_hot`` short.
+The model is held to the extracted column read on the interval from the wordline 50% to the later Q 50% (``model_agreement``, at most 15%, and the project's goal ``model_agreement_goal``, 5%). The interval from CLK falling is printed beside it as ``access_error_clock_pct``. It agrees more closely, because the model's wordline delay comes from the same control, decoder and row driver as the column read's. The model bench runs the column read up to and through its critical read (``benches/model_column_read.sp``, the first three of its four cycles), with time points forced over the 60 ns after the critical read's CLK fall, 0.1 ns apart at first, and the sense bench likewise from its reads, because the column read's own 2 ns steps read the access of about 3 ns at ``ff_hot`` short.
 
 .. include:: model_parameters.rst
 

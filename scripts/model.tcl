@@ -67,14 +67,15 @@ proc source_falls {bench source} {
     return $falls
 }
 
-# Source of forced time points from each start (ns): 0.1 ns apart at first, widening by 5% of the time since the
-# start, over 40 ns, where they reach the column read's own step. The column read's 2 ns steps read the access of
-# about 3 ns at ff_hot 18% short. Each point cuts the simulator's step, so points beyond 40 ns would only slow the
-# slow corners' reads, which need none.
+# Source of forced time points from each start (ns): 0.1 ns apart at first, widening by 2% of the time since the
+# start, over 60 ns. The column read's 2 ns steps read the access of about 3 ns at ff_hot 18% short. Points about
+# 2 ns apart over the access are no better: spaced 5% of the time, they moved the column read at fs_cold from
+# 17.93 to 18.73 ns, against 17.78 ns with points 0.02 ns apart. Each point cuts the simulator's step, so points
+# beyond 60 ns would only slow the slow corners' reads, which need none.
 proc time_points {starts} {
     set times {}
     foreach start $starts {
-        for {set elapsed 0.0} {$elapsed <= 40.0} {set elapsed [expr {$elapsed + 0.1 + 0.05 * $elapsed}]} {
+        for {set elapsed 0.0} {$elapsed <= 60.0} {set elapsed [expr {$elapsed + 0.1 + 0.02 * $elapsed}]} {
             lappend times [expr {$start + $elapsed}]
         }
     }

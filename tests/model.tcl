@@ -50,9 +50,9 @@ check "model finds each fall of a PWL source, over continuation lines" {[source_
 check "model refuses a source that is no PWL" {[catch {source_falls $bench vy}]}
 check "model refuses a garbled PWL time" {[catch {source_falls "vx a 0 pwl(0 1 1x0n 0)" vx]}]}
 set points [regexp -all -inline {[0-9.]+n} [time_points {100}]]
-check "forced time points start at the fall, 0.1 ns apart" {[lrange $points 0 2] eq {100.0000n 100.1000n 100.2050n}} [lrange $points 0 2]
-check "forced time points widen to about 2 ns and stop within 40 ns" {[string trimright [lindex $points end] n] <= 140 && [string trimright [lindex $points end] n] > 137
-    && abs([string trimright [lindex $points end] n] - [string trimright [lindex $points end-1] n] - 1.9) < 0.2} [lrange $points end-1 end]
+check "forced time points start at the fall, 0.1 ns apart" {[lrange $points 0 2] eq {100.0000n 100.1000n 100.2020n}} [lrange $points 0 2]
+check "forced time points widen to about 1.3 ns and stop within 60 ns" {[string trimright [lindex $points end] n] <= 160 && [string trimright [lindex $points end] n] > 158
+    && abs([string trimright [lindex $points end] n] - [string trimright [lindex $points end-1] n] - 1.25) < 0.1} [lrange $points end-1 end]
 check "model refuses an ngspice error" {[catch {judge test "v = 1\nError: measure t found nothing\n"}]}
 check "model refuses a stopped run" {[catch {judge test "doAnalyses: TRAN:  Timestep too small\n"}]}
 check "model passes a clean run" {![catch {judge test "v = 1\n"}]}
