@@ -22,5 +22,6 @@ if trip lt -1e29
 end
 let v_trip_mv = trip * 1000
 echo "v_trip_mv = $&v_trip_mv"
+rusage totalcputime
 .endc
 .end

@@ -32,12 +32,60 @@ proc set_params {bench params} {
     return $bench
 }
 
-# Deck of a bench from signoff's header and netlist, with the library's blocks taken from the netlist
-proc model_deck {name {params {}}} {
+# Deck of a bench from signoff's header and netlist, with the library's blocks taken from the netlist.
+# Each pair of a source and a time (ns) in timed gives the deck forced time points from that source's first fall
+# after the time.
+proc model_deck {name {params {}} {timed {}}} {
     global root env library
     set bench [set_params [slurp [file join $root benches $name.sp]] $params]
     foreach block $library { regsub -all -line "^\\.include \\.\\./netlist/$block\\.sp$" $bench "" bench }
+    if {[llength $timed]} {
+        set starts {}
+        foreach {source after} $timed {
+            set falls [lmap fall [source_falls $bench $source] {expr {$fall >= $after ? $fall : [continue]}}]
+            if {![llength $falls]} { error "$name: $source does not fall after $after ns" }
+            lappend starts [lindex $falls 0]
+        }
+        if {![regsub {\n\.control\n} $bench "\n[time_points $starts]\n.control\n" bench]} { error "$name has no control section" }
+    }
     return [command_deck "* $name for the timed model" [slurp $env(SIGNOFF_HEADER)] $bench]
+}
+
+# Times in ns at which a PWL source of a bench steps from a level down to 0
+proc source_falls {bench source} {
+    if {![regexp -line -nocase "^$source \\S+ \\S+ pwl\\((.*(?:\n\\+.*)*)" $bench -> points]} {
+        error "the bench has no PWL source $source"
+    }
+    set points [string map {"\n+" " " ")" " "} $points]
+    set falls {}
+    set previous ""
+    foreach {time level} $points {
+        if {![regexp {^([0-9.]+)n?$} $time -> value]} { error "$source: cannot read the time '$time'" }
+        if {$previous ne "" && $previous ne "0" && $level eq "0"} { lappend falls $value }
+        set previous $level
+    }
+    return $falls
+}
+
+# Source of forced time points from each start (ns): 0.1 ns apart at first, widening by 2% of the time since the
+# start, over 60 ns. The column read's 2 ns steps read the access of about 3 ns at ff_hot 18% short. Points about
+# 2 ns apart over the access are no better: spaced 5% of the time, they moved the column read at fs_cold from
+# 17.93 to 18.73 ns, against 17.78 ns with points 0.02 ns apart. Each point cuts the simulator's step, so points
+# beyond 60 ns would only slow the slow corners' reads, which need none.
+proc time_points {starts} {
+    set times {}
+    foreach start $starts {
+        for {set elapsed 0.0} {$elapsed <= 60.0} {set elapsed [expr {$elapsed + 0.1 + 0.02 * $elapsed}]} {
+            lappend times [expr {$start + $elapsed}]
+        }
+    }
+    set points [list 0 0]
+    foreach time [lsort -real -unique $times] { lappend points [format %.4fn $time] 0 }
+    set lines [list "* forced time points from each access, on a node of their own" "vpoints points 0 pwl([lrange $points 0 19]"]
+    for {set i 20} {$i < [llength $points]} {incr i 20} { lappend lines "+ [lrange $points $i [expr {$i + 19}]]" }
+    lset lines end "[lindex $lines end])"
+    lappend lines "rpoints points 0 1k"
+    return [join $lines \n]
 }
 
 # Standby bench at the corner's gmin only, since the standby bench itself checks the run a decade lower
@@ -108,15 +156,20 @@ proc block_figures {figures} {
     return $figures
 }
 
-# Parameters of the model, in its units (ns, F, V, A). Where the well junctions drive the read bitline up
-# (tt and colder), the held rows' current helps the read, and it is taken as no leakage.
+# Held rows' current against the read, in A. Where the well junctions drive the read bitline up (tt and
+# colder), that current helps the read, and it is taken as no leakage.
+proc held_leakage {i_leak_na} {
+    return [expr {max(0.0, $i_leak_na * 1e-9)}]
+}
+
+# Parameters of the model, in its units (ns, F, V, A)
 proc model_params {figures} {
     return [list \
         T_WORDLINE [dict get $figures t_wordline_ns] \
         C_BL [expr {[dict get $figures c_bl_ff] * 1e-15}] \
         V_TRIP [expr {[dict get $figures v_trip_mv] * 1e-3}] \
         I_READ [expr {[dict get $figures i_read_ua] * 1e-6}] \
-        I_LEAK [expr {max(0.0, [dict get $figures i_leak_na] * 1e-9)}] \
+        I_LEAK [held_leakage [dict get $figures i_leak_na]] \
         T_SENSE [dict get $figures t_sense_ns] \
         T_SHIFT [dict get $figures t_shift_ns] \
         T_WRITE [dict get $figures t_write_ns] \
@@ -137,7 +190,7 @@ proc run_model {params} {
     return [parse_figures $output {model_clock_to_q_ns model_access_ns model_bitline_ns}]
 }
 
-# Error of the model's access time from CLK falling, against the same interval of the column read
+# Error of the model's access time against the same interval of the column read
 proc access_error_pct {model reference} {
     if {$reference <= 0 || $model <= 0} { error "access times must be positive, got $model ns and $reference ns" }
     return [expr {100.0 * abs($model - $reference) / $reference}]
@@ -161,9 +214,9 @@ if {[info script] eq $argv0} {
             model_write [model_deck model_write] \
             model_bitline [model_deck model_bitline [list vtrip $vtrip]] \
             standby [standby_deck] \
-            column_read [model_deck column_read]]]
+            column_read [model_deck model_column_read {} {vclk 2400}]]]
         set write [later_write [parse_figures [dict get $outputs model_write] {t_wordline_ns write0_ns write1_ns write_errors}]]
-        set bitline [parse_figures [dict get $outputs model_bitline] {c_bl_ff i_read_ua i_leak_na i_net_ua}]
+        set bitline [parse_figures [dict get $outputs model_bitline] {c_bl_ff i_read_ua i_leak_na i_settled_ua t_swing_ns}]
         set reference [parse_figures [dict get $outputs column_read] {read_errors t_access_ns t_wordline_ns}]
         if {[dict get $reference read_errors] != 0} { error "the column read gave [dict get $reference read_errors] read errors" }
 
@@ -171,10 +224,10 @@ if {[info script] eq $argv0} {
         set groups [parse_figures [dict get $outputs standby] [dict keys $standby::counts]]
         set standby [dict create leak_na_per_bit [standby::per_bit $groups $standby::counts $standby::bits]]
 
-        # Sense and shift delays on a bitline that rises as the column's does
-        set net [expr {[dict get $bitline i_net_ua] * 1e-6}]
-        set sense_params [list cbl [format %.5g [expr {[dict get $bitline c_bl_ff] * 1e-15}]] inet [format %.5g $net] vtrip $vtrip]
-        set outputs [run_decks [dict create model_sense [model_deck model_sense $sense_params]]]
+        # Sense and shift delays on the column's capacitance, charged by a cell against the held rows' leakage
+        set leak [held_leakage [dict get $bitline i_leak_na]]
+        set sense_params [list cbl [format %.5g [expr {[dict get $bitline c_bl_ff] * 1e-15}]] ileak [format %.5g $leak] vtrip $vtrip]
+        set outputs [run_decks [dict create model_sense [model_deck model_sense $sense_params {vwlone 1000 vwlzero 2000}]]]
         set sense [slower_read [parse_figures [dict get $outputs model_sense] {sense1_ns shift1_ns sense0_ns shift0_ns}]]
 
         set figures [block_figures [dict merge $trip $write $bitline $sense $standby]]
@@ -183,16 +236,21 @@ if {[info script] eq $argv0} {
         fail $message
     }
 
-    # Compare from CLK falling, and report the wordline-to-Q part too
+    # Compare from the wordline's 50% point, and report the interval from CLK falling too
     set reference_clock [expr {[dict get $reference t_wordline_ns] + [dict get $reference t_access_ns]}]
-    if {[catch {access_error_pct [dict get $model model_clock_to_q_ns] $reference_clock} error_pct]} { fail $error_pct }
-    puts "model: at $corner the model gives [dict get $model model_clock_to_q_ns] ns from CLK falling, the column read $reference_clock ns"
-    foreach name {v_trip_mv t_wordline_ns c_bl_ff i_read_ua i_leak_na t_sense_ns t_shift_ns t_write_ns leak_na_per_bit} {
+    if {[catch {
+        set error_pct [access_error_pct [dict get $model model_access_ns] [dict get $reference t_access_ns]]
+        set error_clock_pct [access_error_pct [dict get $model model_clock_to_q_ns] $reference_clock]
+    } message]} {
+        fail $message
+    }
+    puts "model: at $corner the model gives [dict get $model model_access_ns] ns from the wordline, the column read [dict get $reference t_access_ns] ns"
+    foreach name {v_trip_mv t_wordline_ns c_bl_ff i_read_ua i_leak_na i_settled_ua t_swing_ns t_sense_ns t_shift_ns t_write_ns leak_na_per_bit} {
         puts "$name = [dict get $figures $name]"
     }
     foreach name {model_clock_to_q_ns model_access_ns model_bitline_ns} { puts "$name = [dict get $model $name]" }
     puts "reference_clock_to_q_ns = $reference_clock"
     puts "reference_access_ns = [dict get $reference t_access_ns]"
-    puts [format "access_error_wordline_pct = %.4f" [access_error_pct [dict get $model model_access_ns] [dict get $reference t_access_ns]]]
+    puts [format "access_error_clock_pct = %.4f" $error_clock_pct]
     puts [format "access_error_pct = %.4f" $error_pct]
 }
