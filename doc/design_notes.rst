@@ -784,7 +784,58 @@ Timed model
 
 The timed model (``model/pasnwell.sv``) takes its block figures from the model bench (``scripts/model.tcl``) at the same corner. The bench runs the sense trip (``benches/model_trip.sp``), a write cycle of the column pair for the wordline delay and the write time (``benches/model_write.sp``), the column pair with BL0 held by a source for the bitline charge up to the trip, the read current and the held rows' leakage at half the trip (``benches/model_bitline.sp``), the standby bench at the corner's gmin, and the sense stage and up-shifter on a bitline that rises as the column's does (``benches/model_sense.sp``). It then runs the critical read on the model in Icarus and the column read on the extracted tile, and compares the time from CLK falling to Q.
 
-In ``signoff sim`` runs of the bench, the model's clock-to-Q time was within 4.4% (``ss_cold``), 5.2% (``tt``) and 5.8% (``ff_hot``) of the column read. From the wordline alone the error was 6.6%, 9.9% and 16.4%, where the access at ``ff_hot`` is only 2.5 ns.
+In ``signoff sim`` runs of the first bench, the model's clock-to-Q time was within 4.4% (``ss_cold``), 5.2% (``tt``) and 5.8% (``ff_hot``) of the column read. From the wordline alone the error was 6.6%, 9.9% and 16.4%, where the access at ``ff_hot`` is only 2.5 ns.
+
+The bench now compares the model with the column read from the wordline 50% to the later Q 50%, the interval that defines read access (design review R18), and prints the time from CLK falling as ``access_error_clock_pct``. That one agrees by construction in its wordline part, because both take the wordline delay from the same control, decoder and row driver. Taken from CLK falling, the error at ``fs_cold`` was 7.66%, but from the wordline it was 18.1%: the model gave 14.68 ns and the column 17.93 ns (``signoff sim`` at commit d62acce). In a scratch copy of the ``fs_cold`` column read that saved its waveforms, the column took 8.26 ns from the wordline to the trip, 8.02 ns in the sense stage and 1.65 ns in the up-shifter, against 6.75, 6.73 and 1.20 ns in the model. Two causes were found:
+
+- The bench took the settled read current at half the trip, 8.35 uA. With the bitline held, the current rises from 0.24 uA 0.6 ns after the wordline's 50% point to 8.75 uA 3.6 ns after it, while the wordline slews. The bench now counts the held bitline's charge from the wordline leaving VDD (its 95% point) until it reaches C_BL times V_trip, and I_READ is that charge over the time from the wordline's 50% point (6.69 uA and 8.41 ns at ``fs_cold``). A first count from the pre-discharge's 10% point took in the pre-discharge's own current into the held bitline and gave 37.5% at ``ff_hot``.
+- The sense bench drove its bitline from an ideal current source, which kept rising linearly past the trip. The column's bitline slows near the top as the access device leaves saturation, and at slow NMOS the skewed inverter drives its buffer over only with the bitline near 0.75 to 0.8 V. Each bitline of the sense bench is now C_BL charged by a cell of its own (8.35 ns at ``fs_cold``).
+
+The column read's 2 ns steps read the ``ff_hot`` access as 2.457 ns, against 2.99 ns with 0.1 ns steps (scratch run). The model bench therefore uses its own column read, ``benches/model_column_read.sp``, the column read's first three cycles, which end with the critical read, and forces time points in it and in the sense deck, 0.1 ns apart at the critical read's CLK fall and widening by 2% of the time since, over 60 ns. Points widening by 5% moved the ``fs_cold`` reference from 17.93 to 18.73 ns, against 17.78 ns with points 0.02 ns apart, so they were not kept. The column read bench itself keeps its 2 ns steps, since its figures are read at the cold corners, where the access is long. The attempts, each ``signoff sim`` of the model bench at every locked corner, gave these errors on the wordline interval:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ``ss_cold``
+     - ``ff_hot``
+     - ``sf_hot``
+     - ``fs_cold``
+   * - Before (commit d62acce)
+     - 9.88%
+     - 6.56%
+     - 16.36%
+     - 1.89%
+     - 18.10%
+   * - Charge counted from the wordline's 95% point, cell-fed sense bitline (8031bce)
+     - 1.54%
+     - 1.20%
+     - 30.45%
+     - 6.25%
+     - 0.23%
+   * - Forced time points, 0.05 ns and 2% over 300 ns (b5dcbc0)
+     - 1.24%
+     - 0.45%
+     - 2.60%
+     - 1.61%
+     - 1.07%
+   * - 0.1 ns and 5% over 40 ns, three-cycle reference (698a2d8)
+     - 2.23%
+     - 1.59%
+     - 4.06%
+     - 1.83%
+     - 3.99%
+   * - 0.1 ns and 2% over 60 ns (b4779ef, kept)
+     - 1.69%
+     - 0.26%
+     - 3.43%
+     - 1.85%
+     - 0.81%
+
+The kept bench took 212.5 CPU s at ``ss_cold`` against 212.0 s for commit d62acce, run side by side. These runs used the control block before the access was started from VCCD; CI's figures come with the run named in the README.
+
+The model takes an unknown CLK, a change of A, D or WE less than 50 ns before CLK falls, CLK high for less than 200 ns or low for less than 300 ns, and a CLK fall without VCCD as making Q unknown, and on a write the addressed word (every word if the address is unknown). The least phases are not simulated. The low phase is the datasheet's 300 ns from CLK falling to Q, and the high phase allows 100 ns for the wordline to end and the latches to reopen and 100 ns for the well to settle (design review R19).
 
 The first trip deck solved an operating point for VDD/2 and then swept the bitline. The vector of VDD/2 vanished with the operating point's plot, so the trip measure stopped with "no such variable". The deck now takes VDD/2 from the sweep itself.
 

@@ -115,17 +115,17 @@ The plan was reviewed before design by reading the specification and the plan an
    * - R18
      - The model's agreement was taken from CLK falling, where the wordline part agrees by construction, and hid an 18% error of the wordline-to-Q access at ``fs_cold``.
      - high
-     - MODEL_R18
-     - model (model_agreement) at every corner, on the wordline-to-Q interval
+     - The error is taken on the wordline-to-Q interval, the read current is counted over the bitline swing while the wordline slews, the sense bench is fed by a real cell on C_BL, and the model bench forces time points over the reads of its own column read.
+     - model (model_agreement, model_agreement_goal) at every corner, on the wordline-to-Q interval
    * - R19
      - The model took an unknown CLK as an edge, checked no setup or clock phase, and dropped a write at a CLK fall without VCCD silently.
      - medium
-     - MODEL_R19
+     - CLK at X, a setup of A, D or WE under 50 ns, CLK high under 200 ns or low under 300 ns, and a CLK fall without VCCD make Q unknown and, on a write, the word unknown.
      - the model's tests in ``tests/model.tcl``, one case each
    * - R20
      - The datasheet gave no model parameters, two unexplained access times and no run for the tile picture.
      - low
-     - MODEL_R20
+     - ``scripts/datasheet.tcl`` writes the model's parameters at every corner into ``doc/model_parameters.rst`` from the model bench of the named run, the datasheet says why the column read's access differs from the slice's, and the tile picture names its run.
      - the datasheet generator's tests in ``tests/datasheet.tcl``
    * - R21
      - The flow's script took any number as the worst slack, including the 1e+30 of a design with no timed path.
