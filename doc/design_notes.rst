@@ -849,7 +849,7 @@ The reset test first packed the controller's outputs into a vector of 31 bits, o
 
 The first CI run of the bench (commit 9b54a31) voided every model run and the Vmin search with "Killed". Each command ran its four column decks side by side while signoff ran all five corners and the Vmin search at once, and the machine ran out of memory. The bench now runs its decks one after another.
 
-Half-width sense NMOS, a short sense PMOS, a long sense NMOS and small up-shifter pull-downs each moved the model's access time at ``ss_cold`` by under 10% in scratch runs, and the model followed the transistors in each, so none of them fails a row. The planted fault of the model therefore slowed the control block's delay line instead (``control_delay_load.patch``). In a ``signoff sim`` run of a patched copy, the model's clock-to-Q time at ``ss_cold`` rose to 337.7 ns against the 300 ns bound of ``model_clock_to_q``, while the wordline-to-Q access did not change. Since the access now starts from VCCD and no longer waits for that delay line, the fault would move nothing, so it was replaced. The planted fault ``tests/faults/wordline_pulldown_long.patch`` draws the row driver's wordline pull-down at 0.42/8 um, the size of the footer's long device, instead of 1.5/0.15 um. In the scratch control deck of "Access start at low VDD" it delayed the wordline at ``ss_cold`` from 8.4 to 150 ns, and the row ``model_access_start`` bounds the model's wordline term at 50 ns there.
+Half-width sense NMOS, a short sense PMOS, a long sense NMOS and small up-shifter pull-downs each moved the model's access time at ``ss_cold`` by under 10% in scratch runs, and the model followed the transistors in each, so none of them fails a row. The planted fault of the model therefore slowed the control block's delay line instead (``control_delay_load.patch``). In a ``signoff sim`` run of a patched copy, the model's clock-to-Q time at ``ss_cold`` rose to 337.7 ns against the 300 ns bound of ``model_clock_to_q``, while the wordline-to-Q access did not change. Since the access now starts from VCCD and no longer waits for that delay line, the fault would move nothing, so it was replaced. The planted fault ``tests/faults/wordline_pulldown_long.patch`` draws the row driver's wordline pull-down at 0.42/8 um, the size of the footer's long device, instead of 1.5/0.15 um. In the scratch control deck of "Access start at low VDD" it delayed the wordline at ``ss_cold`` from 8.4 to 150 ns, and the row ``model_access_start`` bounds the model's wordline term at 50 ns there. In ``signoff sim`` runs of the model bench at ``ss_cold`` (commit cc0100d), the clean copy gave a wordline term of 7.83 ns and the patched copy 114.7 ns, so the row fails under the fault. The patched copy's clock-to-Q time, 279.4 ns, still met its 300 ns bound.
 
 Quoted conditions in signoff's values
 -------------------------------------
