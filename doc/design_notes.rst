@@ -398,7 +398,7 @@ The DC trip of the skewed inverter is 350 mV at tt, 369 mV at ``ss_cold``, 416 m
 Loads from the extracted array
 ------------------------------
 
-The slice and the column read load each of the 14 unpopulated columns with a capacitor ``cbl_rest`` on each bitline, and the critical row with the wire of its 7 other tiles. They were estimates of 152 fF, and of 12.6 fF, 35 fF and 12.6 fF on WLB, NW and VSSR (design review R23). ``benches/loads.sp`` ramps one bitline of the extracted 64-row column from 0 to VDD with every wordline off, the wells at VNW and the cells holding checkerboard, and takes the charge. It gave 138 fF at tt, 140 fF at ``ss_cold`` and 134 fF at ``ff_hot`` (``signoff sim signoff/loads.toml loads`` at commit c9ab43f, not run by CI), and ``cbl_rest`` is now 138 fF. The wire of one tile's row, summed from the capacitors of the extracted tile (``signoff extract signoff/array_tile.toml`` at the same commit), is 2.97 fF on WLB, 9.29 fF on NW and 4.06 fF on VSSR, so the 7 other tiles now carry 20.8 fF, 65 fF and 28.4 fF.
+The slice and the column read load each of the 14 unpopulated columns with a capacitor ``cbl_rest`` on each bitline, and the critical row with the wire of its 7 other tiles. They were estimates of 152 fF, and of 12.6 fF, 35 fF and 12.6 fF on WLB, NW and VSSR (design review R23). ``benches/loads.sp`` ramps one bitline of the extracted 64-row column from 0 to VDD with every wordline off, the wells at VNW and the cells holding checkerboard, and takes the charge. It gave 138 fF at tt, 140 fF at ``ss_cold`` and 134 fF at ``ff_hot`` (``signoff sim signoff/loads.toml loads`` at commit c9ab43f, not run by CI), and ``cbl_rest`` is now 138 fF. The wire of one tile's row, summed from the capacitors of the extracted tile (``signoff extract signoff/array_tile.toml`` at the same commit), is 2.97 fF on WLB, 9.29 fF on NW and 4.06 fF on VSSR, so the 7 other tiles now carry 20.8 fF, 65 fF and 28.4 fF. The rows of the margins and fighting-row benches carry the wire of all 8 tiles of a row the same way, 23.8 fF, 74.3 fF and 32.5 fF against the estimates of 14.4 fF, 40 fF and 14.4 fF, which lowered the write margin at kit ``sf`` 0 C by about 7 mV (4 samples, ``signoff sim`` of ``margins``).
 
 Read energy by supply
 ---------------------

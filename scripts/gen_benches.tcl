@@ -446,6 +446,21 @@ lappend lines "* repeat a decade lower in gmin" "option gmin=$gmin_low" "tran 5n
 lappend lines {*}[control_end]
 write_file $root/benches/standby.sp $lines
 
+# Row of the margins benches: its driver, level shifter, 8 well switches and 8 footers, and the wire of the
+# row over 8 tiles, 8 times the extracted tile's 2.97 fF on WLB, 9.29 fF on NW and 4.06 fF on VSSR
+# (signoff extract signoff/array_tile.toml at commit c9ab43f)
+proc margins_row {side} {
+    set lines [list "xrow$side P0 P1 WLEN WEN row$side wlb$side wsel$side wselb$side vdd_rail 0 row_driver"]
+    lappend lines "xshift$side row$side sel$side selb$side vdd_rail vnw_rail 0 level_shifter"
+    for {set t 0} {$t < 8} {incr t} {
+        lappend lines "xwell$side$t sel$side selb$side nw$side vdd_rail vnw_rail 0 well_switch"
+        lappend lines "xassist$side$t wsel$side wselb$side vssr$side vdd_rail 0 write_assist"
+    }
+    lappend lines "* wire of the row over 8 tiles, from the extracted tile"
+    lappend lines "cwl$side wlb$side 0 23.8f" "cnw$side nw$side 0 74.3f" "cvssr$side vssr$side 0 32.5f"
+    return $lines
+}
+
 # Margins benches, run by scripts/margins.tcl. The drive deck records the edges that the control block and the
 # predecoders give the selected row driver in one write cycle. The write deck replays them into two rows, each
 # with its own row driver, level shifter, well switches and footers, so that both sides of a cell are written
@@ -494,14 +509,7 @@ lappend lines "" "* supplies" "vvdd vdd_rail 0 {vdd}" "vvnw vnw_rail 0 {vnw}"
 lappend lines "" "* row driver inputs as recorded by the drive deck" ".include drive.sp"
 foreach side {a b} {
     lappend lines "" "* row $side: driver, well and footers as in the macro"
-    lappend lines "xrow$side P0 P1 WLEN WEN row$side wlb$side wsel$side wselb$side vdd_rail 0 row_driver"
-    lappend lines "xshift$side row$side sel$side selb$side vdd_rail vnw_rail 0 level_shifter"
-    for {set t 0} {$t < 8} {incr t} {
-        lappend lines "xwell$side$t sel$side selb$side nw$side vdd_rail vnw_rail 0 well_switch"
-        lappend lines "xassist$side$t wsel$side wselb$side vssr$side vdd_rail 0 write_assist"
-    }
-    lappend lines "* wire of the row over 8 tiles"
-    lappend lines "cwl$side wlb$side 0 14.4f" "cnw$side nw$side 0 40f" "cvssr$side vssr$side 0 14.4f"
+    lappend lines {*}[margins_row $side]
     lappend lines "* the other 15 cells of the row, each rewritten with its own data: access gates on WLB, pull-up"
     lappend lines "* bodies on the well and pull-down sources on VSSR, with the channel on or off as the data sets it"
     lappend lines "xaccesson$side vdd_rail wlb$side vdd_rail nw$side sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15"
@@ -550,14 +558,7 @@ lappend lines "" "* row driver inputs as recorded by the drive deck" ".include d
 set probes {}
 foreach {side written other start} {a bl blb 0 b blb bl 1} {
     lappend lines "" "* row $side: driver, well and footers as in the macro"
-    lappend lines "xrow$side P0 P1 WLEN WEN row$side wlb$side wsel$side wselb$side vdd_rail 0 row_driver"
-    lappend lines "xshift$side row$side sel$side selb$side vdd_rail vnw_rail 0 level_shifter"
-    for {set t 0} {$t < 8} {incr t} {
-        lappend lines "xwell$side$t sel$side selb$side nw$side vdd_rail vnw_rail 0 well_switch"
-        lappend lines "xassist$side$t wsel$side wselb$side vssr$side vdd_rail 0 write_assist"
-    }
-    lappend lines "* wire of the row over 8 tiles"
-    lappend lines "cwl$side wlb$side 0 14.4f" "cnw$side nw$side 0 40f" "cvssr$side vssr$side 0 14.4f"
+    lappend lines {*}[margins_row $side]
     lappend lines "* 16 cells, each with its own bitlines: the written one stepped by the scripted source, the other held at 0"
     lappend lines "vwrite$side drive$side 0 pwl(0 0 1n 0)"
     for {set c 0} {$c < 16} {incr c} {
