@@ -3,7 +3,7 @@ pasnwell datasheet
 
 pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for an always-on sensor hub. It reads and writes with its array at 0.9 V, and its pins and data outputs work at the 1.8 V logic supply. The cell is a 6T cell with PMOS access devices, so the bitlines are pre-discharged to 0 and a read charges one of them toward VDD. Every row has its own n-well strip. The selected row's well is switched to VDD, and every unselected row's well is held at VNW (1.8 V), which reverse biases the access devices that leak onto the bitlines. No deep n-well is needed. The macro comes with a timed SystemVerilog model and a March C- self-test controller in the 1.8 V domain.
 
-Every figure in this datasheet names the run that made it. Unless stated otherwise it comes from the CI run of commit cee9176, a clean clone placed beside the project's shared folder and started 2026-12-24 17:06 UTC, which passed ``.ci/run``. A figure marked "extracted tile" was simulated with the drawn and extracted 8-row by 2-column array tile and every other block from its schematic. A figure marked "schematic" was simulated on schematic blocks only, and one marked "model" comes from the timed model.
+Every figure in this datasheet names the run that made it. Unless stated otherwise it comes from the CI run of commit e3495d3, a clean clone placed beside the project's shared folder and started 2026-12-25 05:22 UTC, which passed ``.ci/run``. A figure marked "extracted tile" was simulated with the drawn and extracted 8-row by 2-column array tile and every other block from its schematic. A figure marked "schematic" was simulated on schematic blocks only, and one marked "model" comes from the timed model.
 
 Pins
 ----
@@ -78,7 +78,7 @@ Supply order
 
 Ramp VNW and VCCD first, and VDD with or after them. At power-down, VDD must fall first, with VNW following. VNW below VDD forward biases every PMOS source of a row into its well. With VDD up and VNW below about 0.45 V, each row well leaks 13 uA into the VNW rail at ``tt`` and 125 uA at ``ff_hot`` with VDD at 1.1 V (one DC sweep of VNW on the schematic well switch, outside CI).
 
-The power-up bench ramps each supply from 0 in 1 us on the column pair with all 64 well switches, in both orders. The order above still misses its own bound on junction forward bias (``powerup_forward_bias``, at most 0.3 V), which stays open. While VNW rises before VDD, the row wells couple into the floating wordlines and bitlines of the unpowered VDD domain, which then forward bias into the VDD rail. The current into VNW is scaled to the whole macro.
+The power-up bench ramps each supply from 0 in 1 us on the column pair with all 64 well switches, in both orders. The order above still misses its own bound on junction forward bias (``powerup_forward_bias``, at most 0.3 V), which stays open. While VNW rises before VDD, the row wells couple into the floating wordlines and bitlines of the unpowered VDD domain, which then forward bias into the VDD rail. In that order the worst junction is the drain of the wordline driver's PMOS into the VDD rail, and the bench gives its peak current and charge over the ramp. In the reverse order the worst junction is a row well against the VNW switch's own well inside the extracted tile, whose devices have no current probe. The current into VNW is scaled to the whole macro. The figures come from the CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -86,37 +86,44 @@ The power-up bench ramps each supply from 0 in 1 us on the column pair with all 
    * - Order
      - Corner
      - Largest forward bias
+     - Its current and charge
      - Peak VNW current
      - Unselected wells off VNW after the ramp
    * - VNW and VCCD before VDD
      - ``tt``
-     - 0.694 V
-     - 0.70 mA
+     - 0.626 V
+     - 0.52 uA, 5.3 fC
+     - 1.12 mA
      - 0
    * - VNW and VCCD before VDD
      - ``ss_cold``
-     - 0.806 V
-     - 0.64 mA
+     - 0.724 V
+     - 1.75 uA, 13.8 fC
+     - 3.85 mA
      - 0
    * - VNW and VCCD before VDD
      - ``ff_hot``
-     - 0.520 V
-     - 0.75 mA
+     - 0.448 V
+     - 0.09 uA, 1.8 fC
+     - 0.52 mA
      - 0
    * - VDD before VNW and VCCD
      - ``tt``
-     - 0.597 V
-     - 0.55 mA
+     - 0.609 V
+     - not probed
+     - 0.65 mA
      - 0
    * - VDD before VNW and VCCD
      - ``ss_cold``
-     - 0.632 V
-     - 1.64 mA
+     - 0.586 V
+     - not probed
+     - 1.21 mA
      - 0
    * - VDD before VNW and VCCD
      - ``ff_hot``
      - 0.748 V
-     - 4.43 mA
+     - not probed
+     - 4.79 mA
      - 0
 
 Power-down was not simulated.
@@ -135,11 +142,11 @@ Each cycle starts when CLK rises. You launch A, D and WE on that edge, while the
      - From
    * - CLK falling to Q valid
      - at most 300 ns
-     - 129.5 ns at ``ss_cold``
+     - 80.4 ns at ``ss_cold``
      - model
    * - Wordline 50% to Q valid (read access)
      - at most 250 ns
-     - 76.3 ns at ``ss_cold``
+     - 71.5 ns at ``ss_cold``
      - extracted tile
    * - A, D and WE stable before CLK falls
      - at least 50 ns
@@ -286,7 +293,7 @@ These are the specification's rows at their worst corner. The table under "Every
      - extracted tile
    * - ``read_access``
      - at most 250 ns
-     - 76.3 ns
+     - 71.5 ns
      - ``ss_cold``
      - extracted tile
    * - ``read_snm_mean``
@@ -306,17 +313,17 @@ These are the specification's rows at their worst corner. The table under "Every
      - schematic
    * - ``write_margin_mean``
      - at least 50 mV
-     - 185.3 mV
+     - 185.0 mV
      - ``ss_cold``, 50 samples
      - schematic
    * - ``write_margin_sigma`` (stretch)
      - at most 212.5 mV
-     - 12.4 mV
+     - 11.1 mV
      - ``ff_hot``, 50 samples
      - schematic
    * - ``write_margin_4sigma_mv`` (goal)
      - at least 50 mV
-     - 135.8 mV
+     - 140.7 mV
      - worst mean less 4 times the largest sigma
      - schematic
    * - ``bitline_ratio``
@@ -326,22 +333,22 @@ These are the specification's rows at their worst corner. The table under "Every
      - extracted tile
    * - ``standby_leakage``
      - at most 10 nA a bit
-     - 1.87 nA
+     - 1.88 nA
      - ``ff_hot``, 70 C, 0.9 V
      - extracted tile
    * - ``read_energy``
      - at most 3.5 pJ
-     - 3.46 pJ
+     - 3.25 pJ (VDD 2.54, VCCD 0.28, VNW 0.43)
      - ``tt``, 0.9 V
      - extracted tile
    * - ``model_agreement``
      - at most 15%
-     - 18.1%, missed, from the wordline (the run gated 7.66% from CLK falling)
-     - ``fs_cold``
+     - 2.32%, from the wordline 50% to Q valid
+     - ``ff_hot``
      - model against extracted tile
    * - ``read_vmin`` (stretch)
      - at most 0.75 V
-     - 0.81 V, missed
+     - 0.78 V, missed
      - ``ss_cold``
      - extracted tile
    * - ``bias_gain`` (stretch)
@@ -411,7 +418,7 @@ The curves come from the column read (``benches/column_read.sp``) and the tables
 Area
 ----
 
-The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit (``array_tile.area_um2``, CI run of commit cee9176). The drawn cell is 23.8 um2. Each row of the tile also carries its well switch and write-assist footer, and the tap column between the two mirrored columns. The decoder, row drivers, level shifters, bitline periphery and control were not drawn, so the area of the whole macro is not known.
+The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit (``array_tile.area_um2``, CI run of commit e3495d3). The drawn cell is 23.8 um2. Each row of the tile also carries its well switch and write-assist footer, and the tap column between the two mirrored columns. The decoder, row drivers, level shifters, bitline periphery and control were not drawn, so the area of the whole macro is not known.
 
 Estimates
 ---------
@@ -446,8 +453,8 @@ The cell follows the PMOS-access cell of "Fine-Grain Body Biasing Aware SRAM Bit
      - A well bias moves the threshold of a bulk PMOS less than a back gate moves an FDSOI device. The bias cuts the held cells' channel leakage, which carries most of it at every corner, 10 times at ``ff_hot`` and 320 times at ``ss_cold`` (split of the leakage in the design notes).
      - ``bias_gain`` from 9.99 at ``ff_hot`` to 339 at ``ss_cold``. Leakage of 63 held cells into a bitline at 0: 52.2 nA biased against 522 nA unbiased at ``ff_hot``, 0.043 pA against 10.8 pA at ``ss_cold``.
    * - Supply set by SKY130 thresholds
-     - The published cell reads down to 0.19 V at typical (section 3.3). The standard-threshold 1.8 V devices of SKY130 sit far above that. At slow and 0 C the access PMOS is weak at 0.9 V, and below 0.8 V the sense stage and up-shifter stop moving Q, so the array runs from 0.9 V.
-     - Read Vmin 0.81 V at ``ss_cold`` (``read_vmin``, stretch bound 0.75 V, missed)
+     - The published cell reads down to 0.19 V at typical (section 3.3). The standard-threshold 1.8 V devices of SKY130 sit far above that. At slow and 0 C the access PMOS is weak at 0.9 V, and below 0.78 V the cell's read current no longer swings its bitline in time and, at 0.75 V, the access PMOS can no longer write the cell, so the array runs from 0.9 V.
+     - Read Vmin 0.78 V at ``ss_cold`` (``read_vmin``, stretch bound 0.75 V, missed)
    * - Wells per row for n-well spacing
      - The published cell biases its wells one or two bits at a time (section 3.2). SKY130 keeps separate n-wells 1.27 um apart, so a well of its own for each cell would add that spacing to every cell. One strip serves the 16 cells of a row instead, separated from the next row's by the row's NMOS region (1.7 um).
      - 73.7 um2 a bit in the tile, against 4.56 and 3.90 um2 a bit published

@@ -869,3 +869,62 @@ CI took 210.6 to 225.5 CPU minutes in the runs of commits bbcbe15 and 3e2c8d5, a
 
 With these changes the CI run of commit cee9176 (a clean clone beside the shared folder, started 2026-12-24 17:06 UTC) took 31 min 49 s and 197.7 CPU minutes, against 32 min 50 s and 225.5 CPU minutes for commit 3e2c8d5 in the same place. The three sign-off runs had followed each other: the macro's spec checks took 1306 s, its planted faults 198 s, and the cases 391 s, while the macro's run used about six of the eight cores on average. The cases were then run beside the macro's run in ``make check``. In a clean clone of commit aea1234 with nothing beside it, started 2026-12-24 18:10 UTC, the kernel killed the slice of the cases at kit ``sf`` 0 C for lack of memory after 772 s, so ``function_sf_cold`` gave no value and the cases failed. Each slice run holds about 2.3 GB, and the two runs together started up to 16 ngspice runs on a machine of 23 GB. The CI run was stopped there, and the configurations run one after another again.
 A clean clone of commit e9d1fd6, with them in that order and nothing beside it, started 2026-12-24 18:36 UTC, passed ``.ci/run`` in 30 min 16 s and 191.7 CPU minutes. Commit 0392e50 passed it in a clean clone beside the shared folder, started 2026-12-24 19:27 UTC, in 31 min 5 s and 193.8 CPU minutes, and in a clean clone with nothing beside it, started 2026-12-24 20:24 UTC on another, slower machine, in 50 min 50 s and 321.2 CPU minutes. In that run the macro's spec checks took 2103 s, its planted faults 304 s and the cases 622 s, each about 1.6 times the run of cee9176, with the same values. The bitline bench alone at ``ss_cold`` (``signoff sim``, its two runs side by side) took 349 CPU seconds on that machine, against 268 on the machine of the trials above, and its two runs took 8% longer inside CI than alone, while the slice runs, at about 2.3 GB each, took 450 to 590 s each inside CI against about 300 CPU seconds each before. So the CPU minutes depend on the machine by a factor of 1.3 to 1.7, and the slice's runs slow most when eight run at once. On the slower machine, commit d944b36, whose changes after 0392e50 are a shared reader of signoff's values in the Tcl scripts, a test, and the README, the pending list and these notes, passed ``.ci/run`` in a clean clone beside the shared folder, started 2026-12-24 21:42 UTC, in 51 min 49 s and 328.8 CPU minutes, and with nothing beside it, started 22:34 UTC, in 44 min 46 s and 295.8 CPU minutes, both with the same values. The budget of 30 minutes and about 180 CPU minutes is still missed and stays in ``signoff/pending``.
+
+The CI run of commit e3495d3 (a clean clone beside the shared folder, started 2026-12-25 05:22 UTC, empty HOME) passed in 32 min 25 s and 190.2 CPU minutes, on a machine where the bitline bench alone at ``ss_cold`` took 230.3 CPU seconds with nothing else running (235.1 s for commit d466352 before this work). ``make check`` now times each configuration, and every bench prints ngspice's own elapsed time at the end of its run, which ``scripts/cpu_table.tcl`` sums. The elapsed time of a single-threaded run is its processor time while no more runs than cores share the machine, so the table's total (186.9 minutes) stays close to the 190.2 CPU minutes that also hold signoff, Magic, netgen, Icarus, Yosys and the flow. Eight copies of a slice's first 2 us run side by side took about 10% more CPU time each than two side by side (scratch runs at tt), so the sharing of the 8 cores adds little.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Minutes
+   * - ``array_tile``: DRC, LVS, extraction and tile bench (wall 7 s)
+     - 3
+     - 0.1
+   * - ``pasnwell``: slice
+     - 10
+     - 52.9
+   * - ``pasnwell``: margins (250 samples, drive and write decks)
+     - 500
+     - 34.1
+   * - ``pasnwell``: bitline
+     - 10
+     - 22.5
+   * - ``pasnwell``: model (5 corners, 5 decks each)
+     - 25
+     - 16.4
+   * - ``pasnwell``: vmin (``ss_cold``)
+     - 6
+     - 12.1
+   * - ``pasnwell``: powerup
+     - 6
+     - 4.2
+   * - ``pasnwell``: standby
+     - 5
+     - 4.0
+   * - ``pasnwell``: well, sense, parked clock, fighting row
+     - 18
+     - 2.3
+   * - ``pasnwell``: planted faults (model at ``ss_cold``, well bench)
+     - 15
+     - 3.7
+   * - ``pasnwell_cases``: margins (100 samples)
+     - 200
+     - 14.1
+   * - ``pasnwell_cases``: column read (5 cold corners)
+     - 6
+     - 9.4
+   * - ``pasnwell_cases``: slice, sense (20 samples at 2 corners), fighting row
+     - 43
+     - 11.0
+   * - Total of the printed ngspice time
+     - 847
+     - 186.9
+
+By configuration, ``make check`` measured 155.1 CPU minutes for the macro (1600 s of wall time), 34.7 for the cases (330 s) and 0.2 for the tile (7 s). The slice, the margins bench and the bitline bench take 129 of the 187 minutes. Against the runs before this work, the margins bench went from about 10 to 11 to 7.8 to 9.6 CPU seconds a sample (see "Write measure of the margins bench"), and the slice grew by about 6% with the gear integration. These trials were made and not kept, because they moved a figure by more than 1%:
+
+- ``.option bypass=1`` in the slice cut a run at tt from 316 to 253 CPU seconds and moved the read energy by 0.46%, but its VCCD part by 7% (0.278 to 0.298 pJ).
+- The same option in the column read cut a run at ``ss_cold`` from 80 to 69 CPU seconds, but moved the wrong bitline from 20.6 to 19.9 mV (3.3%).
+- A maximum step of 4 ns in the slice with gear cut a run at tt from 449 to 400 CPU seconds (both multithreaded scratch copies), but moved the access from 19.16 to 18.69 ns and the wrong bitline from 21.4 to 19.4 mV.
+
+On a 2-core machine 190.2 CPU minutes would take about 95 minutes, an estimate from the CPU time and not a run. The budget of 150 CPU minutes and 30 minutes on 8 cores is still missed, and ``ci_budget`` stays in ``signoff/pending``. The bitline bench was left as it is, since it is the yardstick of the CI times.

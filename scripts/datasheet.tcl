@@ -10,7 +10,7 @@ set configurations {array_tile pasnwell pasnwell_cases}
 set sources {
     slice "extracted tile" column_read "extracted tile" bitline "extracted tile" standby "extracted tile"
     vmin "extracted tile" powerup "extracted tile" parked_clock "extracted tile" tile "extracted tile"
-    margins schematic sense schematic well schematic
+    margins schematic fighting_row schematic sense schematic well schematic
     model model bist "controller RTL and netlist" flow "routed controller"
 }
 

@@ -32,24 +32,24 @@ pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for the always-on sensor hu
 
 ## Results
 
-Every figure below comes from one CI run: a clean clone of commit cee9176 placed beside the project's shared folder, started 2026-12-24 17:06 UTC (`time .ci/run` with an empty HOME). It took 31 min 49 s on 8 cores and 197.7 CPU minutes of user and system time, with SIGNOFF PASS for the tile and the cases, SIGNOFF OPEN for the macro and a lock check that passed. signoff simulated each bench with ngspice. The slice, column read, bitline, standby, Vmin, power-up and parked-clock benches, and the column read inside the model bench, run on the extracted array tile (Magic's C-only extraction of `build/layout/array_tile.gds`) with every other block from its schematic, so signoff marks the rows "on the schematic". The margins, sense and well benches use schematic blocks only. The model rows come from the timed SystemVerilog model in Icarus, whose block figures the model bench simulates at the same corner, and the logic rows from Icarus and the stock OpenROAD flow. A corner is the worst one of its row. `doc/datasheet.rst` gives every row at every corner from the same run.
+Every figure below comes from one CI run: a clean clone of commit e3495d3 placed beside the project's shared folder, started 2026-12-25 05:22 UTC (`time .ci/run` with an empty HOME). It took 32 min 25 s on 8 cores and 190.2 CPU minutes of user and system time, with SIGNOFF PASS for the tile and the cases, SIGNOFF OPEN for the macro (only `powerup_forward_bias` open) and a lock check that passed. signoff simulated each bench with ngspice. The slice, column read, bitline, standby, Vmin, power-up and parked-clock benches, and the column reads inside the model bench, run on the extracted array tile (Magic's C-only extraction of `build/layout/array_tile.gds`) with every other block from its schematic, so signoff marks the rows "on the schematic". The margins, fighting-row, sense and well benches use schematic blocks only. The model rows come from the timed SystemVerilog model in Icarus, whose block figures the model bench simulates at the same corner, and the logic rows from Icarus and the stock OpenROAD flow. A corner is the worst one of its row. `doc/datasheet.rst` gives every row at every corner from the same run.
 
 | Row | Limit | Measured | Corner | From |
 |---|---|---|---|---|
-| function_typical (read errors) | 0 | 0 of 54 checked bits | tt, 0.9 V | extracted tile |
+| function_typical (read errors) | 0 | 0 | tt, 0.9 V | extracted tile |
 | function_corners (read errors) | 0 | 0 at every corner | all five, 0.9 and 1.1 V | extracted tile |
-| read_access | at most 250 ns | 76.3 ns | ss_cold | extracted tile |
+| read_access | at most 250 ns | 71.5 ns | ss_cold | extracted tile |
 | read_snm_mean | at least 20 mV | 100.4 mV | fs_cold, 50 samples | schematic |
 | read_snm_sigma (stretch) | at most 107.5 mV | 8.81 mV | ss_cold, 50 samples | schematic |
 | read_snm_4sigma_mv (goal) | at least 20 mV | 65.1 mV | worst mean and sigma | schematic |
-| write_margin_mean | at least 50 mV | 185.3 mV | ss_cold, 50 samples | schematic |
-| write_margin_sigma (stretch) | at most 212.5 mV | 12.4 mV | ff_hot, 50 samples | schematic |
-| write_margin_4sigma_mv (goal) | at least 50 mV | 135.8 mV | worst mean and sigma | schematic |
+| write_margin_mean | at least 50 mV | 185.0 mV | ss_cold, 50 samples | schematic |
+| write_margin_sigma (stretch) | at most 212.5 mV | 11.1 mV | ff_hot, 50 samples | schematic |
+| write_margin_4sigma_mv (goal) | at least 50 mV | 140.7 mV | worst mean and sigma | schematic |
 | bitline_ratio | at least 50 | 959 | ff_hot, 70 C | extracted tile |
-| standby_leakage | at most 10 nA a bit | 1.87 nA | ff_hot, 70 C, 0.9 V | extracted tile |
-| read_energy | at most 3.5 pJ | 3.46 pJ | tt, 0.9 V | extracted tile |
-| model_agreement | at most 15% | 7.66% (1.28% at sf_hot to 7.66%) | fs_cold | model against extracted tile |
-| read_vmin (stretch) | at most 0.75 V | 0.81 V, missed and pending | ss_cold | extracted tile |
+| standby_leakage | at most 10 nA a bit | 1.88 nA | ff_hot, 70 C, 0.9 V | extracted tile |
+| read_energy | at most 3.5 pJ | 3.25 pJ (VDD 2.54, VCCD 0.28, VNW 0.43) | tt, 0.9 V | extracted tile |
+| model_agreement | at most 15% | 2.32% (0.16% at ss_cold to 2.32%), wordline 50% to Q valid | ff_hot | model against extracted tile |
+| read_vmin (stretch) | at most 0.75 V | 0.78 V, missed and pending | ss_cold | extracted tile |
 | bias_gain (stretch) | at least 5 | 9.99 | ff_hot (339 at ss_cold) | extracted tile |
 | logic_bench (failures) | 0 | 0 wrong verdicts in 20 cases and a reset in a march, in each of 4 runs (RTL and netlist, slow and fast block figures) | one run | controller RTL and Yosys netlist around the model |
 | logic_reset (unknown outputs) | 0 | 0 | one run | controller RTL and Yosys netlist |
@@ -62,26 +62,33 @@ The project's own rows, from the same run:
 |---|---|---|---|---|
 | well_settling | at most 100 ns | 8.2 ns | ss_cold, 0.9 V | schematic |
 | well_break_before_make | at least 0 ns | 1.28 ns | ff_hot, 1.1 V | schematic |
-| wrong_bitline (slice) | at most 200 mV | 31.5 mV | ff_hot, 1.1 V | extracted tile |
+| wrong_bitline (slice) | at most 200 mV | 30.7 mV | ff_hot, 1.1 V | extracted tile |
 | sense_wrong_bitline | at most 200 mV | 23.6 mV | ss_cold | schematic |
 | sense_delay | at most 80 ns | 18.7 ns | ss_cold | schematic |
 | self_writes | 0 | 0 of 50 samples at every corner | all five | schematic |
+| write_fighting_row (all 16 cells of a row written at once) | 0 | 0, VSSR lifted to 93.7 mV | ss_cold | schematic |
+| access_start (CLK 50% to wordline 50%, column read) | at most 50 ns | 7.85 ns at 0.9 V | ss_cold | extracted tile |
+| access_start_low | at most 50 ns | 35.4 ns at 0.75 V | ss_cold | extracted tile |
+| model_access_start (the model's wordline term) | at most 50 ns | 7.83 ns | ss_cold | model bench |
+| model_agreement_goal (stretch) | at most 5% | 2.32% | ff_hot | model against extracted tile |
 | bitline_gmin, bitline_gmin_hot, standby_gmin | at most 2% | 0.24%, 0.0003%, 0.0001% | ss_cold, tt at 70 C, sf_hot | extracted tile |
-| powerup_forward_bias | at most 0.3 V | 0.806 V, missed and pending | ss_cold | extracted tile |
+| powerup_forward_bias | at most 0.3 V | 0.724 V, missed and pending | ss_cold | extracted tile |
+| powerup_junction_current, powerup_junction_charge (printed) | none | 1.75 uA and 13.8 fC through the shared wordline's driver drains | ss_cold | extracted tile |
 | powerup_wells | 0 | 0 | tt, ss_cold, ff_hot, both orders | extracted tile |
-| parked_clock_hold | at least 20 us | 22 us (the run's end), wrong bitline 30 mV | ff_hot, 1.1 V | extracted tile |
+| parked_clock_hold | at least 20 us | 22 us (the run's end) | ff_hot, 1.1 V | extracted tile |
 | shifter_cold_read (`signoff/pasnwell_cases.toml`) | 0 | 0 | ss, fs and sf at 0 C, VCCD 1.8 and 1.95 V | extracted tile |
-| shifter_cold_access (`signoff/pasnwell_cases.toml`) | at most 250 ns | 102.0 ns | sf at 0 C, VCCD 1.95 V | extracted tile |
+| shifter_cold_access (`signoff/pasnwell_cases.toml`) | at most 250 ns | 100.9 ns | sf at 0 C, VCCD 1.95 V | extracted tile |
 | function_sf_cold (`signoff/pasnwell_cases.toml`) | 0 | 0 | kit sf, 0 C | extracted tile |
-| write_margin_sf_cold_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 50 mV | 103.9 mV (mean 135.0 mV, sigma 7.8 mV) | kit sf, 0 C, 50 samples | schematic |
+| write_margin_sf_cold_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 50 mV | 100.0 mV (mean 131.3 mV, sigma 7.8 mV) | kit sf, 0 C, 50 samples | schematic |
+| write_fighting_row_sf_cold (`signoff/pasnwell_cases.toml`) | 0 | 0, VSSR lifted to 481 mV | kit sf, 0 C | schematic |
 | read_snm_fs_hot_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 20 mV | 69.7 mV (mean 96.8 mV, sigma 6.8 mV) | kit fs, 70 C, 50 samples | schematic |
 | sense_mismatch_delay (`signoff/pasnwell_cases.toml`) | at most 80 ns | 27.5 ns, every sample right | slow NMOS at 0 C, 20 samples | schematic |
-| model_clock_to_q | at most 300 ns | 129.5 ns | ss_cold | model |
+| model_clock_to_q | at most 300 ns | 80.4 ns | ss_cold | model |
 | tile_read_current (`signoff/array_tile.toml`) | at least 0.35 uA | 1.85 uA | ss_cold | extracted tile |
 
 The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit, against the plan's 15 um2 a cell. The drawn cell itself is 23.8 um2, and each row of the 2-column tile also carries its well switch and write-assist footer (`array_tile.area_um2`, same run, DRC clean and LVS matched).
 
-CI time: the last CI run, of commit d944b36 in a clean clone beside the project's shared folder (started 2026-12-24 21:42 UTC, `time .ci/run` with an empty HOME), passed in 51 min 49 s on 8 cores and 328.8 CPU minutes of user and system time. Its verdicts were those above, its lock check passed, and every value of the datasheet's table came out the same as in the run of cee9176, checked by writing the table again from that run and comparing. A clean clone of the same commit with nothing beside it, where the lock check does not apply, started 2026-12-24 22:34 UTC, passed in 44 min 46 s and 295.8 CPU minutes with the same verdicts and values. No other simulation of this project ran on the machine during either run. Both are over the 30 minutes and about 180 CPU minutes aimed at, and the CI budget stays open in `signoff/pending`. They ran on a slower machine than the run of cee9176 (31 min 49 s, 197.7 CPU minutes): there commit 0392e50 passed in 31 min 5 s and 193.8 CPU minutes (started 19:27 UTC), while on the slower machine the same commit took 50 min 50 s and 321.2 CPU minutes (started 20:24 UTC), and the bitline bench alone at ss_cold took 349 CPU seconds against 268. The run of commit 3e2c8d5 had taken 225.5 CPU minutes on the faster machine. Since then the Vmin search bisects one run a round (6 column reads instead of 11), and the write transients of the margins bench step by at most 2 ns, which moved the write-margin sigma at ff_hot from 11.7 to 12.4 mV. Three other trials of a coarser step would have moved figures and were not kept, as recorded under "CI time" in `doc/design_notes.rst`. The three sign-off configurations run one after another, because the cases beside the macro's run ran the machine out of memory (see the design notes). On a 2-core machine 328.8 CPU minutes would take about 165 minutes and 193.8 about 100, estimates from the CPU time and not runs.
+CI time: the run above took 32 min 25 s and 190.2 CPU minutes (184.99 user and 5.22 system). The macro's configuration took 1600 s and 155.1 CPU minutes, the cases 330 s and 34.7 CPU minutes and the tile 7 s. The bitline bench alone at ss_cold (`signoff sim signoff/pasnwell.toml bitline --corner ss_cold`) took 230.3 CPU seconds on the same machine with nothing else running (commit e3495d3), and 235.1 CPU seconds before this work began (commit d466352), against 268 and 349 on the two machines of the earlier runs. The slice, the margins bench and the bitline bench take 129 of the 187 minutes of simulation that the benches print (table in `doc/design_notes.rst` under "CI time"). On a 2-core machine 190.2 CPU minutes would take about 95 minutes, an estimate from the CPU time and not a run. The run is over the 150 CPU minutes and 30 minutes aimed at, and the CI budget stays open in `signoff/pending`. A clean clone with nothing beside it, where the lock check does not apply, was not run for this commit. The commits after e3495d3 change documents, the datasheet's generated tables and the generator's list of benches (`scripts/datasheet.tcl`), the tile picture and the curves.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints. `signoff run` writes the full table of a configuration to `build/signoff/NAME/spec/table.md`. The crossings of the corner ranges, run outside CI, are tabled in `doc/design_notes.rst`.
 
