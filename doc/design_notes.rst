@@ -653,7 +653,7 @@ The second attempt removes the crowbar current from VNW into the unpowered VDD r
 
 The shared driver of the bench's held rows carried the coupling of 61 rows (244 access gates of the column pair), about 7.6 times a macro driver's 32 gates, and the worst junction was the p+ drain of that driver's output PMOS (design review R26). The bench now places 8 copies of the shared row's driver and level shifter in parallel, so that each carries the gates, footers and well switches of about 8 held rows, as a driver of the macro carries those of its own row, and the VNW current of the shared shifters is scaled by 61/8. The bench's own rows still carry only the 4 access gates of the column pair on their wordlines, with their other 14 cells as a capacitor to ground, so their coupling from the well is lower than in the macro. The junctions are now checked by loops over the node pairs in the deck, grouped by the cathode, which cut the deck from 9,300 to about 820 lines. The deck prints every junction's largest forward bias and the peak and charge of the junction current of every device outside the extracted tile (BSIM4's ``ibd`` and ``ibs``), and ``scripts/powerup_junctions.tcl`` picks the worst junction and sums its devices' currents, using the table ``benches/powerup_junctions.txt`` that the generator writes beside the deck. The devices of the extracted tile are renamed by the extraction and have no current probe, so a junction inside the tile is printed by its voltage only. The current is the sum of the devices' peaks, an upper bound of the peak of their sum.
 
-With these changes ``signoff sim`` of the power-up bench (commit 18053a0) gave, in the datasheet's order, 0.626 V at tt, 0.724 V at ``ss_cold`` and 0.448 V at ``ff_hot``, each at the shared wordline WLBH to VDD, where the 8 drivers' drains carried a peak of 0.52 uA, 1.75 uA and 0.09 uA and a charge of 5.3 fC, 13.8 fC and 1.8 fC over the ramp. In the reversed order the worst junction is a row well inside the tile against the VNW switch's well, at 0.609 V (tt), 0.586 V (``ss_cold``) and 0.748 V (``ff_hot``). Each run took about 40 s. The row ``powerup_forward_bias`` stays in ``signoff/pending``. The peak VNW current scaled to the macro, a printed figure, moved from 0.70, 0.64 and 0.75 mA to 1.12, 3.85 and 0.52 mA at tt, ``ss_cold`` and ``ff_hot``, because each of the 8 shifters now drives about 8 rows' well switches instead of one shifter driving 61, so the shifters switch sooner on the ramp and their crowbar currents overlap (the CI run of commit e3495d3 gave the same figures).
+With these changes ``signoff sim`` of the power-up bench (commit 18053a0) gave, in the datasheet's order, 0.626 V at tt, 0.724 V at ``ss_cold`` and 0.448 V at ``ff_hot``, each at the shared wordline WLBH to VDD, where the 8 drivers' drains carried a peak of 0.52 uA, 1.75 uA and 0.09 uA and a charge of 5.3 fC, 13.8 fC and 1.8 fC over the ramp. In the reversed order the worst junction is a row well inside the tile against the VNW switch's well, at 0.609 V (tt), 0.586 V (``ss_cold``) and 0.748 V (``ff_hot``). Each run took about 40 s. The row ``powerup_forward_bias`` stays in ``signoff/pending``. The peak VNW current scaled to the macro, a printed figure, moved from 0.70, 0.64 and 0.75 mA to 1.12, 3.85 and 0.52 mA at tt, ``ss_cold`` and ``ff_hot``, with each of the 8 shifters now driving about 8 rows' well switches instead of one shifter driving 61. Which current of the shifters makes the rise was not traced (the CI run of commit e3495d3 gave the same figures).
 
 The parked-clock bench (``benches/parked_clock.sp``) writes 0x5555 to row 21 over an inverse background, reads it, and stops CLK low in a second read with the wordline on. At ``ff_hot`` with VDD at 1.1 V, Q held through the 22 us run (``t_hold_us`` = 22, the run's end). Before the sense keeper, the wrong bitline peaked at 359 mV against the 421 mV trip of the sense bench, held there only by the selected cell's own access device, one PMOS threshold above its 0 node. With the keeper it stays at 30 mV (one ``signoff sim`` run of 36 s). Only ``ff_hot``, where the held cells leak most, is run.
 
