@@ -61,7 +61,7 @@ The block as drawn gives these figures at 0.9 V (1.1 V at ``ff_hot``). The dead 
      - 16.9 ns
      - 17.5 ns
 
-At ``ss_cold`` and 0.75 V the wordline falls 39.7 ns after CLK and the write enable reaches VDD. The end of the access then overlaps: the delay line lets the pre-discharge and the latches start 219 ns after CLK rises, while the row driver, whose PMOS are below threshold, takes about 415 ns to turn the wordline off. The overlap acts on a cell as a read does, and the old row's decoder output falls while WLEN is already low, so no second row is selected. It is left as it is, because 0.75 V lies below the supply range.
+At ``ss_cold`` and 0.75 V the wordline falls 39.7 ns after CLK and the write enable reaches VDD. The end of the access then overlaps: the delay line lets the pre-discharge and the latches start 219 ns after CLK rises, while the row driver, whose PMOS are below threshold, takes about 415 ns to turn the wordline off. The pre-discharge then pulls the bitlines low under a wordline that is still partly on, as in a read, and the latches reopen before the old wordline is fully off. WLEN is already low by then, so the decoder's new row is not enabled, but this end of the cycle was not checked in a run of its own at 0.75 V. It is left as it is, because 0.75 V lies below the supply range.
 
 Supply nodes named like a parameter
 -----------------------------------
