@@ -2,6 +2,7 @@
 # Worst junction of the power-up bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts figures.tcl]
 
 proc fail {message} {
     puts stderr "powerup_junctions: $message"
@@ -11,13 +12,6 @@ proc fail {message} {
 # A plain number as ngspice prints it; nan and inf are refused
 proc number {text} { regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $text }
 
-proc slurp {path} {
-    if {![file readable $path]} { error "cannot read $path" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Junctions of the bench as anode cathode -> probes, from the generated table
 proc read_table {text} {
@@ -105,8 +99,8 @@ if {[info script] eq $argv0} {
         fail "give the bench's log and its junction table, or run under signoff with SIGNOFF_DIR set"
     }
     if {[catch {
-        set table [read_table [slurp $table_path]]
-        lassign [read_output [slurp $log] $table] biases currents
+        set table [read_table [read_text $table_path]]
+        lassign [read_output [read_text $log] $table] biases currents
         lassign [worst $biases $table] pair bias
         lassign [worst $biases $table 1] probed probed_bias
         lassign [junction_current $probed $table $currents] peak charge
