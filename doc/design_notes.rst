@@ -655,6 +655,8 @@ The shared driver of the bench's held rows carried the coupling of 61 rows (244 
 
 With these changes ``signoff sim`` of the power-up bench (commit 18053a0) gave, in the datasheet's order, 0.626 V at tt, 0.724 V at ``ss_cold`` and 0.448 V at ``ff_hot``, each at the shared wordline WLBH to VDD, where the 8 drivers' drains carried a peak of 0.52 uA, 1.75 uA and 0.09 uA and a charge of 5.3 fC, 13.8 fC and 1.8 fC over the ramp. In the reversed order the worst junction is a row well inside the tile against the VNW switch's well, at 0.609 V (tt), 0.586 V (``ss_cold``) and 0.748 V (``ff_hot``). Each run took about 40 s. The row ``powerup_forward_bias`` stays in ``signoff/pending``. The peak VNW current scaled to the macro, a printed figure, moved from 0.70, 0.64 and 0.75 mA to 1.12, 3.85 and 0.52 mA at tt, ``ss_cold`` and ``ff_hot``, with each of the 8 shifters now driving about 8 rows' well switches instead of one shifter driving 61. Which current of the shifters makes the rise was not traced (the CI run of commit e3495d3 gave the same figures).
 
+The first junction table of the power-up bench was written through the SPICE writer, which folds long lines onto continuation lines, so ``scripts/powerup_junctions.tcl`` read 311 continuation lines as junctions and refused the run (1,850 of 2,161 junctions printed). The table is now written whole.
+
 The parked-clock bench (``benches/parked_clock.sp``) writes 0x5555 to row 21 over an inverse background, reads it, and stops CLK low in a second read with the wordline on. At ``ff_hot`` with VDD at 1.1 V, Q held through the 22 us run (``t_hold_us`` = 22, the run's end). Before the sense keeper, the wrong bitline peaked at 359 mV against the 421 mV trip of the sense bench, held there only by the selected cell's own access device, one PMOS threshold above its 0 node. With the keeper it stays at 30 mV (one ``signoff sim`` run of 36 s). Only ``ff_hot``, where the held cells leak most, is run.
 
 Planted fault of the well switch
@@ -851,6 +853,11 @@ The first CI run of the bench (commit 9b54a31) voided every model run and the Vm
 
 Half-width sense NMOS, a short sense PMOS, a long sense NMOS and small up-shifter pull-downs each moved the model's access time at ``ss_cold`` by under 10% in scratch runs, and the model followed the transistors in each, so none of them fails a row. The planted fault of the model therefore slowed the control block's delay line instead (``control_delay_load.patch``). In a ``signoff sim`` run of a patched copy, the model's clock-to-Q time at ``ss_cold`` rose to 337.7 ns against the 300 ns bound of ``model_clock_to_q``, while the wordline-to-Q access did not change. Since the access now starts from VCCD and no longer waits for that delay line, the fault would move nothing, so it was replaced. The planted fault ``tests/faults/wordline_pulldown_long.patch`` draws the row driver's wordline pull-down at 0.42/8 um, the size of the footer's long device, instead of 1.5/0.15 um. In the scratch control deck of "Access start at low VDD" it delayed the wordline at ``ss_cold`` from 8.4 to 150 ns, and the row ``model_access_start`` bounds the model's wordline term at 50 ns there. In ``signoff sim`` runs of the model bench at ``ss_cold`` (commit cc0100d), the clean copy gave a wordline term of 7.83 ns and the patched copy 114.7 ns, so the row fails under the fault. The patched copy's clock-to-Q time, 279.4 ns, still met its 300 ns bound.
 
+Slack of an unconstrained flow
+------------------------------
+
+``scripts/flow.tcl`` took any number as the worst slack, and the stock flow reports 1e+30 when no path is timed, for example after a misnamed clock port in the constraints (design review R21). The script now reads the clock period from ``flow/constraint.sdc`` and refuses a setup or hold slack larger than it. ``tests/flow.tcl`` holds a report with each slack at 1e+30, which must fail, and constraints without a period line. The flow run at commit e3495d3 gave a setup slack of 197.0 ns and a hold slack of 0.109 ns against the 1000 ns period.
+
 Quoted conditions in signoff's values
 -------------------------------------
 
@@ -920,6 +927,8 @@ The CI run of commit e3495d3 (a clean clone beside the shared folder, started 20
    * - Total of the printed ngspice time
      - 847
      - 186.9
+
+The results table of the datasheet (``scripts/datasheet.tcl``) stopped on the values of this run with "no source is known for bench fighting_row", because its list of benches and what they simulate did not hold the new bench. The fighting row was added to it as a schematic bench after the run, and the tables were written again from the run's values.
 
 By configuration, ``make check`` measured 155.1 CPU minutes for the macro (1600 s of wall time), 34.7 for the cases (330 s) and 0.2 for the tile (7 s). The slice, the margins bench and the bitline bench take 129 of the 187 minutes. Against the runs before this work, the margins bench went from about 10 to 11 to 7.8 to 9.6 CPU seconds a sample (see "Write measure of the margins bench"), and the slice grew by about 6% with the gear integration. These trials were made and not kept, because they moved a figure by more than 1%:
 
