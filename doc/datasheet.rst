@@ -387,13 +387,13 @@ A condition names the corner and any VDD, temperature or supply order that the r
 Curves
 ------
 
-The curves come from the sweeps of ``make curves`` at commit 552fa85, started 2026-12-24 09:35 UTC. ``doc/curves.txt`` lists every point.
+The curves come from the sweeps of ``make curves`` at commit e3495d3, started 2026-12-25 06:01 UTC. ``doc/curves.txt`` lists every point.
 
 .. figure:: access_vdd.png
 
-   Read access time against VDD at ``tt``, ``ss_cold`` and ``ff_hot``, extracted tile. At 0.9 V it is 18.0 ns at ``tt``, 70.0 ns at ``ss_cold`` and 7.0 ns at ``ff_hot``. At ``ss_cold`` the column does not read at 0.75 and 0.8 V.
+   Read access time against VDD at ``tt``, ``ss_cold`` and ``ff_hot``, extracted tile. At 0.9 V it is 20.2 ns at ``tt``, 71.4 ns at ``ss_cold`` and 5.4 ns at ``ff_hot``. At ``ss_cold`` the column reads at 0.8 V in 316 ns and not at 0.75 V. The column read steps by at most 2 ns, which reads the short accesses of ``ff_hot`` coarsely (5.4 ns at both 0.9 and 0.95 V).
 
-The curves come from the column read (``benches/column_read.sp``) and the tables' ``read_access`` from the slice, so the two give different access times at the same corner (18.0 against 20.87 ns at ``tt``, 70.0 against 76.3 ns at ``ss_cold``, each from its own run). The column read simulates the column pair and only an estimated load for the other 14 cells of the selected row, and it times the later of 2 outputs. The slice drives the whole critical row with its wire, the periphery of all 16 columns and the loads of the other bitlines, and it times the last of 16 outputs, so its access is the longer.
+The curves come from the column read (``benches/column_read.sp``) and the tables' ``read_access`` from the slice, so the two give different access times at the same corner (20.2 against 19.2 ns at ``tt``, 71.4 against 71.5 ns at ``ss_cold``, each from its own run). The column read simulates the column pair and only an estimated load for the other 14 cells of the selected row, and it times the later of 2 outputs. The slice drives the whole critical row with its wire, the periphery of all 16 columns and the loads of the other bitlines, and it times the last of 16 outputs. The slice also integrates with gear and the column read with the trapezoidal rule, so neither access is the longer at every corner.
 
 .. figure:: leakage_temp.png
 
@@ -405,15 +405,15 @@ The curves come from the column read (``benches/column_read.sp``) and the tables
 
 .. figure:: write_margin.png
 
-   Write margin of 50 mismatch samples at ``tt``, schematic: mean 270.3 mV, sigma 7.93 mV.
+   Write margin of 50 mismatch samples at ``tt``, schematic: mean 271.4 mV, sigma 7.69 mV.
 
 .. figure:: read_snm.png
 
-   Read static noise margin of the same 50 samples: mean 144.0 mV, sigma 7.87 mV.
+   Read static noise margin of the same 50 samples: mean 143.9 mV, sigma 7.86 mV.
 
 .. figure:: array_tile.png
 
-   The 8-row by 2-column array tile with its well switches and write-assist footers.
+   The 8-row by 2-column array tile with its well switches and write-assist footers, drawn by `make picture` from the layout of commit e3495d3, the layout of the CI run named above.
 
 Area
 ----
