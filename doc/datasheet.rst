@@ -413,7 +413,7 @@ The curves come from the column read (``benches/column_read.sp``) and the tables
 
 .. figure:: array_tile.png
 
-   The 8-row by 2-column array tile with its well switches and write-assist footers, drawn by `make picture` from the layout of commit e3495d3, the layout of the CI run named above.
+   The 8-row by 2-column array tile with its well switches and write-assist footers, drawn by ``make picture`` from the layout of commit e3495d3, the layout of the CI run named above.
 
 Area
 ----

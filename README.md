@@ -101,9 +101,9 @@ You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, Icaru
 | `make` | Regenerates the levels and benches, draws the tile, then runs the whole circuit through its pattern at tt, 0.9 and 1.1 V (5 min 26 s on two cores in a `signoff sim` run of the slice at tt on commit 492774d, outside CI) and ends with a table of the pattern result, the access time and the read energy |
 | `make check` | Runs `signoff run` on `signoff/array_tile.toml`, `signoff/pasnwell.toml` and `signoff/pasnwell_cases.toml`, each timed, then the table of simulation time and the project's own tests; this is what CI runs |
 | `make layout` | Draws the array tile with Magic into `build/layout/array_tile.gds` |
-| `make picture` | Redraws `doc/array_tile.png` from the tile's GDS with KLayout |
+| `make picture RUN="..."` | Redraws `doc/array_tile.png` from the tile's GDS with KLayout, with the run that you name printed under it |
 | `make bist` | Runs the self-test controller's logic bench and reset test in Icarus, on the RTL and on a sky130_fd_sc_hd netlist from Yosys, into `build/bist` (4.9 s in a run of commit 0ec4ec6) |
-| `make curves` | Reruns the sweeps of the datasheet curves into `build/curves` through `signoff/curves.toml` and the margins bench, then redraws them (22 minutes on three cores for the sweeps of commit 552fa85) |
+| `make curves` | Reruns the sweeps of the datasheet curves into `build/curves` through `signoff/curves.toml` and the margins bench, then redraws them (24 minutes on three cores for the sweeps of commit e3495d3) |
 | `make plots` | Redraws the datasheet curves in `doc/` and their record `doc/curves.txt` from `build/curves` only |
 | `make results RUN="..."` | Writes `doc/results.rst`, the datasheet's table of every row at every corner, from the values that the last `make check` left in `build/signoff`, naming the run that you give |
 | `make bench BENCH=margins CORNER=fs_cold` | Runs one bench at one corner |
