@@ -88,7 +88,7 @@ The project's own rows, from the same run:
 
 The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit, against the plan's 15 um2 a cell. The drawn cell itself is 23.8 um2, and each row of the 2-column tile also carries its well switch and write-assist footer (`array_tile.area_um2`, same run, DRC clean and LVS matched).
 
-CI time: the run above took 32 min 25 s and 190.2 CPU minutes (184.99 user and 5.22 system). The macro's configuration took 1600 s and 155.1 CPU minutes, the cases 330 s and 34.7 CPU minutes and the tile 7 s. The bitline bench alone at ss_cold (`signoff sim signoff/pasnwell.toml bitline --corner ss_cold`) took 230.3 CPU seconds on the same machine with nothing else running (commit e3495d3), and 235.1 CPU seconds before this work began (commit d466352), against 268 and 349 on the two machines of the earlier runs. The slice, the margins bench and the bitline bench take 129 of the 187 minutes of simulation that the benches print (table in `doc/design_notes.rst` under "CI time"). On a 2-core machine 190.2 CPU minutes would take about 95 minutes, an estimate from the CPU time and not a run. The run is over the 150 CPU minutes and 30 minutes aimed at, and the CI budget stays open in `signoff/pending`. A clean clone with nothing beside it, where the lock check does not apply, was not run for this commit. The commits after e3495d3 change documents, the datasheet's generated tables and the generator's list of benches (`scripts/datasheet.tcl`), the tile picture and the curves.
+CI time: the run above took 32 min 25 s and 190.2 CPU minutes (184.99 user and 5.22 system). The macro's configuration took 1600 s and 155.1 CPU minutes, the cases 330 s and 34.7 CPU minutes and the tile 7 s. The bitline bench alone at ss_cold (`signoff sim signoff/pasnwell.toml bitline --corner ss_cold`) took 230.3 CPU seconds on the same machine with nothing else running (commit e3495d3), and 235.1 CPU seconds before this work began (commit d466352), against 268 and 349 on the two machines of the earlier runs. The slice, the margins bench and the bitline bench take 129 of the 187 minutes of simulation that the benches print (table in `doc/design_notes.rst` under "CI time"). On a 2-core machine 190.2 CPU minutes would take about 95 minutes, an estimate from the CPU time and not a run. The run is over the 150 CPU minutes and 30 minutes aimed at, and the CI budget stays open in `signoff/pending`. A clean clone of commit f932823 with nothing beside it, where the lock check does not apply, started 2026-12-25 06:26 UTC, passed `.ci/run` in 37 min 29 s and 211.0 CPU minutes with the same verdicts (the tile and the cases SIGNOFF PASS, the macro SIGNOFF OPEN with only `powerup_forward_bias` open, 378 tests passed). The machine had slowed by then: the bitline bench alone at ss_cold took 317.9 CPU seconds right after that run, against 230.3 an hour before. Commit f932823 differs from e3495d3 in documents, the datasheet's generated tables, the generator's list of benches (`scripts/datasheet.tcl`), the power-up post script's file reader, the tile picture and the curves.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints. `signoff run` writes the full table of a configuration to `build/signoff/NAME/spec/table.md`. The crossings of the corner ranges, run outside CI, are tabled in `doc/design_notes.rst`.
 
