@@ -936,4 +936,4 @@ By configuration, ``make check`` measured 155.1 CPU minutes for the macro (1600 
 - The same option in the column read cut a run at ``ss_cold`` from 80 to 69 CPU seconds, but moved the wrong bitline from 20.6 to 19.9 mV (3.3%).
 - A maximum step of 4 ns in the slice with gear cut a run at tt from 449 to 400 CPU seconds (both multithreaded scratch copies), but moved the access from 19.16 to 18.69 ns and the wrong bitline from 21.4 to 19.4 mV.
 
-A clean clone of commit f932823 with nothing beside it, started 2026-12-25 06:26 UTC on the same machine, passed in 37 min 29 s and 211.0 CPU minutes: the macro took 1814 s and 169.4 CPU minutes, the cases 421 s and 41.2 CPU minutes. The bitline bench alone at ``ss_cold`` took 317.9 CPU seconds right after it, against 230.3 an hour before, so the machine had slowed by about a third, and the two runs' CPU minutes differ by that and not by the commits, which changed documents and the datasheet's generator in between. On a 2-core machine 190.2 CPU minutes would take about 95 minutes, an estimate from the CPU time and not a run. The budget of 150 CPU minutes and 30 minutes on 8 cores is still missed, and ``ci_budget`` stays in ``signoff/pending``. The bitline bench was left as it is, since it is the yardstick of the CI times.
+A clean clone of commit f932823 with nothing beside it, started 2026-12-25 06:26 UTC on the same machine, passed in 37 min 29 s and 211.0 CPU minutes: the macro took 1814 s and 169.4 CPU minutes, the cases 421 s and 41.2 CPU minutes. The bitline bench alone at ``ss_cold`` took 317.9 CPU seconds right after it, against 230.3 an hour before, so the machine had slowed (the yardstick by 38%, the CI run by 11%). The commits in between changed documents, the datasheet's generator and the power-up post script's file reader, none of which simulates. On a 2-core machine 190.2 CPU minutes would take about 95 minutes, an estimate from the CPU time and not a run. The budget of 150 CPU minutes and 30 minutes on 8 cores is still missed, and ``ci_budget`` stays in ``signoff/pending``. The bitline bench was left as it is, since it is the yardstick of the CI times.
