@@ -8,7 +8,7 @@ source [file join $root scripts figures.tcl]
 # Standby scaling of the standby bench, kept apart from this script's own procedures
 namespace eval standby { source [file join $::root scripts standby_scale.tcl] }
 
-set library {array_tile bitcell bitline_driver sense_shifter predecoder row_driver level_shifter well_switch write_assist control}
+set library {array_tile row_end bitcell bitline_driver sense_shifter predecoder row_driver level_shifter well_switch write_assist control}
 
 proc fail {message} {
     puts stderr "model: $message"

@@ -62,6 +62,36 @@ proc row_drivers {rows {vnw vnw_rail}} {
     return $lines
 }
 
+# Loads of the parts of a row that a column bench leaves out, per row: the other 7 tiles of the row with
+# their cells and wire (rest), or their wire alone where the row's other 14 cells are simulated (wire)
+set row_load_source "provisional, from the tile extracted at commit c9ab43f and the estimated cell loads"
+set row_load {
+    rest {WLB 120.8f NW 135f VSSR 28.4f}
+    wire {WLB 20.8f NW 65f VSSR 28.4f}
+}
+
+# Load every row net of a column: rows in own have a wordline of their own, the other rows share WLBH,
+# and rows in wired have their other 14 cells in the bench
+proc row_loads {own wired} {
+    global row_load row_load_source
+    set lines [list "* loads of each row's other 7 tiles, $row_load_source"]
+    foreach kind {rest wire} {
+        foreach {net value} [dict get $row_load $kind] { lappend lines ".param c_[string tolower $net]_$kind=$value" }
+    }
+    set shared 0
+    for {set r 0} {$r < 64} {incr r} {
+        set kind [expr {$r in $wired ? "wire" : "rest"}]
+        if {$r in $own} {
+            lappend lines "cwl_$kind$r WLB$r 0 {c_wlb_$kind}"
+        } else {
+            incr shared
+        }
+        lappend lines "cnw_$kind$r NW$r 0 {c_nw_$kind}" "cvssr_$kind$r VSSR$r 0 {c_vssr_$kind}"
+    }
+    lappend lines "cwl_restH WLBH 0 {$shared*c_wlb_rest}"
+    return $lines
+}
+
 # End of a control section: ngspice's elapsed time of the run, which scripts/cpu_table.tcl sums for CI
 proc control_end {} {
     return [list "rusage totalcputime" ".endc" ".end"]

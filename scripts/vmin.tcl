@@ -109,8 +109,8 @@ proc deck_text {vdd} {
     set channel [open [file join $root benches column_read.sp]]
     set bench [read $channel]
     close $channel
-    # take the tile from signoff's netlist, where it is the extracted layout
-    regsub -line {^\.include \.\./netlist/array_tile\.sp$} $bench "" bench
+    # take the tile and the row end from signoff's netlist, where they are the extracted layout
+    regsub -all -line {^\.include \.\./netlist/(array_tile|row_end)\.sp$} $bench "" bench
     return [command_deck "* column read at $vdd V" $header $bench]
 }
 
