@@ -200,3 +200,26 @@ proc path_measures {cycles critical selected period} {
     foreach name {wlen_peak wordline_low wen_peak bitline_peak sense_peak} { lappend lines "let ${name}_v = $name" }
     return $lines
 }
+
+# Capacitance of each net in nets from the charge of its ramp, less the leakage of the ramp's last 50 ns
+# scaled to its 200 ns window. Steps holds each net's levels, phase the spacing of the ramps, and a
+# level named by a parameter is read from the deck as NAME_level.
+proc load_measures {steps phase nets suffix} {
+    set lines {}
+    set index 0
+    foreach {net step} $steps {
+        if {$net in $nets} {
+            set start [expr {$index * $phase + 100}]
+            set source v[string tolower $net]$suffix
+            set name c_[string tolower $net]$suffix
+            lappend lines {*}[measure q_$name "integ i($source) from=${start}n to=[expr {$start + 200}]n"]
+            lappend lines {*}[measure h_$name "integ i($source) from=[expr {$start + 150}]n to=[expr {$start + 200}]n"]
+            set levels [lmap level $step { expr {[string is double $level] ? $level : "${level}_level"} }]
+            lappend lines "let ${name}_ff = -(q_$name - 4 * h_$name) / ([lindex $levels 1] - [lindex $levels 0]) * 1e15"
+            lappend lines "echo \"${name}_ff = \$&${name}_ff\""
+        }
+        incr index
+    }
+    return $lines
+}
+

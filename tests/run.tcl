@@ -199,6 +199,27 @@ set output [run_measures measures_stuck {1 0 1} {0 1 1} {0 990 2620} {0 990 2634
 check "a Q that keeps its old value is a read error" {[figure $output read_errors] == 1}
 check "a Q that keeps its old value voids the access figure" {[regexp -line {^Error: measure ta1 found nothing} $output]}
 
+# Load capacitances from ramps into known capacitors, one falling, one rising by a parameter's level
+puts "load measures"
+set steps {WLB {vdd 0} NW {vnw vdd} VSSR {0 0.2}}
+proc run_loads {name sources} {
+    global steps
+    set lines [list "load measures test" {*}$sources "cwlb WLB 0 100f" "cnw NW 0 50f" "cvssr VSSR 0 20f" "rvssr VSSR 0 1g" \
+        "vvdd vdd_rail 0 0.9" "vvnw vnw_rail 0 1.8" ".control" "tran 0.5n 1200n" \
+        "let vdd_level = v(vdd_rail)\[0\]" "let vnw_level = v(vnw_rail)\[0\]"]
+    lappend lines {*}[load_measures $steps 400 {WLB NW VSSR} ""] ".endc" ".end"
+    return [simulate $name $lines]
+}
+set sources {"vwlb WLB 0 pwl(0 0.9 100n 0.9 200n 0 300n 0 310n 0.9)" "vnw NW 0 pwl(0 1.8 500n 1.8 600n 0.9 700n 0.9 710n 1.8)"
+    "vvssr VSSR 0 pwl(0 0 900n 0 1000n 0.2 1100n 0.2 1110n 0)"}
+set output [run_loads loads_known $sources]
+foreach {net expected} {wlb 100 nw 50 vssr 20} {
+    set value [figure $output c_${net}_ff]
+    check "load of $net from its ramp" {[string is double -strict $value] && abs($value / $expected - 1) < 0.02} "c_${net}_ff = $value"
+}
+set output [run_loads loads_missing [lrange $sources 0 1]]
+check "a ramp with no source fails its measure" {[regexp -line {^Error: measure q_c_vssr found nothing} $output]} $output
+
 # Write-margin search on stand-in cells that write when their written bitline passes a set threshold
 puts "write margin search"
 proc run_search {name threshold_a threshold_b {drift_b 0}} {
