@@ -1,5 +1,6 @@
-# Picture of the array tile
-# Writes doc/array_tile.png from build/layout/array_tile.gds (run make layout first), with the run named under it.
+# Picture of a drawn cell
+# Writes doc/CELL.png from build/layout/CELL.gds (run make layout first), with the run named under it:
+# python scripts/plot_layout.py CELL RUN
 # KLayout's view is only reachable from Python, so this one script is not Tcl.
 
 import os
@@ -9,15 +10,13 @@ import klayout.db as db
 import klayout.lay as lay
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = os.path.join(root, "build", "layout", "array_tile.gds")
-png = os.path.join(root, "doc", "array_tile.png")
+if len(sys.argv) != 3 or not sys.argv[2].strip():
+    sys.exit("usage: plot_layout.py CELL RUN, where RUN names the run that drew the layout")
+cell_name, run = sys.argv[1], sys.argv[2]
+gds = os.path.join(root, "build", "layout", f"{cell_name}.gds")
+png = os.path.join(root, "doc", f"{cell_name}.png")
 if not os.path.exists(gds):
     sys.exit(f"error: {gds} is missing; run make layout")
-
-# Name the run that drew the layout, from the command line or TILE_RUN
-run = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("TILE_RUN", "")
-if not run.strip():
-    sys.exit("error: name the run that made the layout, as an argument or in TILE_RUN")
 
 # Show the layers that carry the structure, in fixed colours
 layers = [
@@ -62,5 +61,9 @@ for (layer, datatype), colour, name in layers:
     node.name = name
     view.insert_layer(view.end_layers(), node)
 view.zoom_fit()
+
+# Size the picture to the cell's shape, at most 900 pixels along its longer side
+box = top.dbbox()
+scale = 900 / max(box.width(), box.height() * 1.15)
 print(f"writing {png}")
-view.save_image(png, 560, 880)
+view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * 1.15 * scale)))
