@@ -3,275 +3,175 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 source [file join $root scripts layout_procs.tcl]
+source [file join $root scripts floorplan.tcl]
 
-set sizes [dict merge [read_sizes $root/netlist/bitcell.sp] [read_sizes $root/netlist/well_switch.sp] \
-    [read_sizes $root/netlist/write_assist.sp]]
-foreach name {xpa xpu xpd xpg1 xpg2 xpn xpv xng1 xng2 xnf xnb} {
-    if {![dict exists $sizes $name]} { error "no size for $name in the netlists" }
+set sizes [read_sizes $root/netlist/bitcell.sp]
+foreach name {xpa xpu xpd} {
+    if {![dict exists $sizes $name]} { error "no size for $name in the bitcell netlist" }
 }
+lassign [dict get $sizes xpa] access_width access_length
+lassign [dict get $sizes xpu] up_width up_length
+lassign [dict get $sizes xpd] down_width down_length
 
-# Pitches in um
-set pitch 5.4
-set cell_width 4.4
-set switch_width 6.6
-set tap_width 1.4
-set footer_width 9.3
+# Columns of the left half in um, each device 0.29 um of diffusion beyond its gate
+set access [expr {0.135 + $access_length / 2.0 + 0.29}]
+set pull [expr {$access + $access_length / 2.0 + 0.075 + $up_length / 2.0 + 0.29}]
+set center [expr {$pull + [column xpd]}]
+set cell_width [expr {2 * $center}]
+set bitline [expr {$access - [column xpa]}]
+set node [expr {$access + [column xpa]}]
+if {abs($node - ($pull - [column xpd])) > 0.001} { error "storage node columns of the access and pull-down differ" }
+
+# Rows in um: a poly contact below the pull-down, the pull-down diffusion, a gap for one poly
+# contact, then the PMOS in the well strip. The lower contact keeps 0.21 um from the pull-up gate
+# end of the row below, and the upper one 0.235 um from p-diffusion (licon.9 with psdm.5a).
+set below [expr {-0.18 + 0.13 + 0.21 + 0.135}]
+set down [expr {$below + 0.085 + 0.19}]
+set gap [expr {$down + $down_width + 0.275}]
+set up [expr {$gap + 0.32}]
+set access_top [expr {$up + $access_width}]
+set word [expr {$access_top + 0.32}]
+set row_pitch [expr {$up + $up_width + 0.18}]
 set rows 8
-set column0 $switch_width
-set tap_x [expr {$column0 + $cell_width}]
-set column1 [expr {$tap_x + $tap_width}]
-set footer_x [expr {$column1 + $cell_width + 0.3}]
-set tile_width [expr {$footer_x + $footer_width}]
+set tap_width 0.52
+set tile_width [expr {2 * $cell_width + $tap_width}]
 set tile_height [expr {$rows * $pitch}]
+
+# Check the floor plan against the devices
+proc near {a b} { expr {abs($a - $b) < 0.001} }
+if {![near $row_pitch $pitch]} { error "row pitch [format %.3f $row_pitch] um does not match the floor plan's $pitch um" }
+if {![near [lindex $row_well 0] [expr {$up - 0.18}]] || ![near [lindex $row_well 1] $pitch]} {
+    error "row well strip does not match the floor plan"
+}
+foreach {net y} [list WLB $word VSSR [expr {$down + 0.115}]] {
+    lassign $track($net) layer low high
+    if {$y - 0.085 < $low - 0.001 || $y + 0.085 > $high + 0.001} { error "$net contact at $y um lies off its track" }
+}
+proc track_center {net} { global track; expr {([lindex $track($net) 1] + [lindex $track($net) 2]) / 2.0} }
 
 units microns
 
-# Bitcell, with both halves drawn by one procedure and the right half mirrored
+# Bitcell half: access, pull-up and pull-down, with the right half mirrored
 proc half {mirror} {
-    global cell_width
-    set center [expr {$cell_width / 2.0}]
+    global cell_width access pull node bitline down up gap word access_top access_width up_width down_width up_length pitch
     set flip [list apply {{mirror width x} { expr {$mirror ? $width - $x : $x} }} $mirror $cell_width]
-    set access 0.6
-    set pull 1.6
-    set top 4.9
-    set down 0.65
+    set side [expr {$mirror ? -1 : 1}]
 
-    # Place access, pull-up and pull-down
-    set y_access [expr {$top - [half_width xpa]}]
-    set y_up [expr {$top - [half_width xpu]}]
-    set y_down [expr {$down + [half_width xpd]}]
-    device pfet xpa [{*}$flip $access] $y_access
-    device pfet xpu [{*}$flip $pull] $y_up
-    device nfet xpd [{*}$flip $pull] $y_down
+    # Place the devices without wells or metal1, as the row's strip and tracks cover them
+    # Flatten them in place, since the access and pull-up share a diffusion whose contacts overlap
+    foreach {type name x y} [list pfet xpa $access [expr {$up + $access_width / 2.0}] \
+            pfet xpu $pull [expr {$up + $up_width / 2.0}] nfet xpd $pull [expr {$down + $down_width / 2.0}]] {
+        set placed [device $type $name [{*}$flip $x] $y dev_sub_type "" viasrc 0 viadrn 0]
+        flatten -doinplace $placed
+    }
 
-    # Join the storage node: access source, pull-up and pull-down drains
-    set bridge_left [expr {$access + [column xpa] - 0.115}]
-    set up_inner [expr {$pull - [column xpu] + 0.115}]
-    set down_outer [expr {$pull - [column xpd] - 0.115}]
-    set node_left [expr {min($down_outer, $pull - [column xpu] - 0.115)}]
-    set node [lsort -real [list [{*}$flip $node_left] [{*}$flip $up_inner]]]
-    rect metal1 [lindex $node 0] $down [lindex $node 1] $top
-    set bridge [lsort -real [list [{*}$flip $bridge_left] [{*}$flip $up_inner]]]
-    rect metal1 [lindex $bridge 0] 4.3 [lindex $bridge 1] 4.55
-
-    # Join the pull-up and pull-down gates in poly, at the pull-down's length up to the upper track
+    # Join the pull-up and pull-down gates
     set x [{*}$flip $pull]
-    set wide [half_length xpd]
-    set narrow [half_length xpu]
-    rect poly [expr {$x - $wide}] [expr {$down + 2 * [half_width xpd]}] [expr {$x + $wide}] 1.885
-    rect poly [expr {$x - $narrow}] 1.885 [expr {$x + $narrow}] [expr {$top - 2 * [half_width xpu]}]
+    rect poly [expr {$x - $up_length / 2.0}] [expr {$down + $down_width}] [expr {$x + $up_length / 2.0}] $up
 
-    # Wordline contact on the access gate
-    gate_contact xpa [{*}$flip $access] $y_access 1
+    # Storage node from the pull-down drain to the access source, stepped away from the other half's gate contact
+    set x [{*}$flip $node]
+    set inner [lsort -real [list [expr {$x - $side * 0.125}] [expr {$x + $side * 0.045}]]]
+    rect li [lindex $inner 0] [expr {$down + $down_width / 2.0}] [lindex $inner 1] [expr {$up + $access_width / 2.0}]
 
-    # Bitline, supply and cell ground
-    set bitline [{*}$flip [expr {$access - [column xpa]}]]
-    rect metal2 [expr {$bitline - 0.13}] 0 [expr {$bitline + 0.13}] 5.4
-    via1 $bitline $y_access
-    set supply [lsort -real [list [{*}$flip [expr {$pull + [column xpu] - 0.115}]] $center]]
-    rect metal1 [lindex $supply 0] 3.45 [lindex $supply 1] 3.81
-    set ground [lsort -real [list [{*}$flip [expr {$pull + [column xpd] - 0.115}]] $center]]
-    rect metal1 [lindex $ground 0] 0.3 [lindex $ground 1] [expr {$down + 0.1}]
+    # Wordline contact above the access gate, moved off the pull-up diffusion
+    set x [{*}$flip $access]
+    rect poly [expr {$x - 0.075}] $access_top [expr {$x + 0.075}] $word
+    gate_pad [{*}$flip [expr {$access - 0.17}]] $word
+
+    # Bitline through the cell
+    set x [{*}$flip $bitline]
+    rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $pitch
+    set y [expr {$access_top - 0.25}]
+    mcon $x $y
+    via1 $x $y
 }
 
-new_cell array_cell
-rect nwell 0 1.8 $cell_width 5.5
+new_cell bitcell
+rect nwell -$well_overhang [lindex $row_well 0] [expr {$cell_width + $well_overhang}] [lindex $row_well 1]
 half 0
 half 1
-set center [expr {$cell_width / 2.0}]
-rect metal2 [expr {$center - 0.13}] 0 [expr {$center + 0.13}] 5.4
-via1 $center 3.63
 
-# Cross-couple the halves on two tracks, the only part that is not mirrored
-set gate_left 1.6
-set gate_right [expr {$cell_width - $gate_left}]
-set node_left [expr {$gate_left - [column xpd] - 0.115}]
-set node_right [expr {$cell_width - $node_left}]
-rect poly [expr {$gate_left - 0.075}] 1.885 1.9 2.215
-poly_contact 1.9 2.05
-rect metal1 1.9 1.975 $node_right 2.125
-rect poly [expr {$cell_width - 1.9}] 1.435 [expr {$gate_right + 0.075}] 1.765
-poly_contact [expr {$cell_width - 1.9}] 1.6
-rect metal1 $node_left 1.525 [expr {$cell_width - 1.9}] 1.675
-
-# Well switch: gate inverters and the VNW switch in a VNW well, the VDD switch in the row well
-new_cell array_switch
-rect nwell 0 0 2.2 $pitch
-rect nwell 4.8 1.8 $switch_width 5.5
-set low 1.0
-set high 2.9
-set well 4.6
-device pfet xpg2 1.1 $low
-device pfet xpg1 1.1 $high
-device pfet xpn 1.1 $well
-device nfet xng2 3.3 $low
-device nfet xng1 3.3 $high
-device pfet xpv 5.7 3.6
-
-# Feed VNW to the PMOS sources and its well
-rect metal2 0.7 0 0.96 $pitch
-tap n 0.83 0.3
-foreach y [list 0.3 $low $high $well] { via1 0.83 $y }
-
-# Tie the NMOS sources to VSS
-rect metal2 3.39 0 3.65 $pitch
-tap p 3.52 4.1
-foreach y [list $low $high 4.1] { via1 3.52 $y }
-
-# Join the inverter outputs and their gates
-foreach y [list $low $high] {
-    rect metal1 [expr {1.1 + [column xpg1]}] [expr {$y - 0.1}] [expr {3.3 - [column xng1]}] [expr {$y + 0.1}]
+# Row tracks across the cell
+foreach net {WLB NW VSSR VDD VSS} {
+    lassign $track($net) layer low high
+    rect $layer 0 $low $cell_width $high
 }
-set select_low [gate_contact xpg2 1.1 $low 1]
-gate_contact xng2 3.3 $low 1
-set select_high [gate_contact xpg1 1.1 $high 1]
-gate_contact xng1 3.3 $high 1
-foreach y [list $select_low $select_high] { rect metal1 0 [expr {$y - 0.1}] 3.3 [expr {$y + 0.1}] }
 
-# Route GVNW to the VNW switch gate
-set gvnw [gate_contact xpn 1.1 $well 1]
-via1 2.5 $low
-rect metal2 2.37 [expr {$low - 0.16}] 2.63 [expr {$gvnw + 0.16}]
-via1 2.5 $gvnw
-rect metal1 1.1 [expr {$gvnw - 0.1}] 2.63 [expr {$gvnw + 0.1}]
+# Supply and cell ground on the shared middle columns
+set supply [track_center VDD]
+mcon $center $supply
+via1 $center $supply horizontal
+rect metal2 [expr {$center - 0.13}] 0 [expr {$center + 0.13}] $pitch
+mcon $center [track_center VSSR]
 
-# Route GVDD under the VSS line to the VDD switch gate
-set gvdd [gate_contact xpv 5.7 3.6 -1]
-rect metal1 2.43 2.23 2.57 $high
-rect metal1 2.43 2.23 5.77 2.37
-rect metal1 5.63 2.23 5.77 $gvdd
+# Cross-couple the halves: the left node to the right gate in the gap, the right node to the left gate below the pull-down
+set right_gate [expr {$cell_width - $pull}]
+set contact [expr {$right_gate - 0.085}]
+gate_pad $contact $gap 0
+rect poly [expr {$contact - 0.135}] [expr {$gap - 0.165}] [expr {$right_gate + $down_length / 2.0}] [expr {$gap + 0.165}]
+rect li [expr {$node - 0.125}] [expr {$gap - 0.085}] [expr {$contact + 0.165}] [expr {$gap + 0.085}]
 
-# Join both switch drains to the row well and its tap
-set drain [expr {1.1 + [column xpn]}]
-rect metal1 [expr {$drain - 0.115}] 4.5 [expr {5.7 - [column xpv] + 0.115}] 4.7
-rect metal1 [expr {5.7 - [column xpv] - 0.115}] [expr {3.6 + [half_width xpv]}] [expr {5.7 - [column xpv] + 0.115}] 4.7
-tap n [expr {5.7 - [column xpv]}] 4.6
+gate_pad $pull $below 0 wide
+rect poly [expr {$pull - $down_length / 2.0}] $below [expr {$pull + $down_length / 2.0}] $down
+set right_node [expr {$cell_width - $node}]
+rect li [expr {$right_node - 0.085}] [expr {$below - 0.085}] [expr {$right_node + 0.085}] [expr {$down + $down_width / 2.0}]
+rect li [expr {$pull - 0.165}] [expr {$below - 0.085}] [expr {$right_node + 0.085}] [expr {$below + 0.085}]
 
-# VDD switch source
-set supply [expr {5.7 + [column xpv]}]
-rect metal2 [expr {$supply - 0.13}] 0 [expr {$supply + 0.13}] $pitch
-via1 $supply 3.6
+# Tap column between the mirrored columns: an n-tap on NW and a p-tap on VSS in every row
+new_cell array_taps
+set middle [expr {$tap_width / 2.0}]
+rect nwell -$well_overhang [lindex $row_well 0] [expr {$tap_width + $well_overhang}] [lindex $row_well 1]
+foreach net {WLB NW VSSR VDD VSS} {
+    lassign $track($net) layer low high
+    rect $layer 0 $low $tap_width $high
+}
+narrow_tap n $middle [track_center NW]
+narrow_tap p $middle [track_center VSS]
+via1 $middle [track_center VSS] horizontal
+rect metal2 [expr {$middle - 0.13}] 0 [expr {$middle + 0.13}] $pitch
 
-# Write-assist footer: degeneration device along the bottom, footer above it
-new_cell array_footer
-set bleeder_x [expr {0.31 + [half_length xnb] + 0.29}]
-set left [expr {$bleeder_x - [column xnb]}]
-set right [expr {$bleeder_x + [column xnb]}]
-set short_x [expr {$left + [column xnf]}]
-device nfet xnb $bleeder_x 1.0
-device nfet xnf $short_x 4.4
-
-# Join VSSR: the degeneration and footer drains
-rect metal1 [expr {$left - 0.115}] 0.3 [expr {$left + 0.115}] 1.0
-rect metal2 [expr {$left - 0.13}] 0.14 [expr {$left + 0.13}] 4.56
-foreach y {0.3 4.4} { via1 $left $y }
-
-# VDD line through the cell
-set inner [expr {$short_x + [column xnf]}]
-rect metal2 [expr {$inner - 0.13}] 0 [expr {$inner + 0.13}] $pitch
-
-# Footer and bleeder sources to VSS, with a substrate tap
-rect metal1 [expr {$inner - 0.115}] 4.3 [expr {$right + 0.13}] 4.5
-rect metal2 [expr {$right - 0.13}] 0 [expr {$right + 0.13}] $pitch
-tap p $right 2.7
-foreach y {1.0 2.7 4.4} { via1 $right $y }
-
-# WSEL to the degeneration gate, contacted below it
-set wsel [expr {2.7 - [half_width xnf] - 0.32}]
-set bleeder_gate [gate_contact xnb $bleeder_x 1.0 -1]
-rect metal1 $short_x [expr {$wsel - 0.1}] [expr {$bleeder_x + 0.1}] [expr {$wsel + 0.1}]
-rect metal1 [expr {$bleeder_x - 0.1}] $bleeder_gate [expr {$bleeder_x + 0.1}] $wsel
-set wselb [gate_contact xnf $short_x 4.4 1]
-rect metal1 $short_x [expr {$wselb - 0.1}] [expr {$short_x + 0.8}] [expr {$wselb + 0.1}]
-
-# Tile: place the rows, then the taps, rails and ports
+# Tile: rows of a cell, the tap column and the mirrored cell
 new_cell array_tile
 for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$r * $pitch}]
     box values 0 $y 0 $y
-    getcell array_switch child 0 0
-    box values $column0 $y $column0 $y
-    getcell array_cell child 0 0
-    box values $column1 $y $column1 $y
-    getcell array_cell child 0 0
-    set bounds [box values]
+    getcell bitcell child 0 0
+    box values $cell_width $y $cell_width $y
+    getcell array_taps child 0 0
+    box values [expr {$cell_width + $tap_width}] $y [expr {$cell_width + $tap_width}] $y
+    set name [getcell bitcell child 0 0]
     sideways
-    move w [expr {[lindex $bounds 2] - [lindex $bounds 0] - $cell_width}]
-    box values $footer_x $y $footer_x $y
-    getcell array_footer child 0 0
+    lassign [instance list abutment $name] left
+    move e [expr {$cell_width + $tap_width - $well_overhang - $left}]
 }
 select clear
 
-# Carry the VNW well past the first and last rows, to enclose their taps
-rect nwell 0 -0.9 2.2 0
-rect nwell 0 $tile_height 2.2 [expr {$tile_height + 0.9}]
-
-# Tap column between the mirrored columns
-set tap_center [expr {$tap_x + $tap_width / 2.0}]
-rect metal2 [expr {$tap_center - 0.13}] -0.9 [expr {$tap_center + 0.13}] $tile_height
-for {set r 0} {$r < $rows} {incr r} {
-    set y [expr {$r * $pitch}]
-    rect nwell $tap_x [expr {$y + 1.8}] $column1 [expr {$y + 5.5}]
-    tap p $tap_center [expr {$y + 1.1}]
-    via1 $tap_center [expr {$y + 1.1}]
-    tap n $tap_center [expr {$y + 3.6}] 0
-}
-
-# Join the VSS lines at the bottom and the VDD lines at the top
-set vss_lines [list 3.52 $tap_center [expr {$footer_x + $right}]]
-set vdd_lines [list $supply [expr {$column0 + $center}] [expr {$column1 + $center}] [expr {$footer_x + $inner}]]
-foreach x $vss_lines {
-    rect metal2 [expr {$x - 0.13}] -0.9 [expr {$x + 0.13}] 0
-    via1 $x -0.75
-}
-foreach x $vdd_lines {
-    rect metal2 [expr {$x - 0.13}] $tile_height [expr {$x + 0.13}] [expr {$tile_height + 0.9}]
-    via1 $x [expr {$tile_height + 0.75}]
-}
-
 # Ports in the order of the schematic
-foreach c {0 1} {
-    set base [expr {$c ? $column1 + $cell_width : $column0}]
-    set side [expr {$c ? -1 : 1}]
-    set bl [expr {$base + $side * 0.38}]
-    set blb [expr {$base + $side * ($cell_width - 0.38)}]
-    pin BL$c metal2 [expr {$bl - 0.13}] 0 [expr {$bl + 0.13}] 0.5
-    pin BLB$c metal2 [expr {$blb - 0.13}] 0 [expr {$blb + 0.13}] 0.5
+set column1 [expr {$cell_width + $tap_width}]
+foreach {name x} [list BL0 $bitline BLB0 [expr {$cell_width - $bitline}] \
+        BL1 [expr {$tile_width - $bitline}] BLB1 [expr {$column1 + $bitline}]] {
+    pin $name metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.5
 }
-set wordline_end [expr {$column1 + $cell_width}]
-set ground_end [expr {$footer_x + $left + 0.13}]
-foreach net {WLB WSEL WSELB SEL SELB NW VSSR} {
+foreach net {WLB NW VSSR} {
     for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
+        lassign $track($net) layer low high
         set y [expr {$r * $pitch}]
-        switch $net {
-            WLB { pin WLB$r metal1 $column0 [expr {$y + 5.105}] $wordline_end [expr {$y + 5.335}] }
-            WSEL { pin WSEL$r metal1 [expr {$footer_x + $short_x}] [expr {$y + $wsel - 0.1}] [expr {$footer_x + $short_x + 0.3}] [expr {$y + $wsel + 0.1}] }
-            WSELB { pin WSELB$r metal1 [expr {$footer_x + $short_x}] [expr {$y + $wselb - 0.1}] [expr {$footer_x + $short_x + 0.8}] [expr {$y + $wselb + 0.1}] }
-            SEL { pin SEL$r metal1 0 [expr {$y + $select_high - 0.1}] 0.5 [expr {$y + $select_high + 0.1}] }
-            SELB { pin SELB$r metal1 0 [expr {$y + $select_low - 0.1}] 0.5 [expr {$y + $select_low + 0.1}] }
-            NW { pin NW$r metal1 [expr {$drain - 0.115}] [expr {$y + 4.5}] [expr {$drain + 1.0}] [expr {$y + 4.7}] }
-            VSSR { pin VSSR$r metal1 $column0 [expr {$y + 0.15}] $ground_end [expr {$y + 0.45}] }
-        }
+        pin $net$r $layer 0 [expr {$y + $low}] 0.5 [expr {$y + $high}]
     }
 }
-pin VDD metal1 [expr {[lindex $vdd_lines 0] - 0.13}] [expr {$tile_height + 0.6}] [expr {[lindex $vdd_lines end] + 0.13}] [expr {$tile_height + 0.9}]
-pin VNW metal2 0.7 0 0.96 $tile_height
-pin VSS metal1 [expr {[lindex $vss_lines 0] - 0.13}] -0.9 [expr {[lindex $vss_lines end] + 0.13}] -0.6
-puts "placed $rows rows, tile [format %.2f $tile_width] by [format %.2f [expr {$tile_height + 1.8}]] um"
+pin VDD metal2 [expr {$center - 0.13}] 0 [expr {$center + 0.13}] 0.5
+pin VSS metal2 [expr {$cell_width + $middle - 0.13}] 0 [expr {$cell_width + $middle + 0.13}] 0.5
+puts "bitcell [format %.3f $cell_width] by [format %.3f $pitch] um, [format %.2f [expr {$cell_width * $pitch}]] um2"
+puts "tile [format %.3f $tile_width] by [format %.3f $tile_height] um, [format %.2f [expr {$tile_width * $tile_height}]] um2"
 
-# Check and write
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors 0
-foreach {rule boxes} [drc listall why] {
-    puts "drc: $rule ([llength $boxes] places, first at [lrange [lindex $boxes 0] 0 3])"
-    foreach b $boxes { puts "  at $b" }
-    incr errors [llength $boxes]
-}
-puts "drc errors: $errors"
+# Check and save, then write the GDS only if every well and the substrate are within the latch-up distance of a tap
+set errors [drc_report]
 writeall force
+lassign [tap_distance array_tile 0.1 [pwd]] distance where
+puts "largest tap distance: [format %.2f $distance] um at $where (0.1 um grid)"
+if {$distance > 15.0} { error "tap distance [format %.2f $distance] um exceeds 15 um" }
+load array_tile
 gds write array_tile.gds
 puts "wrote array_tile.gds"
 quit -noprompt
