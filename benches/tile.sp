@@ -3,19 +3,12 @@ pasnwell array tile read
 
 .option gmin=1e-15
 vvdd vdd_rail 0 {vdd}
-vvnw vnw_rail 0 {vnw}
 
-* row 0 selected from 50 ns and its wordline from 100 ns, rows 1 to 7 held; selects at VNW levels through 10 kohm
-vsels SELSD 0 pwl(0 0 50n 0 51n {vnw})
-vselbs SELBSD 0 pwl(0 {vnw} 50n {vnw} 51n 0)
-rsels SELSD SELS 10k
-rselbs SELBSD SELBS 10k
-vselh SELH 0 0
-vselbh SELBH 0 {vnw}
+* row 0 selected, its well at VDD and its wordline falling at 100 ns; rows 1 to 7 held with their wells at VNW
 vwls WLBS 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 vwlh WLBH 0 {vdd}
-vwsel WSEL 0 0
-vwselb WSELB 0 {vdd}
+vnws NWS 0 {vdd}
+vnwh NWH 0 {vnw}
 
 * bitlines held at 0 by sources that measure their current
 vbl BL0 0 0
@@ -23,10 +16,8 @@ vblb BLB0 0 0
 vbl1 BL1 0 0
 vblb1 BLB1 0 0
 
-xt BL0 BLB0 BL1 BLB1 WLBH WLBH WLBH WLBH WLBH WLBH WLBH WLBS WSEL WSEL WSEL WSEL WSEL WSEL WSEL WSEL
-+ WSELB WSELB WSELB WSELB WSELB WSELB WSELB WSELB SELH SELH SELH SELH SELH SELH SELH SELS
-+ SELBH SELBH SELBH SELBH SELBH SELBH SELBH SELBS NW7 NW6 NW5 NW4 NW3 NW2 NW1 NW0
-+ VSSR7 VSSR6 VSSR5 VSSR4 VSSR3 VSSR2 VSSR1 VSSR0 vdd_rail vnw_rail 0 array_tile
+xt BL0 BLB0 BL1 BLB1 WLBH WLBH WLBH WLBH WLBH WLBH WLBH WLBS NWH NWH NWH NWH NWH NWH NWH NWS
++ 0 0 0 0 0 0 0 0 vdd_rail 0 array_tile
 
 * selected cell of column 0 stores 1, the held cells of column 0 store 0
 .ic v(xt.xc0_0.q)={vdd} v(xt.xc0_0.qb)=0
