@@ -16,12 +16,17 @@ netlists:
 	tclsh scripts/gen_benches.tcl
 	tclsh scripts/gen_sequences.tcl
 
-# Draw the array tile into build/layout
+# Draw the array tile, the row end and the array into build/layout, in that order
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../scripts/layout_tile.tcl </dev/null
-	test -s build/layout/array_tile.gds || { echo "layout: no GDS was written"; exit 1; }
+	cd build/layout && $(MAGIC) ../../scripts/layout_tile.tcl </dev/null
+	test -s build/layout/array_tile.gds || { echo "layout: no GDS was written for array_tile"; exit 1; }
+	cd build/layout && $(MAGIC) ../../scripts/layout_row_end.tcl </dev/null
+	test -s build/layout/row_end.gds || { echo "layout: no GDS was written for row_end"; exit 1; }
+	cd build/layout && $(MAGIC) ../../scripts/layout_array.tcl </dev/null
+	test -s build/layout/array.gds || { echo "layout: no GDS was written for array"; exit 1; }
 
 # Redraw doc/array_tile.png from the tile's GDS, naming the run on it, for example:
 # make picture RUN="make layout at commit 1234567"

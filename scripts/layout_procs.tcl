@@ -90,9 +90,14 @@ proc pin {name layer x1 y1 x2 y2} {
 proc new_cell {name} {
     load $name -force
     catch {cellname delete "(UNNAMED)"}
-    select top cell
-    delete
     units microns
+
+    # Clear what a saved copy of the cell in the working folder brought in
+    box values -1000 -1000 1000 1000
+    select area
+    delete
+    erase
+    erase labels
 }
 
 # Poly contact 0.27 um wide and 0.33 um tall (or 0.33 by 0.27 when wide), with its local interconnect long in x

@@ -13,14 +13,13 @@ lassign [dict get $sizes xpa] access_width access_length
 lassign [dict get $sizes xpu] up_width up_length
 lassign [dict get $sizes xpd] down_width down_length
 
-# Columns of the left half in um, each device 0.29 um of diffusion beyond its gate
+# Columns of the left half in um. The access and pull-up share the storage node's diffusion, and
+# above the access gate's end the pull-up keeps only the 0.25 um of drain that it needs.
 set access [expr {0.135 + $access_length / 2.0 + 0.29}]
-set pull [expr {$access + $access_length / 2.0 + 0.075 + $up_length / 2.0 + 0.29}]
+set pull [expr {$access + $access_length / 2.0 + 0.075 + 0.25 + $up_length / 2.0}]
 set center [expr {$pull + [column xpd]}]
 set cell_width [expr {2 * $center}]
 set bitline [expr {$access - [column xpa]}]
-set node [expr {$access + [column xpa]}]
-if {abs($node - ($pull - [column xpd])) > 0.001} { error "storage node columns of the access and pull-down differ" }
 
 # Rows in um: a poly contact below the pull-down, the pull-down diffusion, a gap for one poly
 # contact, then the PMOS in the well strip. The lower contact keeps 0.21 um from the pull-up gate
@@ -53,7 +52,7 @@ units microns
 
 # Bitcell half: access, pull-up and pull-down, with the right half mirrored
 proc half {mirror} {
-    global cell_width access pull node bitline down up gap word access_top access_width up_width down_width up_length pitch
+    global cell_width access access_length pull bitline down up gap word access_top access_width up_width down_width up_length pitch
     set flip [list apply {{mirror width x} { expr {$mirror ? $width - $x : $x} }} $mirror $cell_width]
     set side [expr {$mirror ? -1 : 1}]
 
@@ -65,13 +64,27 @@ proc half {mirror} {
         flatten -doinplace $placed
     }
 
+    # Trim the pull-up's drain beside the access gate's end, where its contacts would lack enclosure
+    set edge [lsort -real [list [{*}$flip [expr {$access + $access_length / 2.0}]] [{*}$flip [expr {$pull - $up_length / 2.0}]]]]
+    set clear [lsort -real [list [{*}$flip [expr {$access + $access_length / 2.0 + 0.075}]] [{*}$flip [expr {$pull - $up_length / 2.0}]]]]
+    set top [expr {$up + $up_width}]
+    box values [lindex $edge 0] [expr {$access_top - 0.06}] [lindex $edge 1] $top
+    erase pdiffc
+    box values [lindex $edge 0] $access_top [lindex $edge 1] $top
+    erase pdiff
+    rect pdiff [lindex $edge 0] [expr {$access_top - 0.06}] [lindex $edge 1] $access_top
+    rect pdiff [lindex $clear 0] $access_top [lindex $clear 1] $top
+    box values [lindex $edge 0] [expr {$access_top - 0.06}] [lindex $edge 1] [expr {$top + 0.1}]
+    erase li
+    set node [lsort -real [list [{*}$flip [expr {$access + [column xpa] - 0.085}]] [{*}$flip [expr {$pull - [column xpu] + 0.085}]]]]
+    rect li [lindex $node 0] [expr {$access_top - 0.3}] [lindex $node 1] [expr {$access_top + 0.02}]
+
     # Join the pull-up and pull-down gates
     set x [{*}$flip $pull]
     rect poly [expr {$x - $up_length / 2.0}] [expr {$down + $down_width}] [expr {$x + $up_length / 2.0}] $up
 
-    # Storage node from the pull-down drain to the access source, stepped away from the other half's gate contact
-    set x [{*}$flip $node]
-    set inner [lsort -real [list [expr {$x - $side * 0.125}] [expr {$x + $side * 0.045}]]]
+    # Storage node from the pull-down drain to the access source, 0.17 um clear of the other half's gate contact
+    set inner [lsort -real [list [{*}$flip [expr {$pull - 0.42}]] [{*}$flip [expr {$pull - 0.25}]]]]
     rect li [lindex $inner 0] [expr {$down + $down_width / 2.0}] [lindex $inner 1] [expr {$up + $access_width / 2.0}]
 
     # Wordline contact above the access gate, moved off the pull-up diffusion
@@ -110,11 +123,11 @@ set right_gate [expr {$cell_width - $pull}]
 set contact [expr {$right_gate - 0.085}]
 gate_pad $contact $gap 0
 rect poly [expr {$contact - 0.135}] [expr {$gap - 0.165}] [expr {$right_gate + $down_length / 2.0}] [expr {$gap + 0.165}]
-rect li [expr {$node - 0.125}] [expr {$gap - 0.085}] [expr {$contact + 0.165}] [expr {$gap + 0.085}]
+rect li [expr {$pull - 0.42}] [expr {$gap - 0.085}] [expr {$contact + 0.165}] [expr {$gap + 0.085}]
 
 gate_pad $pull $below 0 wide
 rect poly [expr {$pull - $down_length / 2.0}] $below [expr {$pull + $down_length / 2.0}] $down
-set right_node [expr {$cell_width - $node}]
+set right_node [expr {$cell_width - ($pull - [column xpd])}]
 rect li [expr {$right_node - 0.085}] [expr {$below - 0.085}] [expr {$right_node + 0.085}] [expr {$down + $down_width / 2.0}]
 rect li [expr {$pull - 0.165}] [expr {$below - 0.085}] [expr {$right_node + 0.085}] [expr {$below + 0.085}]
 
