@@ -6,7 +6,7 @@ CASES := signoff/pasnwell_cases.toml
 TILE := signoff/array_tile.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout picture curves plots results slice bist flow check test signoff sweep clean
+.PHONY: all netlists layout tile picture curves plots results slice bist flow check test signoff sweep clean
 
 all: slice
 
@@ -20,13 +20,18 @@ netlists:
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../scripts/layout_tile.tcl </dev/null
-	test -s build/layout/array_tile.gds || { echo "layout: no GDS was written for array_tile"; exit 1; }
+	$(MAKE) tile
 	cd build/layout && $(MAGIC) ../../scripts/layout_row_end.tcl </dev/null
 	test -s build/layout/row_end.gds || { echo "layout: no GDS was written for row_end"; exit 1; }
 	cd build/layout && $(MAGIC) ../../scripts/layout_array.tcl </dev/null
 	test -s build/layout/array.gds || { echo "layout: no GDS was written for array"; exit 1; }
+
+# Draw the array tile alone, over an earlier tile in build/layout
+tile:
+	mkdir -p build/layout
+	rm -f build/layout/array_tile.gds
+	cd build/layout && $(MAGIC) ../../scripts/layout_tile.tcl </dev/null
+	test -s build/layout/array_tile.gds || { echo "layout: no GDS was written for array_tile"; exit 1; }
 
 # Redraw doc/array_tile.png from the tile's GDS, naming the run on it, for example:
 # make picture RUN="make layout at commit 1234567"

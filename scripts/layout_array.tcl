@@ -9,30 +9,12 @@ set tiles_across 8
 set tiles_up 8
 set tile_rows 8
 
-# Labels of a saved cell in um, as a dict from name to box
-proc labels {cell} {
-    set channel [open $cell.mag]
-    set text [read $channel]
-    close $channel
-    set unit 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        set unit [expr {0.01 * $numerator / $denominator}]
-    }
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^rlabel (\S+) (\S+) (\S+) (\S+) (\S+) \S+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
-            dict set found $name [list $layer {*}[lmap v [list $x1 $y1 $x2 $y2] { expr {$v * $unit} }]]
-        }
-    }
-    return $found
-}
-
 # Load the tile and the row end drawn before in this folder
 foreach cell {array_tile row_end} {
     if {![file exists $cell.mag]} { error "no $cell.mag in [pwd]; draw it first" }
 }
-set tile_labels [labels array_tile]
-set end_labels [labels row_end]
+set tile_labels [dict get [read_mag array_tile.mag {}] labels]
+set end_labels [dict get [read_mag row_end.mag {}] labels]
 units microns
 load array_tile
 select top cell

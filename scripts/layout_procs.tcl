@@ -1,5 +1,7 @@
 # Drawing procedures of the drawn array
 
+source [file join [file dirname [file normalize [info script]]] tap_distance.tcl]
+
 # Read device sizes from the leaf netlists
 proc read_sizes {path} {
     set sizes {}
@@ -133,144 +135,19 @@ proc drc_report {} {
     return $errors
 }
 
-# Rectangles of some layers in a flattened copy of a cell, in um: a dict from layer to boxes
-proc flat_boxes {cell layers folder} {
+# Largest tap distance of a cell: flatten a copy, save it and measure its saved geometry
+proc tap_distance {cell step folder} {
     load $cell
     select top cell
+    units microns
+    set bounds [box values]
     flatten -nolabels ${cell}_flat
     load ${cell}_flat
     set path [file join $folder ${cell}_flat.mag]
     save $path
     load $cell
     cellname delete ${cell}_flat
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set geometry [read_mag $path {nwell nsubdiffcont psubdiffcont}]
     file delete $path
-    set unit 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        set unit [expr {0.01 * $numerator / $denominator}]
-    }
-    set boxes [dict create]
-    foreach layer $layers { dict set boxes $layer {} }
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[dict exists $boxes $layer] && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend boxes $layer [lmap v [list $x1 $y1 $x2 $y2] { expr {$v * $unit} }]
-        }
-    }
-    return $boxes
-}
-
-# Largest distance from any point of an n-well to a contacted n-tap of the same well, and from
-# any point of the substrate within the cell's box to a contacted p-tap, sampled on a grid
-proc tap_distance {cell step folder} {
-    set boxes [flat_boxes $cell {nwell nsubdiffcont psubdiffcont} $folder]
-    set wells [dict get $boxes nwell]
-    if {[llength $wells] == 0} { error "tap distance: $cell has no n-well" }
-
-    # Group touching well boxes into wells
-    set count [llength $wells]
-    for {set i 0} {$i < $count} {incr i} { set parent($i) $i }
-    proc ::tap_root {name i} {
-        upvar 1 $name parent
-        while {$parent($i) != $i} { set i $parent($i) }
-        return $i
-    }
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $wells $i] ax1 ay1 ax2 ay2
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $wells $j] bx1 by1 bx2 by2
-            if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
-                set parent([tap_root parent $i]) [tap_root parent $j]
-            }
-        }
-    }
-
-    # Cell box and grid
-    lassign {1e9 1e9 -1e9 -1e9} x1 y1 x2 y2
-    foreach layer {nwell nsubdiffcont psubdiffcont} {
-        foreach b [dict get $boxes $layer] {
-            set x1 [expr {min($x1, [lindex $b 0])}]; set y1 [expr {min($y1, [lindex $b 1])}]
-            set x2 [expr {max($x2, [lindex $b 2])}]; set y2 [expr {max($y2, [lindex $b 3])}]
-        }
-    }
-    load $cell
-    select top cell
-    units microns
-    lassign [box values] bx1 by1 bx2 by2
-    set x1 [expr {min($x1, $bx1)}]; set y1 [expr {min($y1, $by1)}]
-    set x2 [expr {max($x2, $bx2)}]; set y2 [expr {max($y2, $by2)}]
-    set columns [expr {int(ceil(($x2 - $x1) / $step))}]
-    set lines [expr {int(ceil(($y2 - $y1) / $step))}]
-
-    # Mark each grid point with its well, or -1 in the substrate
-    array set mark {}
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $wells $i] wx1 wy1 wx2 wy2
-        set root [tap_root parent $i]
-        for {set c [expr {int(ceil(($wx1 - $x1) / $step))}]} {$x1 + $c * $step <= $wx2} {incr c} {
-            for {set r [expr {int(ceil(($wy1 - $y1) / $step))}]} {$y1 + $r * $step <= $wy2} {incr r} {
-                set mark($c,$r) $root
-            }
-        }
-    }
-
-    # Bucket the taps by well, or as substrate taps
-    set bucket 4.0
-    foreach {layer kind} {nsubdiffcont n psubdiffcont p} {
-        foreach b [dict get $boxes $layer] {
-            lassign $b tx1 ty1 tx2 ty2
-            set x [expr {($tx1 + $tx2) / 2.0}]
-            set y [expr {($ty1 + $ty2) / 2.0}]
-            set owner -1
-            if {$kind eq "n"} {
-                set owner ""
-                for {set i 0} {$i < $count} {incr i} {
-                    lassign [lindex $wells $i] wx1 wy1 wx2 wy2
-                    if {$x >= $wx1 && $x <= $wx2 && $y >= $wy1 && $y <= $wy2} { set owner [tap_root parent $i]; break }
-                }
-                if {$owner eq ""} { continue }
-            }
-            lappend taps($owner,[expr {int(floor($x / $bucket))}],[expr {int(floor($y / $bucket))}]) [list $x $y]
-            set tapped($owner) 1
-        }
-    }
-
-    # Nearest tap of each grid point
-    set worst 0.0
-    set where {}
-    for {set c 0} {$c <= $columns} {incr c} {
-        set x [expr {min($x1 + $c * $step, $x2)}]
-        for {set r 0} {$r <= $lines} {incr r} {
-            set y [expr {min($y1 + $r * $step, $y2)}]
-            set owner [expr {[info exists mark($c,$r)] ? $mark($c,$r) : -1}]
-            if {![info exists tapped($owner)]} {
-                set kind [expr {$owner < 0 ? "substrate" : "n-well"}]
-                error "tap distance: the $kind at $x $y has no tap"
-            }
-            set bx [expr {int(floor($x / $bucket))}]
-            set by [expr {int(floor($y / $bucket))}]
-            set best 1e9
-            for {set ring 0} {$ring < 10} {incr ring} {
-                for {set i [expr {$bx - $ring}]} {$i <= $bx + $ring} {incr i} {
-                    for {set j [expr {$by - $ring}]} {$j <= $by + $ring} {incr j} {
-                        if {max(abs($i - $bx), abs($j - $by)) != $ring} { continue }
-                        if {![info exists taps($owner,$i,$j)]} { continue }
-                        foreach t $taps($owner,$i,$j) {
-                            set d [expr {hypot([lindex $t 0] - $x, [lindex $t 1] - $y)}]
-                            if {$d < $best} { set best $d }
-                        }
-                    }
-                }
-                if {$best <= $ring * $bucket} { break }
-            }
-            if {$best > $worst} {
-                set worst $best
-                set where [list [format %.2f $x] [format %.2f $y]]
-            }
-        }
-    }
-    return [list $worst $where]
+    return [tap_distance_of [dict get $geometry boxes] $bounds $step]
 }

@@ -497,6 +497,7 @@ source [file join $root tests flow.tcl]
 source [file join $root tests model.tcl]
 source [file join $root tests curves.tcl]
 source [file join $root tests datasheet.tcl]
+source [file join $root tests layout.tcl]
 
 # Report, with the listed misses that do not fail
 foreach miss $misses { puts "listed miss: $miss" }
