@@ -9,9 +9,12 @@ set tiles_across 8
 set tiles_up 8
 set tile_rows 8
 
-# Load the tile and the row end drawn before in this folder
+# Read the tile and the row end from their GDS, and save them to read their labels
 foreach cell {array_tile row_end} {
-    if {![file exists $cell.mag]} { error "no $cell.mag in [pwd]; draw it first" }
+    if {![file exists $cell.gds]} { error "no $cell.gds in [pwd]; draw it first" }
+    gds read $cell.gds
+    load $cell
+    save $cell
 }
 set tile_labels [dict get [read_mag array_tile.mag {}] labels]
 set end_labels [dict get [read_mag row_end.mag {}] labels]

@@ -23,7 +23,7 @@ proc read_mag {path layers} {
             }
             dict lappend boxes $layer [lmap v [list $x1 $y1 $x2 $y2] { expr {$v * $unit} }]
         } elseif {[string match "rlabel *" $line]} {
-            if {![regexp "^rlabel (\\S+) ($number) ($number) ($number) ($number) \\d+ (\\S+)$" $line -> on x1 y1 x2 y2 name]} {
+            if {![regexp "^rlabel (\\S+)(?: s)? ($number) ($number) ($number) ($number) \\d+ (\\S+)$" $line -> on x1 y1 x2 y2 name]} {
                 error "$path: garbled label \"$line\""
             }
             dict set labels $name [list $on {*}[lmap v [list $x1 $y1 $x2 $y2] { expr {$v * $unit} }]]
