@@ -32,6 +32,7 @@ foreach {name what} {tap_untied_well.txt "a well without its own tap" tap_garble
     check "tap distance fails on $what" {$distance eq "error"}
 }
 
-# Check that the saved labels are read in um
+# Check that the saved labels are read in um, also as written from a GDS read
 set labels [dict get [read_mag [file join $cases tap_known.txt] {}] labels]
 check "labels are read in um" {[dict get $labels NW] eq {metal1 0.0 0.0 0.5 0.25}} $labels
+check "sticky labels are read in um" {[dict get $labels VDD] eq {metal2 1.0 0.0 1.26 0.5}} $labels
