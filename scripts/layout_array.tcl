@@ -43,7 +43,8 @@ select clear
 set height [expr {$tiles_up * $tile_height}]
 set right [expr {$tiles_across * $tile_width}]
 
-# The tile's supply lines sit at the middle of each mirrored cell, its ground line in the tap column
+# Collect the rail lines: the tile's supply at the middle of each mirrored cell, its ground in the
+# tap column, and the row end's own lines
 foreach net {VDD VSS} {
     set lines($net) {}
     lassign [dict get $tile_labels $net] layer lx1 ly1 lx2 ly2
@@ -60,7 +61,7 @@ foreach net {VDD VNW VSS} {
     lappend lines($net) [expr {-$end_width + ($lx1 + $lx2) / 2.0}]
 }
 
-# Global rails over the array's edges, in the spans that the floor plan keeps for them
+# Draw the global rails over the array's edges, in the spans that the floor plan keeps for them
 set rails {}
 foreach net {VSS VNW VDD} {
     lassign $rail($net) edge low high
@@ -76,7 +77,7 @@ dict for {net span} $rails {
     }
 }
 
-# Ports in the order of the schematic
+# Make the ports in the order of the schematic
 set columns [expr {2 * $tiles_across}]
 foreach kind {BL BLB} {
     for {set c [expr {$columns - 1}]} {$c >= 0} {incr c -1} {
@@ -104,7 +105,7 @@ set area [expr {$width * $height}]
 puts "array [format %.3f $width] by [format %.3f $height] um, [format %.1f $area] um2, [format %.2f [expr {$area / ($rows * $columns)}]] um2 a bit"
 
 # Check and save, then write the GDS only if every well and the substrate are within the latch-up distance of a tap
-set errors [drc_report]
+drc_report
 writeall force
 lassign [tap_distance array 0.25 [pwd]] distance where
 puts "largest tap distance: [format %.2f $distance] um at $where (0.25 um grid)"

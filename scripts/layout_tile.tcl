@@ -54,10 +54,9 @@ units microns
 proc half {mirror} {
     global cell_width access access_length pull bitline down up gap word access_top access_width up_width down_width up_length pitch
     set flip [list apply {{mirror width x} { expr {$mirror ? $width - $x : $x} }} $mirror $cell_width]
-    set side [expr {$mirror ? -1 : 1}]
 
-    # Place the devices without wells or metal1, as the row's strip and tracks cover them
-    # Flatten them in place, since the access and pull-up share a diffusion whose contacts overlap
+    # Place the devices without wells or metal1, which the row's strip and tracks provide. Flatten
+    # them in place, because Magic refuses contacts of two subcells that overlap in the shared diffusion.
     foreach {type name x y} [list pfet xpa $access [expr {$up + $access_width / 2.0}] \
             pfet xpu $pull [expr {$up + $up_width / 2.0}] nfet xpd $pull [expr {$down + $down_width / 2.0}]] {
         set placed [device $type $name [{*}$flip $x] $y dev_sub_type "" viasrc 0 viadrn 0]
@@ -83,16 +82,16 @@ proc half {mirror} {
     set x [{*}$flip $pull]
     rect poly [expr {$x - $up_length / 2.0}] [expr {$down + $down_width}] [expr {$x + $up_length / 2.0}] $up
 
-    # Storage node from the pull-down drain to the access source, 0.17 um clear of the other half's gate contact
+    # Join the storage node from the pull-down drain to the access source, 0.17 um clear of the other half's gate contact
     set inner [lsort -real [list [{*}$flip [expr {$pull - 0.42}]] [{*}$flip [expr {$pull - 0.25}]]]]
     rect li [lindex $inner 0] [expr {$down + $down_width / 2.0}] [lindex $inner 1] [expr {$up + $access_width / 2.0}]
 
-    # Wordline contact above the access gate, moved off the pull-up diffusion
+    # Contact the wordline above the access gate, off the pull-up diffusion
     set x [{*}$flip $access]
     rect poly [expr {$x - 0.075}] $access_top [expr {$x + 0.075}] $word
     gate_pad [{*}$flip [expr {$access - 0.17}]] $word
 
-    # Bitline through the cell
+    # Run the bitline through the cell
     set x [{*}$flip $bitline]
     rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $pitch
     set y [expr {$access_top - 0.25}]
@@ -105,20 +104,21 @@ rect nwell -$well_overhang [lindex $row_well 0] [expr {$cell_width + $well_overh
 half 0
 half 1
 
-# Row tracks across the cell
+# Run the row tracks across the cell
 foreach net {WLB NW VSSR VDD VSS} {
     lassign $track($net) layer low high
     rect $layer 0 $low $cell_width $high
 }
 
-# Supply and cell ground on the shared middle columns
+# Contact the supply and cell ground on the shared middle columns
 set supply [track_center VDD]
 mcon $center $supply
 via1 $center $supply horizontal
 rect metal2 [expr {$center - 0.13}] 0 [expr {$center + 0.13}] $pitch
 mcon $center [track_center VSSR]
 
-# Cross-couple the halves: the left node to the right gate in the gap, the right node to the left gate below the pull-down
+# Cross-couple the halves, the only part that is not mirrored: the left node to the right gate in
+# the gap, and the right node to the left gate below the pull-down
 set right_gate [expr {$cell_width - $pull}]
 set contact [expr {$right_gate - 0.085}]
 gate_pad $contact $gap 0
@@ -131,7 +131,7 @@ set right_node [expr {$cell_width - ($pull - [column xpd])}]
 rect li [expr {$right_node - 0.085}] [expr {$below - 0.085}] [expr {$right_node + 0.085}] [expr {$down + $down_width / 2.0}]
 rect li [expr {$pull - 0.165}] [expr {$below - 0.085}] [expr {$right_node + 0.085}] [expr {$below + 0.085}]
 
-# Tap column between the mirrored columns: an n-tap on NW and a p-tap on VSS in every row
+# Draw the tap column between the mirrored columns, an n-tap on NW and a p-tap on VSS
 new_cell array_taps
 set middle [expr {$tap_width / 2.0}]
 rect nwell -$well_overhang [lindex $row_well 0] [expr {$tap_width + $well_overhang}] [lindex $row_well 1]
@@ -144,7 +144,7 @@ narrow_tap p $middle [track_center VSS]
 via1 $middle [track_center VSS] horizontal
 rect metal2 [expr {$middle - 0.13}] 0 [expr {$middle + 0.13}] $pitch
 
-# Tile: rows of a cell, the tap column and the mirrored cell
+# Place the rows of a cell, the tap column and the mirrored cell
 new_cell array_tile
 for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$r * $pitch}]
@@ -160,7 +160,7 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 select clear
 
-# Ports in the order of the schematic
+# Make the ports in the order of the schematic
 set column1 [expr {$cell_width + $tap_width}]
 foreach {name x} [list BL0 $bitline BLB0 [expr {$cell_width - $bitline}] \
         BL1 [expr {$tile_width - $bitline}] BLB1 [expr {$column1 + $bitline}]] {
@@ -179,7 +179,7 @@ puts "bitcell [format %.3f $cell_width] by [format %.3f $pitch] um, [format %.2f
 puts "tile [format %.3f $tile_width] by [format %.3f $tile_height] um, [format %.2f [expr {$tile_width * $tile_height}]] um2"
 
 # Check and save, then write the GDS only if every well and the substrate are within the latch-up distance of a tap
-set errors [drc_report]
+drc_report
 writeall force
 lassign [tap_distance array_tile 0.1 [pwd]] distance where
 puts "largest tap distance: [format %.2f $distance] um at $where (0.1 um grid)"
