@@ -813,7 +813,8 @@ lappend lines "" ".control" "op"
 lappend lines "let read_ua = i(vbl) * 1e6" "let leak_na = i(vblb) * 1e9" "let supply = v(vdd_rail)"
 lappend lines "let held = v([array_node 0 0 qb])" "let read = v([array_node $far 0 q])"
 lappend lines "if read lt supply / 2 or held lt supply / 2" "  echo \"Error: a cell of column 0 does not hold its data\"" "end"
-lappend lines "if read_ua le 0" "  echo \"Error: no read current into the bitline\"" "end"
-foreach figure {read_ua leak_na} { lappend lines "echo \"$figure = \$&$figure\"" }
+lappend lines "if read_ua le 0 or leak_na le 0" "  echo \"Error: no read current or no leakage\"" "end"
+lappend lines "let read_leak_ratio = read_ua * 1e3 / leak_na"
+foreach figure {read_ua leak_na read_leak_ratio} { lappend lines "echo \"$figure = \$&$figure\"" }
 lappend lines {*}[control_end]
 write_file $root/benches/array_read.sp $lines

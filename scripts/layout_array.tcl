@@ -88,7 +88,7 @@ foreach kind {BL BLB} {
     }
 }
 set rows [expr {$tiles_up * $tile_rows}]
-foreach kind {WLB WSEL WSELB SEL SELB} {
+foreach kind {WLB WSEL WSELB SEL SELB NW VSSR} {
     for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
         set k [expr {$row / $tile_rows}]
         lassign [dict get $end_labels $kind[expr {$row % $tile_rows}]] layer lx1 ly1 lx2 ly2
