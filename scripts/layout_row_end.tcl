@@ -1,0 +1,350 @@
+# Row end layout of pasnwell
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+source [file join $root scripts layout_procs.tcl]
+source [file join $root scripts floorplan.tcl]
+
+set sizes [dict merge [read_sizes $root/netlist/well_switch.sp] [read_sizes $root/netlist/write_assist.sp]]
+foreach name {xpg1 xpg2 xng1 xng2 xpv xpn xnf xnb} {
+    if {![dict exists $sizes $name]} { error "no size for $name in the netlists" }
+}
+foreach {first second} {xpg1 xpg2 xng1 xng2} {
+    if {[dict get $sizes $first] ne [dict get $sizes $second]} {
+        error "$first and $second differ, but one stack draws both"
+    }
+}
+foreach net {WLB NW VSSR} {
+    if {[lindex $track($net) 0] ne "metal1"} { error "the $net track must be on metal1" }
+}
+set rows 8
+
+# Snap to the 5 nm grid
+proc snap {value} { expr {round($value * 200) / 200.0} }
+proc width_of {name} { global sizes; lindex [dict get $sizes $name] 0 }
+proc length_of {name} { global sizes; lindex [dict get $sizes $name] 1 }
+
+# Stack of horizontal gates on one diffusion column
+# Items from the bottom: c for a contact, or {length spacing} for a gate. Returns the centres.
+proc stack {type x0 x1 y0 items} {
+    set cursor [expr {$y0 + 0.06}]
+    set centres {}
+    set gap 0.055
+    foreach item $items {
+        if {$item eq "c"} {
+            set low $cursor
+            set cursor [expr {$cursor + 0.17}]
+            rect ${type}diffc [expr {$x0 + 0.1}] $low [expr {$x1 - 0.1}] $cursor
+            rect li [expr {$x0 + 0.02}] $low [expr {$x1 - 0.02}] $cursor
+            lappend centres [expr {$low + 0.085}]
+        } else {
+            lassign $item length gap
+            set low [expr {$cursor + $gap}]
+            set cursor [expr {$low + $length + $gap}]
+            rect poly [expr {$x0 - 0.13}] $low [expr {$x1 + 0.13}] [expr {$low + $length}]
+            lappend centres [expr {$low + $length / 2.0}]
+        }
+    }
+    rect ${type}diff $x0 $y0 $x1 [expr {$cursor + 0.06}]
+    return $centres
+}
+
+# Height of a stack with the same items
+proc stack_height {items} {
+    set height 0.12
+    foreach item $items {
+        if {$item eq "c"} { set height [expr {$height + 0.17}] } else {
+            lassign $item length gap
+            set height [expr {$height + $length + 2 * $gap}]
+        }
+    }
+    return $height
+}
+
+# Poly pad with its contact, li only or up to metal1
+proc pad {x y {metal 0}} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    if {$metal} { contact $x $y }
+}
+
+# Contact from li to metal1, with metal1 large enough to stand alone
+proc contact {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+# Via from metal1 to metal2, long along x for h and along y for v
+proc via {x y {direction v}} {
+    if {$direction eq "h"} { set half_x 0.16; set half_y 0.13 } else { set half_x 0.13; set half_y 0.16 }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
+}
+
+# Horizontal and vertical wires of a given width about a centre line
+proc hwire {layer x0 x1 y {width 0.14}} {
+    rect $layer [expr {min($x0, $x1)}] [expr {$y - $width / 2.0}] [expr {max($x0, $x1)}] [expr {$y + $width / 2.0}]
+}
+proc vwire {layer x y0 y1 {width 0.14}} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {min($y0, $y1)}] [expr {$x + $width / 2.0}] [expr {max($y0, $y1)}]
+}
+
+# Device sizes and fingers
+set inverter_width [width_of xpg1]
+set p_length [length_of xpg1]
+set n_length [length_of xng1]
+set switch_length [length_of xpn]
+set footer_fingers [expr {int(ceil([width_of xnf] / [width_of xng1] - 1e-6))}]
+set footer_width [snap [expr {double([width_of xnf]) / $footer_fingers}]]
+set footer_length [length_of xnf]
+set supply_fingers [expr {int(ceil([width_of xpv] / $inverter_width - 1e-6))}]
+set supply_width [snap [expr {double([width_of xpv]) / $supply_fingers}]]
+set supply_length [length_of xpv]
+set bleeder_width [width_of xnb]
+set bleeder_length [length_of xnb]
+
+# Gate pitch of the inverter stacks, shared by both so that each gate is one straight poly line
+set inverter_pitch [expr {0.17 + 2 * 0.055 + max($p_length, $n_length)}]
+proc inverter_items {length} {
+    global inverter_pitch
+    set gap [expr {($inverter_pitch - 0.17 - $length) / 2.0}]
+    list c [list $length $gap] c [list $length $gap] c
+}
+set footer_items {c}
+for {set f 0} {$f < $footer_fingers} {incr f} { lappend footer_items [list $footer_length 0.055] c }
+set switch_items [list c [list $switch_length 0.055] c]
+set supply_items {c}
+for {set f 0} {$f < $supply_fingers} {incr f} { lappend supply_items [list $supply_length 0.055] c }
+
+# Columns in x: input pads, PMOS in the VNW well, NMOS, degeneration device, row well
+set pad_x 0.27
+set a0 [expr {$pad_x + 0.32}]
+set a1 [expr {$a0 + max($inverter_width, [width_of xpn])}]
+set vnw_edge [expr {$a1 + 0.18}]
+set footer_pad_x [expr {$a1 + 0.32}]
+set b0 [snap [expr {max($vnw_edge + 0.34, $footer_pad_x + 0.275, $a1 + 0.62)}]]
+set b1 [expr {$b0 + max($inverter_width, $footer_width)}]
+set footer_right [expr {$b0 + $footer_width}]
+set comb_x [expr {$footer_right + 0.235}]
+set c0 [snap [expr {max($b1 + 0.47, $comb_x + 0.085 + 0.27)}]]
+set c1 [expr {$c0 + $bleeder_width}]
+set gate_pad_x [expr {$c1 + 0.275}]
+set d0 [snap [expr {max($gate_pad_x + 0.32, $c1 + 0.62)}]]
+set d1 [expr {$d0 + $supply_width}]
+set row_well_left [expr {min($d0 - 0.18, $c1 + 0.34)}]
+set nw_comb_x [expr {$d1 + 0.235}]
+set width [snap [expr {$nw_comb_x + 0.17}]]
+
+# Vertical metal2: GVNW and NW jogs, the VNW, VSS and VDD lines and the WSEL jog
+set gvnw_x 0.75
+set nw_x 1.2
+set vnw_x [expr {$a1 - 0.45}]
+set vss_x [expr {($b0 + $footer_right) / 2.0}]
+set vdd_x [expr {$d0 + 0.6 * $supply_width}]
+set wsel_x $gate_pad_x
+
+puts "columns at x: pads $pad_x, PMOS $a0 to $a1, NMOS $b0 to $b1, degeneration $c0 to $c1, VDD switch $d0 to $d1, edge $width"
+
+# Rows in y, from the row's bottom edge
+set vssr_y [expr {([lindex $track(VSSR) 1] + [lindex $track(VSSR) 2]) / 2.0}]
+set footer_y0 [expr {$vssr_y - 0.145}]
+set footer_top [expr {$footer_y0 + [stack_height $footer_items]}]
+set inverter_y0 [expr {$footer_top + 0.27}]
+set inverter_top [expr {$inverter_y0 + [stack_height [inverter_items $p_length]]}]
+set tap_y 0.385
+set switch_y0 [expr {$tap_y + 0.205 + 0.27}]
+set well_bottom [lindex $row_well 0]
+set well_top [lindex $row_well 1]
+set supply_y0 [expr {$well_bottom + 0.18}]
+set supply_top [expr {$supply_y0 + [stack_height $supply_items]}]
+set wlb_y [expr {([lindex $track(WLB) 1] + [lindex $track(WLB) 2]) / 2.0}]
+set nw_track_y [expr {([lindex $track(NW) 1] + [lindex $track(NW) 2]) / 2.0}]
+set wsel_y [expr {$wlb_y - 0.4}]
+
+proc row {index y} {
+    global pad_x a0 a1 b0 b1 c0 c1 d0 d1 footer_right footer_pad_x comb_x gate_pad_x nw_comb_x width
+    global inverter_width footer_width p_length n_length bleeder_length bleeder_width
+    global footer_items switch_items supply_items footer_y0 inverter_y0 tap_y switch_y0 supply_y0 supply_top
+    global gvnw_x nw_x vnw_x vss_x vdd_x wsel_x vssr_y nw_track_y wsel_y wlb_y pitch track
+    set bottom $y
+
+    # PMOS and NMOS inverters, gates aligned
+    set pmos [stack p $a0 $a1 [expr {$bottom + $inverter_y0}] [inverter_items $p_length]]
+    set nmos [stack n $b0 [expr {$b0 + $inverter_width}] [expr {$bottom + $inverter_y0}] [inverter_items $n_length]]
+    lassign $pmos out_vdd gate_sel source_vnw gate_selb out_vnw
+    foreach gate_y [list $gate_sel $gate_selb] {
+        hwire poly $pad_x $a0 $gate_y $p_length
+        hwire poly $a1 $b0 $gate_y [expr {min($p_length, $n_length)}]
+    }
+    pad $pad_x $gate_sel 1
+    pad $pad_x $gate_selb 1
+    hwire metal1 0 $pad_x $gate_sel 0.23
+    hwire metal1 0 $pad_x $gate_selb 0.23
+
+    # Inverter outputs across the gap
+    hwire li [expr {$a1 - 0.1}] [expr {$b0 + 0.1}] $out_vdd 0.17
+    hwire li [expr {$a1 - 0.1}] [expr {$b0 + 0.1}] $out_vnw 0.17
+
+    # VNW switch and the VNW well tap below it
+    set switch [stack p $a0 [expr {$a0 + [width_of xpn]}] [expr {$bottom + $switch_y0}] $switch_items]
+    lassign $switch switch_source switch_gate switch_drain
+    tap n [expr {$a0 + 0.6}] [expr {$bottom + $tap_y}] 0
+    vwire li [expr {$a0 + 0.6}] [expr {$bottom + $tap_y}] $switch_source 0.17
+    rect poly $pad_x [expr {$switch_gate - $p_length / 2}] $a0 [expr {$switch_gate + $p_length / 2}]
+    pad $pad_x $switch_gate 1
+
+    # GVNW from the inverter outputs down to the VNW switch gate
+    contact $gvnw_x $out_vnw
+    via $gvnw_x $out_vnw
+    vwire metal2 $gvnw_x $out_vnw $switch_gate 0.26
+    via $gvnw_x $switch_gate
+    hwire metal1 $pad_x $gvnw_x $switch_gate 0.23
+
+    # VNW to the sources
+    foreach source [list $switch_source $source_vnw] {
+        contact $vnw_x $source
+        via $vnw_x $source
+    }
+
+    # Footer below the NMOS inverter, gates joined at the left
+    set footer [stack n $b0 $footer_right [expr {$bottom + $footer_y0}] $footer_items]
+    set gates {}
+    set drains {}
+    set sources {}
+    foreach {contact_y gate_y} $footer {
+        if {$gate_y ne ""} { lappend gates $gate_y }
+        if {[llength $drains] == [llength $sources]} { lappend drains $contact_y } else { lappend sources $contact_y }
+    }
+    vwire poly [expr {$b0 - 0.205}] [expr {[lindex $gates 0] - $n_length / 2}] [expr {[lindex $gates end] + $n_length / 2}] 0.15
+    hwire poly $footer_pad_x $b0 [lindex $gates 0] $n_length
+    pad $footer_pad_x [lindex $gates 0] 1
+    hwire metal1 0 $footer_pad_x [lindex $gates 0] 0.14
+
+    # VSS to the NMOS sources
+    foreach source [concat $sources [lindex $nmos 2]] {
+        contact $vss_x $source
+        via $vss_x $source
+    }
+
+    # Footer drains to the VSSR comb and track
+    vwire li $comb_x [expr {[lindex $drains 0] - 0.085}] [expr {[lindex $drains end] + 0.085}] 0.17
+    foreach drain $drains { hwire li [expr {$footer_right - 0.1}] $comb_x $drain 0.17 }
+
+    # Degeneration device, drain at the bottom on the VSSR track
+    set bleeder_items [list c [list $bleeder_length 0.055] c]
+    set bleeder_y0 [expr {$source_vnw - 0.145 - [stack_height $bleeder_items] + 0.29}]
+    set bleeder [stack n $c0 $c1 $bleeder_y0 $bleeder_items]
+    lassign $bleeder bleeder_drain bleeder_gate bleeder_source
+    hwire li $comb_x [expr {$c0 + 0.1}] $bleeder_drain 0.17
+    contact $comb_x [expr {$bottom + $vssr_y}]
+    rect metal1 $comb_x [expr {$bottom + [lindex $track(VSSR) 1]}] $width [expr {$bottom + [lindex $track(VSSR) 2]}]
+
+    # Degeneration source to VSS, with the substrate tap above it
+    hwire metal1 $vss_x [expr {($c0 + $c1) / 2.0}] $source_vnw 0.23
+    set tap_centre [expr {$bleeder_source + 0.085 + 0.06 + 0.27 + 0.205}]
+    tap p [expr {($c0 + $c1) / 2.0}] $tap_centre 0
+    vwire li [expr {($c0 + $c1) / 2.0}] $bleeder_source $tap_centre 0.17
+    contact [expr {($c0 + $c1) / 2.0}] $bleeder_source
+
+    # WSEL along the top, down a jog to the degeneration gate
+    set bleeder_pad [expr {$bleeder_gate - $bleeder_length / 2 + 0.165}]
+    hwire poly $c1 $gate_pad_x $bleeder_pad 0.33
+    pad $gate_pad_x $bleeder_pad 1
+    hwire metal1 0 $wsel_x [expr {$bottom + $wsel_y}] 0.14
+    via $wsel_x [expr {$bottom + $wsel_y}]
+    vwire metal2 $wsel_x [expr {$bottom + $wsel_y}] $bleeder_pad 0.26
+    via $wsel_x $bleeder_pad
+
+    # VDD switch in the row well, drains outside and sources on VDD
+    set supply [stack p $d0 $d1 [expr {$bottom + $supply_y0}] $supply_items]
+    set supply_gates {}
+    set supply_drains {}
+    set supply_sources {}
+    foreach {contact_y gate_y} $supply {
+        if {$gate_y ne ""} { lappend supply_gates $gate_y }
+        if {[llength $supply_drains] == [llength $supply_sources]} { lappend supply_drains $contact_y } else { lappend supply_sources $contact_y }
+    }
+    set gvdd_pad [expr {$bleeder_gate + $bleeder_length / 2 + 0.345}]
+    vwire poly [expr {$d0 - 0.205}] [expr {[lindex $supply_gates 0] - $p_length / 2}] [expr {$gvdd_pad + 0.135}] 0.15
+    pad $gate_pad_x $gvdd_pad
+    hwire li [expr {$b0 + $inverter_width - 0.1}] [expr {$gate_pad_x + 0.085}] $out_vdd 0.17
+    vwire li $gate_pad_x $out_vdd $gvdd_pad 0.17
+    foreach source $supply_sources {
+        contact $vdd_x $source
+        via $vdd_x $source
+    }
+
+    # NW: drains, comb, well tap and track
+    vwire li $nw_comb_x [expr {[lindex $supply_drains 0] - 0.085}] [expr {[lindex $supply_drains end] + 0.085}] 0.17
+    foreach drain $supply_drains { hwire li [expr {$d1 - 0.1}] $nw_comb_x $drain 0.17 }
+    set nw_tap [expr {$supply_top + $bottom + 0.27 + 0.205}]
+    set nw_tap_x [expr {$d1 - 0.4}]
+    tap n $nw_tap_x $nw_tap 0
+    vwire li $nw_comb_x [lindex $supply_drains end] [expr {$nw_tap + 0.085}] 0.17
+    hwire li $nw_tap_x [expr {$nw_comb_x + 0.085}] $nw_tap 0.17
+    contact $nw_comb_x [expr {$bottom + $nw_track_y}]
+    hwire metal1 $nw_comb_x $width [expr {$bottom + $nw_track_y}] 0.2
+
+    # NW from the VNW switch drain, across on metal1 to the first drain
+    contact $nw_x $switch_drain
+    via $nw_x $switch_drain
+    vwire metal2 $nw_x $switch_drain $out_vdd 0.26
+    via $nw_x $out_vdd
+    set nw_drop [expr {$d0 + 0.3}]
+    hwire metal1 $nw_x [expr {$nw_drop + 0.145}] $out_vdd 0.23
+    vwire metal1 $nw_drop $out_vdd [lindex $supply_drains 0] 0.29
+    contact $nw_drop [lindex $supply_drains 0]
+
+    # Wordline straight through
+    hwire metal1 0 $width [expr {$bottom + $wlb_y}] [expr {[lindex $track(WLB) 2] - [lindex $track(WLB) 1]}]
+
+    # Pins: inputs at the left edge, row nets at the right edge on their tracks
+    pin WLB$index metal1 0 [expr {$bottom + [lindex $track(WLB) 1]}] 0.3 [expr {$bottom + [lindex $track(WLB) 2]}]
+    pin WSEL$index metal1 0 [expr {$bottom + $wsel_y - 0.07}] 0.3 [expr {$bottom + $wsel_y + 0.07}]
+    pin WSELB$index metal1 0 [expr {[lindex $gates 0] - 0.07}] 0.3 [expr {[lindex $gates 0] + 0.07}]
+    pin SEL$index metal1 0 [expr {$gate_sel - 0.115}] 0.3 [expr {$gate_sel + 0.115}]
+    pin SELB$index metal1 0 [expr {$gate_selb - 0.115}] 0.3 [expr {$gate_selb + 0.115}]
+    foreach net {NW VSSR} {
+        pin $net$index metal1 [expr {$width - 0.3}] [expr {$bottom + [lindex $track($net) 1]}] $width [expr {$bottom + [lindex $track($net) 2]}]
+    }
+}
+
+new_cell row_end
+
+# Clear paint left from an earlier run in the same folder
+box values -100 -100 100 200
+erase
+set height [expr {$rows * $pitch}]
+for {set r 0} {$r < $rows} {incr r} { row $r [expr {$r * $pitch}] }
+
+# Wells: the VNW column and each row's well
+rect nwell 0 0 $vnw_edge $height
+for {set r 0} {$r < $rows} {incr r} {
+    rect nwell $row_well_left [expr {$r * $pitch + $well_bottom}] $width [expr {$r * $pitch + $well_top}]
+}
+
+# Rails through the top and bottom edges
+foreach {net x} [list VDD $vdd_x VNW $vnw_x VSS $vss_x] {
+    vwire metal2 $x 0 $height 0.26
+    pin $net metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.5
+}
+
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set errors 0
+foreach {rule boxes} [drc listall why] {
+    puts "drc: $rule ([llength $boxes] places, first at [lrange [lindex $boxes 0] 0 3])"
+    foreach b $boxes { puts "  at $b" }
+    incr errors [llength $boxes]
+}
+puts "drc errors: $errors"
+puts "row_end [format %.2f $width] by [format %.2f $height] um"
+writeall force
+gds write row_end.gds
+puts "wrote row_end.gds"
+quit -noprompt
