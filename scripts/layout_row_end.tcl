@@ -84,6 +84,13 @@ proc via {x y {direction v}} {
     }
 }
 
+# Via from metal2 to metal3
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
 # Horizontal and vertical wires of a given width about a centre line
 proc hwire {layer x0 x1 y {width 0.14}} {
     rect $layer [expr {min($x0, $x1)}] [expr {$y - $width / 2.0}] [expr {max($x0, $x1)}] [expr {$y + $width / 2.0}]
@@ -144,7 +151,7 @@ set nw_x 1.2
 set vnw_x [expr {$a1 - 0.45}]
 set vss_x [expr {($b0 + $footer_right) / 2.0}]
 set vdd_x [expr {$d0 + 0.6 * $supply_width}]
-set wsel_x $gate_pad_x
+set wsel_entry_x 0.3
 
 puts "columns at x: pads $pad_x, PMOS $a0 to $a1, NMOS $b0 to $b1, degeneration $c0 to $c1, VDD switch $d0 to $d1, edge $width"
 
@@ -155,20 +162,20 @@ set footer_top [expr {$footer_y0 + [stack_height $footer_items]}]
 set inverter_y0 [expr {$footer_top + 0.27}]
 set inverter_top [expr {$inverter_y0 + [stack_height [inverter_items $p_length]]}]
 set tap_y 0.385
-set switch_y0 [expr {$tap_y + 0.205 + 0.27}]
+set footer_gate [expr {$footer_y0 + 0.285 + $n_length / 2}]
+set switch_y0 [expr {max($tap_y + 0.205 + 0.27, $footer_gate + 0.235)}]
 set well_bottom [lindex $row_well 0]
 set well_top [lindex $row_well 1]
 set supply_y0 [expr {$well_bottom + 0.18}]
 set supply_top [expr {$supply_y0 + [stack_height $supply_items]}]
 set wlb_y [expr {([lindex $track(WLB) 1] + [lindex $track(WLB) 2]) / 2.0}]
 set nw_track_y [expr {([lindex $track(NW) 1] + [lindex $track(NW) 2]) / 2.0}]
-set wsel_y [expr {$wlb_y - 0.4}]
 
 proc row {index y} {
     global pad_x a0 a1 b0 b1 c0 c1 d0 d1 footer_right footer_pad_x comb_x gate_pad_x nw_comb_x width
     global inverter_width footer_width p_length n_length bleeder_length bleeder_width
     global footer_items switch_items supply_items footer_y0 inverter_y0 tap_y switch_y0 supply_y0 supply_top
-    global gvnw_x nw_x vnw_x vss_x vdd_x wsel_x vssr_y nw_track_y wsel_y wlb_y pitch track
+    global wsel_entry_x gvnw_x nw_x vnw_x vss_x vdd_x wsel_x vssr_y nw_track_y wlb_y pitch track
     set bottom $y
 
     # PMOS and NMOS inverters, gates aligned
@@ -198,7 +205,7 @@ proc row {index y} {
 
     # GVNW from the inverter outputs down to the VNW switch gate
     contact $gvnw_x $out_vnw
-    via $gvnw_x $out_vnw
+    via $gvnw_x $out_vnw h
     vwire metal2 $gvnw_x $out_vnw $switch_gate 0.26
     via $gvnw_x $switch_gate
     hwire metal1 $pad_x $gvnw_x $switch_gate 0.23
@@ -239,8 +246,8 @@ proc row {index y} {
     set bleeder [stack n $c0 $c1 $bleeder_y0 $bleeder_items]
     lassign $bleeder bleeder_drain bleeder_gate bleeder_source
     hwire li $comb_x [expr {$c0 + 0.1}] $bleeder_drain 0.17
-    contact $comb_x [expr {$bottom + $vssr_y}]
-    rect metal1 $comb_x [expr {$bottom + [lindex $track(VSSR) 1]}] $width [expr {$bottom + [lindex $track(VSSR) 2]}]
+    rect mcon [expr {$comb_x - 0.085}] [expr {$bottom + $vssr_y - 0.085}] [expr {$comb_x + 0.085}] [expr {$bottom + $vssr_y + 0.085}]
+    rect metal1 [expr {$comb_x - 0.145}] [expr {$bottom + [lindex $track(VSSR) 1]}] $width [expr {$bottom + [lindex $track(VSSR) 2]}]
 
     # Degeneration source to VSS, with the substrate tap above it
     hwire metal1 $vss_x [expr {($c0 + $c1) / 2.0}] $source_vnw 0.23
@@ -249,14 +256,22 @@ proc row {index y} {
     vwire li [expr {($c0 + $c1) / 2.0}] $bleeder_source $tap_centre 0.17
     contact [expr {($c0 + $c1) / 2.0}] $bleeder_source
 
-    # WSEL along the top, down a jog to the degeneration gate
+    # WSEL on metal3 over the strip, between the VNW switch gate and the SEL pad, then down a
+    # metal2 jog to a pad below the VDD switch's gate strip and above the VSS track
+    set wsel_y [snap [expr {($switch_gate + 0.145 + $gate_sel - 0.115) / 2}]]
     set bleeder_pad [expr {$bleeder_gate - $bleeder_length / 2 + 0.165}]
+    if {[info exists track(VSS)]} {
+        set bleeder_pad [expr {max($bleeder_pad, $bottom + [lindex $track(VSS) 2] + 0.3)}]
+    }
     hwire poly $c1 $gate_pad_x $bleeder_pad 0.33
     pad $gate_pad_x $bleeder_pad 1
-    hwire metal1 0 $wsel_x [expr {$bottom + $wsel_y}] 0.14
-    via $wsel_x [expr {$bottom + $wsel_y}]
-    vwire metal2 $wsel_x [expr {$bottom + $wsel_y}] $bleeder_pad 0.26
-    via $wsel_x $bleeder_pad
+    hwire metal1 0 $wsel_entry_x $wsel_y 0.14
+    via $wsel_entry_x $wsel_y
+    via2 $wsel_entry_x $wsel_y
+    via2 $gate_pad_x $wsel_y
+    hwire metal3 $wsel_entry_x $gate_pad_x $wsel_y 0.3
+    vwire metal2 $gate_pad_x $wsel_y $bleeder_pad 0.28
+    via $gate_pad_x $bleeder_pad
 
     # VDD switch in the row well, drains outside and sources on VDD
     set supply [stack p $d0 $d1 [expr {$bottom + $supply_y0}] $supply_items]
@@ -298,12 +313,20 @@ proc row {index y} {
     vwire metal1 $nw_drop $out_vdd [lindex $supply_drains 0] 0.29
     contact $nw_drop [lindex $supply_drains 0]
 
+    # Rails out to the tile's rail tracks at the right edge
+    foreach {net x} [list VDD $vdd_x VSS $vss_x] {
+        if {![info exists track($net)]} { continue }
+        lassign $track($net) layer low high
+        via $x [expr {$bottom + ($low + $high) / 2.0}]
+        rect $layer [expr {$x - 0.13}] [expr {$bottom + $low}] $width [expr {$bottom + $high}]
+    }
+
     # Wordline straight through
     hwire metal1 0 $width [expr {$bottom + $wlb_y}] [expr {[lindex $track(WLB) 2] - [lindex $track(WLB) 1]}]
 
     # Pins: inputs at the left edge, row nets at the right edge on their tracks
     pin WLB$index metal1 0 [expr {$bottom + [lindex $track(WLB) 1]}] 0.3 [expr {$bottom + [lindex $track(WLB) 2]}]
-    pin WSEL$index metal1 0 [expr {$bottom + $wsel_y - 0.07}] 0.3 [expr {$bottom + $wsel_y + 0.07}]
+    pin WSEL$index metal1 0 [expr {$wsel_y - 0.07}] 0.3 [expr {$wsel_y + 0.07}]
     pin WSELB$index metal1 0 [expr {[lindex $gates 0] - 0.07}] 0.3 [expr {[lindex $gates 0] + 0.07}]
     pin SEL$index metal1 0 [expr {$gate_sel - 0.115}] 0.3 [expr {$gate_sel + 0.115}]
     pin SELB$index metal1 0 [expr {$gate_selb - 0.115}] 0.3 [expr {$gate_selb + 0.115}]
