@@ -104,9 +104,19 @@ set inverter_width [width_of xpg1]
 set p_length [length_of xpg1]
 set n_length [length_of xng1]
 set switch_length [length_of xpn]
-set footer_fingers [expr {int(ceil([width_of xnf] / [width_of xng1] - 1e-6))}]
-set footer_width [snap [expr {double([width_of xnf]) / $footer_fingers}]]
 set footer_length [length_of xnf]
+set inverter_height [expr {0.12 + 3 * 0.17 + 2 * (0.055 * 2 + max([length_of xpg1], [length_of xng1]))}]
+
+# Fold the footer into as many fingers as the row's height takes, above the NMOS inverter
+set vssr_y [expr {([lindex $track(VSSR) 1] + [lindex $track(VSSR) 2]) / 2.0}]
+set switch_top [expr {max(0.86, $vssr_y - 0.145 + 0.285 + $footer_length / 2 + 0.235) + 0.12 + 2 * 0.17
+    + 0.11 + [length_of xpn]}]
+set footer_fingers [expr {int(ceil([width_of xnf] / [width_of xng1] - 1e-6))}]
+while {$footer_fingers > 1 && max($vssr_y - 0.145 + 0.29 + $footer_fingers * (0.28 + $footer_length), $switch_top)
+        + 0.27 + $inverter_height > $pitch - 0.18} {
+    incr footer_fingers -1
+}
+set footer_width [snap [expr {double([width_of xnf]) / $footer_fingers}]]
 set supply_fingers [expr {int(ceil([width_of xpv] / $inverter_width - 1e-6))}]
 set supply_width [snap [expr {double([width_of xpv]) / $supply_fingers}]]
 set supply_length [length_of xpv]
@@ -143,7 +153,15 @@ set d0 [snap [expr {max($gate_pad_x + 0.32, $c1 + 0.62)}]]
 set d1 [expr {$d0 + $supply_width}]
 set row_well_left [expr {min($d0 - 0.18, $c1 + 0.34)}]
 set nw_comb_x [expr {$d1 + 0.235}]
-set width [snap [expr {$nw_comb_x + 0.17}]]
+
+# Tie the row well above the VDD switch, or beside it where the row is too low
+set supply_height [expr {0.12 + ($supply_fingers + 1) * 0.17 + $supply_fingers * (0.11 + [length_of xpv])}]
+set nw_tap_above [expr {[lindex $row_well 0] + 0.18 + $supply_height + 0.27 + 0.41 + 0.18 <= [lindex $row_well 1]}]
+if {$nw_tap_above} {
+    set width [snap [expr {$nw_comb_x + 0.17}]]
+} else {
+    set width [snap [expr {$nw_comb_x + 0.085 + 0.17 + 0.41 + 0.18}]]
+}
 
 # Vertical metal2: GVNW and NW jogs, the VNW, VSS and VDD lines and the WSEL jog
 set gvnw_x 0.75
@@ -159,7 +177,7 @@ puts "columns at x: pads $pad_x, PMOS $a0 to $a1, NMOS $b0 to $b1, degeneration 
 set vssr_y [expr {([lindex $track(VSSR) 1] + [lindex $track(VSSR) 2]) / 2.0}]
 set footer_y0 [expr {$vssr_y - 0.145}]
 set footer_top [expr {$footer_y0 + [stack_height $footer_items]}]
-set inverter_y0 [expr {$footer_top + 0.27}]
+set inverter_y0 [expr {max($footer_top, $switch_top) + 0.27}]
 set inverter_top [expr {$inverter_y0 + [stack_height [inverter_items $p_length]]}]
 set tap_y 0.385
 set footer_gate [expr {$footer_y0 + 0.285 + $n_length / 2}]
@@ -174,7 +192,7 @@ set nw_track_y [expr {([lindex $track(NW) 1] + [lindex $track(NW) 2]) / 2.0}]
 proc row {index y} {
     global pad_x a0 a1 b0 b1 c0 c1 d0 d1 footer_right footer_pad_x comb_x gate_pad_x nw_comb_x width
     global inverter_width footer_width p_length n_length bleeder_length bleeder_width
-    global footer_items switch_items supply_items footer_y0 inverter_y0 tap_y switch_y0 supply_y0 supply_top
+    global nw_tap_above footer_items switch_items supply_items footer_y0 inverter_y0 tap_y switch_y0 supply_y0 supply_top
     global wsel_entry_x gvnw_x nw_x vnw_x vss_x vdd_x wsel_x vssr_y nw_track_y wlb_y pitch track
     set bottom $y
 
@@ -246,6 +264,8 @@ proc row {index y} {
     set bleeder [stack n $c0 $c1 $bleeder_y0 $bleeder_items]
     lassign $bleeder bleeder_drain bleeder_gate bleeder_source
     hwire li $comb_x [expr {$c0 + 0.1}] $bleeder_drain 0.17
+    vwire li $comb_x [expr {min($bleeder_drain, [lindex $drains 0]) - 0.085}] \
+        [expr {max($bleeder_drain, [lindex $drains end]) + 0.085}] 0.17
     rect mcon [expr {$comb_x - 0.085}] [expr {$bottom + $vssr_y - 0.085}] [expr {$comb_x + 0.085}] [expr {$bottom + $vssr_y + 0.085}]
     rect metal1 [expr {$comb_x - 0.145}] [expr {$bottom + [lindex $track(VSSR) 1]}] $width [expr {$bottom + [lindex $track(VSSR) 2]}]
 
@@ -295,10 +315,15 @@ proc row {index y} {
     # NW: drains, comb, well tap and track
     vwire li $nw_comb_x [expr {[lindex $supply_drains 0] - 0.085}] [expr {[lindex $supply_drains end] + 0.085}] 0.17
     foreach drain $supply_drains { hwire li [expr {$d1 - 0.1}] $nw_comb_x $drain 0.17 }
-    set nw_tap [expr {$supply_top + $bottom + 0.27 + 0.205}]
-    set nw_tap_x [expr {$d1 - 0.4}]
+    if {$nw_tap_above} {
+        set nw_tap [expr {$supply_top + $bottom + 0.27 + 0.205}]
+        set nw_tap_x [expr {$d1 - 0.4}]
+        vwire li $nw_comb_x [lindex $supply_drains end] [expr {$nw_tap + 0.085}] 0.17
+    } else {
+        set nw_tap [lindex $supply_drains end]
+        set nw_tap_x [expr {$width - 0.385}]
+    }
     tap n $nw_tap_x $nw_tap 0
-    vwire li $nw_comb_x [lindex $supply_drains end] [expr {$nw_tap + 0.085}] 0.17
     hwire li $nw_tap_x [expr {$nw_comb_x + 0.085}] $nw_tap 0.17
     contact $nw_comb_x [expr {$bottom + $nw_track_y}]
     hwire metal1 $nw_comb_x $width [expr {$bottom + $nw_track_y}] 0.2
@@ -313,11 +338,18 @@ proc row {index y} {
     vwire metal1 $nw_drop $out_vdd [lindex $supply_drains 0] 0.29
     contact $nw_drop [lindex $supply_drains 0]
 
-    # Rails out to the tile's rail tracks at the right edge
-    foreach {net x} [list VDD $vdd_x VSS $vss_x] {
+    # Rails out to the tile's rail tracks at the right edge, bridged in metal1 from a nearby landing
+    foreach {net x landings} [list VDD $vdd_x $supply_sources VSS $vss_x [concat $sources [lindex $nmos 2]]] {
         if {![info exists track($net)]} { continue }
         lassign $track($net) layer low high
-        via $x [expr {$bottom + ($low + $high) / 2.0}]
+        set centre [expr {$bottom + ($low + $high) / 2.0}]
+        set nearest [lindex [lsort -real -command [list apply {{c a b} {
+            expr {abs($a - $c) < abs($b - $c) ? -1 : 1}}} $centre] $landings] 0]
+        if {abs($nearest - $centre) < 0.6} {
+            vwire metal1 $x $nearest $centre 0.26
+        } else {
+            via $x $centre
+        }
         rect $layer [expr {$x - 0.13}] [expr {$bottom + $low}] $width [expr {$bottom + $high}]
     }
 
