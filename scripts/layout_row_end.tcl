@@ -14,7 +14,8 @@ foreach {first second} {xpg1 xpg2 xng1 xng2} {
         error "$first and $second differ, but one stack draws both"
     }
 }
-foreach net {WLB NW VSSR} {
+foreach net {WLB NW VSSR VDD VSS} {
+    if {![info exists track($net)]} { error "the floor plan gives no $net track" }
     if {[lindex $track($net) 0] ne "metal1"} { error "the $net track must be on metal1" }
 }
 set rows 8
@@ -111,10 +112,20 @@ set inverter_height [expr {0.12 + 3 * 0.17 + 2 * (0.055 * 2 + max([length_of xpg
 set vssr_y [expr {([lindex $track(VSSR) 1] + [lindex $track(VSSR) 2]) / 2.0}]
 set switch_top [expr {max(0.86, $vssr_y - 0.145 + 0.285 + $footer_length / 2 + 0.235) + 0.12 + 2 * 0.17
     + 0.11 + [length_of xpn]}]
+set gate_pitch [expr {0.17 + 0.11 + max([length_of xpg1], [length_of xng1])}]
+set upper_input [expr {0.23 + ($gate_pitch - 0.17) / 2 + $gate_pitch}]
+set wlb_low [lindex $track(WLB) 1]
+proc inverter_base {fingers} {
+    global vssr_y footer_length switch_top
+    expr {max($vssr_y - 0.145 + 0.29 + $fingers * (0.28 + $footer_length), $switch_top) + 0.27}
+}
 set footer_fingers [expr {int(ceil([width_of xnf] / [width_of xng1] - 1e-6))}]
-while {$footer_fingers > 1 && max($vssr_y - 0.145 + 0.29 + $footer_fingers * (0.28 + $footer_length), $switch_top)
-        + 0.27 + $inverter_height > $pitch - 0.18} {
+while {$footer_fingers > 1 && ([inverter_base $footer_fingers] + $inverter_height > $pitch - 0.18
+        || [inverter_base $footer_fingers] + $upper_input + 0.285 > $wlb_low)} {
     incr footer_fingers -1
+}
+if {[inverter_base $footer_fingers] + $upper_input + 0.285 > $wlb_low} {
+    error "the WLB track at [format %.3f $wlb_low] um leaves no room above the row's upper input pad"
 }
 set footer_width [snap [expr {double([width_of xnf]) / $footer_fingers}]]
 set supply_fingers [expr {int(ceil([width_of xpv] / $inverter_width - 1e-6))}]
@@ -199,7 +210,7 @@ proc row {index y} {
     # PMOS and NMOS inverters, gates aligned
     set pmos [stack p $a0 $a1 [expr {$bottom + $inverter_y0}] [inverter_items $p_length]]
     set nmos [stack n $b0 [expr {$b0 + $inverter_width}] [expr {$bottom + $inverter_y0}] [inverter_items $n_length]]
-    lassign $pmos out_vdd gate_sel source_vnw gate_selb out_vnw
+    lassign $pmos out_vnw gate_selb source_vnw gate_sel out_vdd
     foreach gate_y [list $gate_sel $gate_selb] {
         hwire poly $pad_x $a0 $gate_y $p_length
         hwire poly $a1 $b0 $gate_y [expr {min($p_length, $n_length)}]
@@ -269,16 +280,16 @@ proc row {index y} {
     rect mcon [expr {$comb_x - 0.085}] [expr {$bottom + $vssr_y - 0.085}] [expr {$comb_x + 0.085}] [expr {$bottom + $vssr_y + 0.085}]
     rect metal1 [expr {$comb_x - 0.145}] [expr {$bottom + [lindex $track(VSSR) 1]}] $width [expr {$bottom + [lindex $track(VSSR) 2]}]
 
-    # Degeneration source to VSS, with the substrate tap above it
+    # Degeneration source to VSS, and a substrate tap on the VSS track below the row well
     hwire metal1 $vss_x [expr {($c0 + $c1) / 2.0}] $source_vnw 0.23
-    set tap_centre [expr {$bleeder_source + 0.085 + 0.06 + 0.27 + 0.205}]
-    tap p [expr {($c0 + $c1) / 2.0}] $tap_centre 0
-    vwire li [expr {($c0 + $c1) / 2.0}] $bleeder_source $tap_centre 0.17
     contact [expr {($c0 + $c1) / 2.0}] $bleeder_source
+    set vss_track_y [expr {$bottom + ([lindex $track(VSS) 1] + [lindex $track(VSS) 2]) / 2.0}]
+    tap p [expr {$d0 + 0.4}] $vss_track_y 0
+    rect mcon [expr {$d0 + 0.315}] [expr {$vss_track_y - 0.085}] [expr {$d0 + 0.485}] [expr {$vss_track_y + 0.085}]
 
-    # WSEL on metal3 over the strip, between the VNW switch gate and the SEL pad, then down a
+    # WSEL on metal3 over the strip, between the VNW switch gate and the SELB pad, then down a
     # metal2 jog to a pad below the VDD switch's gate strip and above the VSS track
-    set wsel_y [snap [expr {($switch_gate + 0.145 + $gate_sel - 0.115) / 2}]]
+    set wsel_y [snap [expr {($switch_gate + 0.145 + $gate_selb - 0.115) / 2}]]
     set bleeder_pad [expr {$bleeder_gate - $bleeder_length / 2 + 0.165}]
     if {[info exists track(VSS)]} {
         set bleeder_pad [expr {max($bleeder_pad, $bottom + [lindex $track(VSS) 2] + 0.3)}]
@@ -331,11 +342,11 @@ proc row {index y} {
     # NW from the VNW switch drain, across on metal1 to the first drain
     contact $nw_x $switch_drain
     via $nw_x $switch_drain
-    vwire metal2 $nw_x $switch_drain $out_vdd 0.26
-    via $nw_x $out_vdd
+    vwire metal2 $nw_x $switch_drain $out_vnw 0.26
+    via $nw_x $out_vnw
     set nw_drop [expr {$d0 + 0.3}]
-    hwire metal1 $nw_x [expr {$nw_drop + 0.145}] $out_vdd 0.23
-    vwire metal1 $nw_drop $out_vdd [lindex $supply_drains 0] 0.29
+    hwire metal1 $nw_x [expr {$nw_drop + 0.145}] $out_vnw 0.23
+    vwire metal1 $nw_drop $out_vnw [lindex $supply_drains 0] 0.29
     contact $nw_drop [lindex $supply_drains 0]
 
     # Rails out to the tile's rail tracks at the right edge, bridged in metal1 from a nearby landing
@@ -368,10 +379,6 @@ proc row {index y} {
 }
 
 new_cell row_end
-
-# Clear paint left from an earlier run in the same folder
-box values -100 -100 100 200
-erase
 set height [expr {$rows * $pitch}]
 for {set r 0} {$r < $rows} {incr r} { row $r [expr {$r * $pitch}] }
 
@@ -399,7 +406,6 @@ foreach {rule boxes} [drc listall why] {
 }
 puts "drc errors: $errors"
 puts "row_end [format %.2f $width] by [format %.2f $height] um"
-writeall force
 gds write row_end.gds
 puts "wrote row_end.gds"
 quit -noprompt
