@@ -62,6 +62,29 @@ proc stack_height {items} {
     return $height
 }
 
+# Stack of vertical gates on one diffusion row, items from the left as for stack
+proc vstack {type x0 y0 y1 items} {
+    set cursor [expr {$x0 + 0.06}]
+    set centres {}
+    foreach item $items {
+        if {$item eq "c"} {
+            set low $cursor
+            set cursor [expr {$cursor + 0.17}]
+            rect ${type}diffc $low [expr {$y0 + 0.1}] $cursor [expr {$y1 - 0.1}]
+            rect li $low [expr {$y0 + 0.02}] $cursor [expr {$y1 - 0.02}]
+            lappend centres [expr {$low + 0.085}]
+        } else {
+            lassign $item length gap
+            set low [expr {$cursor + $gap}]
+            set cursor [expr {$low + $length + $gap}]
+            rect poly $low [expr {$y0 - 0.13}] [expr {$low + $length}] [expr {$y1 + 0.13}]
+            lappend centres [expr {$low + $length / 2.0}]
+        }
+    }
+    rect ${type}diff $x0 $y0 [expr {$cursor + 0.06}] $y1
+    return $centres
+}
+
 # Poly pad with its contact, li only or up to metal1
 proc pad {x y {metal 0}} {
     rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
@@ -160,18 +183,26 @@ set comb_x [expr {$footer_right + 0.235}]
 set c0 [snap [expr {max($b1 + 0.47, $comb_x + 0.085 + 0.27)}]]
 set c1 [expr {$c0 + $bleeder_width}]
 set gate_pad_x [expr {$c1 + 0.275}]
-set d0 [snap [expr {max($gate_pad_x + 0.32, $c1 + 0.62)}]]
-set d1 [expr {$d0 + $supply_width}]
-set row_well_left [expr {min($d0 - 0.18, $c1 + 0.34)}]
-set nw_comb_x [expr {$d1 + 0.235}]
+set d0 [snap [expr {max($gate_pad_x + 0.32, $c1 + 0.52)}]]
+set d1 [expr {$d0 + [stack_height $supply_items]}]
+set row_well_left [expr {$c1 + 0.34}]
 
-# Tie the row well above the VDD switch, or beside it where the row is too low
-set supply_height [expr {0.12 + ($supply_fingers + 1) * 0.17 + $supply_fingers * (0.11 + [length_of xpv])}]
-set nw_tap_above [expr {[lindex $row_well 0] + 0.18 + $supply_height + 0.27 + 0.41 + 0.18 <= [lindex $row_well 1]}]
+# Place the VDD switch so that the NW and VDD tracks and the NW crossing all meet it
+set crossings [list [expr {([lindex $track(NW) 1] + [lindex $track(NW) 2]) / 2.0}] \
+    [expr {([lindex $track(VDD) 1] + [lindex $track(VDD) 2]) / 2.0}] \
+    [expr {[inverter_base $footer_fingers] + 0.145}]]
+set supply_y0 [snap [expr {max([lindex $row_well 0] + 0.18, [tcl::mathfunc::max {*}$crossings] + 0.2 - $supply_width)}]]
+set supply_y1 [expr {$supply_y0 + $supply_width}]
+if {$supply_y0 > [tcl::mathfunc::min {*}$crossings] - 0.2 || $supply_y1 > [lindex $row_well 1] - 0.18} {
+    error "the row well cannot hold a VDD switch that meets the NW and VDD tracks and the NW crossing"
+}
+
+# Tie the row well above the VDD switch's gate bar, or beside the switch where the row is too low
+set nw_tap_above [expr {$supply_y1 + 0.56 + 0.205 + 0.18 <= [lindex $row_well 1]}]
 if {$nw_tap_above} {
-    set width [snap [expr {$nw_comb_x + 0.17}]]
+    set width [snap [expr {$d1 + 0.18}]]
 } else {
-    set width [snap [expr {$nw_comb_x + 0.085 + 0.17 + 0.41 + 0.18}]]
+    set width [snap [expr {$d1 + 0.27 + 0.41 + 0.18}]]
 }
 
 # Vertical metal2: GVNW and NW jogs, the VNW, VSS and VDD lines and the WSEL jog
@@ -179,7 +210,7 @@ set gvnw_x 0.75
 set nw_x 1.2
 set vnw_x [expr {$a1 - 0.45}]
 set vss_x [expr {($b0 + $footer_right) / 2.0}]
-set vdd_x [expr {$d0 + 0.6 * $supply_width}]
+set vdd_x [expr {($d0 + $d1) / 2.0}]
 set wsel_entry_x 0.3
 
 puts "columns at x: pads $pad_x, PMOS $a0 to $a1, NMOS $b0 to $b1, degeneration $c0 to $c1, VDD switch $d0 to $d1, edge $width"
@@ -195,15 +226,13 @@ set footer_gate [expr {$footer_y0 + 0.285 + $n_length / 2}]
 set switch_y0 [expr {max($tap_y + 0.205 + 0.27, $footer_gate + 0.235)}]
 set well_bottom [lindex $row_well 0]
 set well_top [lindex $row_well 1]
-set supply_y0 [expr {$well_bottom + 0.18}]
-set supply_top [expr {$supply_y0 + [stack_height $supply_items]}]
 set wlb_y [expr {([lindex $track(WLB) 1] + [lindex $track(WLB) 2]) / 2.0}]
 set nw_track_y [expr {([lindex $track(NW) 1] + [lindex $track(NW) 2]) / 2.0}]
 
 proc row {index y} {
-    global pad_x a0 a1 b0 b1 c0 c1 d0 d1 footer_right footer_pad_x comb_x gate_pad_x nw_comb_x width
-    global inverter_width footer_width p_length n_length bleeder_length bleeder_width
-    global nw_tap_above footer_items switch_items supply_items footer_y0 inverter_y0 tap_y switch_y0 supply_y0 supply_top
+    global pad_x a0 a1 b0 b1 c0 c1 d0 d1 footer_right footer_pad_x comb_x gate_pad_x width
+    global inverter_width footer_width p_length n_length bleeder_length bleeder_width supply_length
+    global nw_tap_above footer_items switch_items supply_items footer_y0 inverter_y0 tap_y switch_y0 supply_y0 supply_y1
     global wsel_entry_x gvnw_x nw_x vnw_x vss_x vdd_x wsel_x vssr_y nw_track_y wlb_y pitch track
     set bottom $y
 
@@ -304,53 +333,64 @@ proc row {index y} {
     vwire metal2 $gate_pad_x $wsel_y $bleeder_pad 0.28
     via $gate_pad_x $bleeder_pad
 
-    # VDD switch in the row well, drains outside and sources on VDD
-    set supply [stack p $d0 $d1 [expr {$bottom + $supply_y0}] $supply_items]
+    # VDD switch in the row well, gates vertical: sources on VDD at both ends, the drain on NW between
+    set y0 [expr {$bottom + $supply_y0}]
+    set y1 [expr {$bottom + $supply_y1}]
+    set columns [vstack p $d0 $y0 $y1 $supply_items]
     set supply_gates {}
     set supply_drains {}
     set supply_sources {}
-    foreach {contact_y gate_y} $supply {
-        if {$gate_y ne ""} { lappend supply_gates $gate_y }
-        if {[llength $supply_drains] == [llength $supply_sources]} { lappend supply_drains $contact_y } else { lappend supply_sources $contact_y }
+    foreach {contact_x gate_x} $columns {
+        if {$gate_x ne ""} { lappend supply_gates $gate_x }
+        if {[llength $supply_sources] == [llength $supply_drains]} { lappend supply_sources $contact_x } else { lappend supply_drains $contact_x }
     }
-    set gvdd_pad [expr {$bleeder_gate + $bleeder_length / 2 + 0.345}]
-    vwire poly [expr {$d0 - 0.205}] [expr {[lindex $supply_gates 0] - $p_length / 2}] [expr {$gvdd_pad + 0.135}] 0.15
+
+    # Gate bar above the switch, padded at the left for GVDD from the inverter outputs
+    set gvdd_pad [expr {$y1 + 0.205}]
+    rect poly $gate_pad_x [expr {$y1 + 0.13}] [expr {[lindex $supply_gates end] + $supply_length / 2}] [expr {$y1 + 0.28}]
     pad $gate_pad_x $gvdd_pad
     hwire li [expr {$b0 + $inverter_width - 0.1}] [expr {$gate_pad_x + 0.085}] $out_vdd 0.17
     vwire li $gate_pad_x $out_vdd $gvdd_pad 0.17
-    foreach source $supply_sources {
-        contact $vdd_x $source
-        via $vdd_x $source
-    }
 
-    # NW: drains, comb, well tap and track
-    vwire li $nw_comb_x [expr {[lindex $supply_drains 0] - 0.085}] [expr {[lindex $supply_drains end] + 0.085}] 0.17
-    foreach drain $supply_drains { hwire li [expr {$d1 - 0.1}] $nw_comb_x $drain 0.17 }
+    # VDD and NW on their tracks, which must cross the switch
+    foreach net {VDD NW} {
+        set track_y($net) [expr {$bottom + ([lindex $track($net) 1] + [lindex $track($net) 2]) / 2.0}]
+        if {$track_y($net) < $y0 + 0.2 - 1e-6 || $track_y($net) > $y1 - 0.2 + 1e-6} {
+            error "the $net track does not cross the VDD switch, which spans [format %.3f [expr {$y0 - $bottom}]] to [format %.3f [expr {$y1 - $bottom}]] um"
+        }
+    }
+    foreach source $supply_sources { rect mcon [expr {$source - 0.085}] [expr {$track_y(VDD) - 0.085}] [expr {$source + 0.085}] [expr {$track_y(VDD) + 0.085}] }
+    rect metal1 [expr {[lindex $supply_sources 0] - 0.145}] [expr {$bottom + [lindex $track(VDD) 1]}] $width [expr {$bottom + [lindex $track(VDD) 2]}]
+    via $vdd_x $track_y(VDD) h
+    set drain [lindex $supply_drains 0]
+    rect mcon [expr {$drain - 0.085}] [expr {$track_y(NW) - 0.085}] [expr {$drain + 0.085}] [expr {$track_y(NW) + 0.085}]
+    rect metal1 [expr {$drain - 0.145}] [expr {$bottom + [lindex $track(NW) 1]}] $width [expr {$bottom + [lindex $track(NW) 2]}]
+
+    # Row well tap above the gate bar, or beside the switch on the NW track
     if {$nw_tap_above} {
-        set nw_tap [expr {$supply_top + $bottom + 0.27 + 0.205}]
-        set nw_tap_x [expr {$d1 - 0.4}]
-        vwire li $nw_comb_x [lindex $supply_drains end] [expr {$nw_tap + 0.085}] 0.17
+        set nw_tap [expr {$y1 + 0.56}]
+        tap n $drain $nw_tap 0
+        vwire li $drain [expr {$y1 - 0.1}] $nw_tap 0.17
     } else {
-        set nw_tap [lindex $supply_drains end]
-        set nw_tap_x [expr {$width - 0.385}]
+        set nw_tap_x [expr {$d1 + 0.475}]
+        tap n $nw_tap_x $track_y(NW) 0
+        rect mcon [expr {$nw_tap_x - 0.085}] [expr {$track_y(NW) - 0.085}] [expr {$nw_tap_x + 0.085}] [expr {$track_y(NW) + 0.085}]
     }
-    tap n $nw_tap_x $nw_tap 0
-    hwire li $nw_tap_x [expr {$nw_comb_x + 0.085}] $nw_tap 0.17
-    contact $nw_comb_x [expr {$bottom + $nw_track_y}]
-    hwire metal1 $nw_comb_x $width [expr {$bottom + $nw_track_y}] 0.2
 
-    # NW from the VNW switch drain, across on metal1 to the first drain
+    # NW from the VNW switch drain, across on metal1 to the VDD switch drain
     contact $nw_x $switch_drain
     via $nw_x $switch_drain
     vwire metal2 $nw_x $switch_drain $out_vnw 0.26
     via $nw_x $out_vnw
-    set nw_drop [expr {$d0 + 0.3}]
-    hwire metal1 $nw_x [expr {$nw_drop + 0.145}] $out_vnw 0.23
-    vwire metal1 $nw_drop $out_vnw [lindex $supply_drains 0] 0.29
-    contact $nw_drop [lindex $supply_drains 0]
+    if {$out_vnw < $y0 + 0.2 - 1e-6 || $out_vnw > $y1 - 0.2 + 1e-6
+            || abs($out_vnw - $track_y(VDD)) < 0.115 + 0.14 + ([lindex $track(VDD) 2] - [lindex $track(VDD) 1]) / 2 - 1e-6} {
+        error "the NW crossing at the VNW output's row meets the VDD track or misses the VDD switch"
+    }
+    hwire metal1 $nw_x [expr {$drain + 0.145}] $out_vnw 0.23
+    rect mcon [expr {$drain - 0.085}] [expr {$out_vnw - 0.085}] [expr {$drain + 0.085}] [expr {$out_vnw + 0.085}]
 
-    # Rails out to the tile's rail tracks at the right edge, bridged in metal1 from a nearby landing
-    foreach {net x landings} [list VDD $vdd_x $supply_sources VSS $vss_x [concat $sources [lindex $nmos 2]]] {
+    # VSS out to its track at the right edge, bridged in metal1 from a nearby landing
+    foreach {net x landings} [list VSS $vss_x [concat $sources [lindex $nmos 2]]] {
         if {![info exists track($net)]} { continue }
         lassign $track($net) layer low high
         set centre [expr {$bottom + ($low + $high) / 2.0}]
