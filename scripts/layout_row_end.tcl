@@ -93,9 +93,14 @@ proc pad {x y {metal 0}} {
     if {$metal} { contact $x $y }
 }
 
+# Contact from li to a metal1 wire drawn separately
+proc mcon_at {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
 # Contact from li to metal1, with metal1 large enough to stand alone
 proc contact {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    mcon_at $x $y
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
@@ -123,39 +128,17 @@ proc vwire {layer x y0 y1 {width 0.14}} {
     rect $layer [expr {$x - $width / 2.0}] [expr {min($y0, $y1)}] [expr {$x + $width / 2.0}] [expr {max($y0, $y1)}]
 }
 
-# Device sizes and fingers
+# Device sizes
 set inverter_width [width_of xpg1]
 set p_length [length_of xpg1]
 set n_length [length_of xng1]
 set switch_length [length_of xpn]
 set footer_length [length_of xnf]
-set inverter_height [expr {0.12 + 3 * 0.17 + 2 * (0.055 * 2 + max([length_of xpg1], [length_of xng1]))}]
-
-# Fold the footer into as many fingers as the row's height takes, above the NMOS inverter
-set vssr_y [expr {([lindex $track(VSSR) 1] + [lindex $track(VSSR) 2]) / 2.0}]
-set switch_top [expr {max(0.86, $vssr_y - 0.145 + 0.285 + $footer_length / 2 + 0.235) + 0.12 + 2 * 0.17
-    + 0.11 + [length_of xpn]}]
-set gate_pitch [expr {0.17 + 0.11 + max([length_of xpg1], [length_of xng1])}]
-set upper_input [expr {0.23 + ($gate_pitch - 0.17) / 2 + $gate_pitch}]
-set wlb_low [lindex $track(WLB) 1]
-proc inverter_base {fingers} {
-    global vssr_y footer_length switch_top
-    expr {max($vssr_y - 0.145 + 0.29 + $fingers * (0.28 + $footer_length), $switch_top) + 0.27}
-}
-set footer_fingers [expr {int(ceil([width_of xnf] / [width_of xng1] - 1e-6))}]
-while {$footer_fingers > 1 && ([inverter_base $footer_fingers] + $inverter_height > $pitch - 0.18
-        || [inverter_base $footer_fingers] + $upper_input + 0.285 > $wlb_low)} {
-    incr footer_fingers -1
-}
-if {[inverter_base $footer_fingers] + $upper_input + 0.285 > $wlb_low} {
-    error "the WLB track at [format %.3f $wlb_low] um leaves no room above the row's upper input pad"
-}
-set footer_width [snap [expr {double([width_of xnf]) / $footer_fingers}]]
-set supply_fingers [expr {int(ceil([width_of xpv] / $inverter_width - 1e-6))}]
-set supply_width [snap [expr {double([width_of xpv]) / $supply_fingers}]]
 set supply_length [length_of xpv]
 set bleeder_width [width_of xnb]
 set bleeder_length [length_of xnb]
+set supply_fingers [expr {int(ceil([width_of xpv] / $inverter_width - 1e-6))}]
+set supply_width [snap [expr {double([width_of xpv]) / $supply_fingers}]]
 
 # Gate pitch of the inverter stacks, shared by both so that each gate is one straight poly line
 set inverter_pitch [expr {0.17 + 2 * 0.055 + max($p_length, $n_length)}]
@@ -164,11 +147,46 @@ proc inverter_items {length} {
     set gap [expr {($inverter_pitch - 0.17 - $length) / 2.0}]
     list c [list $length $gap] c [list $length $gap] c
 }
-set footer_items {c}
-for {set f 0} {$f < $footer_fingers} {incr f} { lappend footer_items [list $footer_length 0.055] c }
+proc footer_stack {fingers} {
+    global footer_length
+    set items {c}
+    for {set f 0} {$f < $fingers} {incr f} { lappend items [list $footer_length 0.055] c }
+    return $items
+}
 set switch_items [list c [list $switch_length 0.055] c]
 set supply_items {c}
 for {set f 0} {$f < $supply_fingers} {incr f} { lappend supply_items [list $supply_length 0.055] c }
+
+# Rows in y, from the row's bottom edge: the footer on the VSSR track, the VNW switch above the
+# VNW well tap and clear of the WSELB line, and the inverters above both
+set vssr_y [expr {([lindex $track(VSSR) 1] + [lindex $track(VSSR) 2]) / 2.0}]
+set wlb_y [expr {([lindex $track(WLB) 1] + [lindex $track(WLB) 2]) / 2.0}]
+set footer_y0 [expr {$vssr_y - 0.145}]
+set footer_gate [expr {$footer_y0 + 0.285 + $n_length / 2}]
+set tap_y 0.385
+set switch_y0 [expr {max($tap_y + 0.205 + 0.27, $footer_gate + 0.235)}]
+set switch_top [expr {$switch_y0 + [stack_height $switch_items]}]
+set upper_input [expr {0.23 + ($inverter_pitch - 0.17) / 2 + $inverter_pitch}]
+proc inverter_base {fingers} {
+    global footer_y0 switch_top
+    expr {max($footer_y0 + [stack_height [footer_stack $fingers]], $switch_top) + 0.27}
+}
+
+# Fold the footer into as many fingers as the row's height takes below the WLB track
+set footer_fingers [expr {int(ceil([width_of xnf] / [width_of xng1] - 1e-6))}]
+set wlb_low [lindex $track(WLB) 1]
+proc too_high {fingers} {
+    global pitch upper_input wlb_low p_length
+    set base [inverter_base $fingers]
+    expr {$base + [stack_height [inverter_items $p_length]] > $pitch - 0.18 || $base + $upper_input + 0.285 > $wlb_low}
+}
+while {$footer_fingers > 1 && [too_high $footer_fingers]} { incr footer_fingers -1 }
+if {[too_high $footer_fingers]} {
+    error "the WLB track at [format %.3f $wlb_low] um leaves no room above the row's upper input pad"
+}
+set footer_items [footer_stack $footer_fingers]
+set footer_width [snap [expr {double([width_of xnf]) / $footer_fingers}]]
+set inverter_y0 [inverter_base $footer_fingers]
 
 # Columns in x: input pads, PMOS in the VNW well, NMOS, degeneration device, row well
 set pad_x 0.27
@@ -186,26 +204,27 @@ set gate_pad_x [expr {$c1 + 0.275}]
 set d0 [snap [expr {max($gate_pad_x + 0.32, $c1 + 0.52)}]]
 set d1 [expr {$d0 + [stack_height $supply_items]}]
 set row_well_left [expr {$c1 + 0.34}]
+set well_bottom [lindex $row_well 0]
+set well_top [lindex $row_well 1]
 
 # Place the VDD switch so that the NW and VDD tracks and the NW crossing all meet it
 set crossings [list [expr {([lindex $track(NW) 1] + [lindex $track(NW) 2]) / 2.0}] \
-    [expr {([lindex $track(VDD) 1] + [lindex $track(VDD) 2]) / 2.0}] \
-    [expr {[inverter_base $footer_fingers] + 0.145}]]
-set supply_y0 [snap [expr {max([lindex $row_well 0] + 0.18, [tcl::mathfunc::max {*}$crossings] + 0.2 - $supply_width)}]]
+    [expr {([lindex $track(VDD) 1] + [lindex $track(VDD) 2]) / 2.0}] [expr {$inverter_y0 + 0.145}]]
+set supply_y0 [snap [expr {max($well_bottom + 0.18, [tcl::mathfunc::max {*}$crossings] + 0.2 - $supply_width)}]]
 set supply_y1 [expr {$supply_y0 + $supply_width}]
-if {$supply_y0 > [tcl::mathfunc::min {*}$crossings] - 0.2 || $supply_y1 > [lindex $row_well 1] - 0.18} {
+if {$supply_y0 > [tcl::mathfunc::min {*}$crossings] - 0.2 || $supply_y1 > $well_top - 0.18} {
     error "the row well cannot hold a VDD switch that meets the NW and VDD tracks and the NW crossing"
 }
 
 # Tie the row well above the VDD switch's gate bar, or beside the switch where the row is too low
-set nw_tap_above [expr {$supply_y1 + 0.56 + 0.205 + 0.18 <= [lindex $row_well 1]}]
+set nw_tap_above [expr {$supply_y1 + 0.56 + 0.205 + 0.18 <= $well_top}]
 if {$nw_tap_above} {
     set width [snap [expr {$d1 + 0.18}]]
 } else {
     set width [snap [expr {$d1 + 0.27 + 0.41 + 0.18}]]
 }
 
-# Vertical metal2: GVNW and NW jogs, the VNW, VSS and VDD lines and the WSEL jog
+# Vertical metal2: GVNW and NW jogs, the VNW, VSS and VDD lines
 set gvnw_x 0.75
 set nw_x 1.2
 set vnw_x [expr {$a1 - 0.45}]
@@ -213,27 +232,16 @@ set vss_x [expr {($b0 + $footer_right) / 2.0}]
 set vdd_x [expr {($d0 + $d1) / 2.0}]
 set wsel_entry_x 0.3
 
-puts "columns at x: pads $pad_x, PMOS $a0 to $a1, NMOS $b0 to $b1, degeneration $c0 to $c1, VDD switch $d0 to $d1, edge $width"
-
-# Rows in y, from the row's bottom edge
-set vssr_y [expr {([lindex $track(VSSR) 1] + [lindex $track(VSSR) 2]) / 2.0}]
-set footer_y0 [expr {$vssr_y - 0.145}]
-set footer_top [expr {$footer_y0 + [stack_height $footer_items]}]
-set inverter_y0 [expr {max($footer_top, $switch_top) + 0.27}]
-set inverter_top [expr {$inverter_y0 + [stack_height [inverter_items $p_length]]}]
-set tap_y 0.385
-set footer_gate [expr {$footer_y0 + 0.285 + $n_length / 2}]
-set switch_y0 [expr {max($tap_y + 0.205 + 0.27, $footer_gate + 0.235)}]
-set well_bottom [lindex $row_well 0]
-set well_top [lindex $row_well 1]
-set wlb_y [expr {([lindex $track(WLB) 1] + [lindex $track(WLB) 2]) / 2.0}]
-set nw_track_y [expr {([lindex $track(NW) 1] + [lindex $track(NW) 2]) / 2.0}]
+puts [format "columns at x: pads %.3f, PMOS %.3f to %.3f, NMOS %.3f to %.3f, degeneration %.3f to %.3f,\
+    VDD switch %.3f to %.3f, edge %.3f" $pad_x $a0 $a1 $b0 $b1 $c0 $c1 $d0 $d1 $width]
+puts "footer in $footer_fingers fingers of [format %.3f $footer_width] um,\
+    VDD switch in $supply_fingers of [format %.3f $supply_width] um"
 
 proc row {index y} {
     global pad_x a0 a1 b0 b1 c0 c1 d0 d1 footer_right footer_pad_x comb_x gate_pad_x width
     global inverter_width footer_width p_length n_length bleeder_length bleeder_width supply_length
     global nw_tap_above footer_items switch_items supply_items footer_y0 inverter_y0 tap_y switch_y0 supply_y0 supply_y1
-    global wsel_entry_x gvnw_x nw_x vnw_x vss_x vdd_x wsel_x vssr_y nw_track_y wlb_y pitch track
+    global wsel_entry_x gvnw_x nw_x vnw_x vss_x vdd_x vssr_y wlb_y track
     set bottom $y
 
     # PMOS and NMOS inverters, gates aligned
@@ -306,7 +314,7 @@ proc row {index y} {
     hwire li $comb_x [expr {$c0 + 0.1}] $bleeder_drain 0.17
     vwire li $comb_x [expr {min($bleeder_drain, [lindex $drains 0]) - 0.085}] \
         [expr {max($bleeder_drain, [lindex $drains end]) + 0.085}] 0.17
-    rect mcon [expr {$comb_x - 0.085}] [expr {$bottom + $vssr_y - 0.085}] [expr {$comb_x + 0.085}] [expr {$bottom + $vssr_y + 0.085}]
+    mcon_at $comb_x [expr {$bottom + $vssr_y}]
     rect metal1 [expr {$comb_x - 0.145}] [expr {$bottom + [lindex $track(VSSR) 1]}] $width [expr {$bottom + [lindex $track(VSSR) 2]}]
 
     # Degeneration source to VSS, and a substrate tap on the VSS track below the row well
@@ -314,15 +322,12 @@ proc row {index y} {
     contact [expr {($c0 + $c1) / 2.0}] $bleeder_source
     set vss_track_y [expr {$bottom + ([lindex $track(VSS) 1] + [lindex $track(VSS) 2]) / 2.0}]
     tap p [expr {$d0 + 0.4}] $vss_track_y 0
-    rect mcon [expr {$d0 + 0.315}] [expr {$vss_track_y - 0.085}] [expr {$d0 + 0.485}] [expr {$vss_track_y + 0.085}]
+    mcon_at [expr {$d0 + 0.4}] $vss_track_y
 
-    # WSEL on metal3 over the strip, between the VNW switch gate and the SELB pad, then down a
-    # metal2 jog to a pad below the VDD switch's gate strip and above the VSS track
+    # WSEL crosses the strip on metal3, between the VNW switch gate and the SELB pad, because every
+    # metal1 row there is taken. A metal2 jog takes it down to a pad just above the VSS track.
     set wsel_y [snap [expr {($switch_gate + 0.145 + $gate_selb - 0.115) / 2}]]
-    set bleeder_pad [expr {$bleeder_gate - $bleeder_length / 2 + 0.165}]
-    if {[info exists track(VSS)]} {
-        set bleeder_pad [expr {max($bleeder_pad, $bottom + [lindex $track(VSS) 2] + 0.3)}]
-    }
+    set bleeder_pad [expr {max($bleeder_gate - $bleeder_length / 2 + 0.165, $bottom + [lindex $track(VSS) 2] + 0.3)}]
     hwire poly $c1 $gate_pad_x $bleeder_pad 0.33
     pad $gate_pad_x $bleeder_pad 1
     hwire metal1 0 $wsel_entry_x $wsel_y 0.14
@@ -359,11 +364,11 @@ proc row {index y} {
             error "the $net track does not cross the VDD switch, which spans [format %.3f [expr {$y0 - $bottom}]] to [format %.3f [expr {$y1 - $bottom}]] um"
         }
     }
-    foreach source $supply_sources { rect mcon [expr {$source - 0.085}] [expr {$track_y(VDD) - 0.085}] [expr {$source + 0.085}] [expr {$track_y(VDD) + 0.085}] }
+    foreach source $supply_sources { mcon_at $source $track_y(VDD) }
     rect metal1 [expr {[lindex $supply_sources 0] - 0.145}] [expr {$bottom + [lindex $track(VDD) 1]}] $width [expr {$bottom + [lindex $track(VDD) 2]}]
     via $vdd_x $track_y(VDD) h
     set drain [lindex $supply_drains 0]
-    rect mcon [expr {$drain - 0.085}] [expr {$track_y(NW) - 0.085}] [expr {$drain + 0.085}] [expr {$track_y(NW) + 0.085}]
+    mcon_at $drain $track_y(NW)
     rect metal1 [expr {$drain - 0.145}] [expr {$bottom + [lindex $track(NW) 1]}] $width [expr {$bottom + [lindex $track(NW) 2]}]
 
     # Row well tap above the gate bar, or beside the switch on the NW track
@@ -374,7 +379,7 @@ proc row {index y} {
     } else {
         set nw_tap_x [expr {$d1 + 0.475}]
         tap n $nw_tap_x $track_y(NW) 0
-        rect mcon [expr {$nw_tap_x - 0.085}] [expr {$track_y(NW) - 0.085}] [expr {$nw_tap_x + 0.085}] [expr {$track_y(NW) + 0.085}]
+        mcon_at $nw_tap_x $track_y(NW)
     }
 
     # NW from the VNW switch drain, across on metal1 to the VDD switch drain
@@ -387,22 +392,20 @@ proc row {index y} {
         error "the NW crossing at the VNW output's row meets the VDD track or misses the VDD switch"
     }
     hwire metal1 $nw_x [expr {$drain + 0.145}] $out_vnw 0.23
-    rect mcon [expr {$drain - 0.085}] [expr {$out_vnw - 0.085}] [expr {$drain + 0.085}] [expr {$out_vnw + 0.085}]
+    mcon_at $drain $out_vnw
 
-    # VSS out to its track at the right edge, bridged in metal1 from a nearby landing
-    foreach {net x landings} [list VSS $vss_x [concat $sources [lindex $nmos 2]]] {
-        if {![info exists track($net)]} { continue }
-        lassign $track($net) layer low high
-        set centre [expr {$bottom + ($low + $high) / 2.0}]
-        set nearest [lindex [lsort -real -command [list apply {{c a b} {
-            expr {abs($a - $c) < abs($b - $c) ? -1 : 1}}} $centre] $landings] 0]
-        if {abs($nearest - $centre) < 0.6} {
-            vwire metal1 $x $nearest $centre 0.26
-        } else {
-            via $x $centre
-        }
-        rect $layer [expr {$x - 0.13}] [expr {$bottom + $low}] $width [expr {$bottom + $high}]
+    # VSS out to its track at the right edge, bridged in metal1 from the nearest source landing
+    lassign $track(VSS) layer low high
+    set nearest [lindex $sources 0]
+    foreach source [concat $sources [lindex $nmos 2]] {
+        if {abs($source - $vss_track_y) < abs($nearest - $vss_track_y)} { set nearest $source }
     }
+    if {abs($nearest - $vss_track_y) < 0.6} {
+        vwire metal1 $vss_x $nearest $vss_track_y 0.26
+    } else {
+        via $vss_x $vss_track_y
+    }
+    rect metal1 [expr {$vss_x - 0.13}] [expr {$bottom + $low}] $width [expr {$bottom + $high}]
 
     # Wordline straight through
     hwire metal1 0 $width [expr {$bottom + $wlb_y}] [expr {[lindex $track(WLB) 2] - [lindex $track(WLB) 1]}]
