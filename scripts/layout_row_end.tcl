@@ -25,7 +25,7 @@ proc snap {value} { expr {round($value * 200) / 200.0} }
 proc width_of {name} { global sizes; lindex [dict get $sizes $name] 0 }
 proc length_of {name} { global sizes; lindex [dict get $sizes $name] 1 }
 
-# Stack of horizontal gates on one diffusion column
+# Draw horizontal gates stacked on one diffusion column
 # Items from the bottom: c for a contact, or {length spacing} for a gate. Returns the centres.
 proc stack {type x0 x1 y0 items} {
     set cursor [expr {$y0 + 0.06}]
@@ -50,7 +50,7 @@ proc stack {type x0 x1 y0 items} {
     return $centres
 }
 
-# Height of a stack with the same items
+# Measure a stack of the same items
 proc stack_height {items} {
     set height 0.12
     foreach item $items {
@@ -62,7 +62,7 @@ proc stack_height {items} {
     return $height
 }
 
-# Stack of vertical gates on one diffusion row, items from the left as for stack
+# Draw vertical gates side by side on one diffusion row, items from the left
 proc vstack {type x0 y0 y1 items} {
     set cursor [expr {$x0 + 0.06}]
     set centres {}
@@ -85,7 +85,7 @@ proc vstack {type x0 y0 y1 items} {
     return $centres
 }
 
-# Poly pad with its contact, li only or up to metal1
+# Pad a gate in poly, contacted to li or up to metal1
 proc pad {x y {metal 0}} {
     rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
     rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -93,18 +93,18 @@ proc pad {x y {metal 0}} {
     if {$metal} { contact $x $y }
 }
 
-# Contact from li to a metal1 wire drawn separately
+# Contact li to a metal1 wire drawn separately
 proc mcon_at {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# Contact from li to metal1, with metal1 large enough to stand alone
+# Contact li to metal1 large enough to stand alone
 proc contact {x y} {
     mcon_at $x $y
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
-# Via from metal1 to metal2, long along x for h and along y for v
+# Drop a via from metal2 to metal1, long along x for h and along y for v
 proc via {x y {direction v}} {
     if {$direction eq "h"} { set half_x 0.16; set half_y 0.13 } else { set half_x 0.13; set half_y 0.16 }
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -113,14 +113,14 @@ proc via {x y {direction v}} {
     }
 }
 
-# Via from metal2 to metal3
+# Drop a via from metal3 to metal2
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
-# Horizontal and vertical wires of a given width about a centre line
+# Draw wires about a centre line
 proc hwire {layer x0 x1 y {width 0.14}} {
     rect $layer [expr {min($x0, $x1)}] [expr {$y - $width / 2.0}] [expr {max($x0, $x1)}] [expr {$y + $width / 2.0}]
 }
@@ -128,7 +128,7 @@ proc vwire {layer x y0 y1 {width 0.14}} {
     rect $layer [expr {$x - $width / 2.0}] [expr {min($y0, $y1)}] [expr {$x + $width / 2.0}] [expr {max($y0, $y1)}]
 }
 
-# Device sizes
+# Read the device sizes
 set inverter_width [width_of xpg1]
 set p_length [length_of xpg1]
 set n_length [length_of xng1]
@@ -140,7 +140,7 @@ set bleeder_length [length_of xnb]
 set supply_fingers [expr {int(ceil([width_of xpv] / $inverter_width - 1e-6))}]
 set supply_width [snap [expr {double([width_of xpv]) / $supply_fingers}]]
 
-# Gate pitch of the inverter stacks, shared by both so that each gate is one straight poly line
+# Share one gate pitch between the inverter stacks, so that each input is one poly line
 set inverter_pitch [expr {0.17 + 2 * 0.055 + max($p_length, $n_length)}]
 proc inverter_items {length} {
     global inverter_pitch
@@ -157,7 +157,7 @@ set switch_items [list c [list $switch_length 0.055] c]
 set supply_items {c}
 for {set f 0} {$f < $supply_fingers} {incr f} { lappend supply_items [list $supply_length 0.055] c }
 
-# Rows in y, from the row's bottom edge: the footer on the VSSR track, the VNW switch above the
+# Plan the row in y from its bottom edge: the footer on the VSSR track, the VNW switch above the
 # VNW well tap and clear of the WSELB line, and the inverters above both
 set vssr_y [expr {([lindex $track(VSSR) 1] + [lindex $track(VSSR) 2]) / 2.0}]
 set wlb_y [expr {([lindex $track(WLB) 1] + [lindex $track(WLB) 2]) / 2.0}]
@@ -188,7 +188,7 @@ set footer_items [footer_stack $footer_fingers]
 set footer_width [snap [expr {double([width_of xnf]) / $footer_fingers}]]
 set inverter_y0 [inverter_base $footer_fingers]
 
-# Columns in x: input pads, PMOS in the VNW well, NMOS, degeneration device, row well
+# Plan the columns in x: input pads, PMOS in the VNW well, NMOS, degeneration device, row well
 set pad_x 0.27
 set a0 [expr {$pad_x + 0.32}]
 set a1 [expr {$a0 + max($inverter_width, [width_of xpn])}]
@@ -207,7 +207,7 @@ set row_well_left [expr {$c1 + 0.34}]
 set well_bottom [lindex $row_well 0]
 set well_top [lindex $row_well 1]
 
-# Place the VDD switch so that the NW and VDD tracks and the NW crossing all meet it
+# Place the VDD switch across the NW and VDD tracks and the NW crossing
 set crossings [list [expr {([lindex $track(NW) 1] + [lindex $track(NW) 2]) / 2.0}] \
     [expr {([lindex $track(VDD) 1] + [lindex $track(VDD) 2]) / 2.0}] [expr {$inverter_y0 + 0.145}]]
 set supply_y0 [snap [expr {max($well_bottom + 0.18, [tcl::mathfunc::max {*}$crossings] + 0.2 - $supply_width)}]]
@@ -224,7 +224,7 @@ if {$nw_tap_above} {
     set width [snap [expr {$d1 + 0.27 + 0.41 + 0.18}]]
 }
 
-# Vertical metal2: GVNW and NW jogs, the VNW, VSS and VDD lines
+# Place the metal2 jogs and lines
 set gvnw_x 0.75
 set nw_x 1.2
 set vnw_x [expr {$a1 - 0.45}]
@@ -244,7 +244,7 @@ proc row {index y} {
     global wsel_entry_x gvnw_x nw_x vnw_x vss_x vdd_x vssr_y wlb_y track
     set bottom $y
 
-    # PMOS and NMOS inverters, gates aligned
+    # Place the inverters
     set pmos [stack p $a0 $a1 [expr {$bottom + $inverter_y0}] [inverter_items $p_length]]
     set nmos [stack n $b0 [expr {$b0 + $inverter_width}] [expr {$bottom + $inverter_y0}] [inverter_items $n_length]]
     lassign $pmos out_vnw gate_selb source_vnw gate_sel out_vdd
@@ -257,11 +257,11 @@ proc row {index y} {
     hwire metal1 0 $pad_x $gate_sel 0.23
     hwire metal1 0 $pad_x $gate_selb 0.23
 
-    # Inverter outputs across the gap
+    # Join the outputs across the gap
     hwire li [expr {$a1 - 0.1}] [expr {$b0 + 0.1}] $out_vdd 0.17
     hwire li [expr {$a1 - 0.1}] [expr {$b0 + 0.1}] $out_vnw 0.17
 
-    # VNW switch and the VNW well tap below it
+    # Place the VNW switch above its well tap
     set switch [stack p $a0 [expr {$a0 + [width_of xpn]}] [expr {$bottom + $switch_y0}] $switch_items]
     lassign $switch switch_source switch_gate switch_drain
     tap n [expr {$a0 + 0.6}] [expr {$bottom + $tap_y}] 0
@@ -269,20 +269,20 @@ proc row {index y} {
     rect poly $pad_x [expr {$switch_gate - $p_length / 2}] $a0 [expr {$switch_gate + $p_length / 2}]
     pad $pad_x $switch_gate 1
 
-    # GVNW from the inverter outputs down to the VNW switch gate
+    # Take GVNW down to the VNW switch
     contact $gvnw_x $out_vnw
     via $gvnw_x $out_vnw h
     vwire metal2 $gvnw_x $out_vnw $switch_gate 0.26
     via $gvnw_x $switch_gate
     hwire metal1 $pad_x $gvnw_x $switch_gate 0.23
 
-    # VNW to the sources
+    # Feed VNW to the sources
     foreach source [list $switch_source $source_vnw] {
         contact $vnw_x $source
         via $vnw_x $source
     }
 
-    # Footer below the NMOS inverter, gates joined at the left
+    # Place the footer, gates joined at the left
     set footer [stack n $b0 $footer_right [expr {$bottom + $footer_y0}] $footer_items]
     set gates {}
     set drains {}
@@ -296,17 +296,17 @@ proc row {index y} {
     pad $footer_pad_x [lindex $gates 0] 1
     hwire metal1 0 $footer_pad_x [lindex $gates 0] 0.14
 
-    # VSS to the NMOS sources
+    # Tie the NMOS sources to VSS
     foreach source [concat $sources [lindex $nmos 2]] {
         contact $vss_x $source
         via $vss_x $source
     }
 
-    # Footer drains to the VSSR comb and track
+    # Comb the footer drains onto VSSR
     vwire li $comb_x [expr {[lindex $drains 0] - 0.085}] [expr {[lindex $drains end] + 0.085}] 0.17
     foreach drain $drains { hwire li [expr {$footer_right - 0.1}] $comb_x $drain 0.17 }
 
-    # Degeneration device, drain at the bottom on the VSSR track
+    # Place the degeneration device beside the footer
     set bleeder_items [list c [list $bleeder_length 0.055] c]
     set bleeder_y0 [expr {$source_vnw - 0.145 - [stack_height $bleeder_items] + 0.29}]
     set bleeder [stack n $c0 $c1 $bleeder_y0 $bleeder_items]
@@ -317,7 +317,7 @@ proc row {index y} {
     mcon_at $comb_x [expr {$bottom + $vssr_y}]
     rect metal1 [expr {$comb_x - 0.145}] [expr {$bottom + [lindex $track(VSSR) 1]}] $width [expr {$bottom + [lindex $track(VSSR) 2]}]
 
-    # Degeneration source to VSS, and a substrate tap on the VSS track below the row well
+    # Tie its source to VSS and tap the substrate under the VSS track
     hwire metal1 $vss_x [expr {($c0 + $c1) / 2.0}] $source_vnw 0.23
     contact [expr {($c0 + $c1) / 2.0}] $bleeder_source
     set vss_track_y [expr {$bottom + ([lindex $track(VSS) 1] + [lindex $track(VSS) 2]) / 2.0}]
@@ -338,7 +338,7 @@ proc row {index y} {
     vwire metal2 $gate_pad_x $wsel_y $bleeder_pad 0.28
     via $gate_pad_x $bleeder_pad
 
-    # VDD switch in the row well, gates vertical: sources on VDD at both ends, the drain on NW between
+    # Place the VDD switch in the row well, sources at both ends
     set y0 [expr {$bottom + $supply_y0}]
     set y1 [expr {$bottom + $supply_y1}]
     set columns [vstack p $d0 $y0 $y1 $supply_items]
@@ -350,14 +350,14 @@ proc row {index y} {
         if {[llength $supply_sources] == [llength $supply_drains]} { lappend supply_sources $contact_x } else { lappend supply_drains $contact_x }
     }
 
-    # Gate bar above the switch, padded at the left for GVDD from the inverter outputs
+    # Bar its gates for GVDD
     set gvdd_pad [expr {$y1 + 0.205}]
     rect poly $gate_pad_x [expr {$y1 + 0.13}] [expr {[lindex $supply_gates end] + $supply_length / 2}] [expr {$y1 + 0.28}]
     pad $gate_pad_x $gvdd_pad
     hwire li [expr {$b0 + $inverter_width - 0.1}] [expr {$gate_pad_x + 0.085}] $out_vdd 0.17
     vwire li $gate_pad_x $out_vdd $gvdd_pad 0.17
 
-    # VDD and NW on their tracks, which must cross the switch
+    # Run VDD and NW out on their tracks
     foreach net {VDD NW} {
         set track_y($net) [expr {$bottom + ([lindex $track($net) 1] + [lindex $track($net) 2]) / 2.0}]
         if {$track_y($net) < $y0 + 0.2 - 1e-6 || $track_y($net) > $y1 - 0.2 + 1e-6} {
@@ -371,7 +371,7 @@ proc row {index y} {
     mcon_at $drain $track_y(NW)
     rect metal1 [expr {$drain - 0.145}] [expr {$bottom + [lindex $track(NW) 1]}] $width [expr {$bottom + [lindex $track(NW) 2]}]
 
-    # Row well tap above the gate bar, or beside the switch on the NW track
+    # Tap the row well
     if {$nw_tap_above} {
         set nw_tap [expr {$y1 + 0.56}]
         tap n $drain $nw_tap 0
@@ -382,7 +382,7 @@ proc row {index y} {
         mcon_at $nw_tap_x $track_y(NW)
     }
 
-    # NW from the VNW switch drain, across on metal1 to the VDD switch drain
+    # Bring NW across from the VNW switch
     contact $nw_x $switch_drain
     via $nw_x $switch_drain
     vwire metal2 $nw_x $switch_drain $out_vnw 0.26
@@ -394,7 +394,7 @@ proc row {index y} {
     hwire metal1 $nw_x [expr {$drain + 0.145}] $out_vnw 0.23
     mcon_at $drain $out_vnw
 
-    # VSS out to its track at the right edge, bridged in metal1 from the nearest source landing
+    # Run VSS out to its track
     lassign $track(VSS) layer low high
     set nearest [lindex $sources 0]
     foreach source [concat $sources [lindex $nmos 2]] {
@@ -407,10 +407,10 @@ proc row {index y} {
     }
     rect metal1 [expr {$vss_x - 0.13}] [expr {$bottom + $low}] $width [expr {$bottom + $high}]
 
-    # Wordline straight through
+    # Run the wordline straight through
     hwire metal1 0 $width [expr {$bottom + $wlb_y}] [expr {[lindex $track(WLB) 2] - [lindex $track(WLB) 1]}]
 
-    # Pins: inputs at the left edge, row nets at the right edge on their tracks
+    # Label the pins
     pin WLB$index metal1 0 [expr {$bottom + [lindex $track(WLB) 1]}] 0.3 [expr {$bottom + [lindex $track(WLB) 2]}]
     pin WSEL$index metal1 0 [expr {$wsel_y - 0.07}] 0.3 [expr {$wsel_y + 0.07}]
     pin WSELB$index metal1 0 [expr {[lindex $gates 0] - 0.07}] 0.3 [expr {[lindex $gates 0] + 0.07}]
@@ -421,22 +421,24 @@ proc row {index y} {
     }
 }
 
+# Draw the rows
 new_cell row_end
 set height [expr {$rows * $pitch}]
 for {set r 0} {$r < $rows} {incr r} { row $r [expr {$r * $pitch}] }
 
-# Wells: the VNW column and each row's well
+# Draw the VNW well and each row's well
 rect nwell 0 0 $vnw_edge $height
 for {set r 0} {$r < $rows} {incr r} {
     rect nwell $row_well_left [expr {$r * $pitch + $well_bottom}] $width [expr {$r * $pitch + $well_top}]
 }
 
-# Rails through the top and bottom edges
+# Run the rails through the top and bottom edges
 foreach {net x} [list VDD $vdd_x VNW $vnw_x VSS $vss_x] {
     vwire metal2 $x 0 $height 0.26
     pin $net metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.5
 }
 
+# Check and write
 select top cell
 drc style drc(full)
 drc check
