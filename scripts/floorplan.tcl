@@ -18,5 +18,9 @@ set track(VSSR) {metal1 0.57 0.80}
 set track(VDD) {metal1 2.835 3.095}
 set track(VSS) {metal1 0.96 1.19}
 
-# Global rails, drawn by the array's assembly along its top and bottom edges
+# Global rails, drawn by the array's assembly over its top and bottom rows: the edge and the span
+# from that row's bottom edge. A strip keeps its own metal3 out of these spans in those rows.
 set rail_layer metal3
+set rail(VSS) {bottom 0.05 0.75}
+set rail(VNW) {top 2.695 3.395}
+set rail(VDD) {top 3.695 4.395}

@@ -166,7 +166,8 @@ set footer_gate [expr {$footer_y0 + 0.285 + $n_length / 2}]
 set tap_y 0.385
 set switch_y0 [expr {max($tap_y + 0.205 + 0.27, $footer_gate + 0.235)}]
 set switch_top [expr {$switch_y0 + [stack_height $switch_items]}]
-set upper_input [expr {0.23 + ($inverter_pitch - 0.17) / 2 + $inverter_pitch}]
+set lower_input [expr {0.23 + ($inverter_pitch - 0.17) / 2}]
+set upper_input [expr {$lower_input + $inverter_pitch}]
 proc inverter_base {fingers} {
     global footer_y0 switch_top
     expr {max($footer_y0 + [stack_height [footer_stack $fingers]], $switch_top) + 0.27}
@@ -187,6 +188,10 @@ if {[too_high $footer_fingers]} {
 set footer_items [footer_stack $footer_fingers]
 set footer_width [snap [expr {double([width_of xnf]) / $footer_fingers}]]
 set inverter_y0 [inverter_base $footer_fingers]
+
+# Cross WSEL between the VNW switch gate and the SELB pad
+set switch_gate [expr {$switch_y0 + 0.285 + $switch_length / 2}]
+set wsel_y [snap [expr {($switch_gate + 0.145 + $inverter_y0 + $lower_input - 0.115) / 2}]]
 
 # Plan the columns in x: input pads, PMOS in the VNW well, NMOS, degeneration device, row well
 set pad_x 0.27
@@ -241,7 +246,7 @@ proc row {index y} {
     global pad_x a0 a1 b0 b1 c0 c1 d0 d1 footer_right footer_pad_x comb_x gate_pad_x width
     global inverter_width footer_width p_length n_length bleeder_length bleeder_width supply_length
     global nw_tap_above footer_items switch_items supply_items footer_y0 inverter_y0 tap_y switch_y0 supply_y0 supply_y1
-    global wsel_entry_x gvnw_x nw_x vnw_x vss_x vdd_x vssr_y wlb_y track
+    global wsel_y wsel_entry_x gvnw_x nw_x vnw_x vss_x vdd_x vssr_y wlb_y track
     set bottom $y
 
     # Place the inverters
@@ -324,18 +329,18 @@ proc row {index y} {
     tap p [expr {$d0 + 0.4}] $vss_track_y 0
     mcon_at [expr {$d0 + 0.4}] $vss_track_y
 
-    # WSEL crosses the strip on metal3, between the VNW switch gate and the SELB pad, because every
-    # metal1 row there is taken. A metal2 jog takes it down to a pad just above the VSS track.
-    set wsel_y [snap [expr {($switch_gate + 0.145 + $gate_selb - 0.115) / 2}]]
+    # Carry WSEL on metal3 across the strip, because every metal1 row there is taken, and down a
+    # metal2 jog to a pad just above the VSS track
+    set wsel [expr {$bottom + $wsel_y}]
     set bleeder_pad [expr {max($bleeder_gate - $bleeder_length / 2 + 0.165, $bottom + [lindex $track(VSS) 2] + 0.3)}]
     hwire poly $c1 $gate_pad_x $bleeder_pad 0.33
     pad $gate_pad_x $bleeder_pad 1
-    hwire metal1 0 $wsel_entry_x $wsel_y 0.14
-    via $wsel_entry_x $wsel_y
-    via2 $wsel_entry_x $wsel_y
-    via2 $gate_pad_x $wsel_y
-    hwire metal3 $wsel_entry_x $gate_pad_x $wsel_y 0.3
-    vwire metal2 $gate_pad_x $wsel_y $bleeder_pad 0.28
+    hwire metal1 0 $wsel_entry_x $wsel 0.14
+    via $wsel_entry_x $wsel
+    via2 $wsel_entry_x $wsel
+    via2 $gate_pad_x $wsel
+    hwire metal3 $wsel_entry_x $gate_pad_x $wsel 0.3
+    vwire metal2 $gate_pad_x $wsel $bleeder_pad 0.28
     via $gate_pad_x $bleeder_pad
 
     # Place the VDD switch in the row well, sources at both ends
@@ -412,12 +417,22 @@ proc row {index y} {
 
     # Label the pins
     pin WLB$index metal1 0 [expr {$bottom + [lindex $track(WLB) 1]}] 0.3 [expr {$bottom + [lindex $track(WLB) 2]}]
-    pin WSEL$index metal1 0 [expr {$wsel_y - 0.07}] 0.3 [expr {$wsel_y + 0.07}]
+    pin WSEL$index metal1 0 [expr {$wsel - 0.07}] 0.3 [expr {$wsel + 0.07}]
     pin WSELB$index metal1 0 [expr {[lindex $gates 0] - 0.07}] 0.3 [expr {[lindex $gates 0] + 0.07}]
     pin SEL$index metal1 0 [expr {$gate_sel - 0.115}] 0.3 [expr {$gate_sel + 0.115}]
     pin SELB$index metal1 0 [expr {$gate_selb - 0.115}] 0.3 [expr {$gate_selb + 0.115}]
     foreach net {NW VSSR} {
         pin $net$index metal1 [expr {$width - 0.3}] [expr {$bottom + [lindex $track($net) 1]}] $width [expr {$bottom + [lindex $track($net) 2]}]
+    }
+}
+
+# Keep the WSEL metal3 out of the global rails' spans in the top and bottom rows
+foreach net {VSS VNW VDD} {
+    if {![info exists rail($net)]} { error "the floor plan gives no span for the $net rail" }
+    lassign $rail($net) edge low high
+    set r [expr {$edge eq "top" ? $rows - 1 : 0}]
+    if {$wsel_y + 0.165 > $low - 0.3 && $wsel_y - 0.165 < $high + 0.3} {
+        error "the WSEL metal3 of row $r meets the $net rail's span"
     }
 }
 
