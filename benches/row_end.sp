@@ -22,11 +22,9 @@ xe WLB WLB WLB WLB WLB WLB WLB WLB WSEL WSEL WSEL WSEL WSEL WSEL WSEL WSEL
 + SELBH SELBH SELBH SELBH SELBH SELBH SELBH SELB0 NW7 NW6 NW5 NW4 NW3 NW2 NW1 NW0
 + VSSR7 VSSR6 VSSR5 VSSR4 VSSR3 VSSR2 VSSR1 VSSR0 vdd_rail vnw_rail 0 row_end
 
-* Load of the row's well, 274 fF: 192 to 198 fF of its 16 schematic cells, from the charge they take as
-* the well falls from 1.8 V to VDD at tt, ss_cold and ff_hot (a scratch deck of 16 bitcells run with
-* signoff sim at commit 3dcb2c7, rounded up to 200 fF), and 74 fF of well and wiring, the NW load of
-* eight tiles scaled from the seven-tile extraction in design review R23 (65 fF)
-cnw NW0 0 274f
+* Load of the row's well: row 0 of eight extracted compact tiles (tile commit 9c93255, signoff extract)
+* acts as 190.4 to 193.6 fF while its well falls from 1.8 V to VDD at tt, ss_cold and ff_hot
+cnw NW0 0 194f
 
 .control
 set num_threads=1
