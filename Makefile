@@ -4,6 +4,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pasnwell.toml
 CASES := signoff/pasnwell_cases.toml
 TILE := signoff/array_tile.toml
+ROW_END := signoff/row_end.toml
+ARRAY := signoff/array.toml
 CORNER ?= tt
 
 .PHONY: all netlists layout tile picture curves plots results slice bist flow check test signoff sweep clean
@@ -33,11 +35,12 @@ tile:
 	cd build/layout && $(MAGIC) ../../scripts/layout_tile.tcl </dev/null
 	test -s build/layout/array_tile.gds || { echo "layout: no GDS was written for array_tile"; exit 1; }
 
-# Redraw doc/array_tile.png from the tile's GDS, naming the run on it, for example:
+# Redraw doc/array.png and the close-up doc/array_tile.png from their GDS, naming the run on each, for example:
 # make picture RUN="make layout at commit 1234567"
 picture: layout
-	@test -n "$(RUN)" || { echo "picture: name the run that drew the tile with RUN=..."; exit 1; }
-	$(PYTHON_EXE) scripts/plot_tile.py "$(RUN)"
+	@test -n "$(RUN)" || { echo "picture: name the run that drew the layout with RUN=..."; exit 1; }
+	$(PYTHON_EXE) scripts/plot_layout.py array "$(RUN)"
+	$(PYTHON_EXE) scripts/plot_layout.py array_tile "$(RUN)"
 
 # Rerun the sweeps behind the datasheet's curves, then redraw them (about 30 minutes on three cores)
 curves: netlists layout
@@ -80,6 +83,8 @@ test:
 # Run every sign-off configuration whole
 signoff: netlists layout
 	$(SIGNOFF) run $(TILE)
+	$(SIGNOFF) run $(ROW_END)
+	$(SIGNOFF) run $(ARRAY)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CASES)
 
@@ -89,6 +94,8 @@ signoff: netlists layout
 TIMED := /usr/bin/time -f "check: %e s wall, %U s user and %S s system for %C"
 check: netlists layout
 	$(TIMED) $(SIGNOFF) run $(TILE)
+	$(TIMED) $(SIGNOFF) run $(ROW_END)
+	$(TIMED) $(SIGNOFF) run $(ARRAY)
 	$(TIMED) $(SIGNOFF) run $(CONFIG)
 	$(TIMED) $(SIGNOFF) run $(CASES)
 	tclsh scripts/cpu_table.tcl build/signoff

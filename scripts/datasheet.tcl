@@ -3,21 +3,22 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts figures.tcl]
-set configurations {array_tile pasnwell pasnwell_cases}
+set configurations {array_tile row_end array pasnwell pasnwell_cases}
 
-# Benches by what they simulate: the extracted tile with schematic periphery, schematic blocks only,
-# the timed model, or the controller's logic
+# Benches by what they simulate: the extracted tiles and row ends with schematic periphery, one drawn
+# level alone, schematic blocks only, the timed model, or the controller's logic
 set sources {
-    slice "extracted tile" column_read "extracted tile" bitline "extracted tile" standby "extracted tile"
-    vmin "extracted tile" powerup "extracted tile" parked_clock "extracted tile" tile "extracted tile"
+    slice "extracted leaves" column_read "extracted leaves" bitline "extracted leaves" standby "extracted leaves"
+    vmin "extracted leaves" powerup "extracted leaves" parked_clock "extracted leaves" tile "extracted tile"
+    row_end "extracted row end" array_read "extracted array"
     margins schematic fighting_row schematic sense schematic well schematic
     model model bist "controller RTL and netlist" flow "routed controller"
 }
 
 # The model's parameters come from its block benches, the sense stage's on schematic blocks alone
 set parameter_sources {
-    model_t_wordline "extracted tile" model_c_bl "extracted tile" model_i_read "extracted tile"
-    model_i_leak "extracted tile" model_t_write "extracted tile" model_i_standby "extracted tile"
+    model_t_wordline "extracted leaves" model_c_bl "extracted leaves" model_i_read "extracted leaves"
+    model_i_leak "extracted leaves" model_t_write "extracted leaves" model_i_standby "extracted leaves"
     model_v_trip schematic model_t_sense schematic model_t_shift schematic
 }
 
@@ -100,7 +101,7 @@ proc results {folder label} {
             set bench [dict get $benches $row]
             if {![dict exists $sources $bench]} { error "no source is known for bench $bench" }
             set from [dict get $sources $bench]
-            if {$row in {model_agreement model_agreement_goal}} { set from "model against extracted tile" }
+            if {$row in {model_agreement model_agreement_goal}} { set from "model against extracted leaves" }
             if {[dict exists $parameter_sources $row]} { set from [dict get $parameter_sources $row] }
             set name [expr {$configuration eq "pasnwell" ? "``$row``" : "``$row`` ($configuration)"}]
             set text [expr {[string is double -strict $value] ? [shown $value] : $value}]

@@ -239,7 +239,7 @@ dict for {cathode anodes} $groups {
         lappend lines "foreach anode [join $anodes]" "  let bias = vecmax(\$anode - $cathode)" "  echo \"junction \$anode $cathode \$&bias\"" "end"
     }
 }
-lappend lines "" "* peak and charge of the junction current of every device outside the extracted tile"
+lappend lines "" "* peak and charge of the junction current of every device outside the extracted tiles and row ends"
 lappend lines "foreach probe [join $probes]" "  let peak = vecmax(abs(\$probe))" "  let charge = integ(abs(\$probe))" \
     "  let total = charge\[length(charge) - 1\]" "  echo \"current \$probe \$&peak \$&total\"" "end"
 

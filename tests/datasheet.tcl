@@ -20,14 +20,15 @@ check "rows of an included file are found" {[dict get [row_benches $root/signoff
 set text [results $cases/datasheet "a test"]
 set rows [table_rows $text]
 check "the table names its run" {[string match "*values that signoff wrote in a test.*" $text]}
-check "every value of every configuration is listed, in order" {[llength $rows] == 11 && [lindex $rows 0 0] eq "``tile_read_current`` (array_tile)" && [lindex $rows 8 0] eq "``sense_mismatch_delay`` (pasnwell_cases)"} $rows
-check "each corner of a row keeps its own value" {[lindex $rows 1] eq {``read_access`` {tt vdd=0.9} {20.87 ns} {extracted tile}} && [lindex $rows 2 2] eq "76.3 ns"} $rows
-check "a value without unit stands alone" {[lindex $rows 3 2] eq "120724"} $rows
-check "margins rows are schematic, model rows model" {[lindex $rows 4 3] eq "schematic" && [lindex $rows 6 3] eq "model" && [lindex $rows 5 3] eq "model against extracted tile"} $rows
+check "every value of every configuration is listed, in order" {[llength $rows] == 13 && [lindex $rows 0 0] eq "``tile_read_current`` (array_tile)" && [lindex $rows 10 0] eq "``sense_mismatch_delay`` (pasnwell_cases)"} $rows
+check "each drawn level names its own extraction" {[lindex $rows 1] eq {{``row_end_select`` (row_end)} ss_cold {30.45 ns} {extracted row end}} && [lindex $rows 2 3] eq "extracted array"} $rows
+check "each corner of a row keeps its own value" {[lindex $rows 3] eq {``read_access`` {tt vdd=0.9} {20.87 ns} {extracted leaves}} && [lindex $rows 4 2] eq "76.3 ns"} $rows
+check "a value without unit stands alone" {[lindex $rows 5 2] eq "120724"} $rows
+check "margins rows are schematic, model rows model" {[lindex $rows 6 3] eq "schematic" && [lindex $rows 8 3] eq "model" && [lindex $rows 7 3] eq "model against extracted leaves"} $rows
 
-check "a quoted condition keeps its comma" {[lindex $rows 7 1] eq "tt vdd=0.9, mean of 50 samples" && [lindex $rows 7 2] eq "144 mV"} $rows
-check "samples of a row merge into one entry" {[lindex $rows 9] eq {{``self_writes_sf_cold`` (pasnwell_cases)} {sf_cold_vccd18, 2 samples} {0 in every sample} schematic}} $rows
-check "unequal samples give their range with the unit" {[lindex $rows 10 2] eq "19.25 ns to 21.5 ns"} $rows
+check "a quoted condition keeps its comma" {[lindex $rows 9 1] eq "tt vdd=0.9, mean of 50 samples" && [lindex $rows 9 2] eq "144 mV"} $rows
+check "samples of a row merge into one entry" {[lindex $rows 11] eq {{``self_writes_sf_cold`` (pasnwell_cases)} {sf_cold_vccd18, 2 samples} {0 in every sample} schematic}} $rows
+check "unequal samples give their range with the unit" {[lindex $rows 12 2] eq "19.25 ns to 21.5 ns"} $rows
 set merged [merge_samples {{a {tt sample 1} 3.0 mV} {a {tt sample 2} 1.0 mV} {a {ff sample 1} 2.0 mV}}]
 check "samples merge in both orders, by condition" {$merged eq {{a {tt, 2 samples} {1 mV to 3 mV} {}} {a {ff, 1 sample} {2 mV in every sample} {}}}} $merged
 set merged [merge_samples {{a {tt sample 1} 1.0 mV} {a {tt sample 2} 3.0 mV}}]
