@@ -69,8 +69,8 @@ if {$energy >= 0} {
 foreach block {array_tile row_end column} {
     lappend lines ".include ../netlist/$block.sp"
 }
-lappend lines "" "* bitline of an unpopulated column: the extracted column's 138 fF at tt (140 fF at ss_cold, 134 fF at ff_hot)," \
-    "* from signoff sim signoff/loads.toml loads at commit c9ab43f" ".param cbl_rest=138f"
+lappend lines "" "* bitline of an unpopulated column: a bitline of the extracted array, 130 fF at tt (CORNERS)," \
+    "* from signoff sim signoff/array_loads.toml array_loads at commit 12fb581" ".param cbl_rest=130f"
 lappend lines "" "* supplies of the macro, and of the bench's buffers and loads"
     lappend lines "* The rails are not named VDD, VNW or VCCD, because ngspice takes a node two subcircuits down"
     lappend lines "* that shares its name with a parameter for that parameter and leaves it unconnected."
@@ -137,7 +137,7 @@ for {set c 0} {$c < $width} {incr c} {
     lappend lines "xss$c BL$c BLB$c Q$c vdd_rail vccd_rail 0 sense_shifter"
     lappend lines "xld$c Q$c 0 0 VTB VTB QN$c sky130_fd_sc_hd__inv_1"
 }
-lappend lines "* estimated bitlines of the 14 unpopulated columns: 63 access drains and 160 um of metal"
+lappend lines "* bitlines of the 14 unpopulated columns"
 for {set c 2} {$c < $width} {incr c} { lappend lines "cbl$c BL$c 0 {cbl_rest}" "cblb$c BLB$c 0 {cbl_rest}" }
 
 # Stored data

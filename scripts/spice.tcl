@@ -63,11 +63,13 @@ proc row_drivers {rows {vnw vnw_rail}} {
 }
 
 # Loads of the parts of a row that a column bench leaves out, per row: the other 7 tiles of the row with
-# their cells and wire (rest), or their wire alone where the row's other 14 cells are simulated (wire)
-set row_load_source "provisional, from the tile extracted at commit c9ab43f and the estimated cell loads"
+# their cells and wire (rest), or their wire alone where the row's other 14 cells are simulated (wire).
+# Rest is the whole row of the extracted array less the column pair's extracted tile and row end, and wire
+# is that less 14 schematic cells as well, each a charge at tt in benches/array_loads.sp and benches/loads.sp.
+set row_load_source "from signoff sim of array_loads (signoff/array_loads.toml) and loads at tt, commit 12fb581"
 set row_load {
-    rest {WLB 120.8f NW 135f VSSR 28.4f}
-    wire {WLB 20.8f NW 65f VSSR 28.4f}
+    rest {WLB 46.1f NW 167f VSSR 116f}
+    wire {WLB 13.7f NW 0.8f VSSR 12.3f}
 }
 
 # Load every row net of a column: rows in own have a wordline of their own, the other rows share WLBH,
