@@ -69,7 +69,7 @@ if {$energy >= 0} {
 foreach block {array_tile row_end column} {
     lappend lines ".include ../netlist/$block.sp"
 }
-lappend lines "" "* bitline of an unpopulated column: a bitline of the extracted array, 130 fF at tt (CORNERS)," \
+lappend lines "" "* bitline of an unpopulated column: a bitline of the extracted array, 130 fF at tt (132 fF at ss_cold, 126 fF at ff_hot)," \
     "* from signoff sim signoff/array_loads.toml array_loads at commit 12fb581" ".param cbl_rest=130f"
 lappend lines "" "* supplies of the macro, and of the bench's buffers and loads"
     lappend lines "* The rails are not named VDD, VNW or VCCD, because ngspice takes a node two subcircuits down"
