@@ -501,67 +501,103 @@ No block stopped working or missed a row at any crossing, so none needed mending
 
 The design has no kit resistor or capacitor: every netlist in ``netlist/`` instantiates only ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``, which ``tests/run.tcl`` checks, and the only capacitors simulated are the extracted wiring of the tile and the benches' own load estimates. So no passive was run against the transistors' corners.
 
-Array tile layout
------------------
+Drawn array
+-----------
 
-The array tile (8 rows by 2 columns) is drawn by ``scripts/layout_tile.tcl`` in Magic from the kit's ``nfet_01v8`` and ``pfet_01v8`` generators, with the device sizes read from ``netlist/bitcell.sp``, ``netlist/well_switch.sp`` and ``netlist/write_assist.sp``. You build it with ``make layout``, which writes ``build/layout/array_tile.gds``, and ``make picture`` redraws ``doc/array_tile.png`` from it.
-
-.. image:: array_tile.png
-
-Three subcells are drawn and then placed row by row, all rows in one orientation:
+The array is drawn in Magic by three short scripts, each of one leaf or level, and ``make layout`` runs them in order into ``build/layout``:
 
 .. list-table::
    :header-rows: 1
 
-   * - Subcell
+   * - Cell
+     - Script
      - Size (um)
      - Contents
-   * - ``array_cell``
-     - 4.4 by 5.4
-     - One bitcell. Both halves are drawn by one procedure, the right half mirrored. The access and pull-up PMOS sit in the row's n-well strip and the pull-downs below it, with their gates joined in poly. The cross-coupling wires run on two metal1 tracks between the wells and are the only part that is not mirrored.
-   * - ``array_switch``
-     - 6.6 by 5.4
-     - The row's well switch. Its gate inverters and VNW switch sit in one VNW well column shared by all rows, and its VDD switch in the row's own strip.
-   * - ``array_footer``
-     - 9.3 by 5.4
-     - The row's write-assist footer and its degeneration device, whose 8 um length lies along the bottom of the row.
+   * - ``array_tile``
+     - ``scripts/layout_tile.tcl``
+     - 5.60 by 35.56
+     - 8 rows by 2 columns of the bitcell (2.54 by 4.445 um, 11.29 um2), the second column mirrored, with a 0.52 um tap column between them that holds a contacted n-tap on the row's NW track and a p-tap on the VSS track in every row
+   * - ``row_end``
+     - ``scripts/layout_row_end.tcl``
+     - 8.96 by 35.56
+     - one well switch and one write-assist footer for each of 8 rows, with the wordlines passing through
+   * - ``array``
+     - ``scripts/layout_array.tcl``
+     - 53.77 by 284.48
+     - 8 by 8 tiles and 8 row ends placed by abutment, and the metal3 rails (VSS along the bottom row, VNW and VDD along the top row), the only wires it draws
 
-Column 1 is the mirror image of column 0, with a tap column between them that ties the substrate to VSS and each row's strip to its well. Each row's well strip is separated from the next row's by that row's NMOS region (1.7 um against the 1.27 um n-well spacing). Bitlines, VDD and VSS run vertically in metal2, and wordlines and cell grounds horizontally in metal1. Every port is labelled on metal in the top cell.
+``scripts/floorplan.tcl`` holds what the tile and the row end share: the row pitch, the span of the row well strip at the tile's side edges, and the metal1 tracks on which WLB, NW, VSSR, VDD and VSS cross them. Both scripts read their device sizes from the leaf netlists and stop on a floor plan that they cannot draw. BL, BLB, the VDD line of each cell and the VSS line of the tap column run through the top and bottom edges on metal2. Each script measures the largest distance from a point of an n-well or of the substrate to a contacted tap of its own kind on the saved geometry, and writes no GDS above 15 um (3.47 um in the tile, 5.52 um in the array). ``make picture`` draws ``doc/array.png`` and the close-up ``doc/array_tile.png``.
 
-The bitcell occupies 23.8 um2 against the plan's 15 um2. The access and pull-up devices (2 and 2.5 um wide) set the row pitch, and no diffusion is shared between devices, since each is a separate generator cell. The whole tile covers 1178.4 um2, or 73.7 um2 a bit, because every row of this 2-column tile carries its own well switch and footer (``array_tile.area_um2`` from ``signoff run signoff/array_tile.toml``, which passed DRC in the kit's KLayout deck and in Magic's full rules, and LVS).
+.. image:: array.png
 
-Magic's C-only extraction of the tile gives 10.0 to 10.2 fF of wiring and coupling on each bitline per 8 rows (``signoff extract signoff/array_tile.toml array_tile``), against the 3 fF a tile that the schematic estimated. A 64-row bitline therefore carries about 81 fF of wiring instead of 24 fF, besides its access drains. The ``cbl_rest`` load of the 14 columns that the slice does not populate was raised from the estimate of 95 fF to 152 fF from this extraction. The well strip of a row extracts at 9.3 fF, 5.7 fF of it to the substrate.
+In the cell, the access device and the pull-up share the storage node's diffusion, the two pull-downs share their source on VSSR, and the row's well strip is drawn over the PMOS, since the generator's own well reaches 0.31 um past the diffusion along the gate. The cross-coupling is the only part that differs between the halves: one gate contact sits in the gap between the wells and the other below the pull-down. The row end holds, from left to right, the input pads, the VNW well with the two PMOS gate inverters and the VNW switch, the NMOS inverters with the footer folded below them, the degeneration device, and the row's own well with the VDD switch. The degeneration device (0.42/8) is drawn as three 0.42/2.67 devices in series, in columns joined alternately at their top and bottom, because no row of the strip is 8 um high or wide.
 
-The tile's own row, a read through the extracted tile with row 0 selected and its bitline held at 0, gave these figures in the same run:
+The drawn levels are checked in configurations of their own, each with DRC in Magic's full rules and the kit's KLayout deck, LVS with netgen, and one row on the level alone:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Read current
-     - Leakage of the 7 held cells into the other bitline
-   * - ``tt``
-     - 6.88 uA
-     - 2.1 pA
-   * - ``ss_cold``
-     - 1.85 uA
-     - 0.018 pA
-   * - ``ff_hot``
-     - 50.1 uA
-     - 5.8 nA
+   * - Configuration
+     - Row
+   * - ``signoff/array_tile.toml``
+     - read current of a cell of the tile into its held bitline, and the planted fault of merged row wells
+   * - ``signoff/row_end.toml``
+     - time for a row's well to reach VDD after its select, and back to VNW, through the extracted strip into the charge of a whole row
+   * - ``signoff/array.toml``
+     - read current of the far-end cell of column 0 through the whole extracted bitline, with the column's other 63 cells holding the inverse, at an operating point; the area per bit against the goal of 15 um2
 
-The column, slice, bitline, standby and column-read benches now simulate the extracted tile, and the tile's wire-load estimates are gone from the netlists. The extracted tile is flat, so the benches reach a cell's storage nodes as ``xcol.xt2.xc5_0_q``. Such a probe does not exist in the schematic tile, so these benches can't run with ``--schematic``.
+The slice and the other column benches simulate the extracted tile and row end, and every load of a part that they leave out comes from the extraction of the array. ``benches/array_loads.sp`` ramps one row's WLB, NW and VSSR and one bitline of the extracted array in turn and takes each charge, and ``benches/loads.sp`` does the same on the column pair (an extracted tile and row end), once alone and once with the row's 14 other cells from the schematic:
 
-Two benches were run on the extracted tile at one corner each with ``signoff sim``. The bitline bench at ``tt`` gave a read-to-leakage ratio of 12130 and a bias gain of 5.72. The column read at kit ``sf``, 0 C and VCCD of 1.8 V (``signoff/pasnwell_cases.toml``) read all 4 bits with an access time of 92.0 ns. These were runs of the first cut of the tile, before the sense keeper and the new ``cbl_rest``. The slice and every other corner run on the extracted tile in CI (see the README).
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Array (tt)
+     - Column pair
+     - Column pair and 14 cells
+     - Other 7 tiles
+     - Their wire alone
+   * - WLB
+     - 53.9 fF
+     - 7.8 fF
+     - 40.3 fF
+     - 46.1 fF
+     - 13.7 fF
+   * - NW
+     - 201.0 fF
+     - 33.9 fF
+     - 200.2 fF
+     - 167 fF
+     - 0.8 fF
+   * - VSSR
+     - 138.0 fF
+     - 21.8 fF
+     - 125.7 fF
+     - 116 fF
+     - 12.3 fF
+   * - bitline
+     - 130.1 fF
+     - 121.9 fF
+     -
+     -
+     -
+
+These are ``signoff sim`` runs at tt of ``array_loads`` (``signoff/array_loads.toml``) and ``loads`` (``signoff/loads.toml``) on the layout of commit 12fb581, not run by CI. The array gave 132 fF a bitline at ``ss_cold`` and 126 fF at ``ff_hot``. A row of the column benches carries the "other 7 tiles" load, and the critical row of the slice, whose other 14 cells are in the bench, the "wire alone" load. The NW wire comes out near zero because the drawn cells share their diffusion, so their junctions to the well are smaller than the schematic's, and that difference offsets the well's wire. The unpopulated bitlines carry 130 fF (``cbl_rest``, 138 fF before).
 
 The first cuts failed in these ways:
 
-- LVS found 447 nets against 111 in the schematic, with no bitline reaching its access devices. The device generator drops the contacts from diffusion to metal1 when Magic's units are set to microns, so every device is now made in the default units.
-- The mirrored column alone broke diffusion spacing and the contact-to-gate rule. ``sideways`` flips a cell about its bounding box, which the generated devices make 0.06 um wider than the cell's pitch, so the flipped cell is moved back by that overhang.
-- The joined pull-up and pull-down gates left a poly notch of 0.055 um, because the pull-down's gate is 0.3 um long and the joining line 0.15 um. The line keeps the pull-down's length up to the upper cross-coupling track.
-- A second run of the script kept the first run's instances, because ``load -force`` reads a saved cell back. ``make layout`` now starts from an empty ``build/layout``.
+- The kit generator's n-well reaches 0.31 um past the diffusion along the gate, which left no room between rows. Devices are made without their own well, and the row's strip supplies it.
+- Magic refuses contacts of two subcells that partly overlap, which the shared diffusion of the cell needs, so the devices are flattened in place.
+- A poly contact must keep 0.235 um from p-diffusion, not 0.19 um, and the lower cross-coupling contact 0.21 um of poly spacing from the pull-up gate end of the row below. Together they raised the pitch from 4.2 to 4.445 um.
+- The array first came out at 15.19 um2 a bit. The pull-up's drain above the access gate's end is trimmed to the 0.25 um it needs, which narrows each cell by 0.08 um.
+- A saved cell left in the working folder kept its old paint, and old rails shorted VDD to VNW in LVS. Each script now clears its cell before drawing.
+- A first tap measure counted points on a well's edge as substrate, giving 4.41 um instead of 3.47 um for the tile. The marking and the search now share one grid, with tests.
+- In the row end, one PMOS-length poly line crossed both inverter NMOS, which extracted at L = 0.25 um. The poly narrows to the NMOS length between them.
+- The footer's fingers extracted at W = 3 instead of 4 um, because Tcl's integer division gave 4/3 = 1. The finger width is computed in floating point.
+- At a trial pitch of 3.6 um, WLB merged with SEL in every row, which only LVS found. The script now stops when the WLB track covers the upper input pad.
+- The single degeneration device of 0.42/8 (see "Write assist of a whole row") did not fit the strip as one gate. It is drawn as three series devices, which widened the strip from 8.01 to 8.96 um and the array from 14.68 to 14.96 um2 a bit.
 
-A planted fault (``tests/faults/merged_row_wells.patch``) draws the tap column's n-well over the whole row pitch, which merges the well strips of all rows. LVS reports the shorted NW ports in the ``faults`` check of the same run.
+A planted fault (``tests/faults/merged_row_wells.patch``) draws the tap column's n-well over the whole row pitch, which merges every row's well strip. LVS reports the shorted NW ports in the ``faults`` check of ``signoff/array_tile.toml``.
 
 Supply and clock sequences
 --------------------------

@@ -135,18 +135,18 @@ The plan was reviewed before design by reading the specification and the plan an
    * - R22
      - The tile is two-thirds overhead (8 well switches and 8 footers on every 16-cell row), and the n-taps of its tap column have no contact.
      - medium
-     - Not yet built: the compact cell, one switch and footer a row and the drawn array come with the drawn macro.
-     - not yet built
+     - The cell is redrawn at 2.54 by 4.445 um (11.29 um2), with shared diffusion and contacts. The tile holds cells only, with a contacted n-tap and p-tap in every row of its tap column, and one well switch and one footer serve each 16-cell row from the row end strip. ``make layout`` prints the largest tap distance it drew (3.47 um in the tile, 5.52 um in the array).
+     - ``signoff/array.toml``: DRC and the goal ``array.area_per_bit_um2`` (at most 15 um2)
    * - R23
      - The loads that the benches put in place of undrawn parts did not match the extraction: 152 fF against 135 to 138 fF a bitline, and 12.6, 35 and 12.6 fF against 20.8, 65 and 28.4 fF on the critical row's WLB, NW and VSSR.
      - medium
-     - ``cbl_rest`` is 138 fF, measured on the extracted column by ``benches/loads.sp``, and the critical row carries 7 times the extracted tile's wire, each with the run that measured it beside it in ``scripts/gen_benches.tcl``.
+     - Every load of an unsimulated part comes from the extraction of the drawn array: ``cbl_rest`` (130 fF at tt) from ``benches/array_loads.sp``, and the other 7 tiles of each row from the same bench less the column pair's own share (``benches/loads.sp``), with the runs named beside them in the generators.
      - slice (read_energy, read_access) at every corner, on these loads
    * - R24
      - The tile cannot be placed beside itself: its bitlines stop short of its boundary and nothing reaches its right edge.
      - medium
-     - Not yet built: the drawn array comes with the drawn macro.
-     - not yet built
+     - Every row and column net and the rails run through the tile's edges, and ``scripts/layout_array.tcl`` places 8 by 8 tiles and 8 row end strips by abutment, drawing only the global rails.
+     - ``signoff/array.toml``: DRC and LVS of the drawn 64 by 16 array
    * - R25
      - The read Vmin was set by the control block, whose delay line on VDD started the access 420 ns after CLK fell at 0.75 V, and the Vmin search judged reads only.
      - medium
