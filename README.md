@@ -16,12 +16,12 @@ pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for the always-on sensor hu
                         +------------------------+   WLB[63:0]   v
                         | row_decoder            |-------->+---------------------+
                         |  predecoder x2         |  WSEL   | array: 64 rows x 16 |
-                        |  row_driver x64        |-------->| bitcell, tiled as   |
-                        +-----------+------------+         | array_tile 8x2 with |
-                                    | ROW[63:0]            | well_switch and     |
-                                    v                      | write_assist a row  |
+                        |  row_driver x64        |-------->| bitcell, drawn as   |
+                        +-----------+------------+         | 8x8 array_tile 8x2  |
+                                    | ROW[63:0]            | and 8 row_end, one  |
+                                    v                      | well_switch and     |
                         +------------------------+ SEL     |                     |
-                        | level_shifter x64      |-------->|   NW[63:0]          |
+                        | level_shifter x64      |-------->| write_assist a row  |
                         |  VDD to VNW            | SELB    |   VSSR[63:0]        |
                         +------------------------+         +----------+----------+
                                                                       | BL BLB x16
@@ -98,10 +98,11 @@ You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, Icaru
 
 | Command | What it does |
 |---|---|
-| `make` | Regenerates the levels and benches, draws the tile, then runs the whole circuit through its pattern at tt, 0.9 and 1.1 V (5 min 26 s on two cores in a `signoff sim` run of the slice at tt on commit 492774d, outside CI) and ends with a table of the pattern result, the access time and the read energy |
-| `make check` | Runs `signoff run` on `signoff/array_tile.toml`, `signoff/pasnwell.toml` and `signoff/pasnwell_cases.toml`, each timed, then the table of simulation time and the project's own tests; this is what CI runs |
-| `make layout` | Draws the array tile with Magic into `build/layout/array_tile.gds` |
-| `make picture RUN="..."` | Redraws `doc/array_tile.png` from the tile's GDS with KLayout, with the run that you name printed under it |
+| `make` | Regenerates the levels and benches, draws the array, then runs the whole circuit through its pattern at tt, 0.9 and 1.1 V (5 min 26 s on two cores in a `signoff sim` run of the slice at tt on commit 492774d, outside CI) and ends with a table of the pattern result, the access time and the read energy |
+| `make check` | Runs `signoff run` on `signoff/array_tile.toml`, `signoff/row_end.toml`, `signoff/array.toml`, `signoff/pasnwell.toml` and `signoff/pasnwell_cases.toml`, each timed, then the table of simulation time and the project's own tests; this is what CI runs |
+| `make layout` | Draws the array tile, the row end and the 64 by 16 array with Magic into `build/layout` (`array_tile.gds`, `row_end.gds`, `array.gds`) |
+| `make tile` | Draws the array tile alone into `build/layout` |
+| `make picture RUN="..."` | Redraws `doc/array.png` and the tile's close-up `doc/array_tile.png` from their GDS with KLayout, with the run that you name printed under each |
 | `make bist` | Runs the self-test controller's logic bench and reset test in Icarus, on the RTL and on a sky130_fd_sc_hd netlist from Yosys, into `build/bist` (4.9 s in a run of commit 0ec4ec6) |
 | `make curves` | Reruns the sweeps of the datasheet curves into `build/curves` through `signoff/curves.toml` and the margins bench, then redraws them (24 minutes on three cores for the sweeps of commit e3495d3) |
 | `make plots` | Redraws the datasheet curves in `doc/` and their record `doc/curves.txt` from `build/curves` only |
@@ -110,7 +111,7 @@ You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, Icaru
 | `make slice CORNER=ss_cold` | Runs the whole circuit at another corner |
 | `make flow` | Takes the self-test controller through the stock OpenROAD flow in `build/flow` (73 s on two cores in a run of commit 0ec4ec6) and prints its worst slack, routing violations, die area and cell count |
 
-The crossings of the corner ranges are in `signoff/crossings.toml`, which CI does not run. You run one bench there with `signoff sim signoff/crossings.toml sense --corner sf_cold --samples 0`. The sweeps of the datasheet curves are in `signoff/curves.toml`, which includes the locked corners and is not run by CI either. The bitline load of an unpopulated column, which the slice and the column read take from the extracted column, is measured by `signoff sim signoff/loads.toml loads --corner tt`, also outside CI. `make check` prints the wall and CPU time of each sign-off configuration, and then a table of the elapsed time of every ngspice run that the benches print, summed by configuration and bench (`scripts/cpu_table.tcl`).
+The crossings of the corner ranges are in `signoff/crossings.toml`, which CI does not run. You run one bench there with `signoff sim signoff/crossings.toml sense --corner sf_cold --samples 0`. The sweeps of the datasheet curves are in `signoff/curves.toml`, which includes the locked corners and is not run by CI either. The loads of the parts that the column benches leave out (the unpopulated bitlines and each row's other 7 tiles) are measured on the extracted array by `signoff sim signoff/array_loads.toml array_loads --corner tt`, less the column pair's own share from `signoff sim signoff/loads.toml loads --corner tt`, also outside CI. `make check` prints the wall and CPU time of each sign-off configuration, and then a table of the elapsed time of every ngspice run that the benches print, summed by configuration and bench (`scripts/cpu_table.tcl`).
 
 No block of the macro is a feedback amplifier or self-biased, so no stability or start-up row applies.
 
@@ -122,9 +123,9 @@ No block of the macro is a feedback amplifier or self-biased, so no stability or
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | One block a file, hand-written SPICE. `row_decoder.sp`, `array_tile.sp` and `column.sp` are generated by `scripts/gen_netlists.tcl`. |
-| `benches/` | ngspice decks and the self-test controller's Icarus benches. `sense.sp`, `well.sp`, `butterfly.sp`, `tile.sp`, `loads.sp`, `model_trip.sp` and `model_sense.sp` are hand-written. `slice.sp`, `column_read.sp`, `bitline.sp`, `standby.sp`, `margins_drive.sp`, `margins_write.sp`, `margins_fight.sp`, `model_write.sp` and `model_bitline.sp` are generated by `scripts/gen_benches.tcl`, and `powerup.sp`, its junction table `powerup_junctions.txt` and `parked_clock.sp` by `scripts/gen_sequences.tcl`. |
-| `scripts/` | Tcl generators, the tile layout (`layout_tile.tcl`), the margins runner (`margins.tcl`), the Vmin search, the standby scaling, the power-up bench's worst junction (`powerup_junctions.tcl`), the summary of the main job, the table of simulation time (`cpu_table.tcl`), the leakage split of the held cells (`leakage_split.tcl`, run by hand), the datasheet curves (`curves.tcl`), the datasheet's results table (`datasheet.tcl`), and the Python script of the tile picture |
+| `netlist/` | One block a file, hand-written SPICE. `row_decoder.sp`, `array_tile.sp`, `row_end.sp`, `column.sp` and `array.sp` are generated by `scripts/gen_netlists.tcl`. |
+| `benches/` | ngspice decks and the self-test controller's Icarus benches. `sense.sp`, `well.sp`, `butterfly.sp`, `tile.sp`, `row_end.sp`, `model_trip.sp` and `model_sense.sp` are hand-written. `slice.sp`, `column_read.sp`, `bitline.sp`, `standby.sp`, `margins_drive.sp`, `margins_write.sp`, `margins_fight.sp`, `model_write.sp`, `model_bitline.sp`, `loads.sp`, `array_loads.sp` and `array_read.sp` are generated by `scripts/gen_benches.tcl`, and `powerup.sp`, its junction table `powerup_junctions.txt` and `parked_clock.sp` by `scripts/gen_sequences.tcl`. |
+| `scripts/` | Tcl generators, the layout of the tile, the row end and the array (`layout_tile.tcl`, `layout_row_end.tcl`, `layout_array.tcl`, with their shared `floorplan.tcl`, `layout_procs.tcl` and the tap distance measure `tap_distance.tcl`), the margins runner (`margins.tcl`), the Vmin search, the standby scaling, the power-up bench's worst junction (`powerup_junctions.tcl`), the summary of the main job, the table of simulation time (`cpu_table.tcl`), the leakage split of the held cells (`leakage_split.tcl`, run by hand), the datasheet curves (`curves.tcl`), the datasheet's results table (`datasheet.tcl`), and the Python script of the layout pictures |
 | `signoff/` | Configurations, the copy of the locked limits and the list of open items |
 | `tests/` | The project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | The datasheet with its generated results table, design review, design notes, the tile picture, and the datasheet curves with their record `curves.txt`, which `scripts/curves.tcl` writes |
+| `doc/` | The datasheet with its generated results table, design review, design notes, the pictures of the array and its tile, and the datasheet curves with their record `curves.txt`, which `scripts/curves.tcl` writes |
