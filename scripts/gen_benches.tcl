@@ -446,25 +446,43 @@ lappend lines "* repeat a decade lower in gmin" "option gmin=$gmin_low" "tran 5n
 lappend lines {*}[control_end]
 write_file $root/benches/standby.sp $lines
 
-# Row of the margins benches: its driver, level shifter, 8 well switches and 8 footers, and the wire of the
-# row over 8 tiles, 8 times the extracted tile's 2.97 fF on WLB, 9.29 fF on NW and 4.06 fF on VSSR
-# (signoff extract signoff/array_tile.toml at commit c9ab43f)
+# columns of a margins row
+set margins_columns {}
+for {set c 0} {$c < 16} {incr c} { lappend margins_columns $c }
+
+# Wire of a margins row over 8 tiles, 8 times the extracted tile's 2.97 fF on WLB, 9.29 fF on NW and 4.06 fF on
+# VSSR (signoff extract signoff/array_tile.toml at commit c9ab43f), until the drawn array is extracted
+set margins_wire {wlb 23.8f nw 74.3f vssr 32.5f}
+
+# Row of the margins benches: its driver, level shifter, the one well switch and footer of the row, and its wire
 proc margins_row {side} {
+    global margins_wire
     set lines [list "xrow$side P0 P1 WLEN WEN row$side wlb$side wsel$side wselb$side vdd_rail 0 row_driver"]
     lappend lines "xshift$side row$side sel$side selb$side vdd_rail vnw_rail 0 level_shifter"
-    for {set t 0} {$t < 8} {incr t} {
-        lappend lines "xwell$side$t sel$side selb$side nw$side vdd_rail vnw_rail 0 well_switch"
-        lappend lines "xassist$side$t wsel$side wselb$side vssr$side vdd_rail 0 write_assist"
-    }
+    lappend lines "xwell$side sel$side selb$side nw$side vdd_rail vnw_rail 0 well_switch"
+    lappend lines "xassist$side wsel$side wselb$side vssr$side vdd_rail 0 write_assist"
     lappend lines "* wire of the row over 8 tiles, from the extracted tile"
-    lappend lines "cwl$side wlb$side 0 23.8f" "cnw$side nw$side 0 74.3f" "cvssr$side vssr$side 0 32.5f"
+    dict for {net load} $margins_wire { lappend lines "c$net$side $net$side 0 $load" }
+    return $lines
+}
+
+# Cells of one margins row written through the row's drive source, each on its own pair of bitlines: the
+# written bitline through 1k from the source, the other held at 0 through 1k, both loaded with 100 fF
+proc margins_cells {side written other start indexes} {
+    set lines {}
+    foreach c $indexes {
+        lappend lines "rwrite$side$c drive$side ${written}$side$c 1k" "rhold$side$c ${other}$side$c 0 1k"
+        lappend lines "c${written}$side$c ${written}$side$c 0 100f" "c${other}$side$c ${other}$side$c 0 100f"
+        lappend lines "xcell$side$c bl$side$c blb$side$c wlb$side nw$side vdd_rail vssr$side 0 bitcell"
+        lappend lines ".ic v(xcell$side$c.q)=[expr {$start ? "{vdd}" : 0}] v(xcell$side$c.qb)=[expr {$start ? 0 : "{vdd}"}]"
+    }
     return $lines
 }
 
 # Margins benches, run by scripts/margins.tcl. The drive deck records the edges that the control block and the
 # predecoders give the selected row driver in one write cycle. The write deck replays them into two rows, each
-# with its own row driver, level shifter, well switches and footers, so that both sides of a cell are written
-# in one transient: cell a from Q = 0 through its bitline BL, cell b from Q = 1 through BLB.
+# with its own row driver, level shifter, well switch and footer, so that both sides of a cell are written
+# in one transient: row a's cells from Q = 0 through their bitline BL, row b's from Q = 1 through BLB.
 set clock_fall 40
 set clock_rise 540
 set ramp_start 100
@@ -490,7 +508,7 @@ lappend lines "* the selected row driver and estimated loads of the other 63 row
 lappend lines "xrow PL[expr {$selected & 7}] PH[expr {$selected >> 3}] WLEN WEN ROW wlb wsel wselb vdd_rail 0 row_driver"
 lappend lines "cpden PDEN 0 50f" "cwlen WLEN 0 100f" "cwen WEN 0 160f"
 for {set j 7} {$j >= 0} {incr j -1} { lappend lines "cpl$j PL$j 0 20f" "cph$j PH$j 0 20f" }
-lappend lines "* row load: 32 access gates and wire on WLB, 8 footers on each select"
+lappend lines "* row load: 32 access gates and wire on WLB, the footer's gates and wire on each select"
 lappend lines "crow ROW 0 5f" "cwlb wlb 0 130f" "cwsel wsel 0 30f" "cwselb wselb 0 30f"
 lappend lines "" ".control" "save v(PL[expr {$selected & 7}]) v(PH[expr {$selected >> 3}]) v(WLEN) v(WEN)"
 lappend lines "tran 1n ${margins_stop}n"
@@ -507,26 +525,14 @@ lappend lines "" ".param levela=0 levelb=0"
 foreach side {a b} { lappend lines ".param tstep$side=[expr {$clock_fall + 20}]n trel$side=[expr {$clock_rise + 20}]n" }
 lappend lines "" "* supplies" "vvdd vdd_rail 0 {vdd}" "vvnw vnw_rail 0 {vnw}"
 lappend lines "" "* row driver inputs as recorded by the drive deck" ".include drive.sp"
-foreach side {a b} {
-    lappend lines "" "* row $side: driver, well and footers as in the macro"
+lappend lines "" "* cells under test, xcella and xcellb: the written bitlines of the whole row stepped at the wordline edge"
+lappend lines "* and released after it, so that the row's other 15 cells fight their bitlines through the same footer"
+foreach {side written other start} {a bl blb 0 b blb bl 1} {
+    lappend lines "" "* row $side: driver, well and footer as in the macro, and its 16 cells"
     lappend lines {*}[margins_row $side]
-    lappend lines "* the other 15 cells of the row, each rewritten with its own data: access gates on WLB, pull-up"
-    lappend lines "* bodies on the well and pull-down sources on VSSR, with the channel on or off as the data sets it"
-    lappend lines "xaccesson$side vdd_rail wlb$side vdd_rail nw$side sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15"
-    lappend lines "xaccessoff$side 0 wlb$side 0 nw$side sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15"
-    lappend lines "xpullupon$side vdd_rail 0 vdd_rail nw$side sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=15"
-    lappend lines "xpullupoff$side 0 vdd_rail vdd_rail nw$side sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=15"
-    lappend lines "xpulldownon$side vssr$side vdd_rail vssr$side 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=15"
-    lappend lines "xpulldownoff$side vdd_rail vssr$side vssr$side 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=15"
-}
-
-lappend lines "" "* cells under test, the written bitline stepped at the wordline edge and released after it"
-foreach {side written other} {a bla blb b blbb blab} {
     lappend lines "vwrite$side drive$side 0 pwl(0 0 {tstep$side} 0 {tstep$side+1n} {level$side} {trel$side} {level$side} {trel$side+1n} 0)"
-    lappend lines "rwrite$side drive$side $written 1k" "rhold$side $other 0 1k" "c${written} $written 0 100f" "c$other $other 0 100f"
+    lappend lines {*}[margins_cells $side $written $other $start [lreplace $margins_columns 0 0 {}]]
 }
-lappend lines "xcella bla blb wlba nwa vdd_rail vssra 0 bitcell" ".ic v(xcella.q)=0 v(xcella.qb)={vdd}"
-lappend lines "xcellb blab blbb wlbb nwb vdd_rail vssrb 0 bitcell" ".ic v(xcellb.q)={vdd} v(xcellb.qb)=0"
 
 lappend lines "" "* butterfly of one cell on row a: two halves with the loop broken"
 lappend lines "* the input ramps slowly through the access phase, while the wordline is on"
@@ -557,17 +563,12 @@ lappend lines "" "* supplies" "vvdd vdd_rail 0 {vdd}" "vvnw vnw_rail 0 {vnw}"
 lappend lines "" "* row driver inputs as recorded by the drive deck" ".include drive.sp"
 set probes {}
 foreach {side written other start} {a bl blb 0 b blb bl 1} {
-    lappend lines "" "* row $side: driver, well and footers as in the macro"
+    lappend lines "" "* row $side: driver, well and footer as in the macro"
     lappend lines {*}[margins_row $side]
     lappend lines "* 16 cells, each with its own bitlines: the written one stepped by the scripted source, the other held at 0"
     lappend lines "vwrite$side drive$side 0 pwl(0 0 1n 0)"
-    for {set c 0} {$c < 16} {incr c} {
-        lappend lines "rwrite$side$c drive$side ${written}$side$c 1k" "rhold$side$c ${other}$side$c 0 1k"
-        lappend lines "c${written}$side$c ${written}$side$c 0 100f" "c${other}$side$c ${other}$side$c 0 100f"
-        lappend lines "xcell$side$c bl$side$c blb$side$c wlb$side nw$side vdd_rail vssr$side 0 bitcell"
-        lappend lines ".ic v(xcell$side$c.q)=[expr {$start ? "{vdd}" : 0}] v(xcell$side$c.qb)=[expr {$start ? 0 : "{vdd}"}]"
-        lappend probes v(xcell$side$c.q) v(xcell$side$c.qb)
-    }
+    lappend lines {*}[margins_cells $side $written $other $start $margins_columns]
+    for {set c 0} {$c < 16} {incr c} { lappend probes v(xcell$side$c.q) v(xcell$side$c.qb) }
 }
 
 lappend lines "" ".control" "save v(wlba) v(wlbb) v(vssra) v(vssrb) v(vdd_rail) [join $probes]"
