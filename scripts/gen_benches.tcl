@@ -525,13 +525,17 @@ lappend lines "" ".param levela=0 levelb=0"
 foreach side {a b} { lappend lines ".param tstep$side=[expr {$clock_fall + 20}]n trel$side=[expr {$clock_rise + 20}]n" }
 lappend lines "" "* supplies" "vvdd vdd_rail 0 {vdd}" "vvnw vnw_rail 0 {vnw}"
 lappend lines "" "* row driver inputs as recorded by the drive deck" ".include drive.sp"
+# Row a's other 15 cells fight their bitlines, as in the fighting row, and lift the shared VSSR with their
+# current. Row b's other 15 cells already hold the written data, so the cell under test lifts VSSR alone,
+# which is the harder write.
 lappend lines "" "* cells under test, xcella and xcellb: the written bitlines of the whole row stepped at the wordline edge"
-lappend lines "* and released after it, so that the row's other 15 cells fight their bitlines through the same footer"
-foreach {side written other start} {a bl blb 0 b blb bl 1} {
+lappend lines "* and released after it"
+foreach {side written other start neighbours} {a bl blb 0 0 b blb bl 1 0} {
     lappend lines "" "* row $side: driver, well and footer as in the macro, and its 16 cells"
     lappend lines {*}[margins_row $side]
     lappend lines "vwrite$side drive$side 0 pwl(0 0 {tstep$side} 0 {tstep$side+1n} {level$side} {trel$side} {level$side} {trel$side+1n} 0)"
-    lappend lines {*}[margins_cells $side $written $other $start [lreplace $margins_columns 0 0 {}]]
+    lappend lines {*}[margins_cells $side $written $other $start {{}}]
+    lappend lines {*}[margins_cells $side $written $other $neighbours [lrange $margins_columns 1 end]]
 }
 
 lappend lines "" "* butterfly of one cell on row a: two halves with the loop broken"
