@@ -5,9 +5,11 @@
 * the other. The ratioed shifter falls about a nanosecond ahead of its rise, and that skew is
 * what keeps VNW from feeding VDD at a row change.
 
-* One switch serves the row's 16 cells and its whole well strip. Eight of the 2-cell switches
-* settled the row well in 8.2 ns at ss_cold against 100 ns, so this one has half their combined
-* width, and its gate inverters keep the same ratio to the gate they drive.
+* One switch serves the row's 16 cells and its whole well strip, at half the combined width of the
+* eight 2-cell switches that it replaces, and its gate inverters keep their ratio to the gate they
+* drive. The eight settled a lone 70 fF estimate of the well in 8.2 ns at ss_cold. With the row's
+* 16 cells and 74.3 fF of wire, this one settles the well to within 10 mV of VDD in 65.2 ns at
+* ss_cold and 0.9 V, against 100 ns.
 
 * invert SEL onto the VDD switch gate
 * pfet at l=0.25 because a 0.15 pfet leaks nA at ff_hot
