@@ -69,11 +69,11 @@ xshift row sel selb vdd_well vnw 0 level_shifter
 xswitch sel selb nw vdd_well vnw 0 well_switch
 xassist wsel wselb vssr vdd 0 write_assist
 
-* wire of the row over 8 tiles, 8 times the extracted tile's 2.97 fF on WLB, 9.29 fF on NW and 4.06 fF on VSSR
-* (signoff extract signoff/array_tile.toml at commit c9ab43f), to be replaced by the drawn array's extraction
-cwlb wlb 0 23.8f
-cnw nw 0 74.3f
-cvssr vssr 0 32.5f
+* wire of the row over 8 tiles: the wire of 7 tiles from the extracted array, 13.7 fF on WLB, 0.8 fF on NW and
+* 12.3 fF on VSSR (signoff sim of array_loads and loads at tt, commit 12fb581), scaled to 8 tiles
+cwlb wlb 0 15.7f
+cnw nw 0 0.9f
+cvssr vssr 0 14.1f
 
 * the row's 16 cells in checkerboard, each bitline held at 0 as its pre-discharge does
 xc0 bl0 blb0 wlb nw vdd vssr 0 bitcell

@@ -434,18 +434,21 @@ write_file $root/benches/standby.sp $lines
 set margins_columns {}
 for {set c 0} {$c < 16} {incr c} { lappend margins_columns $c }
 
-# Wire of a margins row over 8 tiles, 8 times the extracted tile's 2.97 fF on WLB, 9.29 fF on NW and 4.06 fF on
-# VSSR (signoff extract signoff/array_tile.toml at commit c9ab43f), until the drawn array is extracted
-set margins_wire {wlb 23.8f nw 74.3f vssr 32.5f}
+# Wire of a margins row, whose 16 cells are all schematic: the wire of a row's 7 other tiles from the
+# extracted array (row_load in spice.tcl), scaled to the row's 8 tiles
+set margins_wire {}
+dict for {net value} [dict get $row_load wire] {
+    dict set margins_wire [string tolower $net] [format %.1ff [expr {[string trimright $value f] * 8 / 7.0}]]
+}
 
 # Row of the margins benches: its driver, level shifter, the one well switch and footer of the row, and its wire
 proc margins_row {side} {
-    global margins_wire
+    global margins_wire row_load_source
     set lines [list "xrow$side P0 P1 WLEN WEN row$side wlb$side wsel$side wselb$side vdd_rail 0 row_driver"]
     lappend lines "xshift$side row$side sel$side selb$side vdd_rail vnw_rail 0 level_shifter"
     lappend lines "xwell$side sel$side selb$side nw$side vdd_rail vnw_rail 0 well_switch"
     lappend lines "xassist$side wsel$side wselb$side vssr$side vdd_rail 0 write_assist"
-    lappend lines "* wire of the row over 8 tiles, from the extracted tile"
+    lappend lines "* wire of the row over 8 tiles, $row_load_source, scaled from 7 tiles to 8"
     dict for {net load} $margins_wire { lappend lines "c$net$side $net$side 0 $load" }
     return $lines
 }
