@@ -519,18 +519,18 @@ The array is drawn in Magic by three short scripts, each of one leaf or level, a
      - 8 rows by 2 columns of the bitcell (2.54 by 4.445 um, 11.29 um2), the second column mirrored, with a 0.52 um tap column between them that holds a contacted n-tap on the row's NW track and a p-tap on the VSS track in every row
    * - ``row_end``
      - ``scripts/layout_row_end.tcl``
-     - 8.96 by 35.56
+     - 8.01 by 35.56
      - one well switch and one write-assist footer for each of 8 rows, with the wordlines passing through
    * - ``array``
      - ``scripts/layout_array.tcl``
-     - 53.77 by 284.48
+     - 52.81 by 284.48
      - 8 by 8 tiles and 8 row ends placed by abutment, and the metal3 rails (VSS along the bottom row, VNW and VDD along the top row), the only wires it draws
 
 ``scripts/floorplan.tcl`` holds what the tile and the row end share: the row pitch, the span of the row well strip at the tile's side edges, and the metal1 tracks on which WLB, NW, VSSR, VDD and VSS cross them. Both scripts read their device sizes from the leaf netlists and stop on a floor plan that they cannot draw. BL, BLB, the VDD line of each cell and the VSS line of the tap column run through the top and bottom edges on metal2. Each script measures the largest distance from a point of an n-well or of the substrate to a contacted tap of its own kind on the saved geometry, and writes no GDS above 15 um (3.47 um in the tile, 5.52 um in the array). ``make picture`` draws ``doc/array.png`` and the close-up ``doc/array_tile.png``.
 
 .. image:: array.png
 
-In the cell, the access device and the pull-up share the storage node's diffusion, the two pull-downs share their source on VSSR, and the row's well strip is drawn over the PMOS, since the generator's own well reaches 0.31 um past the diffusion along the gate. The cross-coupling is the only part that differs between the halves: one gate contact sits in the gap between the wells and the other below the pull-down. The row end holds, from left to right, the input pads, the VNW well with the two PMOS gate inverters and the VNW switch, the NMOS inverters with the footer folded below them, the degeneration device, and the row's own well with the VDD switch. The degeneration device (0.42/8) is drawn as three 0.42/2.67 devices in series, in columns joined alternately at their top and bottom, because no row of the strip is 8 um high or wide.
+In the cell, the access device and the pull-up share the storage node's diffusion, the two pull-downs share their source on VSSR, and the row's well strip is drawn over the PMOS, since the generator's own well reaches 0.31 um past the diffusion along the gate. The cross-coupling is the only part that differs between the halves: one gate contact sits in the gap between the wells and the other below the pull-down. The row end holds, from left to right, the input pads, the VNW well with the two PMOS gate inverters and the VNW switch, the NMOS inverters with the footer folded below them, the degeneration device, and the row's own well with the VDD switch. The footer's 4 um of width is folded into 3 fingers and the VDD switch into 2.
 
 The drawn levels are checked in configurations of their own, each with DRC in Magic's full rules and the kit's KLayout deck, LVS with netgen, and one row on the level alone:
 
@@ -595,9 +595,54 @@ The first cuts failed in these ways:
 - In the row end, one PMOS-length poly line crossed both inverter NMOS, which extracted at L = 0.25 um. The poly narrows to the NMOS length between them.
 - The footer's fingers extracted at W = 3 instead of 4 um, because Tcl's integer division gave 4/3 = 1. The finger width is computed in floating point.
 - At a trial pitch of 3.6 um, WLB merged with SEL in every row, which only LVS found. The script now stops when the WLB track covers the upper input pad.
-- The single degeneration device of 0.42/8 (see "Write assist of a whole row") did not fit the strip as one gate. It is drawn as three series devices, which widened the strip from 8.01 to 8.96 um and the array from 14.68 to 14.96 um2 a bit.
+- A trial degeneration device of 0.42/8 (see "Write assist of a whole row") did not fit the strip as one gate. Drawn as three series devices in columns joined alternately at their top and bottom, it passed DRC and LVS but widened the strip from 8.01 to 8.96 um and the array from 14.68 to 14.96 um2 a bit. That device was not kept.
 
 A planted fault (``tests/faults/merged_row_wells.patch``) draws the tap column's n-well over the whole row pitch, which merges every row's well strip. LVS reports the shorted NW ports in the ``faults`` check of ``signoff/array_tile.toml``.
+
+Write assist of a whole row
+---------------------------
+
+One well switch and one footer now serve a row of 16 cells. The margins benches carry them on each row, with the row's 16 cells and the row's wire from the extracted array (15.7 fF on WLB, 0.9 fF on NW, 14.1 fF on VSSR). Row a's cell under test writes with its 15 neighbours fighting, and row b's with its 15 neighbours already holding the written data, and the bench prints the worse. The holding case is the harder write, because only the written cell's current lifts VSSR.
+
+The first single footer had a degeneration device of 0.84/2 (W/L 0.42, the eight 0.42/8 devices of the 2-cell footers in parallel), whose DC current came within 4 to 12% of theirs at every corner. The write margin still fell, from 100.0 to a mean of 48.9 mV at kit ``sf`` 0 C with holding neighbours (10 samples). The eight footers' gates had loaded WSEL so heavily that it rose over about 30 ns, while the footer was already off, so VSSR floated with the fighting cell's current first (0.147 V at 100 ns at ``ss_cold``, against 0.04 V with the single footer). A longer device raised the lift of a lone cell (kit ``sf`` 0 C means of 71.7, 93.2 and 110.0 mV at 0.42/3, 0.42/6 and 0.42/10, 10 samples) but also the lift from the 16 cells' leakage with all bitlines low: at 0.42/8, 15 of the first 20 samples at ``ff_hot`` wrote themselves, and at 0.42/4, whose ``ff_hot`` samples were clean, kit ``sf`` 0 C gave 47.3 mV less 4 sigma against the goal of 50 mV. A fighting cell at kit ``sf`` 0 C and the leaking row at ``ff_hot`` draw similar currents (about 1 and 0.4 uA), so no linear device serves both.
+
+The fix keeps the 0.84/2 device and makes WSEL slow on purpose: the row driver's WSEL pull-up is a 0.42/0.5 PMOS. VSSR floats with the fighting cell's current until WSEL rises, and that window is longest at slow PMOS, where the write is hardest. The footer itself (4/0.15) is off during writes and carries no read current, so it has half the width of the eight it replaced. These are ``signoff sim`` runs of commit a5d2ca1, 50 samples at 0.9 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Write margin mean, sigma
+     - Self-writes
+     - VSSR lift of a fighting row
+   * - ``tt``
+     - 231.1, 11.8 mV
+     - 0
+     - 50.8 mV
+   * - ``ss_cold``
+     - 172.1, 12.4 mV
+     - 0
+     - 28.7 mV
+   * - ``ff_hot``
+     - 342.4, 12.2 mV
+     - 0
+     - 474.0 mV
+   * - ``sf_hot``
+     - 225.7, 11.7 mV
+     - 0
+     - 61.3 mV
+   * - ``fs_cold``
+     - 262.3, 12.1 mV
+     - 0
+     - 39.5 mV
+   * - kit ``sf`` 0 C
+     - 170.9, 12.4 mV
+     - 0
+     - 437.4 mV
+
+The write margin less 4 sigma is 122.6 mV over the locked corners (140.7 mV with the eight footers) and 121.3 mV at kit ``sf`` 0 C (100.0 mV before). Every cell of a fighting row flipped at every corner. The read margin does not depend on the footer and came out as before.
+
+The well bench drives the row's single switch from its own level shifter, fed by the row driver, predecoders and control block, and loads it with the row's 16 cells and wire. The switch has half the combined width of the eight 2-cell switches, which had settled a lone 70 fF estimate of the well in 8.2 ns at ``ss_cold``. It settles the whole row in 51.6 ns at ``ss_cold`` and 0.9 V (limit 100 ns) and breaks before it makes by at least 0.81 ns (``ff_hot``, 1.1 V), in ``signoff sim`` runs of ``well`` at commit a5d2ca1. The row end's own bench, on the extracted strip into the charge of a whole row, gave 30.5 ns at ``ss_cold`` with sources driving the selects. At ``ss_cold`` the falling WLB pulls the selected row's well 46 mV below VDD through the access gates, and the switch restores it in about 150 ns. The planted fault of the well switch was rebased on the new sizes and still fails ``well_break_before_make``.
 
 Supply and clock sequences
 --------------------------
