@@ -642,7 +642,7 @@ The fix keeps the 0.84/2 device and makes WSEL slow on purpose: the row driver's
 
 The write margin less 4 sigma is 122.6 mV over the locked corners (140.7 mV with the eight footers) and 121.3 mV at kit ``sf`` 0 C (100.0 mV before). Every cell of a fighting row flipped at every corner. The read margin does not depend on the footer and came out as before.
 
-The well bench drives the row's single switch from its own level shifter, fed by the row driver, predecoders and control block, and loads it with the row's 16 cells and wire. The switch has half the combined width of the eight 2-cell switches, which had settled a lone 70 fF estimate of the well in 8.2 ns at ``ss_cold``. It settles the whole row in 51.6 ns at ``ss_cold`` and 0.9 V (limit 100 ns) and breaks before it makes by at least 0.81 ns (``ff_hot``, 1.1 V), in ``signoff sim`` runs of ``well`` at commit a5d2ca1. The row end's own bench, on the extracted strip into the charge of a whole row, gave 30.5 ns at ``ss_cold`` with sources driving the selects. At ``ss_cold`` the falling WLB pulls the selected row's well 46 mV below VDD through the access gates, and the switch restores it in about 150 ns. The planted fault of the well switch was rebased on the new sizes and still fails ``well_break_before_make``.
+The well bench drives the row's single switch from its own level shifter, fed by the row driver, predecoders and control block, and loads it with the row's 16 cells and wire. The switch has half the combined width of the eight 2-cell switches, which had settled a lone 70 fF estimate of the well in 8.2 ns at ``ss_cold``. It settles the whole row in 51.6 ns at ``ss_cold`` and 0.9 V (limit 100 ns) and breaks before it makes by at least 0.81 ns (``ff_hot``, 1.1 V), in ``signoff sim`` runs of ``well`` at commit a5d2ca1. The row end's own bench, on the extracted strip into the charge of a whole row, gave 30.5 ns at ``ss_cold`` with sources driving the selects (``signoff run signoff/row_end.toml`` at commit 66145b0). At ``ss_cold`` the falling WLB pulls the selected row's well 46 mV below VDD through the access gates, and the switch restores it in about 150 ns. The planted fault of the well switch was rebased on the new sizes and still fails ``well_break_before_make``.
 
 Supply and clock sequences
 --------------------------
