@@ -26,6 +26,7 @@ layers = [
     ((67, 20), 0xa0a000, "li1"),
     ((68, 20), 0x4040ff, "met1"),
     ((69, 20), 0xff40ff, "met2"),
+    ((70, 20), 0x00a0a0, "met3"),
     ((255, 0), 0x000000, "caption"),
 ]
 
@@ -47,7 +48,7 @@ for cell in layout.each_cell():
 top = view.cellview(index).cell
 box = top.dbbox()
 caption = layout.layer(255, 0)
-height = box.width() / 20
+height = max(box.width(), box.height()) / 60
 text = db.DText(f"run: {run}", db.DTrans(box.left, box.bottom - 1.5 * height))
 text.size = height
 top.shapes(caption).insert(text)
@@ -57,7 +58,8 @@ for (layer, datatype), colour, name in layers:
     node.source = f"{layer}/{datatype}@1"
     node.fill_color = colour
     node.frame_color = colour
-    node.dither_pattern = 5
+    # Draw the metals as outlines, so that the devices under them stay visible
+    node.dither_pattern = 1 if name.startswith("met") else 5
     node.name = name
     view.insert_layer(view.end_layers(), node)
 view.zoom_fit()
@@ -66,4 +68,4 @@ view.zoom_fit()
 box = top.dbbox()
 scale = 900 / max(box.width(), box.height() * 1.15)
 print(f"writing {png}")
-view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * 1.15 * scale)))
+view.save_image(png, max(480, round(box.width() * scale)), max(200, round(box.height() * 1.15 * scale)))
