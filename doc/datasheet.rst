@@ -411,14 +411,18 @@ The curves come from the column read (``benches/column_read.sp``) and the tables
 
    Read static noise margin of the same 50 samples: mean 143.9 mV, sigma 7.86 mV.
 
+.. figure:: array.png
+
+   The 64 by 16 array: 8 row end strips at the left and 8 by 8 tiles, drawn by ``make picture`` from the layout of commit df29bf2, the same layout as the CI run named above.
+
 .. figure:: array_tile.png
 
-   The 8-row by 2-column array tile with its well switches and write-assist footers, drawn by ``make picture`` from the layout of commit e3495d3, the layout of the CI run named above.
+   Close-up of one tile, 8 rows by 2 mirrored columns of the bitcell with the tap column between them, from the same layout.
 
 Area
 ----
 
-The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit (``array_tile.area_um2``, CI run of commit e3495d3). The drawn cell is 23.8 um2. Each row of the tile also carries its well switch and write-assist footer, and the tap column between the two mirrored columns. The decoder, row drivers, level shifters, bitline periphery and control were not drawn, so the area of the whole macro is not known.
+The array of 64 by 16 cells with its 8 row end strips covers 15035 um2, 14.68 um2 a bit against the goal of 15 um2 (``array.area_um2`` and ``array.area_per_bit_um2``, CI run of commit dabdd95). The bitcell is 2.54 by 4.445 um (11.29 um2), a tile 5.60 by 35.56 um, and a row end strip, which holds one well switch and one write-assist footer for each of its 8 rows, 8.01 by 35.56 um. The decoder, row drivers, level shifters, bitline periphery and control are not drawn yet, so the area of the whole macro is not known.
 
 Estimates
 ---------

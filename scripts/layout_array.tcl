@@ -104,13 +104,6 @@ set width [expr {$right + $end_width}]
 set area [expr {$width * $height}]
 puts "array [format %.3f $width] by [format %.3f $height] um, [format %.1f $area] um2, [format %.2f [expr {$area / ($rows * $columns)}]] um2 a bit"
 
-# Check and save, then write the GDS only if every well and the substrate are within the latch-up distance of a tap
-drc_report
-writeall force
-lassign [tap_distance array 0.25 [pwd]] distance where
-puts "largest tap distance: [format %.2f $distance] um at $where (0.25 um grid)"
-if {$distance > 15.0} { error "tap distance [format %.2f $distance] um exceeds 15 um" }
-load array
-gds write array.gds
-puts "wrote array.gds"
+# Check, save and write
+write_checked array 0.25
 quit -noprompt

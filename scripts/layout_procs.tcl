@@ -151,3 +151,17 @@ proc tap_distance {cell step folder} {
     file delete $path
     return [tap_distance_of [dict get $geometry boxes] $bounds $step]
 }
+
+# Check and save the edit cell, then write its GDS only if every well and the substrate are within the
+# latch-up distance of a tap, measured on a grid of the given step
+proc write_checked {cell step} {
+    drc_report
+    writeall force
+    lassign [tap_distance $cell $step [pwd]] distance where
+    puts "largest tap distance: [format %.2f $distance] um at $where ($step um grid)"
+    if {$distance > 15.0} { error "tap distance [format %.2f $distance] um exceeds 15 um" }
+    load $cell
+    gds write $cell.gds
+    puts "wrote $cell.gds"
+}
+

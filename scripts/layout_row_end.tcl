@@ -454,17 +454,7 @@ foreach {net x} [list VDD $vdd_x VNW $vnw_x VSS $vss_x] {
 }
 
 # Check and write
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors 0
-foreach {rule boxes} [drc listall why] {
-    puts "drc: $rule ([llength $boxes] places, first at [lrange [lindex $boxes 0] 0 3])"
-    foreach b $boxes { puts "  at $b" }
-    incr errors [llength $boxes]
-}
-puts "drc errors: $errors"
+drc_report
 puts "row_end [format %.2f $width] by [format %.2f $height] um"
 gds write row_end.gds
 puts "wrote row_end.gds"

@@ -178,13 +178,6 @@ pin VSS metal2 [expr {$cell_width + $middle - 0.13}] 0 [expr {$cell_width + $mid
 puts "bitcell [format %.3f $cell_width] by [format %.3f $pitch] um, [format %.2f [expr {$cell_width * $pitch}]] um2"
 puts "tile [format %.3f $tile_width] by [format %.3f $tile_height] um, [format %.2f [expr {$tile_width * $tile_height}]] um2"
 
-# Check and save, then write the GDS only if every well and the substrate are within the latch-up distance of a tap
-drc_report
-writeall force
-lassign [tap_distance array_tile 0.1 [pwd]] distance where
-puts "largest tap distance: [format %.2f $distance] um at $where (0.1 um grid)"
-if {$distance > 15.0} { error "tap distance [format %.2f $distance] um exceeds 15 um" }
-load array_tile
-gds write array_tile.gds
-puts "wrote array_tile.gds"
+# Check, save and write
+write_checked array_tile 0.1
 quit -noprompt
