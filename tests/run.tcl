@@ -145,6 +145,13 @@ foreach bad {garbled twice empty} {
 lassign [run $root/scripts/cpu_table.tcl $cases/no_such_folder] code output
 check "time table fails on an absent folder" {$code != 0} $output
 
+# Planted faults apply to the project exactly as it stands, with no fuzz
+puts "planted faults"
+foreach patch [lsort [glob $root/tests/faults/*.patch]] {
+    set code [catch {exec git -C $root apply --check [file join tests faults [file tail $patch]] 2>@1} output]
+    check "[file tail $patch] applies cleanly" {$code == 0} $output
+}
+
 # Run a deck of test lines in ngspice under build/tests and return its output
 proc simulate {name lines} {
     global root
