@@ -3,7 +3,7 @@ pasnwell datasheet
 
 pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for an always-on sensor hub. It reads and writes with its array at 0.9 V, and its pins and data outputs work at the 1.8 V logic supply. The cell is a 6T cell with PMOS access devices, so the bitlines are pre-discharged to 0 and a read charges one of them toward VDD. Every row has its own n-well strip. The selected row's well is switched to VDD, and every unselected row's well is held at VNW (1.8 V), which reverse biases the access devices that leak onto the bitlines. No deep n-well is needed. The macro comes with a timed SystemVerilog model and a March C- self-test controller in the 1.8 V domain.
 
-Every figure in this datasheet names the run that made it. Unless stated otherwise it comes from the CI run of commit e3495d3, a clean clone placed beside the project's shared folder and started 2026-12-25 05:22 UTC, which passed ``.ci/run``. A figure marked "extracted tile" was simulated with the drawn and extracted 8-row by 2-column array tile and every other block from its schematic. A figure marked "schematic" was simulated on schematic blocks only, and one marked "model" comes from the timed model.
+Every figure in this datasheet names the run that made it. Unless stated otherwise it comes from the CI run of commit dabdd95, a clean clone placed beside the project's shared folder and started 2026-12-25 10:38 UTC, which passed ``.ci/run``. A figure marked "extracted leaves" was simulated with the drawn and extracted array tile (8 rows by 2 columns) and row end strip and every other block from its schematic, with the loads of the parts that the bench leaves out taken from the extraction of the drawn array. A figure marked "schematic" was simulated on schematic blocks only, and one marked "model" comes from the timed model.
 
 Pins
 ----
@@ -78,7 +78,7 @@ Supply order
 
 Ramp VNW and VCCD first, and VDD with or after them. At power-down, VDD must fall first, with VNW following. VNW below VDD forward biases every PMOS source of a row into its well. With VDD up and VNW below about 0.45 V, each row well leaks 13 uA into the VNW rail at ``tt`` and 125 uA at ``ff_hot`` with VDD at 1.1 V (one DC sweep of VNW on the schematic well switch, outside CI).
 
-The power-up bench ramps each supply from 0 in 1 us on the column pair with all 64 well switches, in both orders. The order above still misses its own bound on junction forward bias (``powerup_forward_bias``, at most 0.3 V), which stays open. While VNW rises before VDD, the row wells couple into the floating wordlines and bitlines of the unpowered VDD domain, which then forward bias into the VDD rail. In that order the worst junction is the drain of the wordline driver's PMOS into the VDD rail, and the bench gives its peak current and charge over the ramp. In the reverse order the worst junction is a row well against the VNW switch's own well inside the extracted tile, whose devices have no current probe. The current into VNW is scaled to the whole macro. The figures come from the CI run named in the README.
+The power-up bench ramps each supply from 0 in 1 us on the column pair with all 64 well switches, in both orders. The order above still misses its own bound on junction forward bias (``powerup_forward_bias``, at most 0.3 V), which stays open. While VNW rises before VDD, the row wells couple into the floating wordlines and bitlines of the unpowered VDD domain, which then forward bias into the VDD rail. In that order the worst junction is the bitline BL0 into the VDD rail, and the bench gives its peak current and charge over the ramp. In the reverse order the worst junction is a row well against the VNW switch's own well inside the extracted row end, whose devices have no current probe. The current into VNW is scaled to the whole macro. The figures come from the CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -91,39 +91,39 @@ The power-up bench ramps each supply from 0 in 1 us on the column pair with all 
      - Unselected wells off VNW after the ramp
    * - VNW and VCCD before VDD
      - ``tt``
-     - 0.626 V
-     - 0.52 uA, 5.3 fC
-     - 1.12 mA
+     - 0.536 V
+     - 6.9 nA, 0.30 fC
+     - 3.16 mA
      - 0
    * - VNW and VCCD before VDD
      - ``ss_cold``
-     - 0.724 V
-     - 1.75 uA, 13.8 fC
-     - 3.85 mA
+     - 0.607 V
+     - 8.1 nA, 0.34 fC
+     - 3.51 mA
      - 0
    * - VNW and VCCD before VDD
      - ``ff_hot``
-     - 0.448 V
-     - 0.09 uA, 1.8 fC
-     - 0.52 mA
+     - 0.433 V
+     - 10.9 nA, 0.47 fC
+     - 2.87 mA
      - 0
    * - VDD before VNW and VCCD
      - ``tt``
-     - 0.609 V
+     - 0.587 V
      - not probed
-     - 0.65 mA
+     - 4.23 mA
      - 0
    * - VDD before VNW and VCCD
      - ``ss_cold``
-     - 0.586 V
+     - 0.574 V
      - not probed
-     - 1.21 mA
+     - 5.16 mA
      - 0
    * - VDD before VNW and VCCD
      - ``ff_hot``
-     - 0.748 V
+     - 0.742 V
      - not probed
-     - 4.79 mA
+     - 8.58 mA
      - 0
 
 Power-down was not simulated.
@@ -131,7 +131,7 @@ Power-down was not simulated.
 Clock and timing
 ----------------
 
-Each cycle starts when CLK rises. You launch A, D and WE on that edge, while the macro pre-discharges the bitlines. When CLK falls, the control block latches A, D and WE and turns on the addressed wordline for the access phase. The control block takes CLK on VCCD, so the start of the access does not slow with VDD (the wordline falls 7.9 ns after CLK at ``ss_cold`` and 0.9 V, and 35.4 ns at 0.75 V, on the column read). Only the pre-discharge and the reopening of the latches after CLK rises wait for a delay line on VDD, which tracks the row drivers turning the wordline off. A read charges one bitline of each column, the sense stage trips, and the up-shifter drives Q. A write drives the written bitlines to VDD and lifts the selected row's cell ground to help the write. The wordline turns off when CLK rises again, and Q holds through the next decode phase until CLK falls.
+Each cycle starts when CLK rises. You launch A, D and WE on that edge, while the macro pre-discharges the bitlines. When CLK falls, the control block latches A, D and WE and turns on the addressed wordline for the access phase. The control block takes CLK on VCCD, so the start of the access does not slow with VDD (the wordline falls 7.1 ns after CLK at ``ss_cold`` and 0.9 V, and 29.7 ns at 0.75 V, on the column read). Only the pre-discharge and the reopening of the latches after CLK rises wait for a delay line on VDD, which tracks the row drivers turning the wordline off. A read charges one bitline of each column, the sense stage trips, and the up-shifter drives Q. A write drives the written bitlines to VDD and lifts the selected row's cell ground to help the write. The wordline turns off when CLK rises again, and Q holds through the next decode phase until CLK falls.
 
 .. list-table::
    :header-rows: 1
@@ -142,12 +142,12 @@ Each cycle starts when CLK rises. You launch A, D and WE on that edge, while the
      - From
    * - CLK falling to Q valid
      - at most 300 ns
-     - 80.4 ns at ``ss_cold``
+     - 73.6 ns at ``ss_cold``
      - model
    * - Wordline 50% to Q valid (read access)
      - at most 250 ns
-     - 71.5 ns at ``ss_cold``
-     - extracted tile
+     - 67.5 ns at ``ss_cold``
+     - extracted leaves
    * - A, D and WE stable before CLK falls
      - at least 50 ns
      - not simulated
@@ -285,77 +285,77 @@ These are the specification's rows at their worst corner. The table under "Every
      - 0
      - 0
      - ``tt``, 0.9 V
-     - extracted tile
+     - extracted leaves
    * - ``function_corners`` (read errors)
      - 0
      - 0 at every corner
      - all five, 0.9 and 1.1 V
-     - extracted tile
+     - extracted leaves
    * - ``read_access``
      - at most 250 ns
-     - 71.5 ns
+     - 67.5 ns
      - ``ss_cold``
-     - extracted tile
+     - extracted leaves
    * - ``read_snm_mean``
      - at least 20 mV
-     - 100.4 mV
+     - 102.7 mV
      - ``fs_cold``, 50 samples
      - schematic
    * - ``read_snm_sigma`` (stretch)
      - at most 107.5 mV
-     - 8.81 mV
+     - 9.84 mV
      - ``ss_cold``, 50 samples
      - schematic
    * - ``read_snm_4sigma_mv`` (goal)
      - at least 20 mV
-     - 65.1 mV
+     - 63.4 mV
      - worst mean less 4 times the largest sigma
      - schematic
    * - ``write_margin_mean``
      - at least 50 mV
-     - 185.0 mV
+     - 172.1 mV
      - ``ss_cold``, 50 samples
      - schematic
    * - ``write_margin_sigma`` (stretch)
      - at most 212.5 mV
-     - 11.1 mV
-     - ``ff_hot``, 50 samples
+     - 12.4 mV
+     - ``ss_cold``, 50 samples
      - schematic
    * - ``write_margin_4sigma_mv`` (goal)
      - at least 50 mV
-     - 140.7 mV
+     - 122.6 mV
      - worst mean less 4 times the largest sigma
      - schematic
    * - ``bitline_ratio``
      - at least 50
      - 959
      - ``ff_hot``, 70 C
-     - extracted tile
+     - extracted leaves
    * - ``standby_leakage``
      - at most 10 nA a bit
-     - 1.88 nA
+     - 1.60 nA
      - ``ff_hot``, 70 C, 0.9 V
-     - extracted tile
+     - extracted leaves
    * - ``read_energy``
      - at most 3.5 pJ
-     - 3.25 pJ (VDD 2.54, VCCD 0.28, VNW 0.43)
+     - 3.29 pJ (VDD 2.47, VCCD 0.31, VNW 0.52)
      - ``tt``, 0.9 V
-     - extracted tile
+     - extracted leaves
    * - ``model_agreement``
      - at most 15%
-     - 2.32%, from the wordline 50% to Q valid
-     - ``ff_hot``
-     - model against extracted tile
+     - 9.50%, from the wordline 50% to Q valid
+     - ``ss_cold``
+     - model against extracted leaves
    * - ``read_vmin`` (stretch)
      - at most 0.75 V
      - 0.78 V, missed
      - ``ss_cold``
-     - extracted tile
+     - extracted leaves
    * - ``bias_gain`` (stretch)
      - at least 5
      - 9.99
      - ``ff_hot``
-     - extracted tile
+     - extracted leaves
    * - ``logic_bench`` (failures)
      - 0
      - 0
@@ -429,7 +429,7 @@ Estimates
 
 These figures rest on estimates rather than on drawn layout:
 
-- Every block outside the array tile is simulated from its schematic with estimated wire loads, and the blocks that a bench leaves out are estimated loads (for example the 62 row drivers and 16 bitline drivers on the control lines).
+- Every block outside the array tile and row end is simulated from its schematic with estimated wire loads, and the periphery blocks that a bench leaves out are estimated loads (for example the 62 row drivers and 16 bitline drivers on the control lines). The array's own loads come from its extraction.
 - The slice populates the column pair, and the other 14 columns are their periphery with the extracted bitline capacitance. The read energy of 16 bits is therefore the slice's, not a drawn macro's.
 - The standby leakage a bit is the standby bench's current of the column pair and one row of each kind, scaled to the macro's counts of cells, rows and columns and divided by 1024.
 - The power-up bench's current into VNW is scaled from the column pair to the macro.
@@ -455,13 +455,13 @@ The cell follows the PMOS-access cell of "Fine-Grain Body Biasing Aware SRAM Bit
      - VNW at 1.8 V, the bias gain below
    * - Weaker body effect in bulk
      - A well bias moves the threshold of a bulk PMOS less than a back gate moves an FDSOI device. The bias cuts the held cells' channel leakage, which carries most of it at every corner, 10 times at ``ff_hot`` and 320 times at ``ss_cold`` (split of the leakage in the design notes).
-     - ``bias_gain`` from 9.99 at ``ff_hot`` to 339 at ``ss_cold``. Leakage of 63 held cells into a bitline at 0: 52.2 nA biased against 522 nA unbiased at ``ff_hot``, 0.043 pA against 10.8 pA at ``ss_cold``.
+     - ``bias_gain`` from 9.99 at ``ff_hot`` to 52.6 at ``ss_cold``. Leakage of 63 held cells into a bitline at 0: 52.2 nA biased against 522 nA unbiased at ``ff_hot``. At ``ss_cold`` the unbiased figure rose to 1.97 nA in this run (10.8 pA before), which the design notes question under "Bias gain at the cold corners".
    * - Supply set by SKY130 thresholds
      - The published cell reads down to 0.19 V at typical (section 3.3). The standard-threshold 1.8 V devices of SKY130 sit far above that. At slow and 0 C the access PMOS is weak at 0.9 V, and below 0.78 V the cell's read current no longer swings its bitline in time and, at 0.75 V, the access PMOS can no longer write the cell, so the array runs from 0.9 V.
      - Read Vmin 0.78 V at ``ss_cold`` (``read_vmin``, stretch bound 0.75 V, missed)
    * - Wells per row for n-well spacing
-     - The published cell biases its wells one or two bits at a time (section 3.2). SKY130 keeps separate n-wells 1.27 um apart, so a well of its own for each cell would add that spacing to every cell. One strip serves the 16 cells of a row instead, separated from the next row's by the row's NMOS region (1.7 um).
-     - 73.7 um2 a bit in the tile, against 4.56 and 3.90 um2 a bit published
+     - The published cell biases its wells one or two bits at a time (section 3.2). SKY130 keeps separate n-wells 1.27 um apart, so a well of its own for each cell would add that spacing to every cell. One strip serves the 16 cells of a row instead, separated from the next row's by the row's NMOS region (1.585 um).
+     - 14.68 um2 a bit in the drawn array with its row ends, against 4.56 and 3.90 um2 a bit published
    * - 64 cells a bitline
      - The published bitlines carry 1024 cells (section 3.2). The macro holds 64 words, and with the weaker body effect the 63 held cells already leak 52 nA at ``ff_hot`` and 1.1 V. Scaled to 1023 held cells, the same leakage would leave a ratio of about 59 at that corner (an estimate), and the bitline's capacitance would grow 16 times.
      - ``bitline_ratio`` 959 at ``ff_hot`` and 70 C, against at least 50

@@ -644,6 +644,11 @@ The write margin less 4 sigma is 122.6 mV over the locked corners (140.7 mV with
 
 The well bench drives the row's single switch from its own level shifter, fed by the row driver, predecoders and control block, and loads it with the row's 16 cells and wire. The switch has half the combined width of the eight 2-cell switches, which had settled a lone 70 fF estimate of the well in 8.2 ns at ``ss_cold``. It settles the whole row in 51.6 ns at ``ss_cold`` and 0.9 V (limit 100 ns) and breaks before it makes by at least 0.81 ns (``ff_hot``, 1.1 V), in ``signoff sim`` runs of ``well`` at commit a5d2ca1. The row end's own bench, on the extracted strip into the charge of a whole row, gave 30.5 ns at ``ss_cold`` with sources driving the selects (``signoff run signoff/row_end.toml`` at commit 66145b0). At ``ss_cold`` the falling WLB pulls the selected row's well 46 mV below VDD through the access gates, and the switch restores it in about 150 ns. The planted fault of the well switch was rebased on the new sizes and still fails ``well_break_before_make``.
 
+Bias gain at the cold corners
+-----------------------------
+
+In the CI run of commit dabdd95 the bitline bench at ``ss_cold`` gave an unbiased leakage of the 63 held cells of 1.97 nA into a bitline at 0, against 10.8 pA in the run of commit e3495d3, and ``bias_gain`` fell from 339 to 52.6 there (the stretch bound is 5, and ``ff_hot`` is unchanged at 9.99). The bench switches the held wells to VDD through the shared row's level shifter, which now drives the gate inverters of 61 row switches, each four times as wide as the 2-cell switch's. A likely cause is that the held wells are still moving during the last 50 ns of the 300 ns phase at 0 C, so the figure holds their displacement current. This was not checked against the waveforms, and the bench was not changed in this run.
+
 Supply and clock sequences
 --------------------------
 
@@ -1018,3 +1023,53 @@ By configuration, ``make check`` measured 155.1 CPU minutes for the macro (1600 
 - A maximum step of 4 ns in the slice with gear cut a run at tt from 449 to 400 CPU seconds (both multithreaded scratch copies), but moved the access from 19.16 to 18.69 ns and the wrong bitline from 21.4 to 19.4 mV.
 
 A clean clone of commit f932823 with nothing beside it, started 2026-12-25 06:26 UTC on the same machine, passed in 37 min 29 s and 211.0 CPU minutes: the macro took 1814 s and 169.4 CPU minutes, the cases 421 s and 41.2 CPU minutes. The bitline bench alone at ``ss_cold`` took 317.9 CPU seconds right after it, against 230.3 an hour before, so the machine had slowed (the yardstick by 38%, the CI run by 11%). The commits in between changed documents, the datasheet's generator and the power-up post script's file reader, none of which simulates. On a 2-core machine 190.2 CPU minutes would take about 95 minutes, an estimate from the CPU time and not a run. The budget of 150 CPU minutes and 30 minutes on 8 cores is still missed, and ``ci_budget`` stays in ``signoff/pending``. The bitline bench was left as it is, since it is the yardstick of the CI times.
+
+The CI run of commit dabdd95 (a clean clone beside the shared folder, started 2026-12-25 10:38 UTC, empty HOME) passed in 35 min 52 s and 233.3 CPU minutes, with the drawn array in place. The bitline bench alone at ``ss_cold`` took 287.9 CPU seconds right after it on the same machine, against 230.3 for commit e3495d3, so part of the rise is the machine and part the bitline bench itself (25.8 CPU minutes in CI against 22.5), which now simulates the extracted row end and the array's row loads. By configuration, ``make check`` measured 190.8 CPU minutes for the macro (1745 s), 38.5 for the cases (300 s), 3.1 for the array (68 s), and 0.2 each for the tile and the row end. The printed ngspice time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Minutes
+   * - ``array``: far-end read at an operating point
+     - 3
+     - 2.3
+   * - ``array_tile`` and ``row_end``: their rows
+     - 6
+     - 0.2
+   * - ``pasnwell``: slice
+     - 10
+     - 58.0
+   * - ``pasnwell``: margins (250 samples, drive and write decks)
+     - 500
+     - 48.3
+   * - ``pasnwell``: bitline
+     - 10
+     - 25.8
+   * - ``pasnwell``: model
+     - 25
+     - 19.2
+   * - ``pasnwell``: vmin (``ss_cold``)
+     - 6
+     - 11.3
+   * - ``pasnwell``: well
+     - 10
+     - 5.8
+   * - ``pasnwell``: powerup, standby, sense, parked clock, fighting row
+     - 19
+     - 11.9
+   * - ``pasnwell``: planted faults
+     - 15
+     - 7.8
+   * - ``pasnwell_cases``: margins (100 samples)
+     - 200
+     - 18.6
+   * - ``pasnwell_cases``: column read, sense, slice, fighting row
+     - 49
+     - 19.7
+   * - Total of the printed ngspice time
+     - 853
+     - 228.8
+
+The margins bench grew from 34.1 to 48.3 minutes because each of its two rows now carries all 16 cells with one switch and footer, and the well bench from a small deck to the row's driver, shifter and 16 cells (5.8 minutes). The budget of 150 CPU minutes and 30 minutes on 8 cores is still missed, and ``ci_budget`` stays in ``signoff/pending``.

@@ -32,25 +32,25 @@ pasnwell is a 64-word by 16-bit SRAM macro on SKY130 for the always-on sensor hu
 
 ## Results
 
-Every figure below comes from one CI run: a clean clone of commit e3495d3 placed beside the project's shared folder, started 2026-12-25 05:22 UTC (`time .ci/run` with an empty HOME). It took 32 min 25 s on 8 cores and 190.2 CPU minutes of user and system time, with SIGNOFF PASS for the tile and the cases, SIGNOFF OPEN for the macro (only `powerup_forward_bias` open) and a lock check that passed. signoff simulated each bench with ngspice. The slice, column read, bitline, standby, Vmin, power-up and parked-clock benches, and the column reads inside the model bench, run on the extracted array tile (Magic's C-only extraction of `build/layout/array_tile.gds`) with every other block from its schematic, so signoff marks the rows "on the schematic". The margins, fighting-row, sense and well benches use schematic blocks only. The model rows come from the timed SystemVerilog model in Icarus, whose block figures the model bench simulates at the same corner, and the logic rows from Icarus and the stock OpenROAD flow. A corner is the worst one of its row. `doc/datasheet.rst` gives every row at every corner from the same run.
+Every figure below comes from one CI run: a clean clone of commit dabdd95 placed beside the project's shared folder, started 2026-12-25 10:38 UTC (`time .ci/run` with an empty HOME). It took 35 min 52 s on 8 cores and 233.3 CPU minutes of user and system time, with SIGNOFF PASS for the tile, the row end, the array and the cases, SIGNOFF OPEN for the macro (only `powerup_forward_bias` open) and a lock check that passed. signoff simulated each bench with ngspice. The slice, column read, bitline, standby, Vmin, power-up and parked-clock benches, and the column reads inside the model bench, run on the extracted leaves of the drawn array (Magic's C-only extraction of `array_tile` and `row_end`), with every other block from its schematic, so signoff marks the rows "on the schematic"; every part that they leave out is loaded from the extraction of the whole array. The margins, fighting-row, sense and well benches use schematic blocks only. The model rows come from the timed SystemVerilog model in Icarus, whose block figures the model bench simulates at the same corner, and the logic rows from Icarus and the stock OpenROAD flow. A corner is the worst one of its row. `doc/datasheet.rst` gives every row at every corner from the same run.
 
 | Row | Limit | Measured | Corner | From |
 |---|---|---|---|---|
-| function_typical (read errors) | 0 | 0 | tt, 0.9 V | extracted tile |
-| function_corners (read errors) | 0 | 0 at every corner | all five, 0.9 and 1.1 V | extracted tile |
-| read_access | at most 250 ns | 71.5 ns | ss_cold | extracted tile |
-| read_snm_mean | at least 20 mV | 100.4 mV | fs_cold, 50 samples | schematic |
-| read_snm_sigma (stretch) | at most 107.5 mV | 8.81 mV | ss_cold, 50 samples | schematic |
-| read_snm_4sigma_mv (goal) | at least 20 mV | 65.1 mV | worst mean and sigma | schematic |
-| write_margin_mean | at least 50 mV | 185.0 mV | ss_cold, 50 samples | schematic |
-| write_margin_sigma (stretch) | at most 212.5 mV | 11.1 mV | ff_hot, 50 samples | schematic |
-| write_margin_4sigma_mv (goal) | at least 50 mV | 140.7 mV | worst mean and sigma | schematic |
-| bitline_ratio | at least 50 | 959 | ff_hot, 70 C | extracted tile |
-| standby_leakage | at most 10 nA a bit | 1.88 nA | ff_hot, 70 C, 0.9 V | extracted tile |
-| read_energy | at most 3.5 pJ | 3.25 pJ (VDD 2.54, VCCD 0.28, VNW 0.43) | tt, 0.9 V | extracted tile |
-| model_agreement | at most 15% | 2.32% (0.16% at ss_cold to 2.32%), wordline 50% to Q valid | ff_hot | model against extracted tile |
-| read_vmin (stretch) | at most 0.75 V | 0.78 V, missed and pending | ss_cold | extracted tile |
-| bias_gain (stretch) | at least 5 | 9.99 | ff_hot (339 at ss_cold) | extracted tile |
+| function_typical (read errors) | 0 | 0 | tt, 0.9 V | extracted leaves |
+| function_corners (read errors) | 0 | 0 at every corner | all five, 0.9 and 1.1 V | extracted leaves |
+| read_access | at most 250 ns | 67.5 ns | ss_cold | extracted leaves |
+| read_snm_mean | at least 20 mV | 102.7 mV | fs_cold, 50 samples | schematic |
+| read_snm_sigma (stretch) | at most 107.5 mV | 9.84 mV | ss_cold, 50 samples | schematic |
+| read_snm_4sigma_mv (goal) | at least 20 mV | 63.4 mV | worst mean and sigma | schematic |
+| write_margin_mean | at least 50 mV | 172.1 mV | ss_cold, 50 samples | schematic |
+| write_margin_sigma (stretch) | at most 212.5 mV | 12.4 mV | ss_cold, 50 samples | schematic |
+| write_margin_4sigma_mv (goal) | at least 50 mV | 122.6 mV | worst mean and sigma | schematic |
+| bitline_ratio | at least 50 | 959 | ff_hot, 70 C | extracted leaves |
+| standby_leakage | at most 10 nA a bit | 1.60 nA | ff_hot, 70 C, 0.9 V | extracted leaves |
+| read_energy | at most 3.5 pJ | 3.29 pJ (VDD 2.47, VCCD 0.31, VNW 0.52) | tt, 0.9 V | extracted leaves |
+| model_agreement | at most 15% | 9.50% (7.06% at ff_hot to 9.50%), wordline 50% to Q valid | ss_cold | model against extracted leaves |
+| read_vmin (stretch) | at most 0.75 V | 0.78 V, missed and pending | ss_cold | extracted leaves |
+| bias_gain (stretch) | at least 5 | 9.99 | ff_hot (52.6 at ss_cold) | extracted leaves |
 | logic_bench (failures) | 0 | 0 wrong verdicts in 20 cases and a reset in a march, in each of 4 runs (RTL and netlist, slow and fast block figures) | one run | controller RTL and Yosys netlist around the model |
 | logic_reset (unknown outputs) | 0 | 0 | one run | controller RTL and Yosys netlist |
 | logic_slack | at least 0 ns | 0.109 ns (hold, fast Liberty corner) | slow and fast Liberty, 5% derate | routed controller |
@@ -60,33 +60,37 @@ The project's own rows, from the same run:
 
 | Row | Limit | Measured | Corner | From |
 |---|---|---|---|---|
-| well_settling | at most 100 ns | 8.2 ns | ss_cold, 0.9 V | schematic |
-| well_break_before_make | at least 0 ns | 1.28 ns | ff_hot, 1.1 V | schematic |
-| wrong_bitline (slice) | at most 200 mV | 30.7 mV | ff_hot, 1.1 V | extracted tile |
+| well_settling | at most 100 ns | 51.6 ns | ss_cold, 0.9 V | schematic |
+| well_break_before_make | at least 0 ns | 0.81 ns | ff_hot, 1.1 V | schematic |
+| wrong_bitline (slice) | at most 200 mV | 27.8 mV | ff_hot, 1.1 V | extracted leaves |
 | sense_wrong_bitline | at most 200 mV | 23.6 mV | ss_cold | schematic |
 | sense_delay | at most 80 ns | 18.7 ns | ss_cold | schematic |
 | self_writes | 0 | 0 of 50 samples at every corner | all five | schematic |
-| write_fighting_row (all 16 cells of a row written at once) | 0 | 0, VSSR lifted to 93.7 mV | ss_cold | schematic |
-| access_start (CLK 50% to wordline 50%, column read) | at most 50 ns | 7.85 ns at 0.9 V | ss_cold | extracted tile |
-| access_start_low | at most 50 ns | 35.4 ns at 0.75 V | ss_cold | extracted tile |
-| model_access_start (the model's wordline term) | at most 50 ns | 7.83 ns | ss_cold | model bench |
-| model_agreement_goal (stretch) | at most 5% | 2.32% | ff_hot | model against extracted tile |
-| bitline_gmin, bitline_gmin_hot, standby_gmin | at most 2% | 0.24%, 0.0003%, 0.0001% | ss_cold, tt at 70 C, sf_hot | extracted tile |
-| powerup_forward_bias | at most 0.3 V | 0.724 V, missed and pending | ss_cold | extracted tile |
-| powerup_junction_current, powerup_junction_charge (printed) | none | 1.75 uA and 13.8 fC through the shared wordline's driver drains | ss_cold | extracted tile |
-| powerup_wells | 0 | 0 | tt, ss_cold, ff_hot, both orders | extracted tile |
-| parked_clock_hold | at least 20 us | 22 us (the run's end) | ff_hot, 1.1 V | extracted tile |
-| shifter_cold_read (`signoff/pasnwell_cases.toml`) | 0 | 0 | ss, fs and sf at 0 C, VCCD 1.8 and 1.95 V | extracted tile |
-| shifter_cold_access (`signoff/pasnwell_cases.toml`) | at most 250 ns | 100.9 ns | sf at 0 C, VCCD 1.95 V | extracted tile |
-| function_sf_cold (`signoff/pasnwell_cases.toml`) | 0 | 0 | kit sf, 0 C | extracted tile |
-| write_margin_sf_cold_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 50 mV | 100.0 mV (mean 131.3 mV, sigma 7.8 mV) | kit sf, 0 C, 50 samples | schematic |
-| write_fighting_row_sf_cold (`signoff/pasnwell_cases.toml`) | 0 | 0, VSSR lifted to 481 mV | kit sf, 0 C | schematic |
-| read_snm_fs_hot_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 20 mV | 69.7 mV (mean 96.8 mV, sigma 6.8 mV) | kit fs, 70 C, 50 samples | schematic |
+| write_fighting_row (all 16 cells of a row written at once) | 0 | 0, VSSR lifted to 28.7 mV | ss_cold | schematic |
+| access_start (CLK 50% to wordline 50%, column read) | at most 50 ns | 7.11 ns at 0.9 V | ss_cold | extracted leaves |
+| access_start_low | at most 50 ns | 29.7 ns at 0.75 V | ss_cold | extracted leaves |
+| model_access_start (the model's wordline term) | at most 50 ns | 7.12 ns | ss_cold | model bench |
+| model_agreement_goal (stretch) | at most 5% | 9.50%, missed and pending | ss_cold | model against extracted leaves |
+| bitline_gmin, bitline_gmin_hot, standby_gmin | at most 2% | 0.0005%, 0.0002%, 0.0018% | fs_cold, fs_cold at 70 C, ss_cold at 70 C | extracted leaves |
+| powerup_forward_bias | at most 0.3 V | 0.607 V, missed and pending | ss_cold | extracted leaves |
+| powerup_junction_current, powerup_junction_charge (printed) | none | 8.1 nA and 0.34 fC through the junction of BL0 to the VDD rail | ss_cold | extracted leaves |
+| powerup_wells | 0 | 0 | tt, ss_cold, ff_hot, both orders | extracted leaves |
+| parked_clock_hold | at least 20 us | 22 us (the run's end) | ff_hot, 1.1 V | extracted leaves |
+| shifter_cold_read (`signoff/pasnwell_cases.toml`) | 0 | 0 | ss, fs and sf at 0 C, VCCD 1.8 and 1.95 V | extracted leaves |
+| shifter_cold_access (`signoff/pasnwell_cases.toml`) | at most 250 ns | 104.1 ns | sf at 0 C, VCCD 1.8 V | extracted leaves |
+| function_sf_cold (`signoff/pasnwell_cases.toml`) | 0 | 0 | kit sf, 0 C | extracted leaves |
+| write_margin_sf_cold_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 50 mV | 121.1 mV (mean 170.9 mV, sigma 12.4 mV) | kit sf, 0 C, 50 samples | schematic |
+| write_fighting_row_sf_cold (`signoff/pasnwell_cases.toml`) | 0 | 0, VSSR lifted to 437 mV | kit sf, 0 C | schematic |
+| read_snm_fs_hot_4sigma_mv (goal, `signoff/pasnwell_cases.toml`) | at least 20 mV | 68.8 mV (mean 98.7 mV, sigma 7.5 mV) | kit fs, 70 C, 50 samples | schematic |
 | sense_mismatch_delay (`signoff/pasnwell_cases.toml`) | at most 80 ns | 27.5 ns, every sample right | slow NMOS at 0 C, 20 samples | schematic |
-| model_clock_to_q | at most 300 ns | 80.4 ns | ss_cold | model |
+| model_clock_to_q | at most 300 ns | 73.6 ns | ss_cold | model |
 | tile_read_current (`signoff/array_tile.toml`) | at least 0.35 uA | 1.85 uA | ss_cold | extracted tile |
+| row_end_select (`signoff/row_end.toml`, row well within 10 mV of VDD after its select) | at most 100 ns | 30.5 ns | ss_cold | extracted row end |
+| row_end_release (`signoff/row_end.toml`, back within 10 mV of VNW) | at most 100 ns | 3.74 ns | ss_cold | extracted row end |
+| array_read_current (`signoff/array.toml`, far-end cell through the whole bitline) | at least 0.35 uA | 1.85 uA | ss_cold | extracted array |
+| array_read_leak_ratio (`signoff/array.toml`) | at least 50 | 959 | ff_hot | extracted array |
 
-The array tile covers 1178.4 um2 for 16 bits, 73.7 um2 a bit, against the plan's 15 um2 a cell. The drawn cell itself is 23.8 um2, and each row of the 2-column tile also carries its well switch and write-assist footer (`array_tile.area_um2`, same run, DRC clean and LVS matched).
+The drawn 64 by 16 array with its 8 row end strips covers 15035 um2, 14.68 um2 a bit against the goal of 15 um2 (`array.area_um2` and `array.area_per_bit_um2`, same run, DRC clean and LVS matched). The bitcell is 2.54 by 4.445 um (11.29 um2), and one well switch and one write-assist footer serve each 16-cell row from the row end strip.
 
 CI time: the run above took 32 min 25 s and 190.2 CPU minutes (184.99 user and 5.22 system). The macro's configuration took 1600 s and 155.1 CPU minutes, the cases 330 s and 34.7 CPU minutes and the tile 7 s. The bitline bench alone at ss_cold (`signoff sim signoff/pasnwell.toml bitline --corner ss_cold`) took 230.3 CPU seconds on the same machine with nothing else running (commit e3495d3), and 235.1 CPU seconds before this work began (commit d466352), against 268 and 349 on the two machines of the earlier runs. The slice, the margins bench and the bitline bench take 129 of the 187 minutes of simulation that the benches print (table in `doc/design_notes.rst` under "CI time"). On a 2-core machine 190.2 CPU minutes would take about 95 minutes, an estimate from the CPU time and not a run. The run is over the 150 CPU minutes and 30 minutes aimed at, and the CI budget stays open in `signoff/pending`. A clean clone of commit f932823 with nothing beside it, where the lock check does not apply, started 2026-12-25 06:26 UTC, passed `.ci/run` in 37 min 29 s and 211.0 CPU minutes with the same verdicts (the tile and the cases SIGNOFF PASS, the macro SIGNOFF OPEN with only `powerup_forward_bias` open, 378 tests passed). The machine had slowed by then: the bitline bench alone at ss_cold took 317.9 CPU seconds right after that run, against 230.3 an hour before. Commit f932823 differs from e3495d3 in documents, the datasheet's generated tables, the generator's list of benches (`scripts/datasheet.tcl`), the power-up post script's file reader, the tile picture and the curves.
 
