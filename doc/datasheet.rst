@@ -387,17 +387,17 @@ A condition names the corner and any VDD, temperature or supply order that the r
 Curves
 ------
 
-The curves come from the sweeps of ``make curves`` at commit e3495d3, started 2026-12-25 06:01 UTC. ``doc/curves.txt`` lists every point.
+The curves come from the sweeps of ``make curves`` at commit c464fc7, started 2026-12-25 11:20 UTC, whose circuits are those of the CI run named above. ``doc/curves.txt`` lists every point.
 
 .. figure:: access_vdd.png
 
-   Read access time against VDD at ``tt``, ``ss_cold`` and ``ff_hot``, extracted tile. At 0.9 V it is 20.2 ns at ``tt``, 71.4 ns at ``ss_cold`` and 5.4 ns at ``ff_hot``. At ``ss_cold`` the column reads at 0.8 V in 316 ns and not at 0.75 V. The column read steps by at most 2 ns, which reads the short accesses of ``ff_hot`` coarsely (5.4 ns at both 0.9 and 0.95 V).
+   Read access time against VDD at ``tt``, ``ss_cold`` and ``ff_hot``, extracted leaves. At 0.9 V it is 19.1 ns at ``tt``, 72.5 ns at ``ss_cold`` and 5.6 ns at ``ff_hot``. At ``ss_cold`` the column reads at 0.8 V in 320 ns and not at 0.75 V. The column read steps by at most 2 ns, which reads the short accesses of ``ff_hot`` coarsely (5.6 ns at 0.9 V and 5.2 ns at 0.95 V).
 
-The curves come from the column read (``benches/column_read.sp``) and the tables' ``read_access`` from the slice, so the two give different access times at the same corner (20.2 against 19.2 ns at ``tt``, 71.4 against 71.5 ns at ``ss_cold``, each from its own run). The column read simulates the column pair and only an estimated load for the other 14 cells of the selected row, and it times the later of 2 outputs. The slice drives the whole critical row with its wire, the periphery of all 16 columns and the loads of the other bitlines, and it times the last of 16 outputs. The slice also integrates with gear and the column read with the trapezoidal rule, so neither access is the longer at every corner.
+The curves come from the column read (``benches/column_read.sp``) and the tables' ``read_access`` from the slice, so the two give different access times at the same corner (19.1 against 18.6 ns at ``tt``, 72.5 against 67.5 ns at ``ss_cold``, each from its own run). The column read simulates the column pair and only the extracted array's load for the other 14 cells of the selected row, and it times the later of 2 outputs. The slice drives the whole critical row with its wire, the periphery of all 16 columns and the loads of the other bitlines, and it times the last of 16 outputs. The slice also integrates with gear and the column read with the trapezoidal rule, so neither access is the longer at every corner.
 
 .. figure:: leakage_temp.png
 
-   Leakage of the 63 held cells into a bitline at 0 against temperature at ``tt`` and 0.9 V, with the wells at VNW and at VDD, extracted tile. The bias cuts it 174 times at 0 C and 47.5 times at 70 C.
+   Leakage of the 63 held cells into a bitline at 0 against temperature at ``tt`` and 0.9 V, with the wells at VNW and at VDD, extracted leaves. The bias cuts it 47.5 times at 70 C. With the wells at VDD the figure stays near 0.9 nA from 0 to 10 C, where it was 0.19 nA at 0 C before, so at the cold end it likely holds the held wells' settling rather than their leakage (see "Bias gain at the cold corners" in the design notes).
 
 .. figure:: butterfly.png
 
@@ -405,11 +405,11 @@ The curves come from the column read (``benches/column_read.sp``) and the tables
 
 .. figure:: write_margin.png
 
-   Write margin of 50 mismatch samples at ``tt``, schematic: mean 271.4 mV, sigma 7.69 mV.
+   Write margin of 50 mismatch samples at ``tt``, schematic: mean 231.1 mV, sigma 11.79 mV.
 
 .. figure:: read_snm.png
 
-   Read static noise margin of the same 50 samples: mean 143.9 mV, sigma 7.86 mV.
+   Read static noise margin of the same 50 samples: mean 146.0 mV, sigma 8.84 mV.
 
 .. figure:: array.png
 

@@ -647,7 +647,7 @@ The well bench drives the row's single switch from its own level shifter, fed by
 Bias gain at the cold corners
 -----------------------------
 
-In the CI run of commit dabdd95 the bitline bench at ``ss_cold`` gave an unbiased leakage of the 63 held cells of 1.97 nA into a bitline at 0, against 10.8 pA in the run of commit e3495d3, and ``bias_gain`` fell from 339 to 52.6 there (the stretch bound is 5, and ``ff_hot`` is unchanged at 9.99). The bench switches the held wells to VDD through the shared row's level shifter, which now drives the gate inverters of 61 row switches, each four times as wide as the 2-cell switch's. A likely cause is that the held wells are still moving during the last 50 ns of the 300 ns phase at 0 C, so the figure holds their displacement current. This was not checked against the waveforms, and the bench was not changed in this run.
+In the CI run of commit dabdd95 the bitline bench at ``ss_cold`` gave an unbiased leakage of the 63 held cells of 1.97 nA into a bitline at 0, against 10.8 pA in the run of commit e3495d3, and ``bias_gain`` fell from 339 to 52.6 there (the stretch bound is 5, and ``ff_hot`` is unchanged at 9.99). The bench switches the held wells to VDD through the shared row's level shifter, which now drives the gate inverters of 61 row switches, each four times as wide as the 2-cell switch's. A likely cause is that the held wells are still moving during the last 50 ns of the 300 ns phase at 0 C, so the figure holds their displacement current. The sweep of the datasheet curves (commit c464fc7) points the same way: at ``tt`` with the wells at VDD it gave 890 pA at 0 C and 922 pA at 10 C, nearly flat, where a junction or channel leakage would fall severalfold. This was not checked against the waveforms, and the bench was not changed in this run.
 
 Supply and clock sequences
 --------------------------

@@ -380,7 +380,7 @@ proc access_plot {rows corners run} {
         }
     }
     return [draw access_vdd [join [list \
-        "set title \"Read access time of the column pair, extracted tile, wordline 50% to Q 50%\"" \
+        "set title \"Read access time of the column pair, extracted leaves, wordline 50% to Q 50%\"" \
         "set xlabel \"VDD (V)\"" "set ylabel \"Access time (ns)\"" \
         "set logscale y" "set yrange \[$bottom:$top\]" "set xrange \[0.725:1.125\]" "set grid" \
         "set key top right" \
@@ -397,7 +397,7 @@ proc leakage_plot {rows run} {
     }
     write_text [file join $data leakage.dat] "[join $lines \n]\n"
     return [draw leakage_temp [join [list \
-        "set title \"Leakage of 63 held cells into a bitline at 0, extracted tile, tt, VDD 0.9 V\"" \
+        "set title \"Leakage of 63 held cells into a bitline at 0, extracted leaves, tt, VDD 0.9 V\"" \
         "set xlabel \"Temperature (C)\"" "set ylabel \"Leakage (pA)\"" \
         "set logscale y" "set xrange \[-2:72\]" "set grid" "set key top left" \
         "set label \"$run\" at screen 0.01, screen 0.02 left font \",7\"" "set bmargin 4" \
@@ -516,7 +516,7 @@ proc write_record {stamp access leakage squares margins} {
     set lines [list "Datasheet curves" "" \
         "Sweeps started [dict get $stamp date] at commit [dict get $stamp commit] ([expr {[dict get $stamp changes] eq "none" ? "no uncommitted changes" : "with uncommitted changes"}])." \
         "This file and the plots are written by scripts/curves.tcl with gnuplot. make plots draws them again from build/curves, and make curves reruns the sweeps first." ""]
-    lappend lines "access_vdd.png: read access time of the column pair against VDD, extracted tile" "  [dict get $stamp access]"
+    lappend lines "access_vdd.png: read access time of the column pair against VDD, extracted leaves" "  [dict get $stamp access]"
     if {[sweep_exit $stamp access]} {
         lappend lines "  signoff exits non-zero because it voids a run in which a measure found no Q edge. Each run is judged from its own log."
     }
@@ -530,7 +530,7 @@ proc write_record {stamp access leakage squares margins} {
         lappend lines "  $corner: [join $read {, }]"
         lappend lines [expr {[llength $failed] ? "  $corner does not read at [join $failed { and }] V" : "  $corner reads at every supply of the sweep"}]
     }
-    lappend lines "" "leakage_temp.png: leakage of the 63 held cells into a bitline at 0, tt, VDD 0.9 V, extracted tile" "  [dict get $stamp leakage]"
+    lappend lines "" "leakage_temp.png: leakage of the 63 held cells into a bitline at 0, tt, VDD 0.9 V, extracted leaves" "  [dict get $stamp leakage]"
     foreach row $leakage {
         lassign $row temp biased unbiased
         lappend lines [format "  %s C: %.4g pA with the wells at VNW, %.4g pA at VDD, ratio %.1f" $temp [expr {1000 * $biased}] [expr {1000 * $unbiased}] [expr {$unbiased / $biased}]]
