@@ -92,7 +92,7 @@ The project's own rows, from the same run:
 
 The drawn 64 by 16 array with its 8 row end strips covers 15035 um2, 14.68 um2 a bit against the goal of 15 um2 (`array.area_um2` and `array.area_per_bit_um2`, same run, DRC clean and LVS matched). The bitcell is 2.54 by 4.445 um (11.29 um2), and one well switch and one write-assist footer serve each 16-cell row from the row end strip.
 
-CI time: the run above took 32 min 25 s and 190.2 CPU minutes (184.99 user and 5.22 system). The macro's configuration took 1600 s and 155.1 CPU minutes, the cases 330 s and 34.7 CPU minutes and the tile 7 s. The bitline bench alone at ss_cold (`signoff sim signoff/pasnwell.toml bitline --corner ss_cold`) took 230.3 CPU seconds on the same machine with nothing else running (commit e3495d3), and 235.1 CPU seconds before this work began (commit d466352), against 268 and 349 on the two machines of the earlier runs. The slice, the margins bench and the bitline bench take 129 of the 187 minutes of simulation that the benches print (table in `doc/design_notes.rst` under "CI time"). On a 2-core machine 190.2 CPU minutes would take about 95 minutes, an estimate from the CPU time and not a run. The run is over the 150 CPU minutes and 30 minutes aimed at, and the CI budget stays open in `signoff/pending`. A clean clone of commit f932823 with nothing beside it, where the lock check does not apply, started 2026-12-25 06:26 UTC, passed `.ci/run` in 37 min 29 s and 211.0 CPU minutes with the same verdicts (the tile and the cases SIGNOFF PASS, the macro SIGNOFF OPEN with only `powerup_forward_bias` open, 378 tests passed). The machine had slowed by then: the bitline bench alone at ss_cold took 317.9 CPU seconds right after that run, against 230.3 an hour before. Commit f932823 differs from e3495d3 in documents, the datasheet's generated tables, the generator's list of benches (`scripts/datasheet.tcl`), the power-up post script's file reader, the tile picture and the curves.
+CI time: the run above took 35 min 52 s and 233.3 CPU minutes (226.8 user and 6.5 system). The macro's configuration took 1745 s and 190.8 CPU minutes, the cases 300 s and 38.5 CPU minutes, the array 68 s and 3.1 CPU minutes, and the tile and the row end a few seconds each. The bitline bench alone at ss_cold (`signoff sim signoff/pasnwell.toml bitline --corner ss_cold`) took 287.9 CPU seconds on the same machine right after it with nothing else running, against 230.3 CPU seconds for commit e3495d3, whose CI run took 190.2 CPU minutes; that bench now also simulates the extracted row end and the array's row loads. The slice, the margins bench and the bitline bench take 132 of the 229 minutes of simulation that the benches print (table in `doc/design_notes.rst` under "CI time"). On a 2-core machine 233.3 CPU minutes would take about 117 minutes, an estimate from the CPU time and not a run. The run is over the 150 CPU minutes and 30 minutes aimed at, and the CI budget stays open in `signoff/pending`. A clean clone of commit c464fc7 with nothing beside it, where the lock check does not apply, started 2026-12-25 11:19 UTC, passed `.ci/run` in 46 min 39 s and 249.2 CPU minutes with the same verdicts (the tile, the row end, the array and the cases SIGNOFF PASS, the macro SIGNOFF OPEN with only `powerup_forward_bias` open, 411 tests passed); the sweeps of the datasheet curves ran beside it on three cores for most of that time. Commit c464fc7 differs from dabdd95 in one procedure that checks and writes the tile and the array, the merged-well fault regenerated on the tile script with a test that every planted fault applies cleanly, and documents.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints. `signoff run` writes the full table of a configuration to `build/signoff/NAME/spec/table.md`. The crossings of the corner ranges, run outside CI, are tabled in `doc/design_notes.rst`.
 
