@@ -108,7 +108,7 @@ You need the machine's EDA tools on the path: ngspice, tclsh, make, magic, Icaru
 | `make tile` | Draws the array tile alone into `build/layout` |
 | `make picture RUN="..."` | Redraws `doc/array.png` and the tile's close-up `doc/array_tile.png` from their GDS with KLayout, with the run that you name printed under each |
 | `make bist` | Runs the self-test controller's logic bench and reset test in Icarus, on the RTL and on a sky130_fd_sc_hd netlist from Yosys, into `build/bist` (4.9 s in a run of commit 0ec4ec6) |
-| `make curves` | Reruns the sweeps of the datasheet curves into `build/curves` through `signoff/curves.toml` and the margins bench, then redraws them (24 minutes on three cores for the sweeps of commit e3495d3) |
+| `make curves` | Reruns the sweeps of the datasheet curves into `build/curves` through `signoff/curves.toml` and the margins bench, then redraws them (37 minutes on three cores for the sweeps of commit c464fc7, beside a CI run) |
 | `make plots` | Redraws the datasheet curves in `doc/` and their record `doc/curves.txt` from `build/curves` only |
 | `make results RUN="..."` | Writes `doc/results.rst`, the datasheet's table of every row at every corner, from the values that the last `make check` left in `build/signoff`, naming the run that you give |
 | `make bench BENCH=margins CORNER=fs_cold` | Runs one bench at one corner |
