@@ -27,7 +27,8 @@ xna1 WSELB ROW NA1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 xna2 NA1 WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * WSEL and WSELB drive the row's footer. WSEL rises through a long, narrow pull-up, so VSSR floats with the
 * fighting cell's current for the first tens of ns of a write; that window is longest at slow PMOS, where the
-* write is hardest, and matches the rise that eight footers' gates gave a 1.68/0.15 pull-up
+* write is hardest. Its strength is the 1.68/0.15 pull-up's scaled by the gate area it now drives, about a
+* thirteenth of the eight footers' (an estimate; the rise itself was not compared)
 xpa3 WSEL WSELB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xna3 WSEL WSELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends row_driver

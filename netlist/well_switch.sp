@@ -8,8 +8,8 @@
 * One switch serves the row's 16 cells and its whole well strip, at half the combined width of the
 * eight 2-cell switches that it replaces, and its gate inverters keep their ratio to the gate they
 * drive. The eight settled a lone 70 fF estimate of the well in 8.2 ns at ss_cold. With the row's
-* 16 cells and 74.3 fF of wire, this one settles the well to within 10 mV of VDD in 65.2 ns at
-* ss_cold and 0.9 V, against 100 ns.
+* 16 cells and the wire of the extracted array, this one settles the well to within 10 mV of VDD
+* in 51.6 ns at ss_cold and 0.9 V, against 100 ns.
 
 * invert SEL onto the VDD switch gate
 * pfet at l=0.25 because a 0.15 pfet leaks nA at ff_hot
