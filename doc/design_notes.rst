@@ -599,6 +599,16 @@ The first cuts failed in these ways:
 
 A planted fault (``tests/faults/merged_row_wells.patch``) draws the tap column's n-well over the whole row pitch, which merges every row's well strip. LVS reports the shorted NW ports in the ``faults`` check of ``signoff/array_tile.toml``.
 
+Benches of the drawn array
+--------------------------
+
+These failures were met while the array's benches were written:
+
+- The first load benches stopped with "RHS v(vdd_rail)[0] invalid", because they saved only the source currents and then read the supplies' levels. They now save both rails.
+- The first run of the array's load bench held about 144 nA in VSSR at its operating point, because the 1024 cells, with nothing to start them, settled balanced. Every cell of both load benches now starts from a checkerboard.
+- The array's far-end read took about 155 s an operating point with the default solver (3 corners in CI). KLU took 26 s for the same figures (``signoff sim`` at tt).
+- The planted fault of merged row wells had been written against an earlier wording of a comment in ``scripts/layout_tile.tcl``, so it applied only with fuzz. signoff still applied and caught it, but a fault that applies loosely can land on the wrong line. It was regenerated, and ``tests/run.tcl`` now checks that every planted fault applies cleanly with ``git apply --check``. That test then caught the well-switch fault after a comment of ``netlist/well_switch.sp`` changed, and it was regenerated too. A copy with it applied still fails ``well_break_before_make`` at tt (-1.19 ns).
+
 Write assist of a whole row
 ---------------------------
 
