@@ -273,9 +273,9 @@ Results
 
 These are the specification's rows at their worst corner. The table under "Every row at every corner" gives each value that signoff judged.
 
-The write margin is VDD less the lowest level of the written bitline that still writes the cell in one access phase of 500 ns (CLK at 1 MHz). The bitline steps to that level at the wordline edge and the other bitline stays at 0, while the row's own row driver and write-assist footer act as in the macro. Each sample writes both sides of the cell, one with the row's other 15 cells written against their data and one with them already holding it, and the lower margin counts. Most of the lift of VSSR comes at the start of a write, while VSSR floats with the flipping cell's current until the row driver's weak pull-up has raised WSEL. A DC sweep of the written bitline with the footer held in its write state misses that start, so it reads a lower margin and misses the 50 mV bound of ``write_margin_4sigma_mv`` at ``ss_cold`` (50 samples, one run outside CI on commit 262afbd). A CLK low phase of 300 ns, the least that the timing allows, gave the same mean at ``ss_cold`` and a mean less 4 sigma 0.6 mV lower (50 samples, one run outside CI on commit 262afbd).
+The write margin is VDD less the lowest level of the written bitline that still writes the cell in one access phase of 500 ns (CLK at 1 MHz). The bitline steps to that level at the wordline edge and the other bitline stays at 0, while the row's own row driver and write-assist footer act as in the macro. Each sample writes both sides of the cell, one with the row's other 15 cells written against their data and one with them already holding it, and the lower margin counts. Most of the lift of VSSR comes at the start of a write, while VSSR floats with the flipping cell's current until the row driver's weak pull-up has raised WSEL. A DC sweep of the written bitline with the footer held in its write state misses that start, so it reads a lower margin and misses the 50 mV bound of ``write_margin_4sigma_mv`` at ``ss_cold`` (schematic, 50 samples, one run outside CI on commit 262afbd). A CLK low phase of 300 ns, the least that the timing allows, gave the same mean at ``ss_cold`` and a mean less 4 sigma 0.6 mV lower (schematic, 50 samples, one run outside CI on commit 262afbd).
 
-The read energy and the access times are taken with each Q driving one sky130_fd_sc_hd__inv_1 input and no wire. A heavier load on Q adds its charge from VCCD to the read energy. With the D pin of a sky130_fd_sc_hd__dfxtp_1 and 10 fF of wire on each Q, the read at ``tt`` and 0.9 V exceeds 3.5 pJ (one slice run outside CI on commit 262afbd).
+The read energy and the access times are taken with each Q driving one sky130_fd_sc_hd__inv_1 input and no wire. A heavier load on Q adds its charge from VCCD to the read energy. With the D pin of a sky130_fd_sc_hd__dfxtp_1 and 10 fF of wire on each Q, the read at ``tt`` and 0.9 V exceeds 3.5 pJ (extracted leaves, one slice run outside CI on commit 262afbd).
 
 .. list-table::
    :header-rows: 1
