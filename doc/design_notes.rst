@@ -85,7 +85,7 @@ A pull-down of 0.42/0.15 um failed the read margin at ``fs_cold``: 12 mismatch s
 Write margin as a DC sweep
 --------------------------
 
-With the first cut's write assist lifting VSSR and both bitlines low, the cell had only one stable state near 0.5 V, so a DC sweep of the written bitline had no held state to start from. The footer of a whole row keeps both states, but a DC sweep with the footer held in its write state (WSEL high, WSELB low) misses the 50 mV bound of ``write_margin_4sigma_mv`` at ``ss_cold``. Over 50 samples it gave a mean of 89.9 mV and a sigma of 12.0 mV, so 41.9 mV less 4 sigma (schematic, one flipping cell and 15 holding cells on the row's VSSR, a run outside CI on commit 262afbd). Most of the lift comes while VSSR floats with the flipping cell's current at the start of a write, before the row driver's weak pull-up raises WSEL, and a static sweep can't see that. The margins bench therefore writes in one access phase, with the bitline stepped at the wordline edge and the row's own row driver and footer, which is the definition that the datasheet gives under Results.
+With the first cut's write assist lifting VSSR and both bitlines low, the cell had only one stable state near 0.5 V, so a DC sweep of the written bitline had no held state to start from. The footer of a whole row keeps both states, but a DC sweep with the footer held in its write state (WSEL high, WSELB low) misses the 50 mV bound of ``write_margin_4sigma_mv`` at ``ss_cold``. Over 50 samples it gave a mean of 89.9 mV and a sigma of 12.0 mV, so 41.9 mV less 4 sigma (schematic, one flipping cell and 15 holding cells on the row's VSSR, a run outside CI on commit 262afbd). Most of the lift comes while VSSR floats with the flipping cell's current at the start of a write, before the row driver's weak pull-up raises WSEL, and a static sweep can't see that. The margins bench therefore writes in one access phase with the row's own row driver and footer, as the datasheet defines the margin under Results.
 
 Up-shifter at slow NMOS and high VCCD
 -------------------------------------

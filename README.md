@@ -56,7 +56,7 @@ Every figure below comes from one CI run: a clean clone of commit dabdd95 placed
 | logic_slack | at least 0 ns | 0.109 ns (hold, fast Liberty corner) | slow and fast Liberty, 5% derate | routed controller |
 | logic_routing | 0 | 0 | one run | routed controller |
 
-The write margin rows count a write of one 500 ns access phase, with the bitline stepped at the wordline edge and the row's own row driver and write-assist footer, and the read energy and access are taken with one sky130_fd_sc_hd__inv_1 input and no wire on each Q. A DC sweep of the write margin with the footer held in its write state misses the 50 mV bound at ss_cold (schematic, 50 samples), and a flip-flop's D pin with 10 fF of wire on each Q takes the read energy at tt over 3.5 pJ (extracted leaves). Both are runs outside CI on commit 262afbd. `doc/datasheet.rst` gives both conditions under Results.
+The write margin rows count a write of one 500 ns access phase with the row's own row driver and write-assist footer, and the read energy and access are taken with one sky130_fd_sc_hd__inv_1 input and no wire on each Q. A DC sweep of the write margin with the footer held in its write state misses the 50 mV bound at ss_cold (schematic, 50 samples), and a flip-flop's D pin with 10 fF of wire on each Q takes the read energy at tt over 3.5 pJ (extracted leaves). Both are runs outside CI on commit 262afbd. `doc/datasheet.rst` gives both conditions under Results.
 
 The project's own rows, from the same run:
 
